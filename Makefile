@@ -1,0 +1,92 @@
+# ============================================================================
+# Makefile
+# Netlists, layouts, benches, tests and sign-off of every block
+# ============================================================================
+
+# ============================================================================
+# Settings
+# ============================================================================
+
+BLOCKS   := ccccta
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+KIT      := ihp-sg13g2
+SPICEINIT = $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit
+CORNER   ?= tt
+BENCH    ?= rx
+
+export PDK := $(KIT)
+
+.PHONY: all build netlists layouts signoff test sim update-netlists clean
+
+# ============================================================================
+# Everything: build and sign off every block
+# ============================================================================
+
+all: build signoff
+
+build: netlists layouts
+
+# ============================================================================
+# Python environment
+# ============================================================================
+
+$(VENV)/done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# ============================================================================
+# Netlists: rendered from sizes and templates
+# ============================================================================
+
+# The committed netlist/ copies are what signoff reads; its rebuilt check
+# holds them equal to these fresh renders.
+netlists: $(BLOCKS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: sizes/%.toml templates/*.j2 src/gurnard_sizer/netlist.py $(VENV)/done
+	$(PYTHON) -m gurnard_sizer.netlist $< $@
+
+update-netlists: netlists
+	cp $(BLOCKS:%=build/netlist/%.spice) netlist/
+
+# ============================================================================
+# Layouts: drawn from the same sizes, through the fresh netlist
+# ============================================================================
+
+layouts: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/ccccta.gds: build/netlist/ccccta.spice src/gurnard_sizer/*.py $(VENV)/done
+	$(PYTHON) -m gurnard_sizer.layout $< ccccta $@ \
+	    --ring x_loop=XQ1,XQ2,XQ3,XQ4 --ring pair=XQA,XQB
+
+# ============================================================================
+# Sign-off
+# ============================================================================
+
+signoff: build
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+test: $(VENV)/done netlists
+	$(PYTHON) -m pytest -q
+
+# ============================================================================
+# One bench by hand: make sim BENCH=rx CORNER=tt
+# ============================================================================
+
+# signoff sim supplies the corner's models and temperature; its run folder
+# holds the deck, the log and spec/table.md.
+sim: build
+	signoff sim signoff/ccccta.toml $(BENCH) --corner $(CORNER)
+
+# ============================================================================
+# Clean
+# ============================================================================
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+# ============================================================================
+# spice.py
+# Runs one bench deck in its own folder
+# ============================================================================
+
+"""Run one ngspice deck of benches/ at the typical corner, in its own folder.
+
+The folder holds copies of benches/ and netlist/ in the same layout, so the
+deck's relative includes hold, and a copy of the kit's .spiceinit beside the
+deck. Figures are the lines 'name = number' that the deck prints.
+"""
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+# ============================================================================
+# Constants
+# ============================================================================
+
+ROOT     = pathlib.Path(__file__).resolve().parents[2]
+KIT      = "ihp-sg13g2"
+NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE   = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERRORS   = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                      r"timestep too small|could not find include file|unable to open|no such vector|"
+                      r"undefined parameter|is not available")
+
+
+class BenchError(RuntimeError):
+    """A bench that could not run, or printed something that is no figure."""
+
+
+# ============================================================================
+# Folder
+# ============================================================================
+
+def spiceinit(kit=KIT):
+    """Path of the kit's .spiceinit; an unknown kit or a missing file raises."""
+    if kit != KIT:
+        raise BenchError(f"kit '{kit}' is not served; only {KIT} is")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = pathlib.Path(root, kit, "libs.tech/ngspice/.spiceinit")
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    return path
+
+
+def prepare(folder, benches=None, netlists=None, kit=KIT):
+    """Copy benches and netlists into folder, with .spiceinit beside the decks."""
+    folder = pathlib.Path(folder)
+    benches = pathlib.Path(benches or ROOT / "benches")
+    netlists = pathlib.Path(netlists or ROOT / "netlist")
+    for source, name in ((benches, "benches"), (netlists, "netlist")):
+        if not source.is_dir():
+            raise BenchError(f"{source}: no such folder")
+        shutil.rmtree(folder / name, ignore_errors=True)
+        shutil.copytree(source, folder / name)
+    init = (folder / "benches/.spiceinit")
+    init.write_text(spiceinit(kit).read_text() + "\nset num_threads=1\n")
+    return folder / "benches"
+
+
+# ============================================================================
+# Run
+# ============================================================================
+
+def figures(text):
+    """{name: value} of the lines 'name = number'; anything else with '=' raises."""
+    found = {}
+    for line in text.splitlines():
+        if "=" not in line or line.lstrip().startswith(("Doing analysis", "Reference value")):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise BenchError(f"figure {name} is not a number: '{value}'")
+        found[name.lower()] = float(value)
+    return found
+
+
+def run(deck, folder, benches=None, netlists=None, kit=KIT):
+    """Run benches/DECK in folder; return its figures or raise BenchError."""
+    decks = prepare(folder, benches, netlists, kit)
+    path = decks / deck
+    if not path.is_file():
+        raise BenchError(f"{deck}: no such deck")
+    environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=decks, env=environment, text=True,
+                              capture_output=True)
+    except FileNotFoundError as error:
+        raise BenchError("ngspice is not on PATH") from error
+    log = done.stdout + done.stderr
+    (pathlib.Path(folder) / f"{pathlib.Path(deck).stem}.log").write_text(log)
+    faults = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
+    if done.returncode != 0 or faults:
+        raise BenchError(f"{deck}: ngspice failed (exit {done.returncode}): "
+                         + "; ".join(faults[:3] or ["no message"]))
+    found = figures(done.stdout)
+    if not found:
+        raise BenchError(f"{deck}: printed no figure")
+    return found
