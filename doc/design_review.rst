@@ -1,0 +1,176 @@
+..
+   ===========================================================================
+   design_review.rst
+   The project's own review table, finding by finding
+   ===========================================================================
+
+=============================
+gurnard-sizer design review
+=============================
+
+1 Scope
+=======
+
+This table carries one row for each finding of the plan's design review
+(the document "gurnard-sizer design review", section 2), numbered as
+there, and one row for each case of the second review (issue 6), numbered
+C1 to C3. Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. Where that test does
+not exist yet, the row names the part of the project that will build it,
+and signoff/pending keeps that part open.
+
+Case C1 was simulated here (section 3). Cases C2 and C3 concern parts that
+are not built yet; they were worked by hand from the plan's scaling laws,
+and their rules stand in the pending rows of those parts.
+
+2 Findings
+==========
+
+The findings are listed in the following table, most serious first, then
+the cases of the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - A non-inverted Z1 at node P gives it -Rx1; with capacitance on P a
+       real pole sits in the right half plane, so .tran latches while .ac
+       looks right.
+     - blocker
+     - -Z1 at P and -O1 into B. The template renders inverted Z copies
+       (ports ZN) for ccccta_in.
+     - Not built: the macromodel check of the model (pending
+       model:macromodel) and the biquad benches' .tran from the operating
+       point (pending biquad:*). tests/test_netlist.py checks that the
+       ccccta_in variant senses its inverted copy.
+   * - 2
+     - A class-A X1 follower driving a pair gives O1 = IS1·x/(2 + x), 1 %
+       THD at 0.65 uA peak, about 23 dB of dynamic range.
+     - blocker
+     - ccccta_in gets a translinear gain cell driven from the X1 junction.
+     - Not built: the model test of the pair law (pending model:*) and the
+       thd bench of the biquad (pending biquad:*).
+   * - 3
+     - fo_low and fo_high read at codes 2 and 20 cannot both pass once the
+       X2 path has series resistance.
+     - blocker
+     - Range read at codes 1 and 21.
+     - Not built: the model test over series resistance (pending model:*)
+       and the tune bench (pending biquad:*).
+   * - 4
+     - After the 27 C trim the supply current grows by 1.30 at the hot
+       corners and passes 1 mA.
+     - blocker
+     - 0.72 mA target at tt, Q set through IB1 and IB3.
+     - Not built: the supply bench at every Q code (pending biquad:*).
+   * - 5
+     - The X branch saturates the follower at slow_cold_rcmin, and without
+       a cascode its VCE reaches 1.6 V at fast_hot_high.
+     - blocker
+     - AGND at 1.1 V, X follower collector held by a ground-referred
+       cascode (an sg13_hv_nmos one since case C1).
+     - The swing bench of the ccccta at every corner of
+       ``signoff run signoff/ccccta.toml`` (rows vce_max and
+       vce_x_follower) prints the lowest and highest VCE of every
+       npn13G2 at the largest bias. Codes 1 and 21 belong to the biquad
+       (pending biquad:*).
+   * - 6
+     - CI on two cores needs 200 core-minutes against 120.
+     - blocker
+     - Budget of 60 core-minutes with short benches.
+     - .ci/run prints the time of every step.
+   * - 7
+     - A failed analysis in a batch leaves the previous plot current, so
+       the next measure prints the previous set's figures.
+     - major
+     - destroy all, markers and figures tagged by set.
+     - Not built: the batch driver and its tests (pending driver:*).
+   * - 8
+     - The planted sizing faults hide at tt behind the trim, and the noise
+       fault hides behind a dynamic-range constraint.
+     - major
+     - Catches expected at q_1 and at fo_5mhz at the bcs corners.
+     - Not built: the biquad's faults (pending biquad:*).
+   * - 9
+     - Q excess phase was doubled, and a 1 GHz mirror pole is out of reach.
+     - minor
+     - Q/(1 - Q·φ), mirror poles above 250 MHz.
+     - Not built: the ac bench at Q = 4 and the .pz of ccccta_loop
+       (pending biquad:*).
+   * - 10
+     - A 7 by 7 capacitor array holds 25 units where 40 are needed.
+     - minor
+     - 5 by 8 core in a 7 by 10 array.
+     - Not built: the layout test of the capacitor array (pending
+       biquad:*).
+   * - 11
+     - The dynamic-range row divided LP input amplitude by LP output
+       noise, 6 dB high at an LP gain of 0.5.
+     - minor
+     - LP output amplitude over LP output noise.
+     - Not built: the thd and noise benches (pending biquad:*).
+   * - C1
+     - The PMOS cascode between the X follower and its mirror diode has
+       its source pinned by the diode, so at 3.63 V it sits in triode and
+       the follower's collector follows VDD.
+     - blocker
+     - Fixed: an sg13_hv_nmos cascode, source on the follower's collector,
+       drain on the PMOS diode, gate VCASC at AGND + 0.45 V + VGS. At
+       2.97 V its gate sits near 2.45 V (section 3).
+     - Row vce_x_follower of signoff/ccccta.toml at every corner, and the
+       fault pmos_follower_cascode, which puts the PMOS cascode back and
+       must fail that row.
+   * - C2
+     - Minimising absolute LP noise lowers r2: noise goes as r2^(1/4),
+       amplitude as r2^(1/2), so r2 = 0.5 gives 10.7 nA but 39.5 dB of
+       dynamic range. The planted fault that flips the noise sign raises
+       r2 and dynamic range, so dr_lp cannot catch it.
+     - major
+     - Rule for the optimiser: minimise LP noise over the LP amplitude at
+       1 % THD (from IS2 and the class-A limit, confirmed by the thd bench
+       for the last candidates); the fault flips the sign of that ratio.
+     - Not built: the optimiser (pending optimiser:biquad_noise carries
+       the rule).
+   * - C3
+     - The startup row ramps VDD in 10 us only. A kick capacitor of 1 pF
+       gives 0.33 uA there but 3.3 nA on a 1 ms ramp, which leakage can
+       absorb, so the core may stay off on a slow supply.
+     - major
+     - Rule for the bias cell's startup bench: start fully discharged and
+       ramp VDD in 1 us, 10 us and 1 ms at every corner; fail when the
+       PTAT current does not reach its final value on any ramp.
+     - Not built: the bias cell and its startup bench (pending biquad:*
+       carries the rule).
+
+3 Case C1 in simulation
+=======================
+
+The swing bench was run at tt and at fast_hot_high on two netlists of the
+ccccta: the cell as built, and a copy with the plan's sg13_hv_pmos cascode
+between the X follower and its mirror diode (gate on VCASP). The highest
+VCE of the X follower (Q3) over the swing at IB = IS = 40 uA is given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - X follower cascode
+     - tt, 3.3 V, 27 C
+     - fast_hot_high, 3.63 V, 85 C
+   * - sg13_hv_pmos (plan before case C1)
+     - 1.480 V
+     - 1.920 V
+   * - sg13_hv_nmos (as built)
+     - 0.494 V
+     - 0.504 V
+
+The PMOS figures come from a hand run of benches/swing.sp on the patched
+copy; the NMOS figures from ``signoff sim signoff/ccccta.toml swing
+--schematic`` at each corner. The fault pmos_follower_cascode of
+signoff/ccccta.toml makes the same patch in every ``signoff run``.

@@ -1,0 +1,54 @@
+# gurnard-sizer
+
+## 1 What it is
+
+gurnard-sizer sizes bipolar translinear analog blocks on the IHP SG13G2 kit. It models a block from its design equations, sizes it by batch ngspice runs, draws it with klayout.db and the kit's SG13_dev PCells, and signs it off after extraction. A block counts as done only when it meets its specification over corners and mismatch, is clean in DRC and LVS, and still works after extraction.
+
+The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the MO-CCCCTA reference cell (doc/ccccta.md).
+
+## 2 Set-up on a fresh machine
+
+Two commands are needed, from the project's root.
+
+| command | what it does |
+|---|---|
+| `make` | builds every netlist and layout and signs off every block |
+| `make test` | runs the tests |
+
+Both make a Python environment in .venv on first use and install the package into it with its Python packages. CI runs `.ci/run`, which also installs the Debian packages that it needs where they are missing, runs `make test` and `signoff run` for each block, and prints the open items.
+
+## 3 Tools the project needs
+
+The tools below must be on PATH, with the IHP SG13G2 kit under $PDK_ROOT.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, every specification row over corners, faults |
+| ngspice | benches and characterisation, with the kit's OSDI models |
+| KLayout | layout through klayout.db and the kit's PCells; the kit's DRC deck |
+| Magic, Netgen | extraction and LVS inside `signoff` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints; no release is cut while that list holds a row.
+
+## 4 Packages
+
+The Python packages come from PyPI: Jinja2 renders the netlists, klayout draws the layouts and pytest runs the tests. All three are served there, so none is replaced. SciPy, Optuna, pymoo and spicelib are not installed yet, because no part that imports them is built yet; whether PyPI serves them is settled when that part is built.
+
+## 5 Layout of the repository
+
+The repository is laid out by concern, and every block has files of the same name in each folder.
+
+| path | contents |
+|---|---|
+| sizes/ | sized parameters of each cell |
+| templates/ | Jinja2 netlist templates |
+| netlist/ | generated netlists, committed; `make update-netlists` renews them |
+| benches/ | ngspice decks that `signoff` runs |
+| src/gurnard_sizer/ | netlist rendering, bench runs, layout generator |
+| signoff/ | configurations, copies of the locked limits, the open items |
+| tests/ | pytest, with tests/cases/ (own inputs) and tests/faults/ (planted faults) |
+| doc/ | datasheets and the design review |
+
+## 6 Working on a cell
+
+`make sim BENCH=rx CORNER=tt` runs one bench on the schematic through `signoff sim`. `make build` renders the netlists to build/netlist/ and draws the layouts to build/gds/. GDS files, waveforms and extraction output are never committed.
