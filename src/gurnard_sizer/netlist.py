@@ -142,9 +142,10 @@ def render(sizes_path, template_name=None):
     template_name = template_name or "ccccta.spice.j2"
 
     def mos(kind):
-        def unit(role, fingers=None):
+        # A ratio repeats the role's unit of fingers; w is the total width
+        def unit(role, ratio=1):
             table = sizes[kind][role]
-            count = fingers or table.get("fingers", 1)
+            count = table.get("fingers", 1) * ratio
             width = length(table["width"], role) * count
             return f"w={micron(width)} l={micron(length(table['length'], role))} ng={count}"
         return unit

@@ -32,7 +32,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## 4 Packages
 
-The Python packages come from PyPI: Jinja2 renders the netlists, klayout draws the layouts and pytest runs the tests. All three are served there, so none is replaced. SciPy, Optuna, pymoo and spicelib are not installed yet, because no part that imports them is built yet; whether PyPI serves them is settled when that part is built.
+The Python packages come from PyPI: Jinja2 renders the netlists, klayout draws the layouts, psutil is imported by the kit's PCell library, and pytest runs the tests. All four are served there, so none is replaced. SciPy, Optuna, pymoo and spicelib are not installed yet, because no part that imports them is built yet; whether PyPI serves them is settled when that part is built.
 
 ## 5 Layout of the repository
 
