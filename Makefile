@@ -59,7 +59,7 @@ layouts: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/ccccta.gds: build/netlist/ccccta.spice src/gurnard_sizer/*.py $(VENV)/done
 	$(PYTHON) -m gurnard_sizer.layout $< ccccta $@ \
-	    --ring x_loop=XQ1,XQ2,XQ3,XQ4 --ring pair=XQA,XQB
+	    --ring x_loop=XQ1,XQ2,XQ3,XQ4 --ring pair=XQA,XQB --strap X=6
 
 # ============================================================================
 # Sign-off

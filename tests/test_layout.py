@@ -4,6 +4,7 @@
 # ============================================================================
 
 import re
+import types
 from collections import Counter
 from pathlib import Path
 
@@ -65,11 +66,15 @@ def test_every_port_is_labelled_on_metal_at_the_edge(mixed):
     assert all(labelled.values()), f"ports not reaching the top edge: {[port for port, edge in labelled.items() if not edge]}"
 
 
+CCCCTA = ROOT / "netlist" / "ccccta.spice"
+CCCCTA_RINGS = {"x_loop": ["XQ1", "XQ2", "XQ3", "XQ4"], "pair": ["XQA", "XQB"]}
+CCCCTA_STRAPS = {"X": 6}                 # as the Makefile draws it
+
+
 def test_ccccta_top_cell_carries_every_port_label(tmp_path):
-    netlist = ROOT / "netlist" / "ccccta.spice"
+    netlist = CCCCTA
     gds = tmp_path / "ccccta.gds"
-    rings = {"x_loop": ["XQ1", "XQ2", "XQ3", "XQ4"], "pair": ["XQA", "XQB"]}
-    layout.draw(netlist, "ccccta", gds, rings)
+    layout.draw(netlist, "ccccta", gds, CCCCTA_RINGS, straps=CCCCTA_STRAPS)
     drawn, top = top_cell(gds)
     assert top.name == "ccccta"
     labels = {shape.text.string for index in drawn.layer_indexes() if drawn.get_info(index).datatype == 25
@@ -102,6 +107,46 @@ def test_each_ring_is_closed_around_its_devices(mixed):
     held = [emitters.inside(inside).count() for inside in insides]
     # loop_xy has 1+1+2+2 emitters, loop_gain 2+2+1+1, loop_out 4+4+1+1
     assert sorted(held) == [6, 6, 10]
+
+
+# ============================================================================
+# Route resistance of the X follower's emitter
+# ============================================================================
+
+# signoff's extraction gives no wire resistance to an npn13G2, so this estimate
+# stands in: the route from XQ3's emitter to the X pin adds to Rx, and it must
+# stay under 2 % of the least Rx of the range, VT(85 C)/(2*40 uA) = 385.8 ohm.
+RX_LEAST = 8.617333262e-5 * 358.15 / 80e-6
+
+
+def x_route(tmp_path, straps):
+    summary = layout.draw(CCCCTA, "ccccta", tmp_path / "ccccta.gds", CCCCTA_RINGS, straps=straps)
+    return next(ohms for net, device, terminal, ohms in summary["routes"] if (net, device, terminal) == ("X", "XQ3", "e"))
+
+
+def test_x_route_is_within_two_percent_of_rx(tmp_path):
+    assert RX_LEAST == pytest.approx(385.8, abs=0.1)
+    assert x_route(tmp_path, CCCCTA_STRAPS) <= 0.02 * RX_LEAST
+
+
+def test_straps_lower_the_x_route(tmp_path):
+    assert x_route(tmp_path, {"X": 6}) < x_route(tmp_path, {"X": 1}) / 3
+
+
+def test_route_estimate_against_hand_value():
+    # One stub from y = 0 to a track 10 um up, 2 um along it to the spine, 20 um up the spine:
+    # 0.103 ohm/sq * (10 + 2 + 20) um / 0.3 um = 10.99 ohm of wire, and 20 ohm for each of two cuts
+    builder = types.SimpleNamespace(stubs=[("N", "XQ1", "e", 0, 0, [10000])], spines={"N": [2000]}, top_edge=30000)
+    (route,) = layout.Builder.routes(builder)
+    assert route == ("N", "XQ1", "e", pytest.approx(0.103 * 32 / 0.3 + 40, abs=0.01))
+    # Two parallel stubs halve the stub's wire and cut: 0.103 * 10 / 0.3 / 2 + 10 less
+    builder.stubs.append(("N", "XQ1", "e", 0, 0, [10000]))
+    (route,) = layout.Builder.routes(builder)
+    assert route[3] == pytest.approx(0.103 * 22 / 0.3 + 20 + (0.103 * 10 / 0.3 + 20) / 2, abs=0.01)
+
+
+def test_unknown_strap_net_is_refused(tmp_path):
+    refused(tmp_path, "strap NOSUCH: no such net", MIXED, "layout_mixed", RINGS, straps={"NOSUCH": 2})
 
 
 # ============================================================================

@@ -98,6 +98,11 @@ CHANNELS_GAP = 1000                  # between two facing channels
 BAND_GAP     = 1500                  # NWell edge to the next band's ptap rail
 EDGE_GAP     = 1000                  # topmost shape to the port pins
 ASPECT       = 2.0                   # longest side over shortest, when the row width is free
+EMITTER_STUBS = 8                    # most parallel stubs from one emitter plate
+
+# Route resistance: the kit's high-end values from Magic's extraction rules
+SHEET_OHMS   = {"Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103}   # per square
+VIA_OHMS     = 20.0                  # one Via2 or Via3 cut
 
 
 class LayoutError(Exception):
@@ -263,6 +268,7 @@ class Exit:
     net:  str
     x:    int
     y:    int                        # centre of the Via1, or of the stub's start on the emitter plate
+    terminal: str = ""               # d, g, s or c, b, e
 
 
 @dataclasses.dataclass
@@ -383,9 +389,9 @@ def draw_mos(db, layout, device):
     shapes.append(("Metal1", db.Box(x_gate - WIRE // 2, y_contact - WIRE // 2, x_gate + WIRE // 2, top)))
     via1_pad(db, shapes, x_gate, pad_y)
 
-    exits = [Exit(device.nets["g"], x_gate, pad_y),
-             Exit(device.nets["s"], x_source, pad_y),
-             Exit(device.nets["d"], x_drain, pad_y)]
+    exits = [Exit(device.nets["g"], x_gate, pad_y, "g"),
+             Exit(device.nets["s"], x_source, pad_y, "s"),
+             Exit(device.nets["d"], x_drain, pad_y, "d")]
     box = cell.bbox()
     for _, shape in shapes:
         box += shape
@@ -432,11 +438,12 @@ def draw_npn(db, layout, device):
     shapes.append(("Metal1", db.Box(x_base - WIRE // 2, base.bottom, x_base + WIRE // 2, top)))
     via1_pad(db, shapes, x_base, pad_y)
 
-    # Emitter: the plate itself starts the stub
-    x_emitter = midpoint(plate.left, plate.right)
-    exits = [Exit(device.nets["b"], x_base, pad_y),
-             Exit(device.nets["e"], x_emitter, plate.top - WIRE // 2),
-             Exit(device.nets["c"], x_collector, pad_y)]
+    # Emitter: the plate itself starts its stubs, as many as fit on the pitch, in parallel
+    stubs = max(1, min(EMITTER_STUBS, (plate.width() - WIRE) // PITCH + 1))
+    first = midpoint(plate.left, plate.right) - (stubs - 1) * PITCH // 2
+    exits = [Exit(device.nets["b"], x_base, pad_y, "b"),
+             *(Exit(device.nets["e"], first + index * PITCH, plate.top - WIRE // 2, "e") for index in range(stubs)),
+             Exit(device.nets["c"], x_collector, pad_y, "c")]
     box = cell.bbox()
     for _, shape in shapes:
         box += shape
@@ -466,7 +473,7 @@ class Row:
     origins: list = dataclasses.field(default_factory=list)   # (drawing, x of its frame origin)
     rings:   list = dataclasses.field(default_factory=list)   # (left, right, height of the tallest drawing)
     stubs:   dict = dataclasses.field(default_factory=dict)   # net: [x of each stub]
-    tracks:  dict = dataclasses.field(default_factory=dict)   # net: (track, left, right)
+    tracks:  dict = dataclasses.field(default_factory=dict)   # net: [(track, left, right)]
     count:   int = 0                                          # tracks in the channel
 
 
@@ -509,12 +516,13 @@ def fill_rows(units, well, row_width):
 # Routing plan
 # ============================================================================
 
-def plan_spines(rows, ports, substrate, well):
-    """{net: x} of a Metal4 spine for each net on two or more tracks and rails, and for each port.
+def plan_spines(rows, ports, substrate, well, straps=None):
+    """{net: [x]} of the Metal4 spines of each net on two or more tracks and rails, and of each port.
 
     Metal4 carries nothing but spines, so a spine may cross any row or channel: each takes the free
-    slot on the PITCH grid nearest the middle of its stubs.
+    slot on the PITCH grid nearest the middle of its stubs. A strapped net takes as many slots.
     """
+    straps = straps or {}
     pieces, xs, rails = defaultdict(int), defaultdict(list), defaultdict(list)
     for row in rows:
         for net, stubs in row.stubs.items():
@@ -531,25 +539,29 @@ def plan_spines(rows, ports, substrate, well):
     for net in sorted(wanted, key=lambda net: (-len(xs[net]), net)):
         middle = sorted(xs[net] or rails[net])[len(xs[net] or rails[net]) // 2]
         slot = int(round(middle / PITCH))
-        for step in range(10000):
-            candidate = slot + (step + 1) // 2 * (1 if step % 2 else -1)
-            if candidate not in taken:
-                break
-        taken.add(candidate)
-        spines[net] = candidate * PITCH
+        spines[net] = []
+        for _ in range(straps.get(net, 1)):
+            for step in range(10000):
+                candidate = slot + (step + 1) // 2 * (1 if step % 2 else -1)
+                if candidate not in taken:
+                    break
+            taken.add(candidate)
+            spines[net].append(candidate * PITCH)
+        spines[net].sort()
     return spines
 
 
-def plan_tracks(row, spines):
-    """Left-edge packing of the row's nets onto channel tracks. Each net has one piece in a channel."""
+def plan_tracks(row, spines, straps=None):
+    """Left-edge packing of the row's nets onto channel tracks: one piece of each net in a channel,
+    or as many parallel pieces as a strapped net has spines."""
     pieces = []
     for net, stubs in row.stubs.items():
-        xs = stubs + ([spines[net]] if net in spines else [])
+        xs = stubs + spines.get(net, [])
         left, right = min(xs), max(xs)
         if right - left < TRACK_MIN - WIRE:
             middle = midpoint(left, right)
             left, right = middle - (TRACK_MIN - WIRE) // 2, middle + (TRACK_MIN - WIRE) // 2
-        pieces.append((left, right, net))
+        pieces += [(left, right, net)] * (straps or {}).get(net, 1)
     ends = []
     for left, right, net in sorted(pieces):
         for track, end in enumerate(ends):
@@ -559,7 +571,7 @@ def plan_tracks(row, spines):
             track = len(ends)
             ends.append(None)
         ends[track] = right
-        row.tracks[net] = (track, left, right)
+        row.tracks.setdefault(net, []).append((track, left, right))
     row.count = len(ends)
 
 
@@ -665,7 +677,7 @@ def supply_nets(subcircuit):
 class Builder:
     """Rows, rails, rings, channels and spines, laid from the bottom up into a Canvas."""
 
-    def __init__(self, db, subcircuit, substrate, well, units_substrate, units_well, row_width):
+    def __init__(self, db, subcircuit, substrate, well, units_substrate, units_well, row_width, straps=None):
         self.db = db
         self.ports = subcircuit.ports
         self.substrate = substrate
@@ -673,14 +685,17 @@ class Builder:
         self.canvas = Canvas(db)
         self.placed = []                                 # (drawing, Trans)
         self.pieces = defaultdict(list)                  # net: y of each track and rail on its spine
+        self.stubs = []                                  # port terminals: (net, device, terminal, x, y, track ys)
         rows_substrate = fill_rows(units_substrate, False, row_width)
         rows_well = fill_rows(units_well, True, row_width)
         self.rows = rows_substrate + rows_well
-        self.spines = plan_spines(self.rows, self.ports, substrate, well)
+        self.spines = plan_spines(self.rows, self.ports, substrate, well, straps)
         for row in self.rows:
-            plan_tracks(row, self.spines)
+            plan_tracks(row, self.spines, straps)
+        # Bands from the bottom up, last ones first, so the first devices of the netlist lie
+        # nearest the port pins on the top edge
         y = 0
-        for band in range(max(len(rows_substrate), len(rows_well))):
+        for band in reversed(range(max(len(rows_substrate), len(rows_well)))):
             if band < len(rows_substrate):
                 y = self.substrate_row(rows_substrate[band], y)
                 y += CHANNELS_GAP if band < len(rows_well) else BAND_GAP
@@ -694,15 +709,20 @@ class Builder:
         for drawing, trans in self.placed[-len(row.origins):]:
             for terminal in drawing.exits:
                 point = trans * self.db.Point(terminal.x, terminal.y)
-                y = track_y(row.tracks[terminal.net][0])
-                low, high = sorted((point.y, y))
+                ys = [track_y(track) for track, _, _ in row.tracks[terminal.net]]
+                far = max(ys, key=lambda y: abs(y - point.y))
+                low, high = sorted((point.y, far))
                 canvas.box("Metal2", point.x - WIRE // 2, low - WIRE // 2, point.x + WIRE // 2, high + WIRE // 2)
-                canvas.square("Via2", point.x, y, CUT)
-        for net, (track, left, right) in row.tracks.items():
-            y = track_y(track)
-            canvas.box("Metal3", left - WIRE // 2, y - WIRE // 2, right + WIRE // 2, y + WIRE // 2)
-            if net in self.spines:
-                self.pieces[net].append(y)
+                for y in ys:
+                    canvas.square("Via2", point.x, y, CUT)
+                if terminal.net in self.ports:
+                    self.stubs.append((terminal.net, drawing.device.name, terminal.terminal, point.x, point.y, ys))
+        for net, pieces in row.tracks.items():
+            for track, left, right in pieces:
+                y = track_y(track)
+                canvas.box("Metal3", left - WIRE // 2, y - WIRE // 2, right + WIRE // 2, y + WIRE // 2)
+                if net in self.spines:
+                    self.pieces[net].append(y)
 
     def rail(self, row, net, bottom, p_type):
         """A tie strip under or over the row, reaching its net's spine."""
@@ -710,13 +730,13 @@ class Builder:
         left, right = -ROW_GAP, row.width + ROW_GAP
         self.canvas.tie(left, bottom, right, top, p_type)
         y = midpoint(bottom, top)
-        if net in self.spines:
-            x = self.spines[net]
+        for x in self.spines.get(net, []):
             self.canvas.box("Metal1", min(x - WIRE // 2, left), y - WIRE // 2, max(x + WIRE // 2, right), y + WIRE // 2)
             self.canvas.square("Via1", x, y, CUT)
             self.canvas.square("Metal2", x, y, PAD)
             self.canvas.square("Via2", x, y, CUT)
             self.canvas.square("Metal3", x, y, PAD)
+        if net in self.spines:
             self.pieces[net].append(y)
         return top
 
@@ -753,16 +773,42 @@ class Builder:
         outline = self.outline()
         self.top_edge = outline.top + EDGE_GAP
         self.labels = []
-        for net, x in self.spines.items():
+        for net, xs in self.spines.items():
             ys = self.pieces[net]
-            for y in ys:
-                canvas.square("Via3", x, y, CUT)
-            low, high = min(ys), max(ys)
+            for x in xs:
+                for y in ys:
+                    canvas.square("Via3", x, y, CUT)
+                low, high = min(ys), max(ys)
+                if net in self.ports:
+                    high = self.top_edge - WIRE // 2
+                    canvas.box("Metal4.pin", x - WIRE // 2, high - PITCH, x + WIRE // 2, high + WIRE // 2)
+                canvas.box("Metal4", x - WIRE // 2, low - WIRE // 2, x + WIRE // 2, high + WIRE // 2)
             if net in self.ports:
-                high = self.top_edge - WIRE // 2
-                canvas.box("Metal4.pin", x - WIRE // 2, high - PITCH, x + WIRE // 2, high + WIRE // 2)
-                self.labels.append((net, x, high - PITCH // 2))
-            canvas.box("Metal4", x - WIRE // 2, low - WIRE // 2, x + WIRE // 2, high + WIRE // 2)
+                # one label, on the middle spine of a strapped port
+                self.labels.append((net, xs[len(xs) // 2], self.top_edge - WIRE // 2 - PITCH // 2))
+
+    def routes(self):
+        """[(net, device, terminal, ohms)]: a high estimate of each port terminal's route to its pin.
+
+        The path is taken as the Metal2 stub to the farthest of its tracks, a track to the farthest
+        spine, and a spine to the pin, each at its longest over the terminal's stubs. Parallel stubs,
+        tracks and spines divide their own wires and cuts; cuts are counted one Via2 and one Via3 deep.
+        """
+        grouped = defaultdict(list)
+        for net, device, terminal, x, y, ys in self.stubs:
+            grouped[net, device, terminal].append((x, y, ys))
+        found = []
+        for (net, device, terminal), stubs in grouped.items():
+            count = len(self.spines[net])
+            parallel = len(stubs)
+            stub = track = spine = 0.0
+            for x, y, ys in stubs:
+                far = max(ys, key=lambda level: abs(level - y))
+                stub = max(stub, SHEET_OHMS["Metal2"] * abs(far - y) / WIRE + VIA_OHMS / len(ys))
+                track = max(track, SHEET_OHMS["Metal3"] * max(abs(one - x) for one in self.spines[net]) / WIRE / len(ys))
+                spine = max(spine, SHEET_OHMS["Metal4"] * (self.top_edge - min(ys)) / WIRE / count + VIA_OHMS / count)
+            found.append((net, device, terminal, round(stub / parallel + track + spine, 3)))
+        return found
 
     def outline(self):
         box = self.db.Box()
@@ -778,16 +824,24 @@ class Builder:
         return max(box.width(), box.height()) / max(min(box.width(), box.height()), 1)
 
 
-def draw(netlist_path, subckt, gds_path, rings=None, kit=KIT, row_width=None):
+def draw(netlist_path, subckt, gds_path, rings=None, kit=KIT, row_width=None, straps=None):
     """Draw .subckt subckt of netlist_path into gds_path; rings maps a ring name to npn13G2 instance names.
 
-    row_width (nm) bounds the rows; by default the width that gives the least area is taken.
+    row_width (nm) bounds the rows; by default the width that gives the least area is taken. straps
+    maps a net to a count of parallel tracks and spines, which divides its route resistance.
     Returns {"cell", "devices": {PCell: count}, "width_um", "height_um"}. Nothing is written on an error.
     """
     db = load_kit(kit)
     subcircuit = read_subcircuit(netlist_path, subckt)
     member = parse_rings(rings, subcircuit)
     substrate, well = supply_nets(subcircuit)
+    straps = dict(straps or {})
+    nets = {net for device in subcircuit.devices for net in device.nets.values()}
+    for net, count in straps.items():
+        if net not in nets:
+            raise LayoutError(f"strap {net}: no such net in .subckt {subcircuit.name}")
+        if not isinstance(count, int) or not 1 <= count <= 16:
+            raise LayoutError(f"strap {net}: the count must be 1 to 16")
 
     layout = db.Layout()
     layout.dbu = DBU
@@ -823,7 +877,7 @@ def draw(netlist_path, subckt, gds_path, rings=None, kit=KIT, row_width=None):
         widest = max(unit.width for unit in units)
         total = sum(unit.width + DEVICE_GAP for unit in units)
         widths = range(widest, max(widest, total) + 1, um(2e-6))
-    builders = [Builder(db, subcircuit, substrate, well, units_substrate, units_well, width) for width in widths]
+    builders = [Builder(db, subcircuit, substrate, well, units_substrate, units_well, width, straps) for width in widths]
     squarish = [one for one in builders if one.aspect() <= ASPECT] or builders
     builder = min(squarish, key=lambda one: (one.outline().area(), one.aspect()))
     return finish(db, layout, top, builder, gds_path)
@@ -864,7 +918,11 @@ def finish(db, layout, top, builder, gds_path):
     path = Path(gds_path)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
-    return {"cell": top.name, "devices": dict(counts), "width_um": bbox.width() * DBU, "height_um": bbox.height() * DBU}
+    routes = builder.routes()
+    lines = ["net,device,terminal,ohms"] + [f"{net},{device},{terminal},{ohms}" for net, device, terminal, ohms in routes]
+    path.with_suffix(".routes.csv").write_text("\n".join(lines) + "\n")
+    return {"cell": top.name, "devices": dict(counts), "width_um": bbox.width() * DBU, "height_um": bbox.height() * DBU,
+            "routes": routes}
 
 
 # ============================================================================
@@ -879,6 +937,13 @@ def ring_option(text):
     return name, names
 
 
+def strap_option(text):
+    net, equals, count = text.partition("=")
+    if not equals or not net or not count.isdigit():
+        raise argparse.ArgumentTypeError(f"'{text}' is not NET=COUNT")
+    return net, int(count)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gurnard_sizer.layout", description="Draw a flat subcircuit of kit devices as a GDS.")
     parser.add_argument("netlist")
@@ -886,6 +951,8 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--ring", action="append", type=ring_option, default=[], metavar="NAME=inst1,inst2,...",
                         help="npn13G2 instances inside one ptap guard ring (repeatable)")
+    parser.add_argument("--strap", action="append", type=strap_option, default=[], metavar="NET=COUNT",
+                        help="parallel tracks and spines of a net, to lower its route resistance (repeatable)")
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--row-width", type=float, help="widest row in um (default: the width of least area)")
     args = parser.parse_args(argv)
@@ -895,7 +962,8 @@ def main(argv=None):
             parser.error(f"ring {name} is given twice")
         rings[name] = names
     try:
-        summary = draw(args.netlist, args.subckt, args.gds, rings, args.kit, args.row_width and um(args.row_width * 1e-6))
+        summary = draw(args.netlist, args.subckt, args.gds, rings, args.kit, args.row_width and um(args.row_width * 1e-6),
+                       dict(args.strap))
     except LayoutError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
