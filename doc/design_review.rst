@@ -174,5 +174,5 @@ The PMOS figures come from a hand run of benches/swing.sp on the patched
 copy; the NMOS figures from ``signoff sim signoff/ccccta.toml swing
 --schematic`` at each corner. The fault pmos_follower_cascode of
 signoff/ccccta.toml makes the same patch in every ``signoff run``; in the
-run at commit b51540b it failed row vce_x_follower with 1.901 V at
+run at commit d3d0015 it failed row vce_x_follower with 1.926 V at
 fast_hot_high on the extracted netlist.

@@ -169,7 +169,7 @@ def test_missing_netlist_is_refused(tmp_path):
 
 
 def test_garbled_line_is_refused(tmp_path):
-    refused(tmp_path, r"layout_garbled.spice:3: 'l=' is not a parameter", CASES / "layout_garbled.spice", "layout_garbled")
+    refused(tmp_path, r"layout_garbled.spice:6: 'l=' is not a parameter", CASES / "layout_garbled.spice", "layout_garbled")
 
 
 def test_unknown_model_is_refused(tmp_path):

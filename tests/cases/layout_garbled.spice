@@ -1,4 +1,7 @@
-* layout_garbled: a device line whose parameter has no value, for the layout generator
+* ============================================================================
+* layout_garbled.spice
+* Device line with a parameter but no value
+* ============================================================================
 .subckt layout_garbled D G S VSS
 XM1 D G S VSS sg13_hv_nmos w=2u l= ng=1
 .ends layout_garbled

@@ -1,4 +1,7 @@
-* layout_mixed: 40 mixed kit devices on 25 nets for the layout generator
+* ============================================================================
+* layout_mixed.spice
+* Forty mixed kit devices on 25 nets
+* ============================================================================
 * Bias mirrors, an X-Y follower loop, two npn13G2 gain pairs and output mirrors.
 * Rings: loop_xy=XQ1,XQ2,XQ3,XQ4 loop_gain=XQ5,XQ6,XQ7,XQ8 loop_out=XQ9,XQ10,XQ11,XQ12
 .subckt layout_mixed X Y Z1 Z2 O1 O2 IB IS VDD VSS

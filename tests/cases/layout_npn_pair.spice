@@ -1,4 +1,7 @@
-* layout_npn_pair: npn13G2 pair with its tail, pmosHV mirror load
+* ============================================================================
+* layout_npn_pair.spice
+* npn13G2 pair with its tail and a pmosHV load
+* ============================================================================
 .subckt layout_npn_pair INP INN OUT VB VDD VSS
 XQ1 N1 INP TAIL VSS npn13G2 Nx=1
 XQ2 OUT INN TAIL VSS npn13G2 Nx=1

@@ -8,7 +8,7 @@ The X stage is a class-A translinear loop of four npn13G2 devices. The Y followe
 
 The transconductor is an npn13G2 pair with an sg13_hv_nmos tail of IS, its reference input at AGND and its sense input on Z. Both collectors are cascoded and mirrored, and each O copy sources one collector current and sinks the other, so its gain is the full IS/(2·VT). Every output is cascoded.
 
-Sizes are in sizes/ccccta.toml and the netlist netlist/ccccta.spice is rendered from templates/ccccta.spice.j2 by `python -m gurnard_sizer.netlist`. The same template renders the biquad's variants ccccta_in (one inverted Z copy, ports ZN), ccccta_loop and ccccta_bp. The layout is drawn by `python -m gurnard_sizer.layout` from the rendered netlist, with the X loop and the pair each in a ptap guard ring.
+Sizes are in sizes/ccccta.toml and the netlist netlist/ccccta.spice is rendered from templates/ccccta.spice.j2 by `python -m gurnard_sizer.netlist`. The same template renders the biquad's variants ccccta_in (one inverted Z copy, ports ZN), ccccta_loop and ccccta_bp. The layout is drawn by `python -m gurnard_sizer.layout` from the rendered netlist, with the X loop and the pair each in a ptap guard ring, the X stage in the rows next to the pins, and X strapped six times.
 
 ## 2 Ports
 
@@ -45,36 +45,40 @@ IB and IS run from 2 to 40 uA. In the benches AGND is 1.1 V, and benches/ccccta_
 
 ## 4 Results
 
-The figures below come from `signoff run signoff/ccccta.toml` at commit b51540b, on a clean clone, which ended in SIGNOFF PASS. Every figure is simulated on the netlist extracted from the layout with parasitics "rc" (signoff notes that Magic extracts no resistance in the wires to an npn13G2). The rows and their worst figures over the five corners are given in the following table.
+The figures below come from `signoff run signoff/ccccta.toml` at commit d3d0015, run by `.ci/run` on a clean clone held to two cores, which ended in SIGNOFF PASS. Every figure is simulated on the netlist extracted from the layout with parasitics "rc". The rows and their worst figures over the five corners are given in the following table.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| rx_error: largest \|Rx/(VT/(2·IB)) - 1\| over IB of 2 to 40 uA | at most 15 % | 7.37 % | slow_hot |
-| gm_error: largest \|gm/(IS/(2·VT)) - 1\| over IS of 2 to 40 uA and the four O copies | at most 15 % | 8.23 % | fast_hot_high |
+| rx_error: largest \|Rx/(VT/(2·IB)) - 1\| over IB of 2 to 40 uA | at most 15 % | 9.74 % | slow_hot |
+| gm_error: largest \|gm/(IS/(2·VT)) - 1\| over IS of 2 to 40 uA and the four O copies | at most 15 % | 9.06 % | slow_cold_rcmin |
 | vce_max: highest npn13G2 VCE over the swing | at most 1.5 V | 1.320 V | slow_cold_rcmin |
-| vce_x_follower: highest X-follower VCE over the swing (own row) | at most 1.5 V | 0.503 V | fast_hot_high |
+| vce_x_follower: highest X-follower VCE over the swing (own row) | at most 1.5 V | 0.509 V | fast_hot_high |
 
 The errors and VCE at each corner are given in the following table. VT is taken at each corner's temperature.
 
 | corner | Rx error | gm error | highest VCE | lowest VCE |
 |---|---|---|---|---|
-| tt | 4.87 % | 6.92 % | 1.290 V | 0.407 V |
-| slow_hot | 7.37 % | 5.22 % | 1.225 V | 0.396 V |
-| fast_hot_high | 4.45 % | 8.23 % | 1.224 V | 0.417 V |
-| slow_cold_rcmin | 6.06 % | 5.37 % | 1.320 V | 0.396 V |
-| fast_hot_low_rcmax | 4.50 % | 7.88 % | 1.210 V | 0.403 V |
+| tt | 7.62 % | 8.01 % | 1.291 V | 0.412 V |
+| slow_hot | 9.74 % | 8.42 % | 1.226 V | 0.401 V |
+| fast_hot_high | 7.01 % | 6.88 % | 1.225 V | 0.422 V |
+| slow_cold_rcmin | 8.83 % | 9.06 % | 1.320 V | 0.401 V |
+| fast_hot_low_rcmax | 7.02 % | 6.91 % | 1.211 V | 0.408 V |
 
 Rx, gm and the X offset at tt, 27 C are given against bias in the following table, from the same run. The ideal columns are VT/(2·IB) and IS/(2·VT) with VT = 25.865 mV.
 
 | IB or IS | Rx | ideal Rx | V(X) - V(Y) at Ix = 0 | gm | ideal gm |
 |---|---|---|---|---|---|
-| 2 uA | 6387 ohm | 6466 ohm | 9.9 mV | 40.9 uS | 38.7 uS |
-| 4 uA | 3219 ohm | 3233 ohm | 8.6 mV | 79.7 uS | 77.3 uS |
-| 10 uA | 1307 ohm | 1293 ohm | 6.7 mV | 193.1 uS | 193.3 uS |
-| 20 uA | 663 ohm | 647 ohm | 5.2 mV | 379.1 uS | 386.6 uS |
-| 40 uA | 339 ohm | 323 ohm | 3.9 mV | 746.3 uS | 773.2 uS |
+| 2 uA | 6450 ohm | 6466 ohm | 9.5 mV | 39.8 uS | 38.7 uS |
+| 4 uA | 3254 ohm | 3233 ohm | 8.1 mV | 77.6 uS | 77.3 uS |
+| 10 uA | 1326 ohm | 1293 ohm | 6.0 mV | 187.7 uS | 193.3 uS |
+| 20 uA | 676 ohm | 647 ohm | 4.3 mV | 366.6 uS | 386.6 uS |
+| 40 uA | 348 ohm | 323 ohm | 2.7 mV | 715.1 uS | 773.2 uS |
 
-The layout is 10,139 um2 (signoff figure ccccta.area_um2), clean in the kit's DRC deck, and matches the schematic in LVS. On two cores the sign-off run took 2 min 22 s.
+The layout is 72.4 um by 143.2 um, 10,371 um2 (signoff figure ccccta.area_um2), clean in the kit's DRC deck, and matches the schematic in LVS. In that CI run, on two cores, the sign-off step took 134 s and the whole of .ci/run 163 s.
+
+### 4.1 X route resistance
+
+signoff notes that Magic extracts no resistance in the wires to an npn13G2, so the Rx figures above lack the route from the X follower's emitter to the X pin, which adds to Rx in full. The layout therefore runs X on six parallel tracks and spines from eight parallel emitter stubs, and the layout generator estimates each port route at the kit's high-end values (0.103 ohm/sq on Metal2 to Metal4, 20 ohm a cut). Its estimate for the X follower is 6.0 ohm (build/gds/ccccta.routes.csv of the same run), 1.6 % of the least Rx of the range, 385.8 ohm at IB = 40 uA and 85 C. tests/test_layout.py holds it under 2 %, and signoff/pending keeps rx_error open as a 'tool:' row until the extraction carries it. Added in full to the worst Rx error, it gives 11.3 %.
 
 ## 5 Benches
 
@@ -94,4 +98,4 @@ The X stage is class A: an X current beyond -2·IB cuts the follower off, and V(
 
 V(X) - V(Y) at zero X current is 4 to 10 mV at tt, from the mirror errors of the loop currents. No row limits it in this cell; in the biquad the loop of CCCCTA2 absorbs it as a DC shift of node B.
 
-The fault pmos_follower_cascode (tests/faults/) puts back the plan's PMOS cascode on the X follower; in the run of section 4 the row vce_x_follower then failed at fast_hot_high with 1.901 V on the extracted netlist, and the other corners gave 1.05 to 1.50 V (doc/design_review.rst, case C1).
+The fault pmos_follower_cascode (tests/faults/) puts back the plan's PMOS cascode on the X follower; in the run of section 4 the row vce_x_follower then failed at fast_hot_high with 1.926 V on the extracted netlist, while the other four corners stayed at or under 1.5 V, the least at 1.08 V (doc/design_review.rst, case C1).
