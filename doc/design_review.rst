@@ -54,6 +54,8 @@ the cases of the second review.
        THD at 0.65 uA peak, about 23 dB of dynamic range.
      - blocker
      - ccccta_in gets a translinear gain cell driven from the X1 junction.
+       The template still renders ccccta_in with the pair; the gain cell
+       comes with the biquad.
      - Not built: the model test of the pair law (pending model:*) and the
        thd bench of the biquad (pending biquad:*).
    * - 3
