@@ -79,10 +79,10 @@ test: $(VENV)/done netlists
 # One bench by hand: make sim BENCH=rx CORNER=tt
 # ============================================================================
 
-# signoff sim supplies the corner's models and temperature; its run folder
-# holds the deck, the log and spec/table.md.
-sim: build
-	signoff sim signoff/ccccta.toml $(BENCH) --corner $(CORNER)
+# On the committed schematic; signoff sim supplies the corner's models and
+# temperature, and its run folder holds the deck and the log.
+sim: netlists
+	signoff sim signoff/ccccta.toml $(BENCH) --corner $(CORNER) --schematic
 
 # ============================================================================
 # Clean

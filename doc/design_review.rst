@@ -124,7 +124,8 @@ the cases of the second review.
      - blocker
      - Fixed: an sg13_hv_nmos cascode, source on the follower's collector,
        drain on the PMOS diode, gate VCASC at AGND + 0.45 V + VGS. At
-       2.97 V its gate sits near 2.45 V (section 3).
+       2.97 V and IB = 40 uA its gate sits at 2.49 to 2.65 V and its
+       drain-source voltage is 0.46 V or more (section 3).
      - Row vce_x_follower of signoff/ccccta.toml at every corner, and the
        fault pmos_follower_cascode, which puts the PMOS cascode back and
        must fail that row.
@@ -166,15 +167,24 @@ the following table.
      - tt, 3.3 V, 27 C
      - fast_hot_high, 3.63 V, 85 C
    * - sg13_hv_pmos (plan before case C1)
-     - 1.480 V
+     - 1.479 V
      - 1.920 V
    * - sg13_hv_nmos (as built)
      - 0.494 V
-     - 0.504 V
+     - 0.503 V
 
-The PMOS figures come from a hand run of benches/swing.sp on the patched
-copy; the NMOS figures from ``signoff sim signoff/ccccta.toml swing
---schematic`` at each corner. The fault pmos_follower_cascode of
-signoff/ccccta.toml makes the same patch in every ``signoff run``; in the
-run at commit d3d0015 it failed row vce_x_follower with 1.926 V at
+Both come from the netlist of commit 099c7a3. The PMOS figures are from
+hand runs of benches/swing.sp in ngspice on a copy with XMC3 replaced, with
+the corner's MOS and HBT sections and its supply and temperature set in the
+deck; the NMOS figures are from ``signoff sim signoff/ccccta.toml swing
+--schematic`` at each corner.
+
+The gate bias at 2.97 V was checked by an operating point of the same
+hand-run swing deck at IB = 40 uA and zero X current: VCASC was 2.627 V
+(ss, hbt wcs, 85 C), 2.651 V (ss, hbt wcs, 0 C) and 2.488 V (ff, hbt bcs,
+85 C), leaving 0.32 to 0.48 V for a bias source below VDD, and the
+cascode's drain stood 0.52, 0.46 and 0.64 V above its source.
+
+The fault pmos_follower_cascode of signoff/ccccta.toml makes the same
+patch in every ``signoff run``; in the run at commit d3d0015 it failed row vce_x_follower with 1.926 V at
 fast_hot_high on the extracted netlist.

@@ -96,6 +96,6 @@ The rx bench measures Rx at zero X current, as X1 and X2 run in the biquad once 
 
 The X stage is class A: an X current beyond -2·IB cuts the follower off, and V(X) then leaves V(Y). The swing bench stops at 95 % of that limit.
 
-V(X) - V(Y) at zero X current is 4 to 10 mV at tt, from the mirror errors of the loop currents. No row limits it in this cell; in the biquad the loop of CCCCTA2 absorbs it as a DC shift of node B.
+V(X) - V(Y) at zero X current is 2.7 to 9.5 mV at tt in the run of section 4, from the mirror errors of the loop currents. No row limits it in this cell; in the biquad the loop of CCCCTA2 absorbs it as a DC shift of node B.
 
 The fault pmos_follower_cascode (tests/faults/) puts back the plan's PMOS cascode on the X follower; in the run of section 4 the row vce_x_follower then failed at fast_hot_high with 1.926 V on the extracted netlist, while the other four corners stayed at or under 1.5 V, the least at 1.08 V (doc/design_review.rst, case C1).
