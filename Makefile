@@ -17,7 +17,7 @@ BENCH    ?= rx
 
 export PDK := $(KIT)
 
-.PHONY: all build netlists layouts signoff test sim update-netlists clean
+.PHONY: all build netlists layouts signoff test model sim update-netlists clean
 
 # ============================================================================
 # Everything: build and sign off every block
@@ -74,6 +74,13 @@ signoff: build
 
 test: $(VENV)/done netlists
 	$(PYTHON) -m pytest -q
+
+# ============================================================================
+# Design-equation model at the published points
+# ============================================================================
+
+model: $(VENV)/done
+	$(PYTHON) -m gurnard_sizer model
 
 # ============================================================================
 # One bench by hand: make sim BENCH=rx CORNER=tt

@@ -45,10 +45,15 @@ the cases of the second review.
      - blocker
      - -Z1 at P and -O1 into B. The template renders inverted Z copies
        (ports ZN) for ccccta_in.
-     - Not built: the macromodel check of the model (pending
-       model:macromodel) and the biquad benches' .tran from the operating
-       point (pending biquad:*). tests/test_netlist.py checks that the
-       ccccta_in variant senses its inverted copy.
+     - tests/test_model.py: test_macromodel_non_inverted_z1_shows_right_half_plane_pole
+       (ngspice .pz of the macromodel with 0.2 pF on P, a real pole at
+       +495 MHz, kept as a case),
+       test_non_inverted_z1_pole_near_505_megahertz (the same pole in the
+       model), test_macromodel_against_model and
+       test_inverted_z1_has_no_right_half_plane_pole (none with -Z1).
+       tests/test_netlist.py checks that the ccccta_in variant senses its
+       inverted copy. Not built: the biquad benches' .tran from the
+       operating point (pending biquad:*).
    * - 2
      - A class-A X1 follower driving a pair gives O1 = IS1·x/(2 + x), 1 %
        THD at 0.65 uA peak, about 23 dB of dynamic range.
@@ -56,21 +61,29 @@ the cases of the second review.
      - ccccta_in gets a translinear gain cell driven from the X1 junction.
        The template still renders ccccta_in with the pair; the gain cell
        comes with the biquad.
-     - Not built: the model test of the pair law (pending model:*) and the
-       thd bench of the biquad (pending biquad:*).
+     - tests/test_model.py: test_pair_law_reaches_one_percent_at_065_microampere
+       (0.650 uA peak at IB1 = 8.13 uA) and
+       test_gain_cell_is_linear_to_the_class_a_limit. Not built: the .dc
+       sweep of ccccta_in and the thd bench of the biquad (pending
+       biquad:*).
    * - 3
      - fo_low and fo_high read at codes 2 and 20 cannot both pass once the
        X2 path has series resistance.
      - blocker
      - Range read at codes 1 and 21.
-     - Not built: the model test over series resistance (pending model:*)
-       and the tune bench (pending biquad:*).
+     - tests/test_model.py: test_codes_2_and_20_cannot_both_pass (series
+       resistance of 1 mohm to 1 kohm, r2 of 1 and 4),
+       test_codes_1_and_21_pass and test_compression_against_review_figures
+       (9.96 at 7 ohm, 9.75 at 47 ohm). Not built: the tune bench (pending
+       biquad:*).
    * - 4
      - After the 27 C trim the supply current grows by 1.30 at the hot
        corners and passes 1 mA.
      - blocker
      - 0.72 mA target at tt, Q set through IB1 and IB3.
-     - Not built: the supply bench at every Q code (pending biquad:*).
+     - tests/test_model.py: test_supply_scale_at_the_hot_corners (1.30 at
+       slow_hot and fast_hot_low_rcmax, 0.77 mA allowed at tt). Not built:
+       the supply bench at every Q code (pending biquad:*).
    * - 5
      - The X branch saturates the follower at slow_cold_rcmin, and without
        a cascode its VCE reaches 1.6 V at fast_hot_high.
