@@ -111,7 +111,7 @@ Each figure of the model is held to a second computation by tests/test_model.py,
 | all-pass IB3 | closed form | flat \|AP\| from the nodal solution |
 | THD | DFT of the law | hand-worked square law, HD2 = a·A/2 |
 
-The macromodel is a controlled-source CCCCTA (tests/cases/macromodel/ccccta_macro.spice) with the port relations of section 2, wired as the biquad of section 2 with Cp on node P. It serves tests only and never a signed-off block. The deck tests/cases/macromodel/biquad_ac.sp runs .ac of all five outputs at nine frequencies from fo/10 to 10·fo and .pz of the circuit. The test points and the largest differences are given in the following table, from a run of tests/test_model.py's points at commit MODELCOMMIT with ngspice 45.
+The macromodel is a controlled-source CCCCTA (tests/cases/macromodel/ccccta_macro.spice) with the port relations of section 2, wired as the biquad of section 2 with Cp on node P. It serves tests only and never a signed-off block. The deck tests/cases/macromodel/biquad_ac.sp runs .ac of all five outputs at nine frequencies from fo/10 to 10·fo and .pz of the circuit. The test points and the largest differences are given in the following table, from a run of the helper run_macro of tests/test_model.py at each point, at commit 8ef5257 with ngspice 45.
 
 | point | Cp | fo (model) | Q (model) | largest \|sim - model\|/K | largest pole difference |
 |---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The differences come from the six digits that ngspice prints. The test holds the
 
 ## 7 Published points
 
-The three tables below are printed by `python -m gurnard_sizer model` at commit MODELCOMMIT. The paper's values come from its PSPICE runs with HFA3096 transistor models (section 4) and gate nothing; the tests hold the model to the equations.
+The three tables below are printed by `python -m gurnard_sizer model` at commit 8ef5257. The paper's values come from its PSPICE runs with HFA3096 transistor models (section 4) and gate nothing; the tests hold the model to the equations.
 
 The published operating point is compared first.
 
