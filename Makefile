@@ -14,10 +14,12 @@ KIT      := ihp-sg13g2
 SPICEINIT = $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit
 CORNER   ?= tt
 BENCH    ?= rx
+REPORT   ?= doc/characterisation-0.1
 
 export PDK := $(KIT)
 
-.PHONY: all build netlists layouts signoff test model sim update-netlists clean
+.PHONY: all build netlists layouts signoff test model characterise benchmark sim \
+        update-netlists clean
 
 # ============================================================================
 # Everything: build and sign off every block
@@ -81,6 +83,24 @@ test: $(VENV)/done netlists
 
 model: $(VENV)/done
 	$(PYTHON) -m gurnard_sizer model
+
+# ============================================================================
+# Characterisation of the ccccta: Rx and gm against bias
+# ============================================================================
+
+# Through the batch driver, on the schematic and on the netlist of
+# signoff extract; writes $(REPORT).md and its plot $(REPORT).svg.
+characterise: netlists layouts
+	signoff extract signoff/ccccta.toml
+	$(PYTHON) -m gurnard_sizer.characterise --extracted build/extracted/ccccta.spice \
+	    --report $(REPORT).md --plot $(REPORT).svg
+
+# ============================================================================
+# Driver throughput: batch against one process a set
+# ============================================================================
+
+benchmark: $(VENV)/done
+	$(PYTHON) benchmarks/driver_batch.py
 
 # ============================================================================
 # One bench by hand: make sim BENCH=rx CORNER=tt

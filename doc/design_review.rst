@@ -104,8 +104,14 @@ the cases of the second review.
      - A failed analysis in a batch leaves the previous plot current, so
        the next measure prints the previous set's figures.
      - major
-     - destroy all, markers and figures tagged by set.
-     - Not built: the batch driver and its tests (pending driver:*).
+     - destroy all, markers and figures tagged by set; a failed set raises
+       by corner and index, the others keep their values.
+     - tests/test_driver.py: test_bad_set_between_good_sets (a set with no
+       operating point between sets at 10 and 4 uA on the ccccta, in both
+       orders), test_bad_set_first_or_last, test_kit_nokit_fails,
+       test_missing_lib_section_fails_before_running and
+       test_missing_lib_section_fails_in_ngspice_too. Not built: the
+       optimiser's count of infeasible candidates (pending optimiser:*).
    * - 8
      - The planted sizing faults hide at tt behind the trim, and the noise
        fault hides behind a dynamic-range constraint.

@@ -38,17 +38,22 @@ class BenchError(RuntimeError):
 # Folder
 # ============================================================================
 
-def spiceinit(kit=KIT):
-    """Path of the kit's .spiceinit; an unknown kit or a missing file raises."""
+def kit_path(relative, kit=KIT):
+    """Path of a file or folder of the kit; an unknown kit or a missing path raises."""
     if kit != KIT:
         raise BenchError(f"kit '{kit}' is not served; only {KIT} is")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set")
-    path = pathlib.Path(root, kit, "libs.tech/ngspice/.spiceinit")
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
+    path = pathlib.Path(root, kit, relative)
+    if not path.exists():
+        raise BenchError(f"{path}: no such file or folder")
     return path
+
+
+def spiceinit(kit=KIT):
+    """Path of the kit's .spiceinit."""
+    return kit_path("libs.tech/ngspice/.spiceinit", kit)
 
 
 def prepare(folder, benches=None, netlists=None, kit=KIT):

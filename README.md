@@ -4,7 +4,7 @@
 
 gurnard-sizer sizes bipolar translinear analog blocks on the IHP SG13G2 kit. It models a block from its design equations, sizes it by batch ngspice runs, draws it with klayout.db and the kit's SG13_dev PCells, and signs it off after extraction. A block counts as done only when it meets its specification over corners and mismatch, is clean in DRC and LVS, and still works after extraction.
 
-The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md) and the MO-CCCCTA reference cell (doc/ccccta.md).
+The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md), the MO-CCCCTA reference cell (doc/ccccta.md), the batch ngspice driver and the cell's characterisation against bias (doc/characterisation-0.1.md).
 
 ## 2 Set-up on a fresh machine
 
@@ -32,7 +32,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## 4 Packages
 
-The Python packages come from PyPI: Jinja2 renders the netlists, NumPy finds the model's poles, klayout draws the layouts, psutil is imported by the kit's PCell library, and pytest runs the tests. All five are served there, so none is replaced. SciPy, Optuna, pymoo and spicelib are not installed yet, because no part that imports them is built yet; whether PyPI serves them is settled when that part is built.
+The Python packages come from PyPI: Jinja2 renders the netlists, NumPy finds the model's poles, klayout draws the layouts, psutil is imported by the kit's PCell library, spicelib reads the driver's raw files, Matplotlib draws the characterisation plot, and pytest runs the tests. All seven are served there, so none is replaced. SciPy, Optuna and pymoo are not installed yet, because no part that imports them is built yet; whether PyPI serves them is settled when that part is built.
 
 ## 5 Layout of the repository
 
@@ -44,7 +44,8 @@ The repository is laid out by concern, and every block has files of the same nam
 | templates/ | Jinja2 netlist templates |
 | netlist/ | generated netlists, committed; `make update-netlists` renews them |
 | benches/ | ngspice decks that `signoff` runs |
-| src/gurnard_sizer/ | design-equation model, netlist rendering, bench runs, layout generator |
+| src/gurnard_sizer/ | design-equation model, netlist rendering, bench runs, batch driver, characterisation, layout generator |
+| benchmarks/ | timing scripts, run by hand |
 | signoff/ | configurations, copies of the locked limits, the open items |
 | tests/ | pytest, with tests/cases/ (own inputs) and tests/faults/ (planted faults) |
 | doc/ | datasheets and the design review |
@@ -52,3 +53,10 @@ The repository is laid out by concern, and every block has files of the same nam
 ## 6 Working on a cell
 
 `make model` (or `python -m gurnard_sizer model` in .venv) prints the design-equation model at the reference paper's published points. `make sim BENCH=rx CORNER=tt` runs one bench on the schematic through `signoff sim`. `make build` renders the netlists to build/netlist/ and draws the layouts to build/gds/. GDS files, waveforms and extraction output are never committed.
+
+The batch driver (src/gurnard_sizer/driver.py) runs many parameter sets of one bench at the corners of a limits file. It writes one deck for each corner and worker, with the corner's .lib lines once and a loop of alterparam and reset, and runs as many ngspice processes at a time as the host has cores. A set that fails raises by its corner and index when it is read; the other sets keep their own values.
+
+| command | what it does |
+|---|---|
+| `make characterise` | Rx and gm of the ccccta against bias at every corner, on the schematic and the extracted netlist; writes doc/characterisation-0.1.md and its plot |
+| `make benchmark` | times a 100-set batch through the driver against one ngspice process a set |
