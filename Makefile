@@ -7,7 +7,9 @@
 # Settings
 # ============================================================================
 
-BLOCKS   := ccccta
+BLOCKS   := ccccta biquad
+LAYOUTS  := ccccta
+BIQUAD   := sizes/biquad.toml sizes/ccccta_in.toml sizes/ccccta_loop.toml sizes/ccccta_bp.toml
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 KIT      := ihp-sg13g2
@@ -45,19 +47,27 @@ $(VENV)/done: pyproject.toml
 
 # The committed netlist/ copies are what signoff reads; its rebuilt check
 # holds them equal to these fresh renders.
-netlists: $(BLOCKS:%=build/netlist/%.spice)
+netlists: $(BLOCKS:%=build/netlist/%.spice) build/benches/biquad_bias.inc
 
 build/netlist/%.spice: sizes/%.toml templates/*.j2 src/gurnard_sizer/netlist.py $(VENV)/done
 	$(PYTHON) -m gurnard_sizer.netlist $< $@
 
+# The biquad holds its three cells, so it follows their sizes too.
+build/netlist/biquad.spice: $(BIQUAD)
+
+# Bench bias stand-in of the biquad, from the codes in its sizes
+build/benches/biquad_bias.inc: $(BIQUAD) templates/biquad_bias.inc.j2 src/gurnard_sizer/netlist.py $(VENV)/done
+	$(PYTHON) -m gurnard_sizer.netlist --bias $< $@
+
 update-netlists: netlists
 	cp $(BLOCKS:%=build/netlist/%.spice) netlist/
+	cp build/benches/biquad_bias.inc benches/
 
 # ============================================================================
 # Layouts: drawn from the same sizes, through the fresh netlist
 # ============================================================================
 
-layouts: $(BLOCKS:%=build/gds/%.gds)
+layouts: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/ccccta.gds: build/netlist/ccccta.spice src/gurnard_sizer/*.py $(VENV)/done
 	$(PYTHON) -m gurnard_sizer.layout $< ccccta $@ \

@@ -22,6 +22,20 @@ VARIANTS = {
     "ccccta_loop": (3, 0, 1, 2),
     "ccccta_bp":   (1, 0, 1, 1),
 }
+TRANSCONDUCTORS = {
+    "ccccta":      "pair",
+    "ccccta_in":   "gain_cell",
+    "ccccta_loop": "pair",
+    "ccccta_bp":   "pair",
+}
+COPIES = {                      # port of a copy, its four devices by copy index
+    "z":          (r"Z\d*",  r"XM(P|PC|NC|N)Z(\d+)"),
+    "z_inverted": (r"ZN\d*", r"XM(N|NC|PC|P)ZN(\d+)"),
+    "o_plus":     (r"OP\d+", r"XM(P|PC|NC|N)OP(\d+)"),
+    "o_minus":    (r"ON\d+", r"XM(P|PC|NC|N)ON(\d+)"),
+}
+PAIR      = {"XMNT", "XQA", "XQB"}
+GAIN_CELL = {"XQF", "XQD", "XQO", "XMNH1", "XMNH2", "XMPG"}
 
 
 def sizes_with(tmp_path, name, counts, kit=None):
@@ -34,6 +48,18 @@ def sizes_with(tmp_path, name, counts, kit=None):
         text = re.sub(r'(?m)^kit\s*=\s*"[^"]*"', f'kit = "{kit}"', text)
     path = tmp_path / f"{name}.toml"
     path.write_text(text)
+    return path
+
+
+def stem(instance):
+    """Instance name without the _N of a repeated npn13G2 instance."""
+    return re.sub(r"_\d+$", "", instance)
+
+
+def with_instances(tmp_path, name, table):
+    """The sizes file of a variant with an [npn.instances] table appended."""
+    path = tmp_path / f"{name}.toml"
+    path.write_text((ROOT / f"sizes/{name}.toml").read_text() + f"\n[npn.instances]\n{table}\n")
     return path
 
 
@@ -70,10 +96,58 @@ def test_variant_copy_counts(tmp_path, name):
         assert len(drivers) == 2, port
 
 
-def test_inverted_variant_senses_its_inverted_copy(tmp_path):
-    text = netlist.render(sizes_with(tmp_path, "ccccta_in", VARIANTS["ccccta_in"]))
-    pair = {device[0]: device[1] for device in devices(text)}
-    assert pair["XQA"][1] == "ZN"
+@pytest.mark.parametrize("name", VARIANTS)
+def test_sizes_file_renders_its_variant(name):
+    sizes = netlist.load_sizes(ROOT / f"sizes/{name}.toml")
+    assert tuple(sizes["cell"][key] for key in netlist.COUNTS) == VARIANTS[name]
+    assert sizes["cell"]["transconductor"] == TRANSCONDUCTORS[name]
+    text = netlist.render(ROOT / f"sizes/{name}.toml")
+    ports = re.search(rf"(?m)^\.subckt {name} (.*)$", text)[1].split()
+    found = devices(text)
+    for key, count in zip(netlist.COUNTS, VARIANTS[name]):
+        port_pattern, device_pattern = COPIES[key]
+        copy_ports = [port for port in ports if re.fullmatch(port_pattern, port)]
+        assert len(copy_ports) == count, key
+        # Four devices a copy, cascodes on its port
+        copies = [(re.fullmatch(device_pattern, instance), nodes)
+                  for instance, nodes, model, parameters in found]
+        copies = [(int(match[2]), match[1], nodes) for match, nodes in copies if match]
+        indices = sorted(index for index, role, nodes in copies)
+        assert indices == sorted(list(range(1, count + 1)) * 4), key
+        for index, role, nodes in copies:
+            if role in ("PC", "NC"):
+                assert nodes[0] == copy_ports[index - 1], (key, index, role)
+    stems = {stem(device[0]) for device in found}
+    own, other = (PAIR, GAIN_CELL) if TRANSCONDUCTORS[name] == "pair" else (GAIN_CELL, PAIR)
+    assert own <= stems
+    assert not other & stems
+
+
+def test_inverted_variant_senses_its_inverted_copy():
+    # Expect the gain cell, not a pair on ZN: its loop runs through the base
+    # of XQ3, whose current 2*IB + Ix the ZN copy mirrors
+    text = netlist.render(ROOT / "sizes/ccccta_in.toml")
+    nodes = {stem(device[0]): device[1] for device in devices(text)}
+    assert nodes["XQF"][1] == nodes["XQ3"][1]
+    assert nodes["XQF"][2] == nodes["XQD"][2]
+    assert nodes["XQO"][1] == nodes["XQD"][1] == nodes["XQD"][0]
+    assert nodes["XQO"][2] == "AGND"
+    assert "XQA" not in nodes and "XQB" not in nodes
+    assert not [name for name, pins in nodes.items() if name.startswith("XQ") and pins[1] == "ZN"]
+
+
+@pytest.mark.parametrize("count", [1, 2, 32])
+def test_repeated_npn_instances(tmp_path, count):
+    single = {stem(device[0]): device[1] for device in
+              devices(netlist.render(ROOT / "sizes/ccccta_in.toml"))}
+    text = netlist.render(with_instances(tmp_path, "ccccta_in", f"gain = {count}"))
+    for role in ("XQD", "XQO"):
+        names = [instance for instance, nodes, model, parameters in devices(text)
+                 if stem(instance) == role]
+        expected = [role] if count == 1 else [f"{role}_{index}" for index in range(1, count + 1)]
+        assert names == expected
+        assert all(nodes == single[role] for instance, nodes, model, parameters
+                   in devices(text) if stem(instance) == role)
 
 
 @pytest.mark.parametrize("name", VARIANTS)
@@ -127,6 +201,23 @@ def test_missing_sizes_fails(tmp_path):
 def test_garbled_sizes_fail(tmp_path, garble, message):
     path = tmp_path / "garbled.toml"
     path.write_text(garble((ROOT / "sizes/ccccta.toml").read_text()))
+    out = tmp_path / "out.spice"
+    with pytest.raises(netlist.SizesError, match=message):
+        netlist.write(path, out)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name, table, message", [
+    ("ccccta_in",   "emitter = 2", "not an npn role"),
+    ("ccccta_loop", "gain = 2",    "not an npn role"),
+    ("ccccta_in",   "gain = 0",    "count of 1 to 32"),
+    ("ccccta_in",   "gain = 33",   "count of 1 to 32"),
+    ("ccccta_in",   "gain = 2.5",  "count of 1 to 32"),
+    ("ccccta_in",   'gain = "2"',  "count of 1 to 32"),
+    ("ccccta_in",   "gain = true", "count of 1 to 32"),
+])
+def test_bad_npn_instances_fail(tmp_path, name, table, message):
+    path = with_instances(tmp_path, name, table)
     out = tmp_path / "out.spice"
     with pytest.raises(netlist.SizesError, match=message):
         netlist.write(path, out)

@@ -27,6 +27,10 @@ COUNTS    = ("z", "z_inverted", "o_plus", "o_minus")
 NMOS_ROLES = ("bias", "tail", "mirror", "inverted", "cascode", "collector")
 PMOS_ROLES = ("x", "pair", "bias", "cascode")
 NPN_ROLES  = ("loop", "follower", "pair")
+TRANSCONDUCTORS = {             # extra roles that each transconductor needs
+    "pair":      {"npn": (), "nmos": ()},
+    "gain_cell": {"npn": ("gain",), "nmos": ("half",)},
+}
 SUFFIX    = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
@@ -82,11 +86,24 @@ def load_sizes(path):
             raise SizesError(f"{path}: [cell] {key} must be a whole count of 0 to 4")
     if cell["z"] + cell["z_inverted"] == 0:
         raise SizesError(f"{path}: the cell needs at least one Z copy for gm to sense")
-    for role in NPN_ROLES:
+    transconductor = cell.setdefault("transconductor", "pair")
+    if transconductor not in TRANSCONDUCTORS:
+        raise SizesError(f"{path}: [cell] transconductor '{transconductor}' is not one of "
+                         f"{', '.join(TRANSCONDUCTORS)}")
+    extra = TRANSCONDUCTORS[transconductor]
+    for role in NPN_ROLES + extra["npn"]:
         value = sizes.get("npn", {}).get(role)
         if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= 10:
             raise SizesError(f"{path}: [npn] {role} must be an Nx of 1 to 10")
-    for kind, roles in (("nmos", NMOS_ROLES), ("pmos", PMOS_ROLES)):
+    instances = sizes.get("npn", {}).setdefault("instances", {})
+    if not isinstance(instances, dict):
+        raise SizesError(f"{path}: [npn.instances] must be a table")
+    for role, value in instances.items():
+        if role not in NPN_ROLES + extra["npn"]:
+            raise SizesError(f"{path}: [npn.instances] {role} is not an npn role of this cell")
+        if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= 32:
+            raise SizesError(f"{path}: [npn.instances] {role} must be a count of 1 to 32")
+    for kind, roles in (("nmos", NMOS_ROLES + extra["nmos"]), ("pmos", PMOS_ROLES)):
         for role in roles:
             unit = sizes.get(kind, {}).get(role)
             where = f"{path}: [{kind}.{role}]"
@@ -129,8 +146,12 @@ def align(text):
     for line in text.splitlines():
         if line.startswith("X"):
             fields = line.split()
-            head = "".join(f"{field:<8}" for field in fields[:5])
-            line = head + " ".join(fields[5:])
+            count = next((index for index, field in enumerate(fields) if "=" in field),
+                         len(fields))
+            count = min(5, count - 1) if count > 1 else count
+            head = "".join(f"{field:<8}" if len(field) < 8 else field + " "
+                           for field in fields[:count])
+            line = head + " ".join(fields[count:])
         lines.append(line.rstrip())
     return "\n".join(lines) + "\n"
 
@@ -166,17 +187,154 @@ def render(sizes_path, template_name=None):
         sizes=sizes_name,
         template=f"templates/{template_name}",
         npn=sizes["npn"],
+        instances=lambda role: sizes["npn"]["instances"].get(role, 1),
         nmos=mos("nmos"),
         pmos=mos("pmos"),
+        transconductor=cell["transconductor"],
         **{key: cell[key] for key in COUNTS},
         **ports(cell),
     )
     return align(text)
 
 
-def write(sizes_path, out_path, template_name=None):
+# ============================================================================
+# Biquad top: cells, capacitors and their wiring
+# ============================================================================
+
+TOP_CELLS  = ("input", "loop", "band_pass")
+TOP_PORTS  = ["IIN", "ILP", "IBP", "IBR", "IHP", "IAP", "IB1", "IS1", "IB2", "IS2", "IB3", "IS3",
+              "AGND", "VCASN", "VCASP", "VCASC", "VDD", "VSS"]
+CMIM_F_UM2 = 1.5e-15            # cap_cmim area capacitance at cap_typ
+CMIM_F_UM  = 40e-18             # and its perimeter capacitance
+
+
+def load_top(path):
+    """Read and check the sizes of a top cell; raise SizesError on any fault."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: no such sizes file")
+    try:
+        sizes = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizesError(f"{path}: not readable as TOML ({error})") from error
+    cell = sizes.get("cell", {})
+    if cell.get("kit", KIT) != KIT:
+        raise SizesError(f"{path}: kit '{cell.get('kit')}' is not served; only {KIT} is")
+    for key in TOP_CELLS:
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", str(cell.get(key, ""))):
+            raise SizesError(f"{path}: [cell] {key} is missing or not a plain name")
+    capacitor = sizes.get("capacitor")
+    if not isinstance(capacitor, dict):
+        raise SizesError(f"{path}: no [capacitor] table")
+    for key in ("width", "length"):
+        length(capacitor.get(key, ""), f"{path}: [capacitor] {key}")
+    for key in ("c1_units", "c2_units", "dummies", "rows", "columns"):
+        value = capacitor.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise SizesError(f"{path}: [capacitor] {key} must be a whole count of 1 or more")
+    used = capacitor["c1_units"] + capacitor["c2_units"] + capacitor["dummies"]
+    if used != capacitor["rows"] * capacitor["columns"]:
+        raise SizesError(f"{path}: [capacitor] c1_units + c2_units + dummies must fill rows by columns")
+    return sizes
+
+
+def render_capacitors(capacitor):
+    width = length(capacitor["width"], "capacitor width")
+    height = length(capacitor["length"], "capacitor length")
+    unit = CMIM_F_UM2 * width * height * 1e12 + CMIM_F_UM * 2 * (width + height) * 1e6
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                                     undefined=jinja2.StrictUndefined, trim_blocks=False)
+    return environment.get_template("capacitors.spice.j2").render(
+        c1_units=capacitor["c1_units"], c2_units=capacitor["c2_units"], dummies=capacitor["dummies"], rows=capacitor["rows"],
+        columns=capacitor["columns"], width=micron(width), length=micron(height),
+        unit_pf=f"{unit * 1e12:.3f}", ground="VSS")
+
+
+def snubber(sizes, sizes_path):
+    """Sizes of the optional P snubber, as rendered lengths; None without one."""
+    table = sizes.get("snubber")
+    if table is None:
+        return None
+    keys = ("resistor_width", "resistor_length", "capacitor_width", "capacitor_length")
+    if not isinstance(table, dict) or set(table) != set(keys):
+        raise SizesError(f"{sizes_path}: [snubber] must hold exactly {', '.join(keys)}")
+    return {key: micron(length(table[key], f"{sizes_path}: [snubber] {key}")) for key in keys}
+
+
+def render_top(sizes_path):
+    """Netlist text of the biquad: each cell, the capacitors and the top."""
+    sizes = load_top(sizes_path)
+    cell = sizes["cell"]
+    folder = pathlib.Path(sizes_path).resolve().parent
+    cells = []
+    for key in TOP_CELLS:
+        text = render(folder / f"{cell[key]}.toml")
+        header = re.search(rf"(?m)^\.subckt (\S+)", text)
+        if not header or header[1] != cell[key]:
+            raise SizesError(f"{folder / cell[key]}.toml: names cell "
+                             f"{header[1] if header else 'none'}, not {cell[key]}")
+        cells.append(text)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    try:
+        sizes_name = pathlib.Path(sizes_path).resolve().relative_to(ROOT)
+    except ValueError:
+        sizes_name = pathlib.Path(sizes_path).name
+    text = environment.get_template("biquad.spice.j2").render(
+        name=cell.get("name", "biquad"), generator="python -m gurnard_sizer.netlist",
+        sizes=sizes_name, cells="\n".join(cells), capacitors=render_capacitors(sizes["capacitor"]),
+        ports=TOP_PORTS, snubber=snubber(sizes, sizes_path), **{key: cell[key] for key in TOP_CELLS})
+    return align(text)
+
+
+def render_bias(sizes_path):
+    """Bench bias stand-in of a top cell, from its codes and stand-in tables."""
+    sizes = load_top(sizes_path)
+    codes, stand_in = sizes.get("codes"), sizes.get("stand_in")
+    if not isinstance(codes, dict) or not isinstance(stand_in, dict):
+        raise SizesError(f"{sizes_path}: no [codes] or [stand_in] table")
+    for key in ("unit_current", "r2", "k1", "k3", "trim_low", "trim_step"):
+        value = codes.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise SizesError(f"{sizes_path}: [codes] {key} must be a number above zero")
+    for key in ("q_values", "q_factors"):
+        values = codes.get(key)
+        if (not isinstance(values, list) or len(values) != 4
+                or not all(isinstance(value, (int, float)) and value > 0 for value in values)):
+            raise SizesError(f"{sizes_path}: [codes] {key} must hold four numbers above zero")
+    ohm = stand_in.get("resistor_ohm")
+    if isinstance(ohm, bool) or not isinstance(ohm, (int, float)) or ohm <= 0:
+        raise SizesError(f"{sizes_path}: [stand_in] resistor_ohm must be a number above zero")
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    try:
+        sizes_name = pathlib.Path(sizes_path).resolve().relative_to(ROOT)
+    except ValueError:
+        sizes_name = pathlib.Path(sizes_path).name
+    return environment.get_template("biquad_bias.inc.j2").render(
+        generator="python -m gurnard_sizer.netlist --bias", sizes=sizes_name,
+        resistor_width=micron(length(stand_in.get("resistor_width", ""), "resistor width")),
+        resistor_length=micron(length(stand_in.get("resistor_length", ""), "resistor length")),
+        resistor_ohm=ohm, **codes)
+
+
+def is_top(sizes_path):
+    """True for the sizes of a top cell, which name their cells."""
+    try:
+        sizes = tomllib.loads(pathlib.Path(sizes_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError):
+        return False
+    return "input" in sizes.get("cell", {})
+
+
+def write(sizes_path, out_path, template_name=None, bias=False):
     """Render and write; nothing is written when rendering fails."""
-    text = render(sizes_path, template_name)
+    if bias:
+        text = render_bias(sizes_path)
+    elif is_top(sizes_path):
+        text = render_top(sizes_path)
+    else:
+        text = render(sizes_path, template_name)
     out_path = pathlib.Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
@@ -193,9 +351,11 @@ def main(argv=None):
     parser.add_argument("sizes")
     parser.add_argument("out")
     parser.add_argument("--template", default=None)
+    parser.add_argument("--bias", action="store_true",
+                        help="write the bench bias stand-in of a top cell")
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.sizes, arguments.out, arguments.template)
+        write(arguments.sizes, arguments.out, arguments.template, arguments.bias)
     except SizesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

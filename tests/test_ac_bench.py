@@ -1,0 +1,169 @@
+# ============================================================================
+# test_ac_bench.py
+# The biquad ac bench against a controlled-source stand-in
+# ============================================================================
+
+import math
+import re
+
+import pytest
+
+from gurnard_sizer import model, spice
+
+ROOT    = spice.ROOT
+STANDIN = ROOT / "tests/cases/standin/biquad.spice"
+
+# ============================================================================
+# Limits of the rows that ac.sp serves
+# ============================================================================
+
+FO_5MHZ  = (4.25e6, 5.75e6)     # Hz
+Q_1      = (0.8, 1.2)
+Q_4      = (3.2, 4.8)
+FO_AP_BP = 5.0                  # %, largest
+PAST     = 0.01                 # step past a limit, relative
+
+# ============================================================================
+# Stand-in
+# ============================================================================
+
+# Element values of tests/cases/standin/biquad.spice
+C_STANDIN   = 10e-12            # C1 and C2
+CP_STANDIN  = 0.001e-12
+RX3_STANDIN = 1e3
+# Rx1 after the trim search, VT/(2*IB1); it moves only CP's pole here
+RX1_STANDIN = 3.09e3
+
+
+def standin(folder, **values):
+    """A netlist folder holding the stand-in with its parameters set."""
+    text = STANDIN.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text, count=1)
+        assert count == 1, name
+    folder.mkdir(parents=True)
+    (folder / "biquad.spice").write_text(text)
+    return folder
+
+
+def run(tmp_path, name="standin", **values):
+    """Figures of ac.sp in tmp_path/run on the stand-in with its parameters set."""
+    return spice.run("ac.sp", tmp_path / "run", netlists=standin(tmp_path / name, **values))
+
+
+def known(fo=5e6, q=1.0, ap_detune=0.0):
+    """The model biquad of the stand-in at one Q code."""
+    rx2 = 1 / (2 * math.pi * fo * C_STANDIN)
+    gain = 1 / q                # gm1*Rx1
+    return model.Biquad(rx1=RX1_STANDIN, rx2=rx2, rx3=RX3_STANDIN * (1 + ap_detune),
+                        gm1=gain / RX1_STANDIN, gm2=1 / rx2, gm3=2 * gain / RX3_STANDIN,
+                        c1=C_STANDIN, c2=C_STANDIN, cp=CP_STANDIN)
+
+
+def ap_leak(crossing):
+    """ap_leak that puts the AP -180 degree point at crossing*fo."""
+    return 2 * (crossing ** 2 - 1)
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("nominal"))
+
+
+# ============================================================================
+# fo, Q and input resistance at the nominal stand-in
+# ============================================================================
+
+def test_fo_and_q_against_model(nominal):
+    code_1, code_4 = known(q=1.0), known(q=4.0)
+    assert nominal["fo_hz"] == pytest.approx(model.fo(code_1), rel=0.01)
+    assert nominal["q_q1"] == pytest.approx(model.quality(code_1), rel=0.01)
+    assert nominal["fo_q4_hz"] == pytest.approx(model.fo(code_4), rel=0.01)
+    assert nominal["q_q4"] == pytest.approx(model.quality(code_4), rel=0.01)
+
+
+def test_input_resistance_is_rx1(nominal):
+    assert nominal["zin_rx1_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+# ============================================================================
+# Unequal Q in both orders
+# ============================================================================
+
+UNEQUAL = {"a": {"q1": 0.9, "q4": 3.5}, "b": {"q1": 1.1, "q4": 4.5}}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")], ids=["a_then_b", "b_then_a"])
+def test_unequal_q_both_orders(tmp_path, order):
+    # one run folder for both, so a figure left from the first run would show
+    for name in order:
+        found = run(tmp_path, name, **UNEQUAL[name])
+        assert found["q_q1"] == pytest.approx(UNEQUAL[name]["q1"], rel=0.01)
+        assert found["q_q4"] == pytest.approx(UNEQUAL[name]["q4"], rel=0.01)
+
+
+# ============================================================================
+# Just past each limit
+# ============================================================================
+
+# side: +1 above the limit, -1 under it
+PAST_LIMITS = {
+    #                parameter  value                     figure    limit       side
+    "fo_5mhz_low":  ("fo",      FO_5MHZ[0] * (1 - PAST),  "fo_hz",  FO_5MHZ[0], -1),
+    "fo_5mhz_high": ("fo",      FO_5MHZ[1] * (1 + PAST),  "fo_hz",  FO_5MHZ[1], +1),
+    "q_1_low":      ("q1",      Q_1[0] * (1 - PAST),      "q_q1",   Q_1[0],     -1),
+    "q_1_high":     ("q1",      Q_1[1] * (1 + PAST),      "q_q1",   Q_1[1],     +1),
+    "q_4_low":      ("q4",      Q_4[0] * (1 - PAST),      "q_q4",   Q_4[0],     -1),
+    "q_4_high":     ("q4",      Q_4[1] * (1 + PAST),      "q_q4",   Q_4[1],     +1),
+}
+
+
+@pytest.mark.parametrize("case", PAST_LIMITS)
+def test_just_past_a_limit(tmp_path, case):
+    parameter, value, figure, limit, side = PAST_LIMITS[case]
+    found = run(tmp_path, **{parameter: value})
+    assert found[figure] == pytest.approx(value, rel=0.01)
+    assert side * (found[figure] - limit) > 0
+
+
+@pytest.mark.parametrize("sense", [+1, -1], ids=["above_fo", "below_fo"])
+def test_ap_crossing_just_past_fo_ap_bp(tmp_path, sense):
+    # move the AP zeros by an LP leak: the AP condition alone cannot (test below)
+    past = FO_AP_BP * (1 + PAST)
+    found = run(tmp_path, ap_leak=ap_leak(1 + sense * past / 100))
+    assert found["fo_ap_bp_pct"] == pytest.approx(past, rel=0.01)
+    assert found["fo_ap_bp_pct"] > FO_AP_BP
+
+
+def test_ap_condition_off_keeps_the_crossing_at_fo(tmp_path):
+    # IS3*IB1 = 2*IS1*IB3 missed by 20 %: only the BP gain shows it
+    biquad = known(ap_detune=0.2)
+    assert model.allpass_error(biquad) == pytest.approx(0.2, rel=1e-9)
+    found = run(tmp_path, ap_detune=0.2)
+    assert found["fo_ap_bp_pct"] < 0.1
+    assert found["bp_gain"] == pytest.approx(model.passband_gain(biquad, "bp"), rel=0.01)
+
+
+# ============================================================================
+# Wrong sense, missing or garbled input fails
+# ============================================================================
+
+def test_inverted_ap_fails(tmp_path):
+    with pytest.raises(spice.BenchError, match="ap_sense"):
+        run(tmp_path, ap_sign=-1)
+
+
+def test_missing_netlist_fails(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    with pytest.raises(spice.BenchError, match="include file"):
+        spice.run("ac.sp", tmp_path / "run", netlists=empty)
+
+
+def test_truncated_netlist_fails(tmp_path):
+    folder = standin(tmp_path / "standin")
+    path = folder / "biquad.spice"
+    text = path.read_text()
+    path.write_text(text[:text.index("* CCCCTA2")])
+    with pytest.raises(spice.BenchError, match=r"\.ends"):
+        spice.run("ac.sp", tmp_path / "run", netlists=folder)
