@@ -15,6 +15,7 @@ PYTHON   := $(VENV)/bin/python
 KIT      := ihp-sg13g2
 SPICEINIT = $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit
 CORNER   ?= tt
+BLOCK    ?= ccccta
 BENCH    ?= rx
 REPORT   ?= doc/characterisation-0.1
 
@@ -113,13 +114,13 @@ benchmark: $(VENV)/done
 	$(PYTHON) benchmarks/driver_batch.py
 
 # ============================================================================
-# One bench by hand: make sim BENCH=rx CORNER=tt
+# One bench by hand: make sim BLOCK=biquad BENCH=ac CORNER=tt
 # ============================================================================
 
 # On the committed schematic; signoff sim supplies the corner's models and
 # temperature, and its run folder holds the deck and the log.
 sim: netlists
-	signoff sim signoff/ccccta.toml $(BENCH) --corner $(CORNER) --schematic
+	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER) --schematic
 
 # ============================================================================
 # Clean
