@@ -129,12 +129,15 @@ def sensed(elements):
 
 
 def node_map(text):
-    """(cell, port class) pairs on each node of the top."""
+    """(cell, port class) pairs on each node of the top; kit devices left out."""
     found, outside = subcircuits(text)
     top_ports, elements = found["biquad"]
     held = collections.defaultdict(list)
     for words in elements:
         name, nodes, model, parameters = instance(words)
+        # Skip the P snubber: its own tests below hold its nodes
+        if model in KIT_DEVICES and name in {"XRSN", "XCSN"}:
+            continue
         assert model in found, name
         cell_ports, cell_elements = found[model]
         assert len(nodes) == len(cell_ports), name

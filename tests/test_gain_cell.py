@@ -113,9 +113,9 @@ def test_small_signal_gain_is_is_over_four_ib(found):
 # Linearity to 90 % of the class-A limit
 # ============================================================================
 
-@pytest.mark.xfail(strict=True, reason="1.20 % of gain*Ix at -90 % of 2*IB (0.98 % at -80 %, "
-                                       "-0.67 % at +90 %): the XQD over XQF current ratio "
-                                       "moves 1.8 % over the sweep")
+@pytest.mark.xfail(strict=True, reason="1.40 % of gain*Ix at -90 % of 2*IB (1.15 % at -80 %, "
+                                       "-0.86 % at +90 %): listed as tests:gain_cell_linearity "
+                                       "in signoff/pending")
 def test_linear_law_holds_to_ninety_percent(found):
     print()
     print(table(found))
