@@ -52,20 +52,27 @@ the cases of the second review.
        model), test_macromodel_against_model and
        test_inverted_z1_has_no_right_half_plane_pole (none with -Z1).
        tests/test_netlist.py checks that the ccccta_in variant senses its
-       inverted copy. Not built: the biquad benches' .tran from the
-       operating point (pending biquad:*).
+       inverted copy, and tests/test_biquad_netlist.py that -Z1 sits at P.
+       On the core: row zin_rx1 of signoff/biquad.toml (Re V(P)/I(IIN)
+       over Rx1, 1.000 to 1.057 at the five corners, doc/biquad.md
+       section 5), tests/test_ac_bench.py: test_input_resistance_is_rx1,
+       and the .tran after a 10 nA pulse in benches/ac.sp, which fails the
+       run when P moves by more than 1 mV.
    * - 2
      - A class-A X1 follower driving a pair gives O1 = IS1·x/(2 + x), 1 %
        THD at 0.65 uA peak, about 23 dB of dynamic range.
      - blocker
-     - ccccta_in gets a translinear gain cell driven from the X1 junction.
-       The template still renders ccccta_in with the pair; the gain cell
-       comes with the biquad.
+     - ccccta_in has a translinear gain cell driven from the X1 junction
+       in place of the pair.
      - tests/test_model.py: test_pair_law_reaches_one_percent_at_065_microampere
        (0.650 uA peak at IB1 = 8.13 uA) and
-       test_gain_cell_is_linear_to_the_class_a_limit. Not built: the .dc
-       sweep of ccccta_in and the thd bench of the biquad (pending
-       biquad:*).
+       test_gain_cell_is_linear_to_the_class_a_limit.
+       tests/test_gain_cell.py: the .dc sweep of ccccta_in (benches/gain_cell.sp)
+       against the linear law and the pair law. The gain cell leaves its
+       tangent by 1.40 % at -90 % of the class-A limit against 1 %, a
+       listed miss (tests:gain_cell_linearity); the pair law leaves it by
+       81 %. Not built: the thd bench of the biquad (pending
+       biquad:spec:dr_lp).
    * - 3
      - fo_low and fo_high read at codes 2 and 20 cannot both pass once the
        X2 path has series resistance.
@@ -75,7 +82,7 @@ the cases of the second review.
        resistance of 1 mohm to 1 kohm, r2 of 1 and 4),
        test_codes_1_and_21_pass and test_compression_against_review_figures
        (9.96 at 7 ohm, 9.75 at 47 ohm). Not built: the tune bench (pending
-       biquad:*).
+       biquad:spec:fo_low and biquad:spec:fo_high).
    * - 4
      - After the 27 C trim the supply current grows by 1.30 at the hot
        corners and passes 1 mA.
@@ -83,7 +90,7 @@ the cases of the second review.
      - 0.72 mA target at tt, Q set through IB1 and IB3.
      - tests/test_model.py: test_supply_scale_at_the_hot_corners (1.30 at
        slow_hot and fast_hot_low_rcmax, 0.77 mA allowed at tt). Not built:
-       the supply bench at every Q code (pending biquad:*).
+       the supply bench at every Q code (pending biquad:spec:idd_10mhz).
    * - 5
      - The X branch saturates the follower at slow_cold_rcmin, and without
        a cascode its VCE reaches 1.6 V at fast_hot_high.
@@ -94,7 +101,7 @@ the cases of the second review.
        ``signoff run signoff/ccccta.toml`` (rows vce_max and
        vce_x_follower) prints the lowest and highest VCE of every
        npn13G2 at the largest bias. Codes 1 and 21 belong to the biquad
-       (pending biquad:*).
+       (pending biquad:spec:vce_max).
    * - 6
      - CI on two cores needs 200 core-minutes against 120.
      - blocker
@@ -117,25 +124,33 @@ the cases of the second review.
        fault hides behind a dynamic-range constraint.
      - major
      - Catches expected at q_1 and at fo_5mhz at the bcs corners.
-     - Not built: the biquad's faults (pending biquad:*).
+     - The fault "C1 halved" (tests/faults/c1_halved.patch, ten of C1's
+       units moved to the dummy ring) must fail q_1 in
+       ``signoff run signoff/biquad.toml``; it did. Not built: the other
+       faults (listed in signoff/pending).
    * - 9
      - Q excess phase was doubled, and a 1 GHz mirror pole is out of reach.
      - minor
      - Q/(1 - Q·φ), mirror poles above 250 MHz.
-     - Not built: the ac bench at Q = 4 and the .pz of ccccta_loop
-       (pending biquad:*).
+     - Row q_4 of signoff/biquad.toml: q_q4 from the BP -3 dB points in
+       benches/ac.sp, 3.76 to 4.60 at the five corners, with IB1 and IB3
+       at 0.93 of their law at the Q = 4 code (q_factors in
+       sizes/biquad.toml) against the excess phase that lifts Q there
+       (doc/biquad.md, section 4.3). tests/test_ac_bench.py holds the
+       measurement to the macromodel. Not built: the .pz of ccccta_loop.
    * - 10
      - A 7 by 7 capacitor array holds 25 units where 40 are needed.
      - minor
      - 5 by 8 core in a 7 by 10 array.
-     - Not built: the layout test of the capacitor array (pending
-       biquad:*).
+     - tests/test_biquad_netlist.py: test_capacitor_units (20 units each,
+       30 dummies, 7 by 10). Not built: the layout test of the capacitor
+       array (listed in signoff/pending).
    * - 11
      - The dynamic-range row divided LP input amplitude by LP output
        noise, 6 dB high at an LP gain of 0.5.
      - minor
      - LP output amplitude over LP output noise.
-     - Not built: the thd and noise benches (pending biquad:*).
+     - Not built: the thd and noise benches (pending biquad:spec:dr_lp).
    * - C1
      - The PMOS cascode between the X follower and its mirror diode has
        its source pinned by the diode, so at 3.63 V it sits in triode and
@@ -167,8 +182,8 @@ the cases of the second review.
      - Rule for the bias cell's startup bench: start fully discharged and
        ramp VDD in 1 us, 10 us and 1 ms at every corner; fail when the
        PTAT current does not reach its final value on any ramp.
-     - Not built: the bias cell and its startup bench (pending biquad:*
-       carries the rule).
+     - Not built: the bias cell and its startup bench (pending
+       biquad:spec:startup carries the rule).
 
 3 Case C1 in simulation
 =======================

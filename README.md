@@ -4,7 +4,7 @@
 
 gurnard-sizer sizes bipolar translinear analog blocks on the IHP SG13G2 kit. It models a block from its design equations, sizes it by batch ngspice runs, draws it with klayout.db and the kit's SG13_dev PCells, and signs it off after extraction. A block counts as done only when it meets its specification over corners and mismatch, is clean in DRC and LVS, and still works after extraction.
 
-The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md), the MO-CCCCTA reference cell (doc/ccccta.md), the batch ngspice driver and the cell's characterisation against bias (doc/characterisation-0.1.md).
+The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md), the MO-CCCCTA reference cell (doc/ccccta.md), the batch ngspice driver and the cell's characterisation against bias (doc/characterisation-0.1.md). Release 0.2 is under way: the biquad core stands on the schematic, with its three CCCCTA variants, its capacitors, a bench bias stand-in and the ac bench (doc/biquad.md). Its bias cell and layout are not built yet.
 
 ## 2 Set-up on a fresh machine
 
@@ -15,7 +15,7 @@ Two commands are needed, from the project's root.
 | `make` | builds every netlist and layout and signs off every block |
 | `make test` | runs the tests |
 
-Both make a Python environment in .venv on first use and install the package into it with its Python packages. CI runs `.ci/run`, which also installs the Debian packages that it needs where they are missing, runs `make test` and `signoff run` for each block, and prints the open items.
+Both make a Python environment in .venv on first use and install the package into it with its Python packages. CI runs `.ci/run`, which also installs the Debian packages that it needs where they are missing, runs `make test` and `signoff run` for each block (signoff/ccccta.toml, then signoff/biquad.toml), prints the time of each step, and prints the open items.
 
 ## 3 Tools the project needs
 
@@ -52,7 +52,7 @@ The repository is laid out by concern, and every block has files of the same nam
 
 ## 6 Working on a cell
 
-`make model` (or `python -m gurnard_sizer model` in .venv) prints the design-equation model at the reference paper's published points. `make sim BENCH=rx CORNER=tt` runs one bench on the schematic through `signoff sim`. `make build` renders the netlists to build/netlist/ and draws the layouts to build/gds/. GDS files, waveforms and extraction output are never committed.
+`make model` (or `python -m gurnard_sizer model` in .venv) prints the design-equation model at the reference paper's published points. `make sim BENCH=rx CORNER=tt` runs one bench on the schematic through `signoff sim`; `make sim BLOCK=biquad BENCH=ac CORNER=slow_hot` runs one of the biquad's. `make build` renders the netlists to build/netlist/ and draws the layouts to build/gds/. GDS files, waveforms and extraction output are never committed.
 
 The batch driver (src/gurnard_sizer/driver.py) runs many parameter sets of one bench at the corners of a limits file. It writes one deck for each corner and worker, with the corner's .lib lines once and a loop of alterparam and reset, and runs as many ngspice processes at a time as the host has cores. A set that fails raises by its corner and index when it is read; the other sets keep their own values.
 

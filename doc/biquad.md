@@ -2,9 +2,9 @@
 
 ## 1 Description
 
-biquad is the current-mode universal biquad of the reference paper "Universal Current-Controlled Current-Mode Biquad Filter Employing MO-CCCCTAs and Grounded Capacitors" (section 2), with the node map of the architecture (section 1). It holds three MO-CCCCTA variants and two grounded 10 pF capacitors. This release has the core on the schematic; the bias cell and the layout come later, and until then the benches feed the bias pins from a stand-in (section 7).
+biquad is the current-mode universal biquad of the reference paper "Universal Current-Controlled Current-Mode Biquad Filter Employing MO-CCCCTAs and Grounded Capacitors" (section 2), with the node map of the architecture (section 1). It holds three MO-CCCCTA variants and two grounded 10 pF capacitors. This release has the core on the schematic. The bias cell and the layout come later, and until then the benches feed the bias pins from a stand-in (section 7).
 
-The three cells are rendered from one template, templates/ccccta.spice.j2, with the copy counts of the architecture (section 4.1). Their roles are listed in the following table.
+The three cells are rendered from one template, templates/ccccta.spice.j2, with the copy counts of the architecture (section 4.1). Their places in the core are listed in the following table.
 
 | instance | cell | Y | X | copies | role |
 |---|---|---|---|---|---|
@@ -12,13 +12,13 @@ The three cells are rendered from one template, templates/ccccta.spice.j2, with 
 | XLOOP | ccccta_loop | B | AGND | Z at A (sensed); Z copies at P and N3; +O to HP; -O to B and LP | integrator loop |
 | XBP | ccccta_bp | AGND | N3 | Z at N3 (sensed); +O to AP; -O to BP | band-pass and all-pass |
 
-ccccta_in has no transconductor pair. In its place a translinear gain cell reads the X1 junction, so O1 = IS1/(4·IB1)·Ix1, linear up to the class-A limit of the X stage (review finding 2). Its Z copy is inverted, so P sees +Rx1 and the loop through P stays stable (review finding 1). The gain cell's tests and figures are in section 6.3.
+ccccta_in has no transconductor pair. In its place a translinear gain cell reads the X1 junction, so O1 = IS1/(4·IB1)·Ix1, linear up to the class-A limit of the X stage (review finding 2). Its Z copy is inverted, so P sees +Rx1 and the loop through P stays stable (review finding 1).
 
-C1 (node B) and C2 (node A) are 20 cap_cmim units each of 18.2 um square, 0.4998 pF a unit at cap_typ, in the subcircuit capacitors. The 30 dummy units of the 7 by 10 array are tied to VSS on both plates, as the layout will tie them (architecture, section 4.3).
+C1 (node B) and C2 (node A) are 20 cap_cmim units each, 18.2 um square and 0.4998 pF a unit at cap_typ, in the subcircuit capacitors. The 30 dummy units of the 7 by 10 array have both plates on VSS, as the layout will tie them (architecture, section 4.3).
 
 A snubber of rppd (2 um by 7.6 um, about 1 kohm) and cap_cmim (16 um square, about 0.39 pF) runs from P to VSS. It damps the loop through P above 100 MHz, where the inverted Z1 copy lags past 90 degrees (section 4.2).
 
-Sizes are in sizes/biquad.toml and sizes/ccccta_in.toml, ccccta_loop.toml and ccccta_bp.toml. `make update-netlists` renders netlist/biquad.spice from them and benches/biquad_bias.inc from the codes. No m= stands on a project cell; repeated devices are repeated instances.
+The sizes are in sizes/biquad.toml and in sizes/ccccta_in.toml, ccccta_loop.toml and ccccta_bp.toml. `make update-netlists` renders netlist/biquad.spice from them, and benches/biquad_bias.inc from the codes. No project cell carries m=.
 
 ## 2 Ports
 
@@ -32,10 +32,10 @@ The ports of the top cell are listed in the following table, in subcircuit order
 | IBR | current output | BR = +O1 |
 | IHP | current output | HP = +O1 + +O2 |
 | IAP | current output | AP = +O1 + +O3 |
-| IB1, IS1 | bias current in | XIN's IB and IS, sunk by sg13_hv_nmos diodes |
-| IB2, IS2 | bias current in | XLOOP's IB and IS |
-| IB3, IS3 | bias current in | XBP's IB and IS |
-| AGND | analog ground | about 1.1 V; X1, X2 and Y3 |
+| IB1, IS1 | bias current in | IB and IS of XIN, each sunk by an sg13_hv_nmos diode |
+| IB2, IS2 | bias current in | IB and IS of XLOOP |
+| IB3, IS3 | bias current in | IB and IS of XBP |
+| AGND | analog ground | about 1.1 V, on X1, X2 and Y3 |
 | VCASN, VCASP, VCASC | bias voltage | cascode gates, as in the ccccta datasheet (section 2) |
 | VDD, VSS | supply | 3.3 V nominal |
 
@@ -45,21 +45,161 @@ The bias pins leave the top when the bias cell joins it.
 
 ### 3.1 Corners
 
-The rows are met at the five corners of the specification, given in the following table.
+The rows are measured at the five corners of the specification, given in the following table.
 
-| corner | MOS | hbt, res, cap | VDD | temperature |
-|---|---|---|---|---|
-| tt | tt | typ | 3.3 V | 27 C |
-| slow_hot | ss | wcs | 2.97 V | 85 C |
-| fast_hot_high | ff | bcs | 3.63 V | 85 C |
-| slow_cold_rcmin | ss | hbt wcs, res and cap bcs | 2.97 V | 0 C |
-| fast_hot_low_rcmax | ff | hbt bcs, res and cap wcs | 2.97 V | 85 C |
+| corner | MOS | hbt | res, cap | VDD | temperature |
+|---|---|---|---|---|---|
+| tt | tt | typ | typ | 3.3 V | 27 C |
+| slow_hot | ss | wcs | wcs | 2.97 V | 85 C |
+| fast_hot_high | ff | bcs | bcs | 3.63 V | 85 C |
+| slow_cold_rcmin | ss | wcs | bcs | 2.97 V | 0 C |
+| fast_hot_low_rcmax | ff | bcs | wcs | 2.97 V | 85 C |
 
 ### 3.2 Code currents
 
-The codes follow the architecture (section 3) and doc/model.md (section 4), with r2 = 4, k1 = 3 and k3 = 1. The currents at the 5 MHz code (N = 10) and 27 C, trim at the middle code, are given in the following table.
+The codes follow the architecture (section 3) and the model datasheet (section 4), with r2 = 4, k1 = 3 and k3 = 1. At the Q = 4 code, IB1 and IB3 run at 0.93 of their law (section 4.3). The currents at the 5 MHz code (N = 10), 27 C and the middle trim code are given in the following table, in uA.
 
 | current | Q = 0.5 | Q = 1 | Q = 2 | Q = 4 |
 |---|---|---|---|---|
-| Iu | 0.8126 uA | 0.8126 uA | 0.8126 uA | 0.8126 uA |
-| IS2, IB2 | 32.5, 4.06 uA... | | | |
+| IB2 | 4.063 | 4.063 | 4.063 | 4.063 |
+| IS2 | 16.25 | 16.25 | 16.25 | 16.25 |
+| IS1 | 24.38 | 24.38 | 24.38 | 24.38 |
+| IB1 | 3.047 | 6.095 | 12.19 | 22.67 |
+| IS3 | 8.126 | 8.126 | 8.126 | 8.126 |
+| IB3 | 0.508 | 1.016 | 2.031 | 3.779 |
+
+By hand, fo = sqrt(IS2·IB2)/(2π·VT·C) = 8.126 uA/(2π × 25.865 mV × 9.996 pF) = 5.002 MHz at this point.
+
+## 4 Design choices
+
+### 4.1 Excess phase and the AP crossing
+
+Q = 4 within 20 % and the AP crossing within 5 % of the BP peak are the rows most at risk from excess phase. Any lag θ common to the loop moves the AP -180 degree crossing below fo by about θ/(4·Q) of fo, since the all-pass phase falls by 4·Q radians for each relative unit of frequency at fo. A crossing 4.4 % low at Q = 1 is a lag of about 10 degrees at 5 MHz.
+
+The largest lag is the input path. The current into P reaches X1 through 1/(1 + s·CP·Rx1), where CP is the capacitance on P, and Rx1 = VT/(2·IB1) is 2.1 kohm at the Q = 1 code. The choices below shorten it.
+
+- Small MOS devices. The mirrors and cascodes are 0.5 um long and 2 um to 4 um wide a finger (sizes/ccccta_*.toml), against 0.5 um to 1 um long and 10 um to 40 um wide in the first sizes. The first sizes gave q_q4 = 13.3 at tt, and P latched at the Q = 4 code.
+- k1 = 3 in place of the plan's 2. It runs ccccta_in at 1.5 times the current, so Rx1 and its mirror poles are 1.5 times faster. IB1 of the Q code follows IS1, so Q does not change.
+- The snubber of section 1, which damps the loop through P at the Q = 4 code, where IB1 is largest and that loop fastest.
+
+### 4.2 Study of k1 and the snubber
+
+The variants were compared with hand runs of a copy of benches/ac.sp on variant sizes, at the five corners, before this release's netlist was rendered. In those runs the X follower and the gain cell were four repeated single-emitter devices each (section 4.4); on the final sizes they gave the same fo, Q and crossing at tt to 0.3 %. The W variants run IB1 and IB3 at 0.93 of their law at the Q = 4 code (section 4.3). The results are given in the following table, with the AP crossing at the corners where it was largest. "Latches" means that P moved by more than 1 mV after the 10 nA pulse at the Q = 4 code.
+
+| variant | k1 | snubber | fo_ap_bp | P after the pulse |
+|---|---|---|---|---|
+| V8 | 2 | 1 kohm, 0.30 pF | 5.28 % at slow_cold_rcmin | latches at fast_hot_high (50 mV) and slow_cold_rcmin (22 mV) |
+| V13 | 2 | 1 kohm, 0.40 pF | 5.47 % at fast_hot_high, 5.79 % at slow_cold_rcmin | settles |
+| V14 | 2 | 1 kohm, 0.35 pF | 5.26 % and 5.58 % at the same two | settles |
+| V15 | 2 | 1.5 kohm, 0.35 pF | as V14 | settles |
+| V16 | 3 | 1 kohm, 0.30 pF | 4.12 % and 4.48 % at the same two | latches (9 mV and 16 mV) |
+| W1 (chosen) | 3 | 1 kohm, 0.40 pF | 4.81 % at slow_cold_rcmin | settles |
+| W2 | 3 | 0.7 kohm, 0.40 pF | as W1 | settles |
+| W3 | 3 | 1 kohm, 0.50 pF | 4.82 % and 5.16 % at the same two | settles |
+| W4 | 4 | 1 kohm, 0.40 pF | 3.89 % at fast_hot_high; other corners not kept | settles |
+
+The snubber capacitor trades the crossing against settling: 0.30 pF latches and 0.50 pF moves the crossing past 5 %. The resistor matters little from 0.7 to 1.5 kohm. k1 = 4 gains about another 0.5 % on the crossing at fast_hot_high, but it costs supply current (section 4.3).
+
+### 4.3 Supply current and the Q = 4 factor
+
+The VDD current at fo code 20, trim code 8 and tt was read from hand runs of the same copy, stand-in currents included. It is given in the following table, in uA.
+
+| k1 | Q = 0.5 | Q = 1 | Q = 2 | Q = 4 |
+|---|---|---|---|---|
+| 2 | 311 | 340 | 399 | 502 |
+| 3 | 373 | 415 | 500 | 647 |
+| 4 | 435 | 489 | 600 | 793 |
+
+The hot corners draw 1.3 to 1.43 times the current at tt in those runs. k1 = 3 then stays near 840 to 930 uA against the 1 mA row, and k1 = 4 would exceed it. The supply bench of the next release measures the row.
+
+Excess phase lifts Q at the Q = 4 code: with IB1 and IB3 at their law, q_q4 read 4.76 at tt with k1 = 2. The codes run IB1 and IB3 at 0.93 of their law at that code (q_factors in sizes/biquad.toml), which gave 4.35 with k1 = 2 and gives 4.25 now.
+
+### 4.4 One four-emitter device for the follower and the gain cell
+
+The X follower and the gain cell of ccccta_in are one npn13G2 of four emitters each (Nx = 4). Four repeated single-emitter devices gave the same figures at tt: fo_ap_bp 4.358 % against 4.348 %, q_q4 4.253 against 4.252, in a hand run of signoff's tt deck on each netlist. But the operating point failed with them: in benches/gain_cell.sp at its first point, and in the first op of benches/ac.sp at tt. ngspice reported NaN in the self-heating node of the kit's npn13G2, and every node went to NaN. With self-heating off (selft=0) the gain-cell bench converged on the same netlist. The kit's device keeps its self-heating here, so the parallel devices were merged.
+
+## 5 Results on the schematic
+
+The figures below are from `signoff run signoff/biquad.toml` at commit c806761, on netlist/biquad.spice with the bench bias stand-in. The run ended in SIGNOFF OPEN. Every row that it measured is listed in signoff/pending, because there is no layout yet and the stand-in holds the bias pins.
+
+### 5.1 fo, Q and the AP crossing at each corner
+
+The ac bench's figures at each corner are given in the following table.
+
+| figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|---|
+| trim code | | 8 | 15 | 2 | 2 | 15 |
+| fo, MHz | 4.25 to 5.75 | 4.982 | 4.808 | 5.039 | 5.081 | 4.894 |
+| Q at the Q = 1 code | 0.8 to 1.2 | 0.980 | 1.052 | 0.987 | 0.993 | 1.034 |
+| Q at the Q = 4 code | 3.2 to 4.8 | 4.252 | 3.761 | 4.046 | 4.596 | 3.831 |
+| fo at the Q = 4 code, MHz | | 4.790 | 4.642 | 4.844 | 4.857 | 4.735 |
+| AP crossing against BP peak, % | at most 5 | 4.35 | 4.05 | 4.44 | 4.79 | 3.82 |
+| AP gain at fo over its gain at fo/10 | | 0.940 | 1.008 | 0.954 | 0.972 | 0.995 |
+| untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 4.840 | 3.894 | 5.914 | 5.973 | 3.964 |
+| Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 1.000 | 1.057 | 1.004 | 1.006 | 1.037 |
+| largest V(P) move after the pulse, V | under 1e-3 | 1.7e-8 | 8.0e-8 | 1.5e-8 | 2.4e-8 | 1.1e-8 |
+
+fo_5mhz, q_1, q_4, fo_ap_bp and zin_rx1 are met on the schematic at every corner. The crossing's margin is least at slow_cold_rcmin, 0.21 % of fo. The trim reaches code 15, its top, at slow_hot and fast_hot_low_rcmax, and code 2 at the two corners with bcs passives; the search tries codes 1 to 15 and never returns code 0.
+
+### 5.2 Pass-band gains
+
+The real part of each output at its pass band, Q = 1 code, is given in the following table. LP, BR and AP are read at fo/10, HP at 10·fo and BP at its peak.
+
+| output | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| LP | 1.029 | 0.966 | 1.031 | 1.016 | 0.984 |
+| BP | 0.972 | 1.016 | 0.991 | 0.984 | 1.009 |
+| BR | 1.133 | 1.099 | 1.146 | 1.120 | 1.100 |
+| HP | 1.302 | 1.241 | 1.338 | 1.317 | 1.231 |
+| AP | 1.121 | 1.086 | 1.135 | 1.109 | 1.088 |
+
+Every gain is positive, as the model's transfer functions give. BR, HP and AP pass through the gain cell, whose gain runs 7 % above IS1/(4·IB1) (section 6.3). HP at 10·fo reads 12 % to 18 % above BR; its cause is not studied yet, and no row holds it.
+
+### 5.3 Mismatch
+
+The ten seeded mismatch samples at tt are given in the following table.
+
+| sample | trim code | Q at Q = 1 | Q at Q = 4 | AP crossing, % | AP gain at fo |
+|---|---|---|---|---|---|
+| 1 | 8 | 0.700 | 2.669 | 6.02 | 0.591 |
+| 2 | 10 | 0.966 | 4.032 | 4.20 | 0.806 |
+| 3 | 7 | 0.975 | 4.179 | 4.31 | 0.882 |
+| 4 | 8 | 0.756 | 3.354 | 5.92 | 0.820 |
+| 5 | 9 | 0.971 | 4.115 | 4.54 | 1.009 |
+| 6 | 9 | 1.028 | 4.573 | 4.03 | 0.990 |
+| 7 | 9 | 0.748 | 3.102 | 5.61 | 0.787 |
+| 8 | 11 | 1.420 | 6.529 | 2.92 | 1.423 |
+| 9 | 8 | 0.874 | 3.924 | 4.75 | 1.119 |
+| 10 | 8 | 1.112 | 5.373 | 3.90 | 1.057 |
+
+q_4_mismatch is missed: 4 of the 10 samples lie outside 3.2 to 4.8 (section 6.1).
+
+## 6 Misses and their causes
+
+### 6.1 Q under mismatch
+
+Q moves with the whole gain of the damping path. By the model's sensitivities (model datasheet, section 3.5), Q moves to the first power with gm1·Rx1, α1, β1 and the loop copy γ-1. In ccccta_in, gm1·Rx1 is the gain cell's IS1/(4·IB1), set by a translinear loop of npn13G2 devices, and the ratios are MOS mirrors of 0.5 um length.
+
+Both kinds of device mismatch were run alone, on a copy of signoff's tt sample deck with the other kind's .lib lines at their typical section, at seeds 1 to 4. npn13G2 mismatch alone gave q_q4 of 2.86, 5.71, 4.22 and 4.08; MOS, resistor and capacitor mismatch alone gave 4.31, 4.68, 5.22 and 4.54. The kit draws each npn13G2's area with 10 % sigma whatever its emitter count (the mismatch .lib of the hbt models), so larger devices do not help; only more independent devices in each position average it down. The MOS part falls with gate area, which the excess phase of section 4 holds small. Meeting the row needs both, and is the next sizing task. The row stays in signoff/pending with its figure.
+
+The same samples move the AP crossing from 2.9 % to 6.0 % and the AP gain at fo from 0.59 to 1.42, since the all-pass condition holds through the same ratios. No row measures the crossing under mismatch.
+
+### 6.2 Untrimmed fo (stretch)
+
+The stretch row fo_untrimmed is missed at four corners: 3.89 MHz at slow_hot to 5.97 MHz at slow_cold_rcmin. This is the passives' spread that the trim takes out (architecture, section 3); the trimmed fo meets its row everywhere.
+
+### 6.3 Gain-cell linearity
+
+tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-A limit 2·IB at the 5 MHz and Q = 1 codes. The output leaves its tangent at Ix = 0 by 1.40 % at -90 %, 1.15 % at -80 % and -0.86 % at +90 %, against 1 %. The pair law of review finding 2 leaves it by 81 % at -90 % over the same sweep. The small-signal gain is 1.070 against IS/(4·IB) = 1.001, and the output at Ix = 0 is 1.12 uA. The case stays in as a listed miss (tests:gain_cell_linearity).
+
+## 7 Bench bias stand-in
+
+benches/biquad_bias.inc stands for the bias cell in the benches only (architecture, section 7.3). An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, which then follows the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code and trim ratios, and diode-connected replicas at 2·IB2 set the cascode gates. AGND is an ideal 1.1 V source. Every row measured with it stays in signoff/pending until the bias cell replaces it.
+
+benches/ac.sp first searches the trim at 27 C and 3.3 V at the 5 MHz and Q = 1 codes: a 4-step successive approximation keeps the code whose fo lies closest to 5 MHz. It then returns to the corner's temperature and supply for every figure.
+
+## 8 Checks of the bench
+
+tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, an AP output of the wrong sense, and a missing or truncated netlist. It also holds Re V(P)/I(IIN) to +Rx1 (review finding 1).
+
+tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to the hand value of section 3.2 within 20 %. The bench gives 4.840 MHz against 5.002 MHz, 3.2 % low. The same test shows that a factor of 2 in C falls outside the window.
