@@ -5,9 +5,10 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 * ============================================================================
 *
 * The trim is searched first at 27 C and 3.3 V at the 5 MHz and Q = 1
-* codes: a 4-step successive approximation over trim codes 1 to 15 keeps
-* the code whose fo lies closest to 5 MHz (architecture, section 7.3).
-* The run then returns to the corner's temperature and supply.
+* codes by benches/biquad_trim.inc, which the biquad benches share: a
+* 4-step successive approximation over trim codes 1 to 15 keeps the code
+* whose fo lies closest to 5 MHz (architecture, section 7.3). The run then
+* returns to the corner's temperature and supply.
 *
 * fo and Q come from the BP response: its peak, the two -3 dB points f1
 * and f2 below it, fo = sqrt(f1*f2) and Q = fo/(f2 - f1). Every output is
@@ -56,9 +57,8 @@ VHP     ihp     agnd    0
 VAP     iap     agnd    0
 XDUT    iin ilp ibp ibr ihp iap ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
 
-* temperature sense
-BTEMP   tsense  0       v=temper
-RTEMP   tsense  0       1k
+* trim search at 27 C and 3.3 V, then back to the corner
+.include biquad_trim.inc
 
 * ============================================================================
 * Measurement
@@ -66,54 +66,10 @@ RTEMP   tsense  0       1k
 
 .control
 
-* corner temperature and supply
-op
-let tcorner = v(tsense)
-let vcorner = v(vdd)
-set tcv = "$&tcorner"
-set vcv = "$&vcorner"
-
-* ----------------------------------------------------------------------------
-* Trim at 27 C and 3.3 V, 5 MHz and Q = 1 codes
-* ----------------------------------------------------------------------------
-
-option temp = 27
-alterparam vdd = 3.3
-alterparam fo_code = 10
-alterparam q_code = 1
-set code = 0
-set best_code = 0
-set best_err = 1e99
-foreach bit 8 4 2 1
-  let trial = $code + $bit
-  set trial = "$&trial"
-  alterparam trim_code = $trial
-  reset
-  ac dec 50 1meg 25meg
-  let bpmag = mag(i(vbp))
-  meas ac bp_peak max bpmag
-  let half = bp_peak / sqrt(2)
-  meas ac f_low when bpmag=$&half rise=1
-  meas ac f_high when bpmag=$&half fall=1
-  let fo = sqrt(f_low * f_high)
-  let err = abs(fo - 5e6)
-  if err < $best_err
-    set best_err = "$&err"
-    set best_code = $trial
-  end
-  if fo <= 5e6
-    set code = $trial
-  end
-end
-echo "trim_code = $best_code"
-
 * ----------------------------------------------------------------------------
 * Corner: Q = 1 code, five responses
 * ----------------------------------------------------------------------------
 
-option temp = $tcv
-alterparam vdd = $vcv
-alterparam trim_code = $best_code
 alterparam q_code = 1
 reset
 ac dec 100 500k 50meg
