@@ -29,10 +29,12 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 *   p_settle_v       largest |V(P)| change over a 400 ns .tran after a
 *                    10 nA, 1 ns pulse, at the Q = 1, 4 and 0.5 codes
 *
-* Two cases fail the run through a measure that cannot succeed: an AP
-* output whose low-frequency phase is not near 0 (ap_sense), whose -180
-* degree crossing would be read at the wrong place, and a P that moves
-* more than 1 mV after the pulse (p_unsettled), which latches.
+* Two cases fail the run through a measure that cannot succeed, each
+* followed by a let that uses it: signoff voids a run only for a failed
+* measure that another line uses. They are an AP output whose
+* low-frequency phase is not near 0 (ap_sense), whose -180 degree crossing
+* would be read at the wrong place, and a P that moves more than 1 mV
+* after the pulse (p_unsettled), which latches.
 
 * models for runs outside signoff, which supplies its own
 .lib cornerMOShv.lib mos_tt
@@ -101,6 +103,7 @@ let ap_phase = cph(i(vap))
 let ap_phase_start = ap_phase[0]
 if abs(ap_phase_start) > 0.785
   meas ac ap_sense when bpmag=-1
+  let ap_sense_used = ap_sense
 end
 meas ac fo_ap_hz when ap_phase=-3.141592654 cross=1
 let fo_ap_bp = 100 * abs(fo_ap_hz / fo - 1)
@@ -177,9 +180,12 @@ foreach qc 1 3 0
   end
 end
 echo "p_settle_v = $settle_worst"
-* P that has not settled fails the run: this measure cannot succeed
+* P that has not settled fails the run: the measure waits for a time of
+* -1 s, which even a runaway P cannot meet, and the let after it makes
+* signoff void the run
 if $settle_worst > 1e-3
-  meas tran p_unsettled when v(iin)=1e9
+  meas tran p_unsettled when time=-1
+  let p_unsettled_used = p_unsettled
 end
 .endc
 

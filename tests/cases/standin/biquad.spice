@@ -1,6 +1,6 @@
 * ============================================================================
 * biquad.spice (tests/cases/standin)
-* Controlled-source biquad stand-in for the ac bench tests
+* Controlled-source biquad stand-in for the biquad bench tests
 * ============================================================================
 *
 * Test input, never a signed-off block: the port relations of
@@ -11,6 +11,24 @@
 * fo is set by the parameters alone and does not follow the trim or the
 * bias currents: the trim search of ac.sp then keeps its first trial, code
 * 8, and fo_hz, fo_q4_hz and fo_untrimmed_hz all read fo.
+*
+* For benches/tune.sp, a nonzero ib2_fo makes fo follow the IB2 pin: fo
+* times IB2/ib2_fo. The trim search then trims that ratio to near 1 at
+* the 5 MHz code, and fo follows the fo code. Where IB2/ib2_fo is below
+* 0.75 (fo codes 1 to 7 after the trim), fo is multiplied by fo_below and
+* Q by q_below; above 1.25 (codes 13 and up), by fo_above and q_above.
+* At 4.063 uA, IB2 at the 5 MHz code and trim code 7 at 27 C, the trim
+* keeps code 7 and fo_nN_hz reads N*fo/10.
+*
+* For benches/supply.sp, the stand-in draws idd_ib1 times the IB1 pin
+* current from VDD to VSS; IB1 follows the Q code. A negative idd_ib1
+* returns current to VDD, so that the VDD current falls with Q.
+*
+* For benches/thd.sp and noise.sp, lp_square adds lp_square*x^2 to LP,
+* where x is the linear LP current after the filter, so that HD2 is
+* lp_square*A/2 at an LP peak A at any frequency. lp_noise copies the
+* noise current of a 1 kohm resistor into LP, 4kT/(1 kohm) times
+* lp_noise^2; nothing else in the stand-in gives LP noise.
 *
 * Rx1 follows the IB1 pin, VT/(2*IB1), so that zin_rx1_ratio reads +1; Z1 is
 * the inverted copy of the design. gm1*Rx1 is 1/Q of the Q code that the
@@ -34,6 +52,14 @@
 *   ap_detune    relative error of the AP condition IS3*IB1 = 2*IS1*IB3
 *   ap_leak      part of LP added to AP, which moves the AP zeros off fo
 *   ap_sign      +1, or -1 for an AP output of the wrong sense
+*   ib2_fo       IB2 pin current at which fo holds; 0 keeps fo fixed
+*   fo_below     fo multiplier, IB2 under 0.75*ib2_fo
+*   fo_above     fo multiplier, IB2 over 1.25*ib2_fo
+*   q_below      Q multiplier, IB2 under 0.75*ib2_fo
+*   q_above      Q multiplier, IB2 over 1.25*ib2_fo
+*   idd_ib1      VDD load over the IB1 pin current
+*   lp_square    LP square-term coefficient, 1/A
+*   lp_noise     LP copy of the 1 kohm resistor's noise current
 
 .subckt biquad IIN ILP IBP IBR IHP IAP IB1 IS1 IB2 IS2 IB3 IS3 AGND VCASN VCASP VCASC VDD VSS
 
@@ -47,7 +73,17 @@
 .param ap_detune = 0
 .param ap_leak   = 0
 .param ap_sign   = 1
+.param ib2_fo    = 0
+.param fo_below  = 1
+.param fo_above  = 1
+.param q_below   = 1
+.param q_above   = 1
+.param idd_ib1   = 0
+.param lp_square = 0
+.param lp_noise  = 0
 .param rx2       = {1 / (2 * 3.141592653589793 * fo * sqrt(c1 * c2))}
+.param ib2_on    = {ib2_fo > 0 ? 1 : 0}
+.param ib2_ref   = {ib2_fo > 0 ? ib2_fo : 1}
 
 * ============================================================================
 * Bias pins
@@ -63,7 +99,20 @@ VIS3    IS3     VSS     0
 
 * gm1*Rx1 = sqrt(C1/C2)/Q as a voltage; compare the code's Q squared,
 * since a pin current may still be zero in the first iterations
-BGAIN   gain    0       v = {sqrt(c1 / c2)} / (4 * i(VIB1) * i(VIB1) * i(VIS2) > 7.84 * i(VIS1) * i(VIS1) * i(VIB2) ? {q4} : {q1})
+BGAIN   gain    0       v = {sqrt(c1 / c2)} / v(qscale) / (4 * i(VIB1) * i(VIB1) * i(VIS2) > 7.84 * i(VIS1) * i(VIS1) * i(VIB2) ? {q4} : {q1})
+
+* ============================================================================
+* Tune and supply options
+* ============================================================================
+
+* IB2/ib2_fo, 1 while ib2_fo is 0; floor IB2 at 1 nA as IB1 below. Keep
+* ternaries out of braces here: a B line takes them as text, unbracketed
+BIB2FO  ib2fo   0       v = {ib2_on} * max(i(VIB2), 1n) / {ib2_ref} + 1 - {ib2_on}
+* fo and Q multipliers
+BFOSC   foscale 0       v = v(ib2fo) * (v(ib2fo) < 0.75 ? {fo_below} : v(ib2fo) > 1.25 ? {fo_above} : 1)
+BQSC    qscale  0       v = v(ib2fo) < 0.75 ? {q_below} : v(ib2fo) > 1.25 ? {q_above} : 1
+* VDD load
+BIDD    VDD     VSS     i = {idd_ib1} * i(VIB1)
 
 * ============================================================================
 * Capacitors
@@ -92,17 +141,24 @@ BN1B    b       AGND    i = v(gain) * i(VX1)
 * CCCCTA2: Y at B, X at AGND, Z at A, Z2 copy at P, Z3 copy at N3
 * ============================================================================
 
-GX2     AGND    x2      b       AGND    {1 / rx2}
+* gm2 = 1/Rx2 times the fo multiplier, here and in the O copies
+BX2     AGND    x2      i = v(foscale) * v(b, AGND) / {rx2}
 VX2     x2      AGND    0
 FZ2     AGND    a       VX2     1
 FZ2P    AGND    IIN     VX2     1
 FZ2N3   AGND    n3      VX2     1
 * O copies, gm2 = 1/Rx2: +O2 to HP, -O2 from B and LP
-GO2HP   AGND    IHP     a       AGND    {1 / rx2}
-GN2B    b       AGND    a       AGND    {1 / rx2}
-GN2LP   ILP     AGND    a       AGND    {1 / rx2}
+BO2HP   AGND    IHP     i = v(foscale) * v(a, AGND) / {rx2}
+BN2B    b       AGND    i = v(foscale) * v(a, AGND) / {rx2}
+BN2LP   ILP     AGND    i = v(foscale) * v(a, AGND) / {rx2}
+* LP square term, on the same linear current as BN2LP
+BLPSQ   ILP     AGND    i = {lp_square} * v(foscale) * v(foscale) * v(a, AGND) * v(a, AGND) / {rx2} / {rx2}
+* LP noise: the resistor's noise current loops through VNOISE, copied to LP
+VNOISE  rnoise  AGND    0
+RNOISE  rnoise  AGND    1k
+FNOISE  ILP     AGND    VNOISE  {lp_noise}
 * LP leak into AP
-GLEAK   IAP     AGND    a       AGND    {ap_sign * ap_leak / rx2}
+BLEAK   IAP     AGND    i = {ap_sign * ap_leak} * v(foscale) * v(a, AGND) / {rx2}
 
 * ============================================================================
 * CCCCTA3: Y at AGND, X and Z at N3

@@ -1,0 +1,105 @@
+supply bench: biquad VDD current at the 10 MHz code, every Q code
+* ============================================================================
+* supply.sp
+* Biquad VDD current at fo code 20 over the Q codes
+* ============================================================================
+*
+* Trimmed once by benches/biquad_trim.inc at 27 C and 3.3 V, then at the
+* corner's temperature and supply and fo code 20 (10 MHz): an op at each Q
+* code 0 to 3 (Q of 0.5, 1, 2 and 4). The VDD current is -I(VDD), positive
+* into the circuit. It counts the core and the bench bias stand-in
+* benches/biquad_bias.inc together: the stand-in draws the pin currents
+* and its three cascode gate replicas from VDD.
+*
+* Figures:
+*   trim_code      trim code that the search kept
+*   idd_a_qK       VDD current at Q code K (idd_a_q0 ... idd_a_q3)
+*   idd_a          highest of them
+*   p_settle_v     largest |V(P)| change over a 400 ns .tran after a
+*                  10 nA, 1 ns pulse, at the Q = 4 code
+*
+* Two cases fail the run through a measure that cannot succeed: a VDD
+* current that is not positive at any Q code (idd_sense), which shows a
+* lost sign or a circuit that drives current into VDD, and a P that
+* moves more than 1 mV after the pulse (p_unsettled), as in ac.sp. Unlike
+* ac.sp, each measure waits for a time of -1 s, which a runaway P cannot
+* meet, and a line that uses it follows: signoff voids a run only for a
+* failed measure that other lines use.
+
+* models for runs outside signoff, which supplies its own
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../netlist/biquad.spice
+.include biquad_bias.inc
+
+.param vdd=3.3 fo_code=10 q_code=1 trim_code=7
+
+* ============================================================================
+* Circuit
+* ============================================================================
+
+VDD     vdd     0       {vdd}
+IIN     0       iin     dc 0 ac 1 pulse(0 10n 10n 1n 1n 1n 1)
+VLP     ilp     agnd    0
+VBP     ibp     agnd    0
+VBR     ibr     agnd    0
+VHP     ihp     agnd    0
+VAP     iap     agnd    0
+XDUT    iin ilp ibp ibr ihp iap ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
+
+* trim search at 27 C and 3.3 V, then back to the corner
+.include biquad_trim.inc
+
+* ============================================================================
+* Measurement
+* ============================================================================
+
+.control
+
+* ----------------------------------------------------------------------------
+* Corner, trimmed, fo code 20: VDD current at each Q code
+* ----------------------------------------------------------------------------
+
+* I(VDD) runs from + through the source, so it is negative while VDD
+* supplies current: the deck prints -I(VDD)
+alterparam fo_code = 20
+set idd_highest = 0
+foreach code 0 1 2 3
+  alterparam q_code = $code
+  reset
+  op
+  let idd = -i(vdd)
+  echo "idd_a_q{$code} = $&idd"
+  if idd > $idd_highest
+    set idd_highest = "$&idd"
+  end
+end
+echo "idd_a = $idd_highest"
+
+* ----------------------------------------------------------------------------
+* Corner, trimmed, fo code 20, Q = 4 code: settling
+* ----------------------------------------------------------------------------
+
+alterparam q_code = 3
+reset
+tran 0.1n 400n
+let last = length(time) - 1
+let settle = abs(v(iin)[last] - v(iin)[0])
+set settle_worst = "$&settle"
+echo "p_settle_v = $settle_worst"
+* no positive VDD current at any Q code fails the run, as does a P
+* that has not settled: these measures cannot succeed, and the let after
+* each makes signoff void the run
+if $idd_highest <= 0
+  meas tran idd_sense when time=-1
+  let idd_sense_used = idd_sense
+end
+if $settle_worst > 1e-3
+  meas tran p_unsettled when time=-1
+  let p_unsettled_used = p_unsettled
+end
+.endc
+
+.end

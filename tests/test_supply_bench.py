@@ -1,0 +1,183 @@
+# ============================================================================
+# test_supply_bench.py
+# The biquad supply bench against the stand-in
+# ============================================================================
+
+import math
+import re
+
+import pytest
+
+from gurnard_sizer import model, netlist, spice
+
+ROOT    = spice.ROOT
+STANDIN = ROOT / "tests/cases/standin/biquad.spice"
+SIZES   = ROOT / "sizes/biquad.toml"
+
+# ============================================================================
+# Codes and limit of the row that supply.sp serves
+# ============================================================================
+
+FO_CODE  = 20                   # 10 MHz
+Q_CODES  = (0, 1, 2, 3)
+IDD_MAX  = 1.0e-3               # A, highest over the Q codes
+PAST     = 0.01                 # step past a limit, relative
+# fo of the stand-in holds at 5 MHz, so the trim search keeps its first trial
+TRIM     = 8
+
+# ============================================================================
+# Stand-in: VDD current known per Q code
+# ============================================================================
+
+CODES = netlist.load_top(SIZES)["codes"]
+# IB2 at the 5 MHz code and trim code 7, 27 C: fo of the stand-in follows
+# IB2 and Q takes q_above at code 20 (tests/test_tune_bench.py)
+IB2_FO = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],
+                             trim=model.trim_factor(model.TRIM_MIDDLE)).ib2
+
+
+def bias_currents(q_code, trim_code=TRIM):
+    """Pin currents of benches/biquad_bias.inc at fo code 20, trimmed, 27 C."""
+    currents = model.code_currents(FO_CODE, q_code, CODES["r2"], CODES["k1"], CODES["k3"],
+                                   trim=model.trim_factor(trim_code))
+    # IB1 and IB3 run at q_factors of their law
+    factor = CODES["q_factors"][q_code]
+    return (currents.ib1 * factor, currents.is1, currents.ib2, currents.is2,
+            currents.ib3 * factor, currents.is3)
+
+
+def known(q_code, idd_ib1=0.0, trim_code=TRIM):
+    """VDD current of the stand-in and its bias: pins, cascode replicas, load."""
+    ib1, is1, ib2, is2, ib3, is3 = bias_currents(q_code, trim_code)
+    # three cascode gate replicas at 2*IB2 each, all fed from VDD
+    return ib1 + is1 + ib2 + is2 + ib3 + is3 + 3 * 2 * ib2 + idd_ib1 * ib1
+
+
+def load_for(idd):
+    """idd_ib1 that puts the VDD current at the Q = 4 code at idd."""
+    return (idd - known(3)) / bias_currents(3)[0]
+
+
+def standin(folder, **values):
+    """A netlist folder holding the stand-in with its parameters set."""
+    text = STANDIN.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text, count=1)
+        assert count == 1, name
+    folder.mkdir(parents=True)
+    (folder / "biquad.spice").write_text(text)
+    return folder
+
+
+def run(tmp_path, name="standin", **values):
+    """Figures of supply.sp in tmp_path/run on the stand-in with its parameters set."""
+    return spice.run("supply.sp", tmp_path / "run", netlists=standin(tmp_path / name, **values))
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("nominal"))
+
+
+# ============================================================================
+# VDD current at each Q code, nominal stand-in
+# ============================================================================
+
+def test_trim_keeps_the_first_trial(nominal):
+    assert nominal["trim_code"] == TRIM
+
+
+@pytest.mark.parametrize("q_code", Q_CODES)
+def test_idd_at_each_q_code(nominal, q_code):
+    # positive: a lost sign of I(VDD) fails here
+    assert nominal[f"idd_a_q{q_code}"] == pytest.approx(known(q_code), rel=1e-3)
+
+
+# ============================================================================
+# Highest over the Q codes, first and last in the sweep
+# ============================================================================
+
+LOADS = {
+    #                   idd_ib1  highest Q code
+    "rising_with_q":   (2.0,     3),
+    "falling_with_q":  (-3.0,    0),
+}
+
+
+@pytest.mark.parametrize("case", LOADS)
+def test_highest_over_q_codes(tmp_path, case):
+    idd_ib1, highest = LOADS[case]
+    expected = {code: known(code, idd_ib1) for code in Q_CODES}
+    assert max(expected, key=expected.get) == highest
+    found = run(tmp_path, idd_ib1=idd_ib1)
+    for code in Q_CODES:
+        assert found[f"idd_a_q{code}"] == pytest.approx(expected[code], rel=1e-3)
+    assert found["idd_a"] == pytest.approx(expected[highest], rel=1e-3)
+
+
+# ============================================================================
+# Just past the limit, and just inside it
+# ============================================================================
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
+def test_near_the_limit(tmp_path, side):
+    idd = IDD_MAX * (1 + side * PAST)
+    found = run(tmp_path, idd_ib1=load_for(idd))
+    assert found["idd_a"] == pytest.approx(idd, rel=1e-3)
+    assert side * (found["idd_a"] - IDD_MAX) > 0
+
+
+# ============================================================================
+# Wrong sense, missing or garbled input fails
+# ============================================================================
+
+def test_runaway_p_fails(tmp_path):
+    # Q of -0.4 at the Q = 4 code: P grows without bound after the pulse,
+    # past any level of v(iin) that a measure might wait for
+    with pytest.raises(spice.BenchError, match="p_unsettled"):
+        run(tmp_path, ib2_fo=IB2_FO, q_above=-0.1)
+
+
+def test_current_into_vdd_fails(tmp_path):
+    # the load returns more than the bias draws at every Q code
+    with pytest.raises(spice.BenchError, match="idd_sense"):
+        run(tmp_path, idd_ib1=-100)
+
+
+def test_missing_netlist_fails(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    with pytest.raises(spice.BenchError, match="include file"):
+        spice.run("supply.sp", tmp_path / "run", netlists=empty)
+
+
+def test_truncated_netlist_fails(tmp_path):
+    folder = standin(tmp_path / "standin")
+    path = folder / "biquad.spice"
+    text = path.read_text()
+    path.write_text(text[:text.index("* CCCCTA2")])
+    with pytest.raises(spice.BenchError, match=r"\.ends"):
+        spice.run("supply.sp", tmp_path / "run", netlists=folder)
+
+
+# ============================================================================
+# Real netlist at tt, once for the module
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    return spice.run("supply.sp", tmp_path_factory.mktemp("real"))
+
+
+@pytest.mark.xfail(strict=True, reason="P oscillates near 1 GHz at fo code 20 and the Q = 4 code at "
+                                       "tt, so the run fails its settle check: listed as "
+                                       "tests:supply_real_netlist in signoff/pending")
+def test_real_netlist_figures(real):
+    idd = [real[f"idd_a_q{code}"] for code in Q_CODES]
+    assert all(math.isfinite(value) for value in idd)
+    # the core draws on top of its bias, and less than 10 mA in all
+    trim_code = int(real["trim_code"])
+    for code, value in zip(Q_CODES, idd):
+        assert known(code, trim_code=trim_code) < value < 10e-3, code
+    assert real["idd_a"] == pytest.approx(max(idd), rel=1e-5)
+    assert 0 <= real["p_settle_v"] <= 1e-3

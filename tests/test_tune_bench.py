@@ -1,0 +1,198 @@
+# ============================================================================
+# test_tune_bench.py
+# The biquad tune bench against the stand-in
+# ============================================================================
+
+import math
+import re
+
+import pytest
+
+from gurnard_sizer import model, netlist, spice
+
+ROOT    = spice.ROOT
+STANDIN = ROOT / "tests/cases/standin/biquad.spice"
+SIZES   = ROOT / "sizes/biquad.toml"
+
+# ============================================================================
+# Codes and limits of the rows that tune.sp serves
+# ============================================================================
+
+FO_CODES    = (1, 2, 5, 10, 15, 20, 21)
+FO_STEP     = model.FO_CODE_STEP_HZ     # Hz, fo per fo code
+FO_LOW_MAX  = 1.0e6                     # Hz, fo at code 1
+FO_HIGH_MIN = 10.0e6                    # Hz, fo at code 21
+Q_DEV_MAX   = 15.0                      # %, largest |Q/1 - 1|
+PAST        = 0.01                      # step past a limit, relative
+
+# ============================================================================
+# Stand-in: fo follows IB2
+# ============================================================================
+
+# IB2 at the 5 MHz code and trim code 7, 27 C: the trim search keeps code 7
+# and the stand-in's fo reads N*0.5 MHz at code N
+CODES  = netlist.load_top(SIZES)["codes"]
+IB2_FO = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],
+                             trim=model.trim_factor(model.TRIM_MIDDLE)).ib2
+
+# Multipliers of the stand-in: below for codes 1 to 7, above for 13 and up
+BELOW = (1, 2, 5)
+ABOVE = (15, 20, 21)
+
+
+def standin(folder, **values):
+    """A netlist folder holding the stand-in, fo following IB2, parameters set."""
+    text = STANDIN.read_text()
+    for name, value in dict({"ib2_fo": IB2_FO}, **values).items():
+        text, count = re.subn(rf"(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text, count=1)
+        assert count == 1, name
+    folder.mkdir(parents=True)
+    (folder / "biquad.spice").write_text(text)
+    return folder
+
+
+def run(tmp_path, name="standin", **values):
+    """Figures of tune.sp in tmp_path/run on the stand-in with its parameters set."""
+    return spice.run("tune.sp", tmp_path / "run", netlists=standin(tmp_path / name, **values))
+
+
+def known(code, fo_below=1.0, fo_above=1.0, q_below=1.0, q_above=1.0):
+    """fo and Q of the stand-in at one fo code."""
+    if code in BELOW:
+        return code * FO_STEP * fo_below, q_below
+    if code in ABOVE:
+        return code * FO_STEP * fo_above, q_above
+    return code * FO_STEP, 1.0
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("nominal"))
+
+
+# ============================================================================
+# fo and Q at each code, nominal stand-in
+# ============================================================================
+
+def test_trim_keeps_the_middle_code(nominal):
+    assert nominal["trim_code"] == model.TRIM_MIDDLE
+
+
+@pytest.mark.parametrize("code", FO_CODES)
+def test_fo_and_q_at_each_code(nominal, code):
+    fo, q = known(code)
+    assert nominal[f"fo_n{code}_hz"] == pytest.approx(fo, rel=0.01)
+    assert nominal[f"q_n{code}"] == pytest.approx(q, rel=0.01)
+
+
+def test_range_ends_and_q_deviation(nominal):
+    assert nominal["fo_low_hz"] == nominal["fo_n1_hz"]
+    assert nominal["fo_high_hz"] == nominal["fo_n21_hz"]
+    assert nominal["q_dev_pct"] < 1.0
+
+
+# ============================================================================
+# Worst Q over the codes, first and last in the sweep
+# ============================================================================
+
+UNEQUAL = {
+    #                  q_below  q_above  worst %
+    "worst_first":    (0.88,    1.06,    12.0),
+    "worst_last":     (0.95,    1.09,    9.0),
+}
+
+
+@pytest.mark.parametrize("case", UNEQUAL)
+def test_worst_q_over_codes(tmp_path, case):
+    q_below, q_above, worst = UNEQUAL[case]
+    found = run(tmp_path, q_below=q_below, q_above=q_above)
+    for code in FO_CODES:
+        assert found[f"q_n{code}"] == pytest.approx(
+            known(code, q_below=q_below, q_above=q_above)[1], rel=0.01)
+    assert found["q_dev_pct"] == pytest.approx(worst, abs=0.1)
+
+
+# ============================================================================
+# Just past each limit, and just inside the Q limit
+# ============================================================================
+
+# Figures a step past each limit, or a step inside it
+FO_LOW_PAST  = FO_LOW_MAX * (1 + PAST)          # Hz, fo at code 1
+FO_HIGH_PAST = FO_HIGH_MIN * (1 - PAST)         # Hz, fo at code 21
+Q_DEV_PAST   = Q_DEV_MAX * (1 + PAST)           # %
+Q_DEV_INSIDE = Q_DEV_MAX * (1 - PAST)           # %
+
+# side: +1 above the limit, -1 under it
+PAST_LIMITS = {
+    #                 parameter   value                          figure        expected      limit        side
+    "fo_low_past":   ("fo_below", FO_LOW_PAST / FO_STEP,         "fo_low_hz",  FO_LOW_PAST,  FO_LOW_MAX,  +1),
+    "fo_high_past":  ("fo_above", FO_HIGH_PAST / (21 * FO_STEP), "fo_high_hz", FO_HIGH_PAST, FO_HIGH_MIN, -1),
+    "q_tune_past":   ("q_above",  1 + Q_DEV_PAST / 100,          "q_dev_pct",  Q_DEV_PAST,   Q_DEV_MAX,   +1),
+    "q_tune_inside": ("q_below",  1 - Q_DEV_INSIDE / 100,        "q_dev_pct",  Q_DEV_INSIDE, Q_DEV_MAX,   -1),
+}
+
+
+@pytest.mark.parametrize("case", PAST_LIMITS)
+def test_near_a_limit(tmp_path, case):
+    parameter, value, figure, expected, limit, side = PAST_LIMITS[case]
+    found = run(tmp_path, **{parameter: value})
+    assert found[figure] == pytest.approx(expected, rel=0.01)
+    assert side * (found[figure] - limit) > 0
+
+
+# ============================================================================
+# Runaway P, missing or garbled input fails
+# ============================================================================
+
+def test_runaway_p_fails(tmp_path):
+    # Q of -0.3 from code 13 up: P grows without bound at code 21,
+    # past any level of v(iin) that a measure might wait for
+    with pytest.raises(spice.BenchError, match="p_unsettled"):
+        run(tmp_path, q_above=-0.3)
+
+
+def test_code_without_its_peak_fails(tmp_path):
+    # fo held at 5 MHz: code 1's sweep, 0.1 to 2.5 MHz, holds no -3 dB point
+    with pytest.raises(spice.BenchError, match="f_high"):
+        run(tmp_path, ib2_fo=0)
+
+
+def test_missing_netlist_fails(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    with pytest.raises(spice.BenchError, match="include file"):
+        spice.run("tune.sp", tmp_path / "run", netlists=empty)
+
+
+def test_truncated_netlist_fails(tmp_path):
+    folder = standin(tmp_path / "standin")
+    path = folder / "biquad.spice"
+    text = path.read_text()
+    path.write_text(text[:text.index("* CCCCTA2")])
+    with pytest.raises(spice.BenchError, match=r"\.ends"):
+        spice.run("tune.sp", tmp_path / "run", netlists=folder)
+
+
+# ============================================================================
+# Real netlist at tt, once for the module
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    return spice.run("tune.sp", tmp_path_factory.mktemp("real"))
+
+
+def test_real_netlist_figures(real):
+    fo = [real[f"fo_n{code}_hz"] for code in FO_CODES]
+    q = [real[f"q_n{code}"] for code in FO_CODES]
+    assert all(math.isfinite(value) and value > 0 for value in fo + q)
+    # fo rises with the code, and each sits within a factor of 2 of N*0.5 MHz
+    assert all(low < high for low, high in zip(fo, fo[1:]))
+    for code, value in zip(FO_CODES, fo):
+        assert code * FO_STEP / 2 < value < code * FO_STEP * 2, code
+    assert all(0.5 < value < 2.0 for value in q)
+    assert real["fo_low_hz"] == real["fo_n1_hz"]
+    assert real["fo_high_hz"] == real["fo_n21_hz"]
+    # Q printed to 6 digits: 1e-3 of a percentage point
+    assert real["q_dev_pct"] == pytest.approx(max(100 * abs(value - 1) for value in q), abs=1e-3)
+    assert 0 <= real["p_settle_v"] <= 1e-3

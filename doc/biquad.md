@@ -98,19 +98,18 @@ The variants were compared with hand runs of a copy of benches/ac.sp on variant 
 | W3 | 3 | 1 kohm, 0.50 pF | 4.82 % and 5.16 % at the same two | settles |
 | W4 | 4 | 1 kohm, 0.40 pF | 3.89 % at fast_hot_high; other corners not kept | settles |
 
-The snubber capacitor trades the crossing against settling: 0.30 pF latches and 0.50 pF moves the crossing past 5 %. The resistor matters little from 0.7 to 1.5 kohm. k1 = 4 gains about another 0.5 % on the crossing at fast_hot_high, but it costs supply current (section 4.3).
+The snubber capacitor trades the crossing against settling: 0.30 pF latches and 0.50 pF moves the crossing past 5 %. The resistor matters little from 0.7 to 1.5 kohm. k1 = 4 gains about another 0.5 % on the crossing at fast_hot_high, but it costs more supply current (section 4.3).
 
 ### 4.3 Supply current and the Q = 4 factor
 
-The VDD current at fo code 20, trim code 8 and tt was read from hand runs of the same copy, stand-in currents included. It is given in the following table, in uA.
+The VDD current at fo code 20, tt and the trim code of the search is given in the following table, in uA. The figures are from benches/supply.sp on a copy of the sizes with each k1, stand-in currents included.
 
 | k1 | Q = 0.5 | Q = 1 | Q = 2 | Q = 4 |
 |---|---|---|---|---|
-| 2 | 311 | 340 | 399 | 502 |
-| 3 | 373 | 415 | 500 | 647 |
-| 4 | 435 | 489 | 600 | 793 |
+| 2 | 632 | 692 | 814 | 1026 |
+| 3 | 757 | 843 | 1019 | 1328 |
 
-The hot corners draw 1.3 to 1.43 times the current at tt in those runs. k1 = 3 then stays near 840 to 930 uA against the 1 mA row, and k1 = 4 would exceed it. The supply bench of the next release measures the row.
+Both pass the 1 mA row at the Q = 4 code, already at tt, and P oscillates there with either (section 6.4). The hand runs of the study of section 4.2 gave 373, 415, 500 and 647 uA for k1 = 3, half of these figures at every Q code: they were read at fo code 10, not 20. k1 = 3 was taken on those figures. The codes set Q = 4 by raising IB1 and IB3 fourfold (architecture, section 3), so ccccta_in carries IB1 = 45 uA at fo code 20. The row is a miss (section 6.5).
 
 Excess phase lifts Q at the Q = 4 code: with IB1 and IB3 at their law, q_q4 read 4.76 at tt with k1 = 2. The codes run IB1 and IB3 at 0.93 of their law at that code (q_factors in sizes/biquad.toml), which gave 4.35 with k1 = 2 and gives 4.25 now.
 
