@@ -81,16 +81,19 @@ the cases of the second review.
      - tests/test_model.py: test_codes_2_and_20_cannot_both_pass (series
        resistance of 1 mohm to 1 kohm, r2 of 1 and 4),
        test_codes_1_and_21_pass and test_compression_against_review_figures
-       (9.96 at 7 ohm, 9.75 at 47 ohm). Not built: the tune bench (pending
-       biquad:spec:fo_low and biquad:spec:fo_high).
+       (9.96 at 7 ohm, 9.75 at 47 ohm). On the core: benches/tune.sp reads
+       the range at codes 1 and 21 (rows fo_low and fo_high); fo_high
+       misses at slow_hot, 9.82 MHz (doc/biquad.md, section 6.6).
    * - 4
      - After the 27 C trim the supply current grows by 1.30 at the hot
        corners and passes 1 mA.
      - blocker
      - 0.72 mA target at tt, Q set through IB1 and IB3.
      - tests/test_model.py: test_supply_scale_at_the_hot_corners (1.30 at
-       slow_hot and fast_hot_low_rcmax, 0.77 mA allowed at tt). Not built:
-       the supply bench at every Q code (pending biquad:spec:idd_10mhz).
+       slow_hot and fast_hot_low_rcmax, 0.77 mA allowed at tt). On the
+       core: benches/supply.sp at every Q code (row idd_10mhz) reads 1.33 mA
+       at tt and up to 1.76 mA at the Q = 4 code, a miss (doc/biquad.md,
+       sections 4.3 and 6.5).
    * - 5
      - The X branch saturates the follower at slow_cold_rcmin, and without
        a cascode its VCE reaches 1.6 V at fast_hot_high.
@@ -150,7 +153,9 @@ the cases of the second review.
        noise, 6 dB high at an LP gain of 0.5.
      - minor
      - LP output amplitude over LP output noise.
-     - Not built: the thd and noise benches (pending biquad:spec:dr_lp).
+     - benches/thd.sp with benches/thd.py (row dr_lp): LP output rms at
+       1 % THD over LP output noise, 39.6 to 41.5 dB at the five corners;
+       tests/test_thd_bench.py and tests/test_noise_bench.py.
    * - C1
      - The PMOS cascode between the X follower and its mirror diode has
        its source pinned by the diode, so at 3.63 V it sits in triode and

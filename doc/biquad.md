@@ -119,7 +119,7 @@ The X follower and the gain cell of ccccta_in are one npn13G2 of four emitters e
 
 ## 5 Results on the schematic
 
-The figures below are from `signoff run signoff/biquad.toml` at commit c806761, on netlist/biquad.spice with the bench bias stand-in. The run ended in SIGNOFF OPEN. Every row that it measured is listed in signoff/pending, because there is no layout yet and the stand-in holds the bias pins.
+The figures below are from `signoff run signoff/biquad.toml` at commit 82aeaf5, on netlist/biquad.spice with the bench bias stand-in, unless a section names another run. The run ended in SIGNOFF OPEN. Every row that it measured is listed in signoff/pending, because there is no layout yet and the stand-in holds the bias pins.
 
 ### 5.1 fo, Q and the AP crossing at each corner
 
@@ -173,6 +173,87 @@ The ten seeded mismatch samples at tt are given in the following table.
 
 q_4_mismatch is missed: 4 of the 10 samples lie outside 3.2 to 4.8 (section 6.1).
 
+### 5.4 Tuning range and Q over the codes
+
+benches/tune.sp trims once, then reads fo and Q from the BP response at fo codes 1, 2, 5, 10, 15, 20 and 21 at the Q = 1 code. Its figures at each corner are given in the following table.
+
+| figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|---|
+| fo at code 1, MHz | at most 1.0 | 0.507 | 0.494 | 0.512 | 0.516 | 0.505 |
+| fo at code 21, MHz | at least 10.0 | 10.35 | 9.82 | 10.40 | 10.60 | 10.02 |
+| Q at code 1 | | 0.885 | 0.957 | 0.855 | 0.927 | 0.945 |
+| Q at code 21 | | 1.054 | 1.192 | 1.102 | 1.051 | 1.156 |
+| largest \|Q - 1\| over the codes, % | at most 15 | 11.5 | 19.2 | 14.5 | 7.3 | 15.6 |
+
+At every corner Q rises with the code, from below 1 at code 1 to above 1 at code 21. fo_low is met everywhere; fo_high and q_tune miss at slow_hot, and q_tune at fast_hot_low_rcmax (sections 6.6 and 6.7).
+
+### 5.5 Supply current
+
+benches/supply.sp trims once, then reads the VDD current in an op at fo code 20 and each Q code, stand-in currents included. The currents at each corner are given in the following table, in mA.
+
+| Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 0.5 | 0.757 | 0.961 | 0.826 | 0.628 | 0.966 |
+| 1 | 0.843 | 1.077 | 0.919 | 0.701 | 1.081 |
+| 2 | 1.019 | 1.312 | 1.112 | 0.847 | 1.315 |
+| 4 | 1.328 | 1.765 | 1.466 | 1.100 | 1.749 |
+| run | void | | | void | |
+
+The deck then runs the settle .tran at the Q = 4 code. At tt and slow_cold_rcmin P moved by 42 mV and 40 mV, so signoff voids those runs; the currents above are from their logs. The row misses at every corner (sections 6.4 and 6.5).
+
+### 5.6 Dynamic range
+
+benches/thd.sp trims once, then drives P with a sine at 625 kHz (fo/8) at the 5 MHz and Q = 1 codes, at 0.30, 0.45 and 0.65 of the class-A limit 2·IB1. Each record is 16 whole periods of the LP current after 4 periods of lead-in. benches/thd.py takes the THD from harmonics 2 to 5 by a DFT over the whole periods, with no window, and interpolates the 1 % point on log-log axes. The same deck integrates the LP output noise from 1 kHz to 2·fo. The figures at each corner are given in the following table.
+
+| figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| THD at 0.30 / 0.45 / 0.65 of 2·IB1, % | 0.32 / 0.67 / 1.49 | 0.74 / 1.19 / 2.03 | 0.44 / 0.79 / 1.55 | 0.30 / 0.64 / 1.46 | 0.56 / 0.93 / 1.66 |
+| input peak at 1 % THD, uA | 6.81 | 6.30 | 6.93 | 5.75 | 7.65 |
+| LP rms at 1 % THD, uA | 4.99 | 4.33 | 5.09 | 4.17 | 5.36 |
+| LP noise, 1 kHz to 10 MHz, nA rms | 42.0 | 45.4 | 45.2 | 36.9 | 46.2 |
+| dynamic range, dB (limit at least 40, stretch 50) | 41.5 | 39.6 | 41.0 | 41.0 | 41.3 |
+
+The section 5.4 estimate of the architecture is 44 dB at r2 = 4: an LP output of 2.9 uA rms at 1 % THD, set by an LP peak of about 0.25·IS2, over 18 nA rms of shot noise. At tt the LP output reaches 4.99 uA rms, a peak of 0.42·IS2, so the loop suppresses the pair's tanh law better than estimated (+4.7 dB). The noise is 42.0 nA, 2.3 times the estimate (-7.4 dB): the estimate counts the shot noise of about twelve sources, and the largest contributors (section 5.8) are the stand-in's PTAT resistor and MOS bias devices that it leaves out. At slow_hot THD rises faster with amplitude and the 1 % point falls to an LP peak of 0.28·IS2.
+
+### 5.7 Swing
+
+The swing bench (benches/biquad_swing.sp) drives P at fo/8 at fo codes 1 and 21 and the Q = 1 code, at 0.1, 0.3 and 0.9 of 2·IB1, and reads the highest VCE over all nineteen npn13G2 devices of the core in each record. benches/biquad_swing.py finds the 1 % THD amplitude at each code with the functions of thd.py and interpolates the highest VCE there. The figures are given in the following table, in V.
+
+| figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| highest VCE at code 1 | 1.107 | 1.030 | 1.014 | 1.148 | 1.018 |
+| highest VCE at code 21 | 1.175 | 1.099 | 1.093 | 1.210 | 1.086 |
+
+vce_max is met at every corner, with 0.29 V to spare at slow_cold_rcmin.
+
+### 5.8 Noise
+
+benches/noise.sp runs .noise of the LP output at the 5 MHz and Q = 1 codes, and benches/noise.py ranks the devices by their integrated contribution from 1 kHz to 2·fo. No row reads it, so `signoff run` does not run it; the figures below are from `signoff sim signoff/biquad.toml noise --schematic` at tt and slow_hot, on the netlist of commit 82aeaf5. The LP output noise density at tt is 21.4 pA/√Hz at 100 kHz, 10.7 pA/√Hz at 1 MHz and 15.1 pA/√Hz at 5 MHz. The five largest contributors, as shares of the output noise power, are given in the following table.
+
+| rank | device | role | tt | slow_hot |
+|---|---|---|---|---|
+| 1 | XRUNIT (stand-in) | rppd of the PTAT unit current | 15.5 % | 12.0 % |
+| 2 | XLOOP.XMNIBP | IB2 mirror to the bias of the loop source | 8.9 % | 9.9 % |
+| 3 | XLOOP.XMPL | PMOS source of the X loop, at IB2 | 5.5 % | 6.1 % |
+| 4 | XLOOP.XMPIB | PMOS diode of that bias | 5.5 % | 6.0 % |
+| 5 | XIN.XMPG | PMOS source of the gain cell | 4.6 % | 4.6 % |
+
+The first is part of the stand-in, which copies its resistor's noise into every bias pin without loss; the bias cell will set that term. The next three are the small bias devices of ccccta_loop (5 um by 1 um and 20 um by 2 um in four fingers), whose noise moves IB2 and so Rx2.
+
+### 5.9 Full forms against short forms
+
+The CI benches run short forms (architecture, section 5.5). `.venv/bin/python benchmarks/full_forms.py` ran the full forms once at tt, on commit 82aeaf5: tune.sp over every fo code 1 to 21, and thd.sp with its three peaks narrowed round the 1 % point four times (each round halves the bracket in log scale). The two forms are compared in the following table.
+
+| figure | short form | full form |
+|---|---|---|
+| fo at code 1 / code 21, MHz | 0.507 / 10.35 | 0.507 / 10.35 |
+| largest \|Q - 1\|, % | 11.45 at code 1 | 11.45 at code 1 |
+| input peak at 1 % THD, uA | 6.806 | 6.864 |
+| LP rms at 1 % THD, uA | 4.988 | 5.031 |
+| dynamic range, dB | 41.49 | 41.56 |
+
+Over every code Q rises steadily from 0.886 at code 1 to 1.054 at code 21, so the short list holds the extremes. The short form's log-log interpolation between 0.45 and 0.65 of 2·IB1 reads the 1 % point 0.8 % low and the dynamic range 0.07 dB low.
+
 ## 6 Misses and their causes
 
 ### 6.1 Q under mismatch
@@ -191,14 +272,57 @@ The stretch row fo_untrimmed is missed at four corners: 3.89 MHz at slow_hot to 
 
 tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-A limit 2·IB at the 5 MHz and Q = 1 codes. The output leaves its tangent at Ix = 0 by 1.40 % at -90 %, 1.15 % at -80 % and -0.86 % at +90 %, against 1 %. The pair law of review finding 2 leaves it by 81 % at -90 % over the same sweep. The small-signal gain is 1.070 against IS/(4·IB) = 1.001, and the output at Ix = 0 is 1.12 uA. The case stays in as a listed miss (tests:gain_cell_linearity).
 
+### 6.4 P oscillates at fo code 20 and the Q = 4 code
+
+At tt and slow_cold_rcmin, P oscillates after the settle pulse at fo code 20 and the Q = 4 code, about 110 mV peak to peak at tt. IB1 is 45 uA there, twice its value at the 5 MHz code, where P settles. A .tran at tt shows the largest swing on the loop through the inverted Z1 copy of ccccta_in: the copy's PMOS drain (zip, 0.51 V peak to peak), the X mirror diode (xdio) and the X follower's collector (xcol). The attempts of the following table were hand runs at tt on copies of the sizes, with the P swing over the last 100 ns of a 400 ns .tran after the pulse.
+
+| attempt | code 20, Q = 4 | code 10, Q = 4 |
+|---|---|---|
+| as built | 109 mV | 57 nV |
+| snubber resistor 0.3, 0.5 or 0.7 kohm in place of 1 kohm | oscillates | not run |
+| pmos.cascode 4 um in place of 2 um | 126 mV | 57 nV |
+| nmos.inverted 4 um in place of 2 um | 134 mV | 45 mV |
+| pmos.x 8 um in place of 4 um | 122 mV | 18 mV |
+| nmos.collector 4 um in place of 2 um | 125 mV | 57 nV |
+
+Wider mirror devices add capacitance inside the same loop and make the 5 MHz code oscillate too. The loop needs its own compensation, or Q = 4 set without raising IB1 (section 6.5). This is the most serious finding of these benches: the runs are void, and the rows that they serve stay listed.
+
+### 6.5 Supply current
+
+The supply row misses at every corner, 1.10 to 1.76 mA at the Q = 4 code against 1 mA (section 5.5). The Q = 0.5 code stays under 1 mA everywhere, and the Q = 1 code everywhere but at slow_hot and fast_hot_low_rcmax. The codes set Q = 4 by raising IB1 and IB3 fourfold, and with k1 = 3 ccccta_in carries IB1 = IS1 of 45 uA at code 20. Q goes as IB1/IS1 (model datasheet, section 3.2), so lowering IS1 at the high Q codes gives the same Q and pass-band gain at a fraction of ccccta_in's current, but a slower input path (section 4.1). That is a change to the code map of the architecture (section 3), and it is left to the sizing release.
+
+### 6.6 fo at code 21
+
+fo_high misses at slow_hot: 9.82 MHz against 10 MHz. The trim search ends at code 15, its top, and still leaves fo at the 5 MHz code 3.8 % low (4.81 MHz); at code 21 fo is 6.4 % under 10.5 MHz. The trim's range of 0.79 to 1.24 does not cover slow_hot with wcs passives here, where the untrimmed fo is 3.89 MHz (section 6.2). Review finding 3 expects the series resistance of the X2 path to compress fo further at the high codes; the two shares were not separated here.
+
+### 6.7 Q over the codes
+
+Q rises with the code at every corner (section 5.4). The rise matches excess phase that grows with fo; why Q falls under 1 at the low codes was not studied. q_tune misses at slow_hot (Q 1.19 at code 21) and at fast_hot_low_rcmax (1.16), both hot corners with wcs passives, where the trim runs the currents highest.
+
+### 6.8 Dynamic range at slow_hot
+
+dr_lp misses at slow_hot: 39.6 dB against 40 dB. THD there rises faster with amplitude than at tt (0.74 % at 0.30 of 2·IB1 against 0.32 %), so the 1 % point falls to a 4.33 uA rms output, while the noise is 8 % above tt. The stand-in's PTAT resistor gives 12 % of the noise power there (section 5.8); without it the figure would be about 40.1 dB, an estimate from that share, not a run.
+
 ## 7 Bench bias stand-in
 
 benches/biquad_bias.inc stands for the bias cell in the benches only (architecture, section 7.3). An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, which then follows the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code and trim ratios, and diode-connected replicas at 2·IB2 set the cascode gates. AGND is an ideal 1.1 V source. Every row measured with it stays in signoff/pending until the bias cell replaces it.
 
-benches/ac.sp first searches the trim at 27 C and 3.3 V at the 5 MHz and Q = 1 codes: a 4-step successive approximation keeps the code whose fo lies closest to 5 MHz. It then returns to the corner's temperature and supply for every figure.
+Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q = 1 codes, through the shared benches/biquad_trim.inc: a 4-step successive approximation over codes 1 to 15 keeps the code whose fo lies closest to 5 MHz. The bench then returns to the corner's temperature and supply for every figure. Every bench also runs a 400 ns .tran from an operating point after a 10 nA, 1 ns pulse into P, and fails when P moves by more than 1 mV.
 
-## 8 Checks of the bench
+## 8 Checks of the benches
 
 tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, an AP output of the wrong sense, and a missing or truncated netlist. It also holds Re V(P)/I(IIN) to +Rx1 (review finding 1).
 
 tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to the hand value of section 3.2 within 20 %. The bench gives 4.840 MHz against 5.002 MHz, 3.2 % low. The same test shows that a factor of 2 in C falls outside the window.
+
+The other benches are held to the same stand-in (tests/cases/standin/biquad.spice), whose optional parameters make fo follow the code, add a VDD load, a square term in LP and a resistor's noise. The tests are listed in the following table.
+
+| bench | test file | cases |
+|---|---|---|
+| tune | tests/test_tune_bench.py | fo and Q at each code within 1 %; the worst code in both orders; q_dev_pct, fo_low and fo_high just past and just inside their limits; missing and truncated netlist |
+| supply | tests/test_supply_bench.py | each Q code's current against the stand-in's load; the highest in both orders; just past and inside 1 mA; missing and truncated netlist |
+| thd | tests/test_thd_bench.py | THD of records of known HD2 and HD3 within 0.1 % absolute; the 1 % point with the amplitudes in both orders; broken periods, a missing file and a garbled line refused; the stand-in's square term against its hand HD2 |
+| noise | tests/test_noise_bench.py | integrated noise of a resistor against 4kT/R over the band within 10 %; the ranking; missing and garbled input |
+| swing | tests/test_swing_bench.py | VCE at the 1 % point of synthetic records; the highest over codes in both orders; a missing record or figure, a garbled line, broken periods and no bracket refused; missing and truncated netlist |
+
+Each bench file also runs the bench once on netlist/biquad.spice at tt. The supply bench's run fails its settle check there (section 6.4), a listed miss (tests:supply_real_netlist).
