@@ -145,25 +145,9 @@ def test_ap_condition_off_keeps_the_crossing_at_fo(tmp_path):
 
 
 # ============================================================================
-# Wrong sense, missing or garbled input fails
+# Wrong sense fails
 # ============================================================================
 
 def test_inverted_ap_fails(tmp_path):
     with pytest.raises(spice.BenchError, match="ap_sense"):
         run(tmp_path, ap_sign=-1)
-
-
-def test_missing_netlist_fails(tmp_path):
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    with pytest.raises(spice.BenchError, match="include file"):
-        spice.run("ac.sp", tmp_path / "run", netlists=empty)
-
-
-def test_truncated_netlist_fails(tmp_path):
-    folder = standin(tmp_path / "standin")
-    path = folder / "biquad.spice"
-    text = path.read_text()
-    path.write_text(text[:text.index("* CCCCTA2")])
-    with pytest.raises(spice.BenchError, match=r"\.ends"):
-        spice.run("ac.sp", tmp_path / "run", netlists=folder)

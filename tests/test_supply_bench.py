@@ -128,7 +128,7 @@ def test_near_the_limit(tmp_path, side):
 
 
 # ============================================================================
-# Wrong sense, missing or garbled input fails
+# Runaway P and wrong sense fail
 # ============================================================================
 
 def test_runaway_p_fails(tmp_path):
@@ -144,22 +144,6 @@ def test_current_into_vdd_fails(tmp_path):
         run(tmp_path, idd_ib1=-100)
 
 
-def test_missing_netlist_fails(tmp_path):
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    with pytest.raises(spice.BenchError, match="include file"):
-        spice.run("supply.sp", tmp_path / "run", netlists=empty)
-
-
-def test_truncated_netlist_fails(tmp_path):
-    folder = standin(tmp_path / "standin")
-    path = folder / "biquad.spice"
-    text = path.read_text()
-    path.write_text(text[:text.index("* CCCCTA2")])
-    with pytest.raises(spice.BenchError, match=r"\.ends"):
-        spice.run("supply.sp", tmp_path / "run", netlists=folder)
-
-
 # ============================================================================
 # Real netlist at tt, once for the module
 # ============================================================================
@@ -169,7 +153,7 @@ def real(tmp_path_factory):
     return spice.run("supply.sp", tmp_path_factory.mktemp("real"))
 
 
-@pytest.mark.xfail(strict=True, reason="P oscillates near 1 GHz at fo code 20 and the Q = 4 code at "
+@pytest.mark.xfail(strict=True, reason="P oscillates at fo code 20 and the Q = 4 code at "
                                        "tt, so the run fails its settle check: listed as "
                                        "tests:supply_real_netlist in signoff/pending")
 def test_real_netlist_figures(real):

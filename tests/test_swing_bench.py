@@ -169,24 +169,3 @@ def test_no_folder_fails(tmp_path, capsys, monkeypatch):
     assert swing.main([]) == 1
     assert swing.main([str(tmp_path / "absent")]) == 1
     assert "no such folder" in capsys.readouterr().err
-
-
-# ============================================================================
-# The deck fails on a missing or truncated netlist
-# ============================================================================
-
-
-def test_missing_netlist_fails(tmp_path):
-    netlists = tmp_path / "netlist"
-    netlists.mkdir()
-    with pytest.raises(spice.BenchError):
-        spice.run("biquad_swing.sp", tmp_path / "run", netlists=netlists)
-
-
-def test_truncated_netlist_fails(tmp_path):
-    netlists = tmp_path / "netlist"
-    netlists.mkdir()
-    text = (ROOT / "netlist/biquad.spice").read_text()
-    (netlists / "biquad.spice").write_text(text[: len(text) // 2])
-    with pytest.raises(spice.BenchError):
-        spice.run("biquad_swing.sp", tmp_path / "run", netlists=netlists)

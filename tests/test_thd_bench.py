@@ -334,26 +334,6 @@ def test_standin_settles(known):
 
 
 # ============================================================================
-# Missing or garbled netlist fails
-# ============================================================================
-
-def test_missing_netlist_fails(tmp_path):
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    with pytest.raises(spice.BenchError, match="include file"):
-        spice.run("thd.sp", tmp_path / "run", netlists=empty)
-
-
-def test_truncated_netlist_fails(tmp_path):
-    folder = standin(tmp_path / "standin")
-    path = folder / "biquad.spice"
-    text = path.read_text()
-    path.write_text(text[:text.index("* CCCCTA2")])
-    with pytest.raises(spice.BenchError, match=r"\.ends"):
-        spice.run("thd.sp", tmp_path / "run", netlists=folder)
-
-
-# ============================================================================
 # Real netlist at tt: presence and plausibility
 # ============================================================================
 

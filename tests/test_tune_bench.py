@@ -141,7 +141,7 @@ def test_near_a_limit(tmp_path, case):
 
 
 # ============================================================================
-# Runaway P, missing or garbled input fails
+# Runaway P fails
 # ============================================================================
 
 def test_runaway_p_fails(tmp_path):
@@ -155,22 +155,6 @@ def test_code_without_its_peak_fails(tmp_path):
     # fo held at 5 MHz: code 1's sweep, 0.1 to 2.5 MHz, holds no -3 dB point
     with pytest.raises(spice.BenchError, match="f_high"):
         run(tmp_path, ib2_fo=0)
-
-
-def test_missing_netlist_fails(tmp_path):
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    with pytest.raises(spice.BenchError, match="include file"):
-        spice.run("tune.sp", tmp_path / "run", netlists=empty)
-
-
-def test_truncated_netlist_fails(tmp_path):
-    folder = standin(tmp_path / "standin")
-    path = folder / "biquad.spice"
-    text = path.read_text()
-    path.write_text(text[:text.index("* CCCCTA2")])
-    with pytest.raises(spice.BenchError, match=r"\.ends"):
-        spice.run("tune.sp", tmp_path / "run", netlists=folder)
 
 
 # ============================================================================

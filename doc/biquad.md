@@ -284,8 +284,11 @@ At tt and slow_cold_rcmin, P oscillates after the settle pulse at fo code 20 and
 | nmos.inverted 4 um in place of 2 um | 134 mV | 45 mV |
 | pmos.x 8 um in place of 4 um | 122 mV | 18 mV |
 | nmos.collector 4 um in place of 2 um | 125 mV | 57 nV |
+| snubber 0.5 kohm and 0.6 pF (20 um square) | 23 nV | 57 nV |
+| ccccta_in pmos.x 2 um in place of 4 um | 81 mV | 57 nV |
+| ccccta_in nmos.inverted 1 um in place of 2 um | 61 mV | 57 nV |
 
-Wider mirror devices add capacitance inside the same loop and make the 5 MHz code oscillate too. The loop needs its own compensation, or Q = 4 set without raising IB1 (section 6.5). This is the most serious finding of these benches: the runs are void, and the rows that they serve stay listed.
+Wider mirror devices add capacitance inside the same loop and make the 5 MHz code oscillate too; narrower ones lower the swing but do not stop it. A larger snubber does stop it: with 0.5 kohm and 0.6 pF, or 0.5 kohm and 0.5 pF, P settles at code 20 at tt and slow_cold_rcmin in the supply bench. But the snubber lags the input path at the 5 MHz code, and the AP crossing at slow_cold_rcmin then reads 5.58 % and 5.15 % against 5 % (`signoff sim ... ac` on a copy with each snubber). The loop needs its own compensation, or Q = 4 set without raising IB1 (section 6.5). This is the most serious finding of these benches: the runs are void, and the rows that they serve stay listed.
 
 ### 6.5 Supply current
 
