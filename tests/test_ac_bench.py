@@ -151,3 +151,23 @@ def test_ap_condition_off_keeps_the_crossing_at_fo(tmp_path):
 def test_inverted_ap_fails(tmp_path):
     with pytest.raises(spice.BenchError, match="ap_sense"):
         run(tmp_path, ap_sign=-1)
+
+
+# ============================================================================
+# Settle check just past and just inside 1 mV
+# ============================================================================
+
+SETTLE = 1e-3                   # V, largest move of P after the pulse
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
+def test_settle_check_near_its_limit(tmp_path, nominal, side):
+    # Rx1 doubles at the Q = 0.5 code, where the worst move of P falls
+    worst_rx1 = 2 * nominal["rx1_ohm"]
+    step = SETTLE * (1 + side * 0.02) / worst_rx1
+    if side > 0:
+        with pytest.raises(spice.BenchError, match="p_unsettled"):
+            run(tmp_path, p_step=step)
+    else:
+        found = run(tmp_path, p_step=step)
+        assert found["p_settle_v"] == pytest.approx(SETTLE * 0.98, rel=0.01)

@@ -60,6 +60,8 @@
 *   idd_ib1      VDD load over the IB1 pin current
 *   lp_square    LP square-term coefficient, 1/A
 *   lp_noise     LP copy of the 1 kohm resistor's noise current
+*   p_step       DC current into P from 10 ns on, A; it moves P by about
+*                Rx1*p_step once the .tran after the pulse has settled
 
 .subckt biquad IIN ILP IBP IBR IHP IAP IB1 IS1 IB2 IS2 IB3 IS3 AGND VCASN VCASP VCASC VDD VSS
 
@@ -81,6 +83,7 @@
 .param idd_ib1   = 0
 .param lp_square = 0
 .param lp_noise  = 0
+.param p_step    = 0
 .param rx2       = {1 / (2 * 3.141592653589793 * fo * sqrt(c1 * c2))}
 .param ib2_on    = {ib2_fo > 0 ? 1 : 0}
 .param ib2_ref   = {ib2_fo > 0 ? ib2_fo : 1}
@@ -121,6 +124,9 @@ BIDD    VDD     VSS     i = {idd_ib1} * i(VIB1)
 C1      b       AGND    {c1}
 C2      a       AGND    {c2}
 CP      IIN     AGND    {cp}
+
+* Step into P: zero in op and .ac, on from 10 ns in .tran
+BPSTEP  AGND    IIN     i = time > 10n ? {p_step} : 0
 
 * ============================================================================
 * CCCCTA1: Y at P, X at AGND, inverted Z at P

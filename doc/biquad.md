@@ -314,18 +314,18 @@ Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q 
 
 ## 8 Checks of the benches
 
-tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, an AP output of the wrong sense, and a missing or truncated netlist. It also holds Re V(P)/I(IIN) to +Rx1 (review finding 1).
+tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A DC step into P of the stand-in moves P by 1.02 mV and by 0.98 mV, just past and just inside the settle check. It also holds Re V(P)/I(IIN) to +Rx1 (review finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
 
 tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to the hand value of section 3.2 within 20 %. The bench gives 4.840 MHz against 5.002 MHz, 3.2 % low. The same test shows that a factor of 2 in C falls outside the window.
 
-The other benches are held to the same stand-in (tests/cases/standin/biquad.spice), whose optional parameters make fo follow the code, add a VDD load, a square term in LP and a resistor's noise. The tests are listed in the following table.
+The other benches are held to the same stand-in (tests/cases/standin/biquad.spice), whose optional parameters make fo follow the code, add a VDD load, a square term in LP, a resistor's noise and the step into P. The tests are listed in the following table.
 
 | bench | test file | cases |
 |---|---|---|
-| tune | tests/test_tune_bench.py | fo and Q at each code within 1 %; the worst code in both orders; q_dev_pct, fo_low and fo_high just past and just inside their limits; missing and truncated netlist |
-| supply | tests/test_supply_bench.py | each Q code's current against the stand-in's load; the highest in both orders; just past and inside 1 mA; missing and truncated netlist |
+| tune | tests/test_tune_bench.py | fo and Q at each code within 1 %; the worst code in both orders; q_dev_pct, fo_low and fo_high just past and just inside their limits |
+| supply | tests/test_supply_bench.py | each Q code's current against the stand-in's load; the highest in both orders; just past and inside 1 mA |
 | thd | tests/test_thd_bench.py | THD of records of known HD2 and HD3 within 0.1 % absolute; the 1 % point with the amplitudes in both orders; broken periods, a missing file and a garbled line refused; the stand-in's square term against its hand HD2 |
-| noise | tests/test_noise_bench.py | integrated noise of a resistor against 4kT/R over the band within 10 %; the ranking; missing and garbled input |
-| swing | tests/test_swing_bench.py | VCE at the 1 % point of synthetic records; the highest over codes in both orders; a missing record or figure, a garbled line, broken periods and no bracket refused; missing and truncated netlist |
+| noise | tests/test_noise_bench.py | integrated noise of a resistor against 4kT/R over the band within 10 %; the ranking; a missing or garbled input |
+| swing | tests/test_swing_bench.py | VCE at the 1 % point of synthetic records; the highest over codes in both orders; a missing record or figure, a garbled line, broken periods and no bracket refused |
 
 Each bench file also runs the bench once on netlist/biquad.spice at tt. The supply bench's run fails its settle check there (section 6.4), a listed miss (tests:supply_real_netlist).
