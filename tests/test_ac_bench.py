@@ -4,14 +4,12 @@
 # ============================================================================
 
 import math
-import re
 
 import pytest
 
 from gurnard_sizer import model, spice
 
-ROOT    = spice.ROOT
-STANDIN = ROOT / "tests/cases/standin/biquad.spice"
+import stand_in
 
 # ============================================================================
 # Limits of the rows that ac.sp serves
@@ -37,13 +35,7 @@ RX1_STANDIN = 3.09e3
 
 def standin(folder, **values):
     """A netlist folder holding the stand-in with its parameters set."""
-    text = STANDIN.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text, count=1)
-        assert count == 1, name
-    folder.mkdir(parents=True)
-    (folder / "biquad.spice").write_text(text)
-    return folder
+    return stand_in.netlist_folder(folder, **values)
 
 
 def run(tmp_path, name="standin", **values):

@@ -7,8 +7,8 @@ import pytest
 
 from gurnard_sizer import spice
 
-ROOT    = spice.ROOT
-STANDIN = ROOT / "tests/cases/standin/biquad.spice"
+import stand_in
+
 DECKS   = ["ac.sp", "tune.sp", "supply.sp", "thd.sp", "noise.sp", "biquad_swing.sp"]
 
 
@@ -24,7 +24,7 @@ def test_missing_netlist_fails(tmp_path, deck):
 def test_truncated_netlist_fails(tmp_path, deck):
     folder = tmp_path / "standin"
     folder.mkdir()
-    text = STANDIN.read_text()
+    text = stand_in.STANDIN.read_text()
     (folder / "biquad.spice").write_text(text[:text.index("* CCCCTA2")])
     with pytest.raises(spice.BenchError, match=r"\.ends"):
         spice.run(deck, tmp_path / "run", netlists=folder)

@@ -3,30 +3,16 @@
 # The biquad noise bench and its post script
 # ============================================================================
 
-import importlib.util
 import math
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from gurnard_sizer import spice
 
-ROOT    = spice.ROOT
-STANDIN = ROOT / "tests/cases/standin/biquad.spice"
-SCRIPT  = ROOT / "benches/noise.py"
+import stand_in
 
-
-def load(path):
-    """The post script as a module, for its functions."""
-    specification = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-noise = load(SCRIPT)
+noise = stand_in.load_post("noise")
 
 # ============================================================================
 # Synthetic raw files
@@ -76,11 +62,7 @@ def write_raw(path, items, points=1):
 
 def post(folder):
     """Exit code, stdout and stderr of noise.py on folder, under the system python3."""
-    python = shutil.which("python3")
-    assert python, "python3 is not on PATH"
-    done = subprocess.run([python, str(SCRIPT), str(folder)], capture_output=True, text=True,
-                          cwd=ROOT)
-    return done.returncode, done.stdout, done.stderr
+    return stand_in.run_post("noise", folder)
 
 
 def contributors(text):
@@ -221,13 +203,7 @@ NOISE_REL = 0.10
 
 def standin(folder, **values):
     """A netlist folder holding the stand-in with its parameters set."""
-    text = STANDIN.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text, count=1)
-        assert count == 1, name
-    folder.mkdir(parents=True)
-    (folder / "biquad.spice").write_text(text)
-    return folder
+    return stand_in.netlist_folder(folder, **values)
 
 
 def run_with_post(folder, netlists=None):

@@ -3,25 +3,15 @@
 # Biquad swing bench and its post script
 # ============================================================================
 
-import importlib.util
 import math
 
 import pytest
 
 from gurnard_sizer import spice
 
-ROOT = spice.ROOT
+import stand_in
 
-
-def load(name):
-    """A post script of benches/ as a module."""
-    specification = importlib.util.spec_from_file_location(name, ROOT / f"benches/{name}.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-swing = load("biquad_swing")
+swing = stand_in.load_post("biquad_swing")
 
 # ============================================================================
 # Synthetic run folders

@@ -3,30 +3,17 @@
 # The biquad thd bench and its post script
 # ============================================================================
 
-import importlib.util
 import math
 import re
 import shutil
-import subprocess
 
 import pytest
 
 from gurnard_sizer import spice
 
-ROOT    = spice.ROOT
-STANDIN = ROOT / "tests/cases/standin/biquad.spice"
-SCRIPT  = ROOT / "benches/thd.py"
+import stand_in
 
-
-def load(path):
-    """The post script as a module, for its functions."""
-    specification = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-thd = load(SCRIPT)
+thd = stand_in.load_post("thd")
 
 # ============================================================================
 # Synthetic records
@@ -77,12 +64,8 @@ def folder_of(tmp_path, peaks, law, name="run"):
 
 def post(folder):
     """Exit code, figures and stderr of thd.py on folder, under the system python3."""
-    python = shutil.which("python3")
-    assert python, "python3 is not on PATH"
-    done = subprocess.run([python, str(SCRIPT), str(folder)], capture_output=True, text=True,
-                          cwd=ROOT)
-    found = spice.figures(done.stdout) if done.returncode == 0 else {}
-    return done.returncode, found, done.stderr
+    code, out, error = stand_in.run_post("thd", folder)
+    return code, spice.figures(out) if code == 0 else {}, error
 
 
 # ============================================================================
@@ -278,13 +261,7 @@ NOISE_REL = 0.10
 
 def standin(folder, **values):
     """A netlist folder holding the stand-in with its parameters set."""
-    text = STANDIN.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text, count=1)
-        assert count == 1, name
-    folder.mkdir(parents=True)
-    (folder / "biquad.spice").write_text(text)
-    return folder
+    return stand_in.netlist_folder(folder, **values)
 
 
 def run_with_post(folder, netlists=None):

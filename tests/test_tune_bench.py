@@ -4,14 +4,14 @@
 # ============================================================================
 
 import math
-import re
 
 import pytest
 
 from gurnard_sizer import model, netlist, spice
 
+import stand_in
+
 ROOT    = spice.ROOT
-STANDIN = ROOT / "tests/cases/standin/biquad.spice"
 SIZES   = ROOT / "sizes/biquad.toml"
 
 # ============================================================================
@@ -42,13 +42,7 @@ ABOVE = (15, 20, 21)
 
 def standin(folder, **values):
     """A netlist folder holding the stand-in, fo following IB2, parameters set."""
-    text = STANDIN.read_text()
-    for name, value in dict({"ib2_fo": IB2_FO}, **values).items():
-        text, count = re.subn(rf"(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text, count=1)
-        assert count == 1, name
-    folder.mkdir(parents=True)
-    (folder / "biquad.spice").write_text(text)
-    return folder
+    return stand_in.netlist_folder(folder, **{"ib2_fo": IB2_FO, **values})
 
 
 def run(tmp_path, name="standin", **values):
