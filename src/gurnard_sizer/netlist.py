@@ -63,8 +63,8 @@ def micron(value):
 # Sizes
 # ============================================================================
 
-def load_sizes(path):
-    """Read and check a sizes file; raise SizesError on any fault."""
+def read_sizes(path):
+    """Sizes and [cell] table of a sizes file of this kit; raise SizesError otherwise."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SizesError(f"{path}: no such sizes file")
@@ -78,6 +78,13 @@ def load_sizes(path):
     kit = cell.get("kit", KIT)
     if kit != KIT:
         raise SizesError(f"{path}: kit '{kit}' is not served; only {KIT} is")
+    return sizes, cell
+
+
+def load_sizes(path):
+    """Read and check a sizes file; raise SizesError on any fault."""
+    path = pathlib.Path(path)
+    sizes, cell = read_sizes(path)
     if not re.fullmatch(r"[a-z][a-z0-9_]*", str(cell.get("name", ""))):
         raise SizesError(f"{path}: [cell] name is missing or not a plain name")
     for key in COUNTS:
@@ -211,15 +218,7 @@ CMIM_F_UM  = 40e-18             # and its perimeter capacitance
 def load_top(path):
     """Read and check the sizes of a top cell; raise SizesError on any fault."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path}: no such sizes file")
-    try:
-        sizes = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizesError(f"{path}: not readable as TOML ({error})") from error
-    cell = sizes.get("cell", {})
-    if cell.get("kit", KIT) != KIT:
-        raise SizesError(f"{path}: kit '{cell.get('kit')}' is not served; only {KIT} is")
+    sizes, cell = read_sizes(path)
     for key in TOP_CELLS:
         if not re.fullmatch(r"[a-z][a-z0-9_]*", str(cell.get(key, ""))):
             raise SizesError(f"{path}: [cell] {key} is missing or not a plain name")
