@@ -85,7 +85,7 @@ foreach code 1 2 5 10 15 20 21
   echo "fo_n{$code}_hz = $&fo"
   echo "q_n{$code} = $&q"
   set fo_n{$code} = "$&fo"
-  let q_dev = 100 * abs(q / 1 - 1)
+  let q_dev = 100 * abs(q - 1)
   if q_dev > $q_dev_worst
     set q_dev_worst = "$&q_dev"
   end

@@ -118,7 +118,7 @@ def netlist_text(source):
     if source == "fresh":
         return fresh()
     if not COMMITTED.is_file():
-        pytest.skip("no committed netlist/biquad.spice")
+        pytest.fail("no committed netlist/biquad.spice")
     return COMMITTED.read_text()
 
 
@@ -155,7 +155,7 @@ def node_map(text):
 
 def test_committed_netlist_is_the_render():
     if not COMMITTED.is_file():
-        pytest.skip("no committed netlist/biquad.spice")
+        pytest.fail("no committed netlist/biquad.spice")
     assert COMMITTED.read_text() == fresh()
 
 

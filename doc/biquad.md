@@ -316,7 +316,7 @@ Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q 
 
 tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A DC step into P of the stand-in moves P by 1.02 mV and by 0.98 mV, just past and just inside the settle check. It also holds Re V(P)/I(IIN) to +Rx1 (review finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
 
-tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to the hand value of section 3.2 within 20 %. The bench gives 4.840 MHz against 5.002 MHz, 3.2 % low. The same test shows that a factor of 2 in C falls outside the window.
+tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to the hand value of section 3.2 within 20 %. The bench gave 4.840 MHz at tt in the run of section 5, against 5.002 MHz, 3.2 % low. The same test shows that a factor of 2 in C falls outside the window.
 
 The other benches are held to the same stand-in (tests/cases/standin/biquad.spice), whose optional parameters make fo follow the code, add a VDD load, a square term in LP, a resistor's noise and the step into P. The tests are listed in the following table.
 
