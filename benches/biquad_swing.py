@@ -23,12 +23,12 @@ A missing file, a garbled line, a record of broken periods or no
 bracketing pair exits 1 with a one-line reason on stderr.
 """
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import thd  # noqa: E402  (benches/thd.py, beside this script)
+import post  # noqa: E402  (benches/post.py, beside this script)
+import thd   # noqa: E402  (benches/thd.py, beside this script)
 
 # ============================================================================
 # Constants
@@ -68,22 +68,8 @@ def measure(folder, codes=CODES):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: biquad_swing.py [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("biquad_swing.py: SIGNOFF_DIR is not set and no run folder is given",
-              file=sys.stderr)
-        return 1
-    try:
-        found = measure(folder)
-    except thd.ThdError as error:
-        print(f"biquad_swing.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("biquad_swing.py", lambda folder: post.figure_lines(measure(folder)),
+                     thd.ThdError, arguments)
 
 
 if __name__ == "__main__":

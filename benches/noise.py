@@ -29,10 +29,12 @@ add up to it exits 1 with a one-line reason on stderr.
 """
 
 import math
-import os
 import pathlib
 import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import post  # noqa: E402  (benches/post.py, beside this script)
 
 # ============================================================================
 # Constants
@@ -42,7 +44,7 @@ RAW        = "noise_contributions.raw"
 TOTAL      = "onoise_total"
 COUNT      = 5                  # contributors printed
 CONSISTENT = 1e-3               # devices against onoise_total, relative
-NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER     = post.NUMBER
 VARIABLE   = re.compile(r"^\t(\d+)\t(.+)\t(\S+)$")
 OUTPUT     = re.compile(r"^v\((onoise_total.*)\)$")
 
@@ -180,20 +182,7 @@ def measure(folder):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: noise.py [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("noise.py: SIGNOFF_DIR is not set and no run folder is given", file=sys.stderr)
-        return 1
-    try:
-        lines = measure(folder)
-    except NoiseError as error:
-        print(f"noise.py: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post.main("noise.py", measure, NoiseError, arguments)
 
 
 if __name__ == "__main__":

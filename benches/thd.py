@@ -30,10 +30,12 @@ bracketing pair exits 1 with a one-line reason on stderr.
 """
 
 import math
-import os
 import pathlib
 import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import post  # noqa: E402  (benches/post.py, beside this script)
 
 # ============================================================================
 # Constants
@@ -46,7 +48,7 @@ WHOLE      = 1e-3               # largest miss of a whole period count, periods
 UNIFORM    = 1e-3               # largest step error, of the mean step
 LEAST_RATE = 12                 # least points a period: H5 under Nyquist
 LOG        = "run.log"
-NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER     = post.NUMBER
 FIGURE     = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -216,21 +218,8 @@ def measure(folder):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: thd.py [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("thd.py: SIGNOFF_DIR is not set and no run folder is given", file=sys.stderr)
-        return 1
-    try:
-        found = measure(folder)
-    except ThdError as error:
-        print(f"thd.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("thd.py", lambda folder: post.figure_lines(measure(folder)), ThdError,
+                     arguments)
 
 
 if __name__ == "__main__":

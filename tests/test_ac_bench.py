@@ -33,14 +33,9 @@ RX3_STANDIN = 1e3
 RX1_STANDIN = 3.09e3
 
 
-def standin(folder, **values):
-    """A netlist folder holding the stand-in with its parameters set."""
-    return stand_in.netlist_folder(folder, **values)
-
-
 def run(tmp_path, name="standin", **values):
     """Figures of ac.sp in tmp_path/run on the stand-in with its parameters set."""
-    return spice.run("ac.sp", tmp_path / "run", netlists=standin(tmp_path / name, **values))
+    return spice.run("ac.sp", tmp_path / "run", netlists=stand_in.netlist_folder(tmp_path / name, **values))
 
 
 def known(fo=5e6, q=1.0, ap_detune=0.0):

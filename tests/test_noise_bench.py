@@ -193,19 +193,6 @@ def test_no_folder_fails(tmp_path, monkeypatch):
 # End to end on the stand-in of known noise
 # ============================================================================
 
-# Stand-in: the noise current of 1 kohm copied into LP, flat
-BOLTZMANN = 1.380649e-23
-KELVIN    = 300.15              # 27 C
-R_NOISE   = 1e3
-BAND      = (1e3, 10e6)         # Hz
-NOISE_REL = 0.10
-
-
-def standin(folder, **values):
-    """A netlist folder holding the stand-in with its parameters set."""
-    return stand_in.netlist_folder(folder, **values)
-
-
 def run_with_post(folder, netlists=None):
     """Deck figures and post-script contributors of noise.sp in folder."""
     found = spice.run("noise.sp", folder, netlists=netlists)
@@ -217,16 +204,14 @@ def run_with_post(folder, netlists=None):
 @pytest.fixture(scope="module")
 def known(tmp_path_factory):
     base = tmp_path_factory.mktemp("known")
-    return run_with_post(base / "run", standin(base / "standin", lp_noise=1))
+    return run_with_post(base / "run", stand_in.netlist_folder(base / "standin", lp_noise=1))
 
 
 def test_standin_noise_by_hand(known):
     found, ranked = known
-    density = math.sqrt(4 * BOLTZMANN * KELVIN / R_NOISE)
     for name in ("lp_density_100khz", "lp_density_1mhz", "lp_density_5mhz"):
-        assert found[name] == pytest.approx(density, rel=NOISE_REL)
-    assert found["lp_noise_a"] == pytest.approx(density * math.sqrt(BAND[1] - BAND[0]),
-                                                rel=NOISE_REL)
+        assert found[name] == pytest.approx(stand_in.noise_density(), rel=stand_in.NOISE_REL)
+    assert found["lp_noise_a"] == pytest.approx(stand_in.noise_rms(), rel=stand_in.NOISE_REL)
     name, rms, share = ranked[0]
     assert name == "r.xdut.rnoise"
     assert rms == pytest.approx(found["lp_noise_a"], rel=1e-3)

@@ -58,14 +58,9 @@ def load_for(idd):
     return (idd - known(3)) / bias_currents(3)[0]
 
 
-def standin(folder, **values):
-    """A netlist folder holding the stand-in with its parameters set."""
-    return stand_in.netlist_folder(folder, **values)
-
-
 def run(tmp_path, name="standin", **values):
     """Figures of supply.sp in tmp_path/run on the stand-in with its parameters set."""
-    return spice.run("supply.sp", tmp_path / "run", netlists=standin(tmp_path / name, **values))
+    return spice.run("supply.sp", tmp_path / "run", netlists=stand_in.netlist_folder(tmp_path / name, **values))
 
 
 @pytest.fixture(scope="module")

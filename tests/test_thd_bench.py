@@ -252,16 +252,6 @@ def test_no_folder_fails(tmp_path, monkeypatch):
 # Stand-in: LP = x + lp_square*x^2 after the filter, and the noise of
 # 1 kohm copied into LP
 LP_SQUARE = 2857.0              # 1/A: 1 % THD at an LP peak of 7.0 uA
-BOLTZMANN = 1.380649e-23
-KELVIN    = 300.15              # 27 C
-R_NOISE   = 1e3
-BAND      = (1e3, 10e6)         # Hz
-NOISE_REL = 0.10
-
-
-def standin(folder, **values):
-    """A netlist folder holding the stand-in with its parameters set."""
-    return stand_in.netlist_folder(folder, **values)
 
 
 def run_with_post(folder, netlists=None):
@@ -282,7 +272,7 @@ def lp_gain(ratio, q=1.0):
 @pytest.fixture(scope="module")
 def known(tmp_path_factory):
     base = tmp_path_factory.mktemp("known")
-    netlists = standin(base / "standin", lp_square=LP_SQUARE, lp_noise=1)
+    netlists = stand_in.netlist_folder(base / "standin", lp_square=LP_SQUARE, lp_noise=1)
     return run_with_post(base / "run", netlists)
 
 
@@ -299,8 +289,8 @@ def test_standin_thd_by_hand(known):
 
 def test_standin_noise_and_range_by_hand(known):
     found, posted = known
-    noise = math.sqrt(4 * BOLTZMANN * KELVIN / R_NOISE * (BAND[1] - BAND[0]))
-    assert found["lp_noise_a"] == pytest.approx(noise, rel=NOISE_REL)
+    noise = stand_in.noise_rms()
+    assert found["lp_noise_a"] == pytest.approx(noise, rel=stand_in.NOISE_REL)
     rms = 0.02 / LP_SQUARE / math.sqrt(2)
     assert posted["dr_db"] == pytest.approx(20 * math.log10(rms / noise), abs=0.2)
 

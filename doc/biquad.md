@@ -310,7 +310,7 @@ dr_lp misses at slow_hot: 39.6 dB against 40 dB. THD there rises faster with amp
 
 benches/biquad_bias.inc stands for the bias cell in the benches only (architecture, section 7.3). An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, which then follows the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code and trim ratios, and diode-connected replicas at 2·IB2 set the cascode gates. AGND is an ideal 1.1 V source. Every row measured with it stays in signoff/pending until the bias cell replaces it.
 
-Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q = 1 codes, through the shared benches/biquad_trim.inc: a 4-step successive approximation over codes 1 to 15 keeps the code whose fo lies closest to 5 MHz. The bench then returns to the corner's temperature and supply for every figure. Every bench also runs a 400 ns .tran from an operating point after a 10 nA, 1 ns pulse into P, and fails when P moves by more than 1 mV.
+Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q = 1 codes, through the shared benches/biquad_trim.inc: a 4-step successive approximation over codes 1 to 15 keeps the code whose fo lies closest to 5 MHz. The bench then returns to the corner's temperature and supply for every figure. Every bench that a row reads (ac, tune, supply, thd and swing) also runs a 400 ns .tran from an operating point after a 10 nA, 1 ns pulse into P, and fails when P moves by more than 1 mV. noise.sp, which no row reads, has no such check: its contributors are only valid at a code where ac.sp shows P settled, as at the 5 MHz and Q = 1 codes that it runs.
 
 ## 8 Checks of the benches
 
@@ -327,5 +327,6 @@ The other benches are held to the same stand-in (tests/cases/standin/biquad.spic
 | thd | tests/test_thd_bench.py | THD of records of known HD2 and HD3 within 0.1 % absolute; the 1 % point with the amplitudes in both orders; broken periods, a missing file and a garbled line refused; the stand-in's square term against its hand HD2 |
 | noise | tests/test_noise_bench.py | integrated noise of a resistor against 4kT/R over the band within 10 %; the ranking; a missing or garbled input |
 | swing | tests/test_swing_bench.py | VCE at the 1 % point of synthetic records; the highest over codes in both orders; a missing record or figure, a garbled line, broken periods and no bracket refused |
+| post scripts | tests/test_post.py | the run protocol that thd.py, noise.py and biquad_swing.py share in benches/post.py: two folders refused with exit 2; no folder, and an empty one, exit 1 with one line of reason |
 
 Each bench file also runs the bench once on netlist/biquad.spice at tt. The supply bench's run fails its settle check there (section 6.4), a listed miss (tests:supply_real_netlist).
