@@ -17,12 +17,14 @@ SPICEINIT = $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit
 CORNER   ?= tt
 BLOCK    ?= ccccta
 BENCH    ?= rx
+SAMPLES  ?= 0
+JOBS     ?= $(shell nproc)
 REPORT   ?= doc/characterisation-0.1
 
 export PDK := $(KIT)
 
 .PHONY: all build netlists layouts signoff test model characterise benchmark sim \
-        update-netlists clean
+        update-netlists plots clean
 
 # ============================================================================
 # Everything: build and sign off every block
@@ -117,10 +119,31 @@ benchmark: $(VENV)/done
 # One bench by hand: make sim BLOCK=biquad BENCH=ac CORNER=tt
 # ============================================================================
 
-# On the committed schematic; signoff sim supplies the corner's models and
-# temperature, and its run folder holds the deck and the log.
+# Renders first, then refuses an unknown corner or bench and a committed
+# netlist that differs from the fresh render, before signoff sim empties
+# its run folder. SAMPLES adds mismatch samples; JOBS sets the cores.
 sim: netlists
-	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER) --schematic
+	$(PYTHON) -m gurnard_sizer.sim $(BLOCK) $(BENCH) --corner='$(CORNER)' \
+	    --samples='$(SAMPLES)' --jobs='$(JOBS)'
+
+# ============================================================================
+# Plots: Bode plots of the biquad, picture of the ccccta layout
+# ============================================================================
+
+# benches/ac.sp writes bode_q0.raw to bode_q3.raw in each corner's run
+# folder. The run goes through make sim's checks, so a committed netlist
+# that differs from its fresh render is refused, and lands in
+# build/signoff/biquad.sim.ac; each picture names PLOT_RUN. The layout
+# picture is drawn by KLayout from the GDS of `make layouts`.
+PLOT_CORNERS := tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax
+PLOT_RUN     := make sim BLOCK=biquad BENCH=ac CORNER=$(PLOT_CORNERS) SAMPLES=0
+
+plots: netlists layouts
+	$(PYTHON) -m gurnard_sizer.sim biquad ac --corner='$(PLOT_CORNERS)' --samples=0 \
+	    --jobs='$(JOBS)'
+	$(PYTHON) -m gurnard_sizer.plots bode build/signoff/biquad.sim.ac \
+	    --corners $(PLOT_CORNERS) --run '$(PLOT_RUN)'
+	$(PYTHON) -m gurnard_sizer.plots layout build/gds/ccccta.gds --run 'make layouts'
 
 # ============================================================================
 # Clean

@@ -7,12 +7,18 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 * The trim is searched first at 27 C and 3.3 V at the 5 MHz and Q = 1
 * codes by benches/biquad_trim.inc, which the biquad benches share: a
 * 4-step successive approximation over trim codes 1 to 15 keeps the code
-* whose fo lies closest to 5 MHz (architecture, section 7.3). The run then
+* whose fo lies closest to 5 MHz (doc/design.md, section 6.2). The run then
 * returns to the corner's temperature and supply.
 *
-* fo and Q come from the BP response: its peak, the two -3 dB points f1
-* and f2 below it, fo = sqrt(f1*f2) and Q = fo/(f2 - f1). Every output is
-* a current into a 0 V load at AGND, counted positive out of the core.
+* fo and Q come from the BP response through benches/biquad_fo_q.ctl: its
+* peak, the two -3 dB points f1 and f2 around it, fo = sqrt(f1*f2) and
+* Q = fo/(f2 - f1). Every output is a current into a 0 V load at AGND,
+* counted positive out of the core.
+*
+* Bode records: at the 5 MHz code, trimmed, each Q code 0 to 3 (Q of 0.5,
+* 1, 2 and 4) runs an .ac sweep of 50 points a decade from 100 kHz to
+* 100 MHz and writes the five output currents to bode_qK.raw in the run
+* folder (K the Q code). `make plots` draws them.
 *
 * Figures:
 *   trim_code        trim code that the search kept
@@ -26,17 +32,20 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 *   fo_untrimmed_hz  fo at the middle trim code 7
 *   zin_ohm          Re V(P)/I(IIN) at 100 kHz; zin_rx1_ratio against
 *                    VT/(2*IB1), which must sit near +1 (review finding 1)
-*   p_settle_v       largest |V(P)| change over a 400 ns .tran after a
-*                    10 nA, 1 ns pulse, at the Q = 1, 4 and 0.5 codes
+*   p_settle_v       largest peak-to-peak of V(P) over the last quarter
+*                    of a 400 ns .tran after a 10 nA, 1 ns pulse, at the
+*                    Q = 1, 4 and 0.5 codes (benches/biquad_settle.ctl)
+*   p_shift_v        largest |V(P)| change from start to end of that .tran
 *
-* Two cases fail the run through a measure that cannot succeed, each
+* Three cases fail the run through a measure that cannot succeed, each
 * followed by a let that uses it: signoff voids a run only for a failed
 * measure that another line uses. They are an AP output whose
 * low-frequency phase is not near 0 (ap_sense), whose -180 degree crossing
-* would be read at the wrong place, and a P that moves more than 1 mV
-* after the pulse (p_unsettled), which latches.
+* would be read at the wrong place, and a P that rings (p_unsettled) or
+* latches (p_shifted) by more than 1 mV after the pulse.
 
-* models for runs outside signoff, which supplies its own
+* models for the project's own runs through gurnard_sizer.spice, which puts
+* the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -45,13 +54,16 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 .include biquad_bias.inc
 
 .param vdd=3.3 fo_code=10 q_code=1 trim_code=7
+* settling pulse; benches/biquad_settle.ctl sets it
+.param kick=0
 
 * ============================================================================
 * Circuit
 * ============================================================================
 
 VDD     vdd     0       {vdd}
-IIN     0       iin     dc 0 ac 1 pulse(0 10n 10n 1n 1n 1n 1)
+IIN     0       iin     dc 0 ac 1
+IKICK   0       iin     pulse(0 {kick} 10n 1n 1n 1n 1)
 VLP     ilp     agnd    0
 VBP     ibp     agnd    0
 VBR     ibr     agnd    0
@@ -75,13 +87,7 @@ XDUT    iin ilp ibp ibr ihp iap ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc v
 alterparam q_code = 1
 reset
 ac dec 100 500k 50meg
-let bpmag = mag(i(vbp))
-meas ac bp_peak max bpmag
-let half = bp_peak / sqrt(2)
-meas ac f_low when bpmag=$&half rise=1
-meas ac f_high when bpmag=$&half fall=1
-let fo = sqrt(f_low * f_high)
-let q = fo / (f_high - f_low)
+source $ROOT/benches/biquad_fo_q.ctl
 echo "fo_hz = $&fo"
 echo "q_q1 = $&q"
 
@@ -124,13 +130,7 @@ echo "ap_flat = $&ap_flat"
 alterparam q_code = 3
 reset
 ac dec 1000 2meg 12meg
-let bpmag = mag(i(vbp))
-meas ac bp_peak max bpmag
-let half = bp_peak / sqrt(2)
-meas ac f_low when bpmag=$&half rise=1
-meas ac f_high when bpmag=$&half fall=1
-let fo = sqrt(f_low * f_high)
-let q = fo / (f_high - f_low)
+source $ROOT/benches/biquad_fo_q.ctl
 echo "fo_q4_hz = $&fo"
 echo "q_q4 = $&q"
 
@@ -142,16 +142,11 @@ alterparam q_code = 1
 alterparam trim_code = 7
 reset
 ac dec 50 1meg 25meg
-let bpmag = mag(i(vbp))
-meas ac bp_peak max bpmag
-let half = bp_peak / sqrt(2)
-meas ac f_low when bpmag=$&half rise=1
-meas ac f_high when bpmag=$&half fall=1
-let fo = sqrt(f_low * f_high)
+source $ROOT/benches/biquad_fo_q.ctl
 echo "fo_untrimmed_hz = $&fo"
 
 * ----------------------------------------------------------------------------
-* Corner, trimmed, Q = 1: input resistance at P, then settling
+* Corner, trimmed, Q = 1: input resistance at P
 * ----------------------------------------------------------------------------
 
 alterparam trim_code = $best_code
@@ -167,26 +162,24 @@ echo "zin_ohm = $&zin"
 echo "rx1_ohm = $&rx1"
 echo "zin_rx1_ratio = $&ratio"
 
-* settling at the Q = 1, Q = 4 and Q = 0.5 codes, the worst kept
-set settle_worst = 0
-foreach qc 1 3 0
-  alterparam q_code = $qc
+* ----------------------------------------------------------------------------
+* Corner, trimmed, 5 MHz code: Bode records at each Q code
+* ----------------------------------------------------------------------------
+
+foreach code 0 1 2 3
+  alterparam q_code = $code
   reset
-  tran 0.1n 400n
-  let last = length(time) - 1
-  let settle = abs(v(iin)[last] - v(iin)[0])
-  if settle > $settle_worst
-    set settle_worst = "$&settle"
-  end
+  ac dec 50 100k 100meg
+  write bode_q{$code}.raw i(vlp) i(vbp) i(vbr) i(vhp) i(vap)
 end
-echo "p_settle_v = $settle_worst"
-* P that has not settled fails the run: the measure waits for a time of
-* -1 s, which even a runaway P cannot meet, and the let after it makes
-* signoff void the run
-if $settle_worst > 1e-3
-  meas tran p_unsettled when time=-1
-  let p_unsettled_used = p_unsettled
-end
+
+* ----------------------------------------------------------------------------
+* Corner, trimmed, 5 MHz code: settling at the Q = 1, 4 and 0.5 codes
+* ----------------------------------------------------------------------------
+
+set settle_fo_codes = ( 10 )
+set settle_q_codes = ( 1 3 0 )
+source $ROOT/benches/biquad_settle.ctl
 .endc
 
 .end

@@ -23,10 +23,14 @@ swing bench: biquad npn13G2 VCE over the swing at the 1 % THD level
 *   swing_frequency_hz_N  input frequency at fo code N
 *   amplitude_a_N_K       input amplitude, A peak
 *   vce_max_v_N_K         highest VCE over the devices and the record
-*   p_settle_v            largest |V(P)| change after a 10 nA pulse, at
-*                         both codes; above 1 mV the run fails
+*   p_settle_v            largest peak-to-peak of V(P) over the last
+*                         quarter of a 400 ns .tran after a 10 nA pulse,
+*                         at both codes (benches/biquad_settle.ctl)
+*   p_shift_v             largest |V(P)| change over that .tran
+* A P that rings or latches by more than 1 mV fails the run, as in ac.sp.
 
-* models for runs outside signoff, which supplies its own
+* models for the project's own runs through gurnard_sizer.spice, which puts
+* the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -35,7 +39,7 @@ swing bench: biquad npn13G2 VCE over the swing at the 1 % THD level
 .include biquad_bias.inc
 
 .param vdd=3.3 fo_code=10 q_code=1 trim_code=7
-.param amplitude=0 frequency=625k pulse_height=0
+.param amplitude=0 frequency=625k kick=0
 
 * ============================================================================
 * Circuit
@@ -43,7 +47,7 @@ swing bench: biquad npn13G2 VCE over the swing at the 1 % THD level
 
 VDD     vdd     0       {vdd}
 IIN     0       iin     dc 0 ac 1 sin(0 {amplitude} {frequency})
-IKICK   0       iin     dc 0 pulse(0 {pulse_height} 10n 1n 1n 1n 1)
+IKICK   0       iin     dc 0 pulse(0 {kick} 10n 1n 1n 1n 1)
 VLP     ilp     agnd    0
 VBP     ibp     agnd    0
 VBR     ibr     agnd    0
@@ -61,7 +65,6 @@ XDUT    iin ilp ibp ibr ihp iap ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc v
 .control
 
 alterparam q_code = 1
-set settle_worst = 0
 foreach code 1 21
 
   * --------------------------------------------------------------------------
@@ -70,7 +73,6 @@ foreach code 1 21
 
   alterparam fo_code = $code
   alterparam amplitude = 0
-  alterparam pulse_height = 0
   let input_frequency = $code * 62.5e3
   set input_frequency = "$&input_frequency"
   alterparam frequency = $input_frequency
@@ -79,20 +81,6 @@ foreach code 1 21
   let limit = 2 * i(vsib1)
   set limit = "$&limit"
   echo "swing_frequency_hz_{$code} = $input_frequency"
-
-  * --------------------------------------------------------------------------
-  * Settling after a 10 nA pulse, from the operating point
-  * --------------------------------------------------------------------------
-
-  alterparam pulse_height = 10n
-  reset
-  tran 0.1n 400n
-  let last = length(time) - 1
-  let settle = abs(v(iin)[last] - v(iin)[0])
-  if settle > $settle_worst
-    set settle_worst = "$&settle"
-  end
-  alterparam pulse_height = 0
 
   * --------------------------------------------------------------------------
   * Three amplitudes: record and highest VCE
@@ -145,14 +133,15 @@ foreach code 1 21
   end
 end
 
-echo "p_settle_v = $settle_worst"
-* P that has not settled fails the run: the measure waits for a time of
-* -1 s, which even a runaway P cannot meet, and the let after it makes
-* signoff void the run
-if $settle_worst > 1e-3
-  meas tran p_unsettled when time=-1
-  let p_unsettled_used = p_unsettled
-end
+
+* ----------------------------------------------------------------------------
+* Settling after a 10 nA pulse at both codes, sine at zero
+* ----------------------------------------------------------------------------
+
+alterparam amplitude = 0
+set settle_fo_codes = ( 1 21 )
+set settle_q_codes = ( 1 )
+source $ROOT/benches/biquad_settle.ctl
 .endc
 
 .end

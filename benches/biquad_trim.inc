@@ -3,7 +3,7 @@
 * Shared trim search of the biquad benches
 * ============================================================================
 *
-* Production trim of architecture section 7.3, for every biquad bench. The
+* Production trim of doc/design.md section 6.2, for every biquad bench. The
 * including deck defines the parameters vdd, fo_code, q_code and trim_code,
 * the BP output's sense source VBP, and includes this file before its own
 * .control block, which then runs after this one.
@@ -12,7 +12,8 @@
 *    gives the temperature only as a .temp line.
 * 2. At 27 C and 3.3 V, the 5 MHz and Q = 1 codes, search trim codes 1 to
 *    15 in four steps of successive approximation; keep the code whose fo,
-*    from the BP -3 dB points, lies closest to 5 MHz.
+*    from the BP -3 dB points (benches/biquad_fo_q.ctl), lies closest to
+*    5 MHz.
 * 3. Return to the corner's temperature and supply at that trim code.
 *
 * Control variables left for the deck: tcv and vcv (corner temperature in
@@ -52,12 +53,7 @@ foreach bit 8 4 2 1
   alterparam trim_code = $trial
   reset
   ac dec 50 1meg 25meg
-  let bpmag = mag(i(vbp))
-  meas ac bp_peak max bpmag
-  let half = bp_peak / sqrt(2)
-  meas ac f_low when bpmag=$&half rise=1
-  meas ac f_high when bpmag=$&half fall=1
-  let fo = sqrt(f_low * f_high)
+  source $ROOT/benches/biquad_fo_q.ctl
   let err = abs(fo - 5e6)
   if err < $best_err
     set best_err = "$&err"

@@ -42,7 +42,8 @@ gain cell bench: ccccta_in output O against its linear law in Ix
 *   past_pct           deviation at the drive that asks for Ix = -110 %
 *   past_ix_a          Ix that the cell reaches there
 
-* models for runs outside signoff, which supplies its own
+* models for the project's own runs through gurnard_sizer.spice, which puts
+* the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include ../netlist/ccccta_in.spice

@@ -44,7 +44,6 @@ RAW        = "noise_contributions.raw"
 TOTAL      = "onoise_total"
 COUNT      = 5                  # contributors printed
 CONSISTENT = 1e-3               # devices against onoise_total, relative
-NUMBER     = post.NUMBER
 VARIABLE   = re.compile(r"^\t(\d+)\t(.+)\t(\S+)$")
 OUTPUT     = re.compile(r"^v\((onoise_total.*)\)$")
 
@@ -59,10 +58,7 @@ class NoiseError(RuntimeError):
 
 def read_raw(path):
     """[(name, value)] of one ASCII raw file of one point, names as written."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
+    lines = post.read_lines(path, NoiseError)
     if "Variables:" not in lines or "Values:" not in lines:
         raise NoiseError(f"{path}: no Variables or Values section")
     names_at = lines.index("Variables:") + 1
@@ -97,12 +93,9 @@ def read_raw(path):
         fields = line.split()
         if not values and len(fields) == 2 and fields[0] == "0":
             fields = fields[1:]
-        if len(fields) != 1 or not re.fullmatch(NUMBER, fields[0]):
+        if len(fields) != 1:
             raise NoiseError(f"{path}:{number}: garbled value line '{line.strip()}'")
-        value = float(fields[0])
-        if not math.isfinite(value):
-            raise NoiseError(f"{path}:{number}: not a finite number '{line.strip()}'")
-        values.append(value)
+        values.append(post.number(fields[0], f"{path}:{number}: garbled value line", NoiseError))
     if len(names) != count or len(values) != count:
         raise NoiseError(f"{path}: {len(names)} names and {len(values)} values "
                          f"for {count} variables")

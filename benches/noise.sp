@@ -29,7 +29,8 @@ noise bench: biquad core, LP output noise and its contributors
 *   contributor_1_a ...  rms of the five largest devices, largest first
 *   contributor_1_pct    its share of the LP output noise power, in %
 
-* models for runs outside signoff, which supplies its own
+* models for the project's own runs through gurnard_sizer.spice, which puts
+* the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ

@@ -7,6 +7,10 @@
 noise.py and biquad_swing.py; Python standard library only, as signoff
 runs them under the system python3.
 
+The readers take the script's error class, so each script raises its own:
+read_lines (a file of the run folder), number (one finite number of a
+line) and read_log (the deck's 'name = number' lines).
+
 A script hands main() its name, a function from a run folder to the
 lines that it prints, and the error class of its inputs:
 
@@ -16,7 +20,10 @@ lines that it prints, and the error class of its inputs:
   exit 2   more than one argument
 """
 
+import math
 import os
+import pathlib
+import re
 import sys
 
 # ============================================================================
@@ -24,6 +31,38 @@ import sys
 # ============================================================================
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+# ============================================================================
+# Reading
+# ============================================================================
+
+def read_lines(path, error_class):
+    """Lines of a file of the run folder; a missing file raises error_class."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise error_class(f"{path}: no such file")
+    return path.read_text().splitlines()
+
+
+def number(text, where, error_class):
+    """One finite number; garbled or infinite text raises error_class, naming where."""
+    if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
+        raise error_class(f"{where}: not a finite number '{text}'")
+    return float(text)
+
+
+def read_log(path, error_class):
+    """{name: value} of the 'name = number' lines of the deck's log."""
+    found = {}
+    for index, line in enumerate(read_lines(path, error_class), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        found[name.lower()] = number(value, f"{path}:{index}: garbled figure line", error_class)
+    return found
 
 
 # ============================================================================

@@ -15,18 +15,21 @@ supply bench: biquad VDD current at the 10 MHz code, every Q code
 *   trim_code      trim code that the search kept
 *   idd_a_qK       VDD current at Q code K (idd_a_q0 ... idd_a_q3)
 *   idd_a          highest of them
-*   p_settle_v     largest |V(P)| change over a 400 ns .tran after a
-*                  10 nA, 1 ns pulse, at the Q = 4 code
+*   p_settle_v     peak-to-peak of V(P) over the last quarter of a 400 ns
+*                  .tran after a 10 nA, 1 ns pulse, at the Q = 4 code
+*                  (benches/biquad_settle.ctl)
+*   p_shift_v      |V(P)| change from start to end of that .tran
 *
 * Two cases fail the run through a measure that cannot succeed: a VDD
 * current that is not positive at any Q code (idd_sense), which shows a
-* lost sign or a circuit that drives current into VDD, and a P that
-* moves more than 1 mV after the pulse (p_unsettled), as in ac.sp. Unlike
-* ac.sp, each measure waits for a time of -1 s, which a runaway P cannot
-* meet, and a line that uses it follows: signoff voids a run only for a
-* failed measure that other lines use.
+* lost sign or a circuit that drives current into VDD, and a P that rings
+* or latches by more than 1 mV after the pulse, as in ac.sp. Each measure
+* waits for a time of -1 s, which a runaway P cannot meet, and a line that
+* uses it follows: signoff voids a run only for a failed measure that
+* other lines use.
 
-* models for runs outside signoff, which supplies its own
+* models for the project's own runs through gurnard_sizer.spice, which puts
+* the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -35,13 +38,16 @@ supply bench: biquad VDD current at the 10 MHz code, every Q code
 .include biquad_bias.inc
 
 .param vdd=3.3 fo_code=10 q_code=1 trim_code=7
+* settling pulse; benches/biquad_settle.ctl sets it
+.param kick=0
 
 * ============================================================================
 * Circuit
 * ============================================================================
 
 VDD     vdd     0       {vdd}
-IIN     0       iin     dc 0 ac 1 pulse(0 10n 10n 1n 1n 1n 1)
+IIN     0       iin     dc 0 ac 1
+IKICK   0       iin     pulse(0 {kick} 10n 1n 1n 1n 1)
 VLP     ilp     agnd    0
 VBP     ibp     agnd    0
 VBR     ibr     agnd    0
@@ -82,23 +88,15 @@ echo "idd_a = $idd_highest"
 * Corner, trimmed, fo code 20, Q = 4 code: settling
 * ----------------------------------------------------------------------------
 
-alterparam q_code = 3
-reset
-tran 0.1n 400n
-let last = length(time) - 1
-let settle = abs(v(iin)[last] - v(iin)[0])
-set settle_worst = "$&settle"
-echo "p_settle_v = $settle_worst"
-* no positive VDD current at any Q code fails the run, as does a P
-* that has not settled: these measures cannot succeed, and the let after
-* each makes signoff void the run
+set settle_fo_codes = ( 20 )
+set settle_q_codes = ( 3 )
+source $ROOT/benches/biquad_settle.ctl
+
+* no positive VDD current at any Q code fails the run: this measure
+* cannot succeed, and the let after it makes signoff void the run
 if $idd_highest <= 0
   meas tran idd_sense when time=-1
   let idd_sense_used = idd_sense
-end
-if $settle_worst > 1e-3
-  meas tran p_unsettled when time=-1
-  let p_unsettled_used = p_unsettled
 end
 .endc
 

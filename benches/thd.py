@@ -31,7 +31,6 @@ bracketing pair exits 1 with a one-line reason on stderr.
 
 import math
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -48,8 +47,6 @@ WHOLE      = 1e-3               # largest miss of a whole period count, periods
 UNIFORM    = 1e-3               # largest step error, of the mean step
 LEAST_RATE = 12                 # least points a period: H5 under Nyquist
 LOG        = "run.log"
-NUMBER     = post.NUMBER
-FIGURE     = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class ThdError(RuntimeError):
@@ -62,19 +59,7 @@ class ThdError(RuntimeError):
 
 def read_log(path):
     """{name: value} of the 'name = number' lines of the deck's log."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ThdError(f"{path}: no such file")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-            raise ThdError(f"{path}:{number}: garbled figure line '{line.strip()}'")
-        found[name.lower()] = float(value)
-    return found
+    return post.read_log(path, ThdError)
 
 
 def figure(figures, name, source=LOG):
@@ -89,19 +74,15 @@ def figure(figures, name, source=LOG):
 
 def read_record(path):
     """Times and values of one wrdata record, two numbers a line."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ThdError(f"{path}: no such file")
     times, values = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for index, line in enumerate(post.read_lines(path, ThdError), 1):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
-            raise ThdError(f"{path}:{number}: garbled line '{line.strip()}'")
-        time, value = (float(field) for field in fields)
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise ThdError(f"{path}:{number}: not a finite number '{line.strip()}'")
+        if len(fields) != 2:
+            raise ThdError(f"{path}:{index}: garbled line '{line.strip()}'")
+        time, value = (post.number(field, f"{path}:{index}: garbled line", ThdError)
+                       for field in fields)
         times.append(time)
         values.append(value)
     if len(times) < 2:

@@ -24,8 +24,10 @@ thd bench: biquad core, LP THD at fo/8, LP noise and settling
 * Figures:
 *   trim_code            trim code that the search kept
 *   ib1_a                IB1 at the corner, trimmed
-*   p_settle_v           |V(P)| change over a 400 ns .tran after a 10 nA,
-*                        1 ns pulse
+*   p_settle_v           peak-to-peak of V(P) over the last quarter of a
+*                        400 ns .tran after a 10 nA, 1 ns pulse
+*                        (benches/biquad_settle.ctl)
+*   p_shift_v            |V(P)| change from start to end of that .tran
 *   lp_noise_a           LP output noise, rms, 1 kHz to 10 MHz
 *   thd_frequency_hz     input frequency
 *   thd_input_1_a ...    input peak of each record
@@ -35,11 +37,11 @@ thd bench: biquad core, LP THD at fo/8, LP noise and settling
 *   lp_rms_a             LP rms at 1 % THD
 *   dr_db                lp_rms_a over lp_noise_a, in dB
 *
-* A P that moves more than 1 mV after the pulse fails the run through a
-* measure that cannot succeed (p_unsettled), used by a let so that
-* signoff voids the run.
+* A P that rings or latches by more than 1 mV after the pulse fails the
+* run, as in ac.sp. The settling runs last, with the sine at zero.
 
-* models for runs outside signoff, which supplies its own
+* models for the project's own runs through gurnard_sizer.spice, which puts
+* the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -88,25 +90,6 @@ set ib1v = "$&ib1"
 echo "ib1_a = $ib1v"
 
 * ----------------------------------------------------------------------------
-* Settling after a 10 nA pulse
-* ----------------------------------------------------------------------------
-
-alterparam kick = 10n
-reset
-tran 0.1n 400n
-let last = length(time) - 1
-let settle = abs(v(iin)[last] - v(iin)[0])
-echo "p_settle_v = $&settle"
-* P that has not settled fails the run: the measure waits for a time of
-* -1 s, which even a runaway P cannot meet, and the let after it makes
-* signoff void the run
-if settle > 1e-3
-  meas tran p_unsettled when time=-1
-  let p_unsettled_used = p_unsettled
-end
-alterparam kick = 0
-
-* ----------------------------------------------------------------------------
 * LP output noise, 1 kHz to 2*fo
 * ----------------------------------------------------------------------------
 
@@ -143,6 +126,15 @@ foreach share 0.30 0.45 0.65
   wrdata thd_{$index}.data i(vlp)
   echo "thd_input_{$index}_a = $peakv"
 end
+
+* ----------------------------------------------------------------------------
+* Settling after a 10 nA pulse, sine at zero
+* ----------------------------------------------------------------------------
+
+alterparam amplitude = 0
+set settle_fo_codes = ( 10 )
+set settle_q_codes = ( 1 )
+source $ROOT/benches/biquad_settle.ctl
 .endc
 
 .end

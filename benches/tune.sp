@@ -10,8 +10,9 @@ tune bench: biquad fo and Q over the fo codes, Q = 1 code
 * .ac sweep of 100 points a decade from N*0.1 MHz to N*2.5 MHz, a fifth to
 * five times its fo.
 *
-* fo and Q come from the BP response as in ac.sp: its peak, the two -3 dB
-* points f1 and f2 below it, fo = sqrt(f1*f2) and Q = fo/(f2 - f1).
+* fo and Q come from the BP response through benches/biquad_fo_q.ctl, as
+* in ac.sp: its peak, the two -3 dB points f1 and f2 around it,
+* fo = sqrt(f1*f2) and Q = fo/(f2 - f1).
 *
 * Figures:
 *   trim_code      trim code that the search kept
@@ -20,17 +21,17 @@ tune bench: biquad fo and Q over the fo codes, Q = 1 code
 *   fo_low_hz      fo at fo code 1
 *   fo_high_hz     fo at fo code 21
 *   q_dev_pct      largest 100*|Q/1 - 1| over the codes
-*   p_settle_v     largest |V(P)| change over a 400 ns .tran after a
-*                  10 nA, 1 ns pulse, at fo codes 1 and 21
+*   p_settle_v     largest peak-to-peak of V(P) over the last quarter of
+*                  a 400 ns .tran after a 10 nA, 1 ns pulse, at fo codes
+*                  1 and 21 (benches/biquad_settle.ctl)
+*   p_shift_v      largest |V(P)| change from start to end of that .tran
 *
-* A P that moves more than 1 mV after the pulse fails the run through a
-* measure that cannot succeed (p_unsettled), as in ac.sp. Unlike ac.sp,
-* the measure waits for a time of -1 s, which a runaway P cannot meet,
-* and a line that uses it follows: signoff voids a run only for a failed
-* measure that other lines use. A code whose BP response has no -3 dB
-* point inside its sweep fails the run too: fo and Q use both.
+* A P that rings or latches by more than 1 mV after the pulse fails the
+* run, as in ac.sp. A code whose BP response has no -3 dB point inside its
+* sweep fails the run too: fo and Q use both.
 
-* models for runs outside signoff, which supplies its own
+* models for the project's own runs through gurnard_sizer.spice, which puts
+* the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -39,13 +40,16 @@ tune bench: biquad fo and Q over the fo codes, Q = 1 code
 .include biquad_bias.inc
 
 .param vdd=3.3 fo_code=10 q_code=1 trim_code=7
+* settling pulse; benches/biquad_settle.ctl sets it
+.param kick=0
 
 * ============================================================================
 * Circuit
 * ============================================================================
 
 VDD     vdd     0       {vdd}
-IIN     0       iin     dc 0 ac 1 pulse(0 10n 10n 1n 1n 1n 1)
+IIN     0       iin     dc 0 ac 1
+IKICK   0       iin     pulse(0 {kick} 10n 1n 1n 1n 1)
 VLP     ilp     agnd    0
 VBP     ibp     agnd    0
 VBR     ibr     agnd    0
@@ -75,13 +79,7 @@ foreach code 1 2 5 10 15 20 21
   let f_start = $code * 0.1e6
   let f_stop = $code * 2.5e6
   ac dec 100 $&f_start $&f_stop
-  let bpmag = mag(i(vbp))
-  meas ac bp_peak max bpmag
-  let half = bp_peak / sqrt(2)
-  meas ac f_low when bpmag=$&half rise=1
-  meas ac f_high when bpmag=$&half fall=1
-  let fo = sqrt(f_low * f_high)
-  let q = fo / (f_high - f_low)
+  source $ROOT/benches/biquad_fo_q.ctl
   echo "fo_n{$code}_hz = $&fo"
   echo "q_n{$code} = $&q"
   set fo_n{$code} = "$&fo"
@@ -98,24 +96,9 @@ echo "q_dev_pct = $q_dev_worst"
 * Corner, trimmed, Q = 1 code: settling at fo codes 1 and 21
 * ----------------------------------------------------------------------------
 
-set settle_worst = 0
-foreach code 1 21
-  alterparam fo_code = $code
-  reset
-  tran 0.1n 400n
-  let last = length(time) - 1
-  let settle = abs(v(iin)[last] - v(iin)[0])
-  if settle > $settle_worst
-    set settle_worst = "$&settle"
-  end
-end
-echo "p_settle_v = $settle_worst"
-* P that has not settled fails the run: this measure cannot succeed,
-* and the let after it makes signoff void the run
-if $settle_worst > 1e-3
-  meas tran p_unsettled when time=-1
-  let p_unsettled_used = p_unsettled
-end
+set settle_fo_codes = ( 1 21 )
+set settle_q_codes = ( 1 )
+source $ROOT/benches/biquad_settle.ctl
 .endc
 
 .end

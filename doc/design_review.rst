@@ -11,23 +11,27 @@ gurnard-sizer design review
 1 Scope
 =======
 
-This table carries one row for each finding of the plan's design review
-(the document "gurnard-sizer design review", section 2), numbered as
-there, and one row for each case of the second review (issue 6), numbered
-C1 to C3. Each row gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Where that test does
-not exist yet, the row names the part of the project that will build it,
-and signoff/pending keeps that part open.
+This table carries one row for each finding of the first review of the
+design (findings 1 to 11), each case of the second review
+(C1 to C3) and each finding of the review of the core on the schematic
+(S1 to S8). The design they judge is given in doc/design.md, and its
+section 7 lists the same rows in short with their state. Each row here
+gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. Where that test does not exist yet, the
+row names the part of the project that will build it, and signoff/pending
+keeps that part open.
 
 Case C1 was simulated here (section 3). Cases C2 and C3 concern parts that
-are not built yet; they were worked by hand from the plan's scaling laws,
-and their rules stand in the pending rows of those parts.
+are not built yet; they were worked by hand from the scaling laws of
+doc/design.md (sections 4.2 and 5.4), and their rules stand in the pending
+rows of those parts. Findings S1 to S8 rest on the runs of the core named
+in each row, mostly those of doc/biquad.md.
 
 2 Findings
 ==========
 
 The findings are listed in the following table, most serious first, then
-the cases of the second review.
+the cases of the second review and the findings of the core review.
 
 .. list-table::
    :header-rows: 1
@@ -189,13 +193,141 @@ the cases of the second review.
        PTAT current does not reach its final value on any ramp.
      - Not built: the bias cell and its startup bench (pending
        biquad:spec:startup carries the rule).
+   * - S1
+     - The Q = 4 code raises IB1 and IB3 fourfold, so at fo code 20 the
+       core draws 1.328 mA at tt and 1.765 mA at slow_hot against 1 mA, and
+       ccccta_in carries IB1 = 45 uA. With k1 = 3 the core draws
+       0.843 mA at tt at the Q = 1 code, which leaves no room for the bias
+       cell in the 0.72 mA target.
+     - blocker
+     - Above Q = 1 the code lowers IS1 and IS3 and holds IB1 and IB3 at
+       their Q = 1 values, so Q = 1 draws the most; k1 = 2; three current
+       cuts (na and nb sink diodes at 1:4, the follower XQF at a quarter,
+       the PMOS bias diodes at 1:4); the stand-in draws the bias cell's
+       140 uA from VDD (doc/design.md, sections 3.2 and 5.2). Replaces the
+       choice of finding 4 above Q = 1.
+     - The supply bench at every Q code and corner (row idd_10mhz), which
+       shows the failing case now: 1.10 to 1.76 mA at the Q = 4 code
+       (doc/biquad.md, sections 5.5 and 6.5). Not built yet: the new code
+       map, k1 = 2 and the cuts (sizes/biquad.toml, the bias stand-in
+       template and the model, at the sizing release) and the stand-in's
+       140 uA.
+   * - S2
+     - P oscillates after the settle pulse at fo code 20 and the Q = 4
+       code, about 110 mV peak to peak at tt, also at slow_cold_rcmin. The
+       loop through the inverted Z1 copy crosses over near
+       1/(2π·Rx1·CP), which rises with IB1. No fixed snubber both settles
+       every code and holds the AP crossing within 5 %.
+     - blocker
+     - IB1 held at its Q = 1 value by the map of S1; the snubber resistor
+       switched with the fo code, about 3 kohm up to code 15 and 1.5 kohm
+       from code 16, with 0.2 to 0.22 pF (doc/design.md, section 4.5); a
+       settle bench at every fo code and Q code at the five corners
+       outside CI, with a short list of codes in CI.
+     - The settle check of the supply bench at fo code 20 and the Q = 4
+       code: tests/test_supply_bench.py::test_real_netlist_figures fails
+       on it, a listed miss (tests:supply_real_netlist); the snubber
+       attempts are in doc/biquad.md, section 6.4. Not built yet: the
+       switched snubber (sizes/biquad.toml and
+       templates/biquad.spice.j2) and the settle bench over every code.
+   * - S3
+     - Q at the Q = 4 code spreads from 2.67 to 6.53 over ten mismatch
+       samples at tt. The kit draws the area of each npn13G2 instance with
+       10 % sigma whatever its emitter count, and the gain cell's gain is a
+       product of four such draws. Repeated devices failed the operating
+       point through NaN in the kit's self-heating node.
+     - blocker
+     - At least 16 independent instances at each gain-cell position (XQ3,
+       XQF, XQD, XQO), damping-path MOS devices grown until their share
+       of the Q spread is 4.5 % or less, and a simulator option in the
+       configuration that cures the NaN on the extracted netlist too
+       (doc/design.md, section 4.1).
+     - Row q_4_mismatch of signoff/biquad.toml over its ten samples,
+       which shows the failing case now (doc/biquad.md, sections 5.3 and
+       6.1). Not built yet: the instances and the MOS sizes
+       (sizes/ccccta_in.toml, templates/ccccta.spice.j2) and the
+       simulator option (signoff/biquad.toml), at the sizing release.
+   * - S4
+     - The trim 0.79 + 0.03·code, searched over codes 1 to 15, tops at
+       1.24. At slow_hot the untrimmed fo is 3.89 MHz and needs 1.29, so
+       fo at code 21 reads 9.82 MHz against 10 MHz.
+     - major
+     - Trim 0.775 + 0.036·code over codes 0 to 15 (0.775 to 1.315), with
+       the search trying every code, 0 included (doc/design.md,
+       section 3.3).
+     - The tune bench at slow_hot and fast_hot_low_rcmax (row fo_high),
+       which shows the failing case now (doc/biquad.md, section 6.6).
+       Not built yet: the law in sizes/biquad.toml, the model and the bias
+       stand-in template, and the search over code 0 in
+       benches/biquad_trim.inc.
+   * - S5
+     - Dynamic range 39.6 dB at slow_hot against 40 dB. The noise is 2.3
+       times the estimate, led by the stand-in's PTAT resistor and the
+       flicker of the small bias devices XMNIBP, XMPL, XMPIB and XMPG,
+       about a quarter of the noise power at tt.
+     - major
+     - Sixteen times the gate area of those devices and a bias cell that
+       filters its noise before copying it, about +1.8 dB by hand
+       estimate. The stretch of 50 dB needs class-AB X stages and output
+       copies, a rival core after the binding rows hold (doc/design.md,
+       section 5.4).
+     - The thd and noise benches at slow_hot (row dr_lp) with the
+       contributor table of doc/biquad.md, section 5.8, which show the
+       failing case now. Not built yet: the larger devices
+       (sizes/ccccta_loop.toml, sizes/ccccta_in.toml) and the bias cell.
+   * - S6
+     - HP = +O1 + +O2 and BR = +O1 cancel the low-pass part only when the
+       BR and LP path gains match. They differ by 10 % at tt (BR 1.133
+       against LP 1.029, doc/biquad.md, section 5.2), which leaves HP a
+       low-pass floor and no row reads it.
+     - major
+     - Own rows: HP at fo/10 and BR at fo at least 30 dB under their
+       pass-band gains at every corner (doc/design.md, section 4.1).
+     - Not built yet: the two figures in benches/ac.sp and their rows in
+       signoff/biquad.toml, and a Bode plot of the five responses in
+       doc/biquad.md.
+   * - S7
+     - The settle check reads only the end point of the record,
+       abs(V(P)[last] - V(P)[0]), so an oscillation that ends near its
+       start value passes. Every first operating point also prints NaN
+       from the kit's thermal limiter and needs gmin stepping, which slows
+       each op.
+     - major
+     - The settle check reads the peak-to-peak swing of V(P) over the
+       last quarter of the record (doc/design.md, section 5.3); a
+       simulator option that converges without stepping, with the op time
+       taken before and after.
+     - Settle part, repaired: benches/biquad_settle.ctl, which every
+       biquad bench sources, reads the peak-to-peak swing of V(P) over the
+       last quarter of the record, and the shift from start to end, each
+       against 1 mV. Tests: tests/test_ac_bench.py::test_settle_ring*
+       (a stand-in that rings at 2 mV peak to peak with its end point at
+       its start value fails; 1.02 mV fails and 0.98 mV passes) and
+       tests/test_settle.py (the ring fails ac.sp, tune.sp, supply.sp and
+       thd.sp). Op-time part: not built yet (the simulator option in
+       signoff/biquad.toml and the op times in the CI log of .ci/run).
+   * - S8
+     - No row holds the all-pass condition IS3·IB1 = 2·IS1·IB3. When it
+       is broken the AP crossing stays near fo and only the AP gain at fo
+       moves, so every row of the ac bench can pass.
+     - major
+     - Own row ap_flat: AP at fo within ±1 dB of AP at fo/10 at every
+       corner, with a planted fault IB3 × 1.5 that must fail it
+       (doc/design.md, sections 6.1 and 6.4).
+     - tests/test_ac_bench.py::test_ap_condition_off_keeps_the_crossing_at_fo
+       shows the failing case: with the condition missed by 20 % on the
+       stand-in the crossing stays under 0.1 %. benches/ac.sp prints the
+       figure ap_flat, 0.940 to 1.008 at the five corners (doc/biquad.md,
+       section 5.1). Not built yet: the row in signoff/biquad.toml and the
+       fault in tests/faults/.
 
 3 Case C1 in simulation
 =======================
 
 The swing bench was run at tt and at fast_hot_high on two netlists of the
-ccccta: the cell as built, and a copy with the plan's sg13_hv_pmos cascode
-between the X follower and its mirror diode (gate on VCASP). The highest
+ccccta: the cell as built, and a copy with the sg13_hv_pmos cascode of the
+first design (doc/design.md, section 4.1) between the X follower and its
+mirror diode (gate on VCASP). The highest
 VCE of the X follower (Q3) over the swing at IB = IS = 40 uA is given in
 the following table.
 
@@ -205,7 +337,7 @@ the following table.
    * - X follower cascode
      - tt, 3.3 V, 27 C
      - fast_hot_high, 3.63 V, 85 C
-   * - sg13_hv_pmos (plan before case C1)
+   * - sg13_hv_pmos (design before case C1)
      - 1.479 V
      - 1.920 V
    * - sg13_hv_nmos (as built)

@@ -9,16 +9,17 @@ import pytest
 
 from gurnard_sizer import model, spice
 
+import limits
 import stand_in
 
 # ============================================================================
 # Limits of the rows that ac.sp serves
 # ============================================================================
 
-FO_5MHZ  = (4.25e6, 5.75e6)     # Hz
-Q_1      = (0.8, 1.2)
-Q_4      = (3.2, 4.8)
-FO_AP_BP = 5.0                  # %, largest
+FO_5MHZ  = limits.limit("biquad", "fo_5mhz")        # Hz
+Q_1      = limits.limit("biquad", "q_1")
+Q_4      = limits.limit("biquad", "q_4")
+FO_AP_BP = limits.limit("biquad", "fo_ap_bp")[1]    # %, largest
 PAST     = 0.01                 # step past a limit, relative
 
 # ============================================================================
@@ -93,7 +94,7 @@ def test_unequal_q_both_orders(tmp_path, order):
 # Just past each limit
 # ============================================================================
 
-# side: +1 above the limit, -1 under it
+# case: row, then side; side: +1 above the limit, -1 under it
 PAST_LIMITS = {
     #                parameter  value                     figure    limit       side
     "fo_5mhz_low":  ("fo",      FO_5MHZ[0] * (1 - PAST),  "fo_hz",  FO_5MHZ[0], -1),
@@ -111,6 +112,17 @@ def test_just_past_a_limit(tmp_path, case):
     found = run(tmp_path, **{parameter: value})
     assert found[figure] == pytest.approx(value, rel=0.01)
     assert side * (found[figure] - limit) > 0
+    assert not limits.meets("biquad", case.rsplit("_", 1)[0], found[figure])
+
+
+def test_tightened_limit_moves_the_verdict(tmp_path):
+    # fo just inside the locked max, just past that max tightened in a copy
+    inside = FO_5MHZ[1] * (1 - PAST)
+    copy = limits.copy_with(tmp_path / "limits", "biquad", "fo_5mhz", "max", FO_5MHZ[1] * (1 - 2 * PAST))
+    found = run(tmp_path, fo=inside)
+    assert found["fo_hz"] == pytest.approx(inside, rel=PAST / 2)
+    assert limits.meets("biquad", "fo_5mhz", found["fo_hz"])
+    assert not limits.meets("biquad", "fo_5mhz", found["fo_hz"], copy)
 
 
 @pytest.mark.parametrize("sense", [+1, -1], ids=["above_fo", "below_fo"])
@@ -120,6 +132,7 @@ def test_ap_crossing_just_past_fo_ap_bp(tmp_path, sense):
     found = run(tmp_path, ap_leak=ap_leak(1 + sense * past / 100))
     assert found["fo_ap_bp_pct"] == pytest.approx(past, rel=0.01)
     assert found["fo_ap_bp_pct"] > FO_AP_BP
+    assert not limits.meets("biquad", "fo_ap_bp", found["fo_ap_bp_pct"])
 
 
 def test_ap_condition_off_keeps_the_crossing_at_fo(tmp_path):
@@ -141,20 +154,42 @@ def test_inverted_ap_fails(tmp_path):
 
 
 # ============================================================================
-# Settle check just past and just inside 1 mV
+# Settle check: ring and shift, just past and just inside 1 mV
 # ============================================================================
 
-SETTLE = 1e-3                   # V, largest move of P after the pulse
+SETTLE = 1e-3                   # V, the benches' own bound on a ring or shift of P
+
+
+def test_settle_ring_that_ends_at_its_start_fails(tmp_path):
+    # 2 mV peak to peak, back at its start value at the record's end
+    with pytest.raises(spice.BenchError, match="p_unsettled"):
+        run(tmp_path, p_ring=2 * SETTLE)
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
-def test_settle_check_near_its_limit(tmp_path, nominal, side):
-    # Rx1 doubles at the Q = 0.5 code, where the worst move of P falls
+def test_settle_ring_near_its_limit(tmp_path, side):
+    ring = SETTLE * (1 + side * 0.02)
+    if side > 0:
+        with pytest.raises(spice.BenchError, match="p_unsettled"):
+            run(tmp_path, p_ring=ring)
+    else:
+        found = run(tmp_path, p_ring=ring)
+        assert found["p_settle_v"] == pytest.approx(ring, rel=0.005)
+        # the ring ends where it started: the end point alone shows nothing
+        assert found["p_shift_v"] < 0.01 * SETTLE
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
+def test_settle_shift_near_its_limit(tmp_path, nominal, side):
+    # Rx1 doubles at the Q = 0.5 code, where the largest shift of P falls
     worst_rx1 = 2 * nominal["rx1_ohm"]
     step = SETTLE * (1 + side * 0.02) / worst_rx1
     if side > 0:
-        with pytest.raises(spice.BenchError, match="p_unsettled"):
+        with pytest.raises(spice.BenchError, match="p_shifted"):
             run(tmp_path, p_step=step)
     else:
         found = run(tmp_path, p_step=step)
-        assert found["p_settle_v"] == pytest.approx(SETTLE * 0.98, rel=0.01)
+        assert found["p_shift_v"] == pytest.approx(SETTLE * 0.98, rel=0.01)
+        # a step settles to its new level: the last quarter moves by a
+        # few per cent of the bound (14 uV here), far from a ring
+        assert found["p_settle_v"] < 0.05 * SETTLE

@@ -9,8 +9,16 @@ import pytest
 
 from gurnard_sizer import spice
 
+import limits
+
 ROOT = spice.ROOT
 FAKE = ROOT / "tests/cases/fake/ccccta.spice"
+
+# Limits of the rows that the benches serve, and a step past them
+RX_ERROR = limits.limit("ccccta", "rx_error")[1]    # %, largest
+GM_ERROR = limits.limit("ccccta", "gm_error")[1]    # %, largest
+VCE_MAX  = limits.limit("ccccta", "vce_max")[1]     # V, highest
+PAST     = 0.01                                     # relative
 
 
 def fake(tmp_path, **values):
@@ -52,23 +60,25 @@ def test_rx_against_hand_value(tmp_path):
     (0.03, 0.10, 10.0),
     (-0.12, 0.05, 12.0),
     (0.05, -0.12, 12.0),
-    (0.0, 0.151, 15.1),
-    (0.0, 0.149, 14.9),
+    (0.0, RX_ERROR * (1 + PAST) / 100, RX_ERROR * (1 + PAST)),
+    (0.0, RX_ERROR * (1 - PAST) / 100, RX_ERROR * (1 - PAST)),
 ])
 def test_rx_worst_error(tmp_path, low, high, worst):
     found = run_fake(tmp_path, "rx.sp", rx_low=low, rx_high=high)
     assert found["err_pct"] == pytest.approx(worst, abs=0.01)
+    assert limits.meets("ccccta", "rx_error", found["err_pct"]) == (worst <= RX_ERROR)
 
 
 @pytest.mark.parametrize("low, high, worst", [
     (0.08, 0.02, 8.0),
     (0.02, 0.08, 8.0),
-    (0.0, 0.151, 15.1),
-    (-0.149, 0.0, 14.9),
+    (0.0, GM_ERROR * (1 + PAST) / 100, GM_ERROR * (1 + PAST)),
+    (-GM_ERROR * (1 - PAST) / 100, 0.0, GM_ERROR * (1 - PAST)),
 ])
 def test_gm_worst_error(tmp_path, low, high, worst):
     found = run_fake(tmp_path, "gm.sp", gm_low=low, gm_high=high)
     assert found["err_pct"] == pytest.approx(worst, abs=0.01)
+    assert limits.meets("ccccta", "gm_error", found["err_pct"]) == (worst <= GM_ERROR)
 
 
 def test_gm_swapped_outputs_fail(tmp_path):
@@ -90,12 +100,13 @@ Q3_HIGH = 0.45 + 2 * 76e-6 * 8.617333262e-5 * 300.15 / 80e-6
 @pytest.mark.parametrize("vce_a, vce_1, highest", [
     (1.3, 1.1, 1.3),
     (1.1, 1.3, 1.3),
-    (1.51, 1.2, 1.51),
-    (1.2, 1.49, 1.49),
+    (VCE_MAX * (1 + PAST), VCE_MAX * 0.8, VCE_MAX * (1 + PAST)),
+    (VCE_MAX * 0.8, VCE_MAX * (1 - PAST), VCE_MAX * (1 - PAST)),
 ])
 def test_swing_greatest_vce(tmp_path, vce_a, vce_1, highest):
     found = run_fake(tmp_path, "swing.sp", vce_a=vce_a, vce_1=vce_1)
     assert found["vce_max_v"] == pytest.approx(highest, abs=1e-4)
+    assert limits.meets("ccccta", "vce_max", found["vce_max_v"]) == (highest <= VCE_MAX)
     assert found["vce_min_v"] == pytest.approx(Q3_LOW, abs=1e-4)
     assert found["vce_max_v_q3"] == pytest.approx(Q3_HIGH, abs=1e-4)
 

@@ -13,6 +13,8 @@ import pytest
 
 from gurnard_sizer import netlist
 
+from sizes_text import in_table, without_table
+
 ROOT          = netlist.ROOT
 SIZES         = ROOT / "sizes/biquad.toml"
 COMMITTED     = ROOT / "netlist/biquad.spice"
@@ -28,7 +30,7 @@ CAPACITORS    = "capacitors"
 PROJECT_CELLS = {INPUT, LOOP, BAND_PASS, CAPACITORS}
 
 # ============================================================================
-# Node map of architecture section 1
+# Node map of doc/design.md section 2
 # ============================================================================
 
 # Each node holds these (cell, port class) pairs and nothing else. A cell's
@@ -369,3 +371,74 @@ def test_faulty_snubber_fails(tmp_path, capsys, table, message):
     assert netlist.main([str(path), str(out)]) == 1
     assert re.search(message, capsys.readouterr().err)
     assert not out.exists()
+
+
+# ============================================================================
+# Keys and units of the top's sizes: each fault named, nothing written
+# ============================================================================
+
+KEPT = "* kept from before\n"
+
+
+def top_copy(tmp_path, change=None):
+    """A copy of the biquad sizes, with one change, and its cells beside it."""
+    folder = tmp_path / "sizes"
+    folder.mkdir(parents=True)
+    cell = tomllib.loads(SIZES.read_text())["cell"]
+    for key in netlist.TOP_CELLS:
+        shutil.copy(ROOT / "sizes" / f"{cell[key]}.toml", folder)
+    text = SIZES.read_text() if change is None else change(SIZES.read_text())
+    path = folder / "biquad.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (in_table("capacitor", "width", 'width    = "18.2"'),         r"\[capacitor\] width: '18\.2' is not a length"),
+    (in_table("snubber", "resistor_length", 'resistor_length = "7.6"'), r"\[snubber\] resistor_length: '7\.6' is not a length"),
+    (in_table("stand_in", "resistor_width", "resistor_width = 2"), r"\[stand_in\] resistor_width: '2' is not a length"),
+    (in_table("cell", "band_pass", 'band_pass = "ccccta_bp"\nfingres = 1'), r"\[cell\] fingres is not a known key"),
+    (in_table("capacitor", "columns", "colums   = 10"),           r"\[capacitor\] columns is missing.*\[capacitor\] colums is not"),
+    (in_table("snubber", "capacitor_length", 'capacitor_length = "16u"\nfingres = 2'), r"\[snubber\] fingres is not a known key"),
+    (in_table("codes", "k3", "k3 = 1.0\nk2 = 1.0"),               r"\[codes\] k2 is not a known key"),
+    (in_table("stand_in", "resistor_ohm", "resistor_ohms = 2619.5"), r"\[stand_in\] resistor_ohm is missing.*\[stand_in\] resistor_ohms is not"),
+    (lambda text: text + "\n[bias]\nunit_current = 1e-6\n",        r"\[bias\] is not a known table"),
+    (in_table("cell", "loop", None),                               r"\[cell\] loop is missing"),
+    (in_table("capacitor", "rows", None),                          r"\[capacitor\] rows is missing"),
+    (in_table("snubber", "capacitor_length", None),                r"\[snubber\] capacitor_length is missing"),
+    (in_table("codes", "k3", None),                                r"\[codes\] k3 is missing"),
+    (without_table("stand_in"),                                    r"no \[stand_in\] table"),
+], ids=["unitless_capacitor", "unitless_snubber", "number_stand_in", "cell_key",
+        "capacitor_colums", "snubber_key", "codes_key", "stand_in_ohms", "top_table",
+        "no_loop", "no_rows", "no_snubber_length", "no_k3", "no_stand_in"])
+def test_top_keys_and_units_refused(tmp_path, capsys, change, message):
+    path = top_copy(tmp_path, change)
+    assert path.read_text() != SIZES.read_text()
+    with pytest.raises(netlist.SizesError, match=message) as error:
+        netlist.render_top(path)
+    assert str(error.value).startswith(f"{path}: ")
+    assert "\n" not in str(error.value)
+    # Both outputs of the top: its netlist and the bench bias stand-in
+    for option in ([], ["--bias"]):
+        out, kept = tmp_path / "out", tmp_path / "kept"
+        kept.write_text(KEPT)
+        for target in (out, kept):
+            assert netlist.main([*option, str(path), str(target)]) == 1
+            error = capsys.readouterr().err
+            assert error.startswith(f"error: {path}: ") and error.count("\n") == 1, error
+            assert re.search(message, error), error
+        assert not out.exists()
+        assert kept.read_text() == KEPT
+
+
+@pytest.mark.parametrize("suffix, scale", [("u", 1), ("n", 1e3), ("m", 1e-3)])
+def test_top_length_with_each_suffix_renders(tmp_path, suffix, scale):
+    # Capacitor units of 18.2u and a stand-in resistor 20u long in the sizes
+    base = top_copy(tmp_path / "base")
+    path = top_copy(tmp_path / "suffix", lambda text: text.replace(
+        '"18.2u"', f'"{18.2 * scale:g}{suffix}"').replace(
+        'resistor_length = "20u"', f'resistor_length = "{20 * scale:g}{suffix}"'))
+    assert path.read_text().count(f'{18.2 * scale:g}{suffix}"') == 2
+    assert f'"{20 * scale:g}{suffix}"' in path.read_text()
+    assert netlist.render_top(path) == netlist.render_top(base)
+    assert netlist.render_bias(path) == netlist.render_bias(base)

@@ -13,6 +13,8 @@ import pytest
 
 from gurnard_sizer import model, spice
 
+import limits
+
 ROOT = spice.ROOT
 MACROMODEL = ROOT / "tests/cases/macromodel"
 PUBLISHED_C = model.PUBLISHED_C
@@ -201,7 +203,7 @@ def test_allpass_holds_after_solving_for_ib3(ratios):
 
 
 # ============================================================================
-# Codes and currents (architecture, section 3)
+# Codes and currents (doc/design.md, section 3)
 # ============================================================================
 
 @pytest.mark.parametrize("temp_c", [0.0, 27.0, 85.0])
@@ -330,8 +332,9 @@ def test_supply_scale_at_the_hot_corners():
         assert scale == pytest.approx(1.30, abs=0.005)
     name, worst = model.worst_supply_corner(corners)
     assert name in ("slow_hot", "fast_hot_low_rcmax")
-    # the budget at tt that keeps 1 mA at the worst corner
-    assert 1e-3 / worst == pytest.approx(0.77e-3, abs=0.005e-3)
+    # the budget at tt that keeps the idd_10mhz limit at the worst corner: 0.77 of it
+    idd_max = limits.limit("biquad", "idd_10mhz")[1]
+    assert idd_max / worst == pytest.approx(0.77 * idd_max, abs=0.005 * idd_max)
 
 
 @pytest.mark.parametrize("order", [("cool", "hot"), ("hot", "cool")])

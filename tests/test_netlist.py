@@ -9,6 +9,8 @@ import pytest
 
 from gurnard_sizer import netlist
 
+from sizes_text import in_table, renamed, appended
+
 ROOT = netlist.ROOT
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "npn13G2"}
 
@@ -228,3 +230,85 @@ def test_no_z_copy_fails(tmp_path):
     path = sizes_with(tmp_path, "ccccta", (0, 0, 1, 1))
     with pytest.raises(netlist.SizesError, match="at least one Z copy"):
         netlist.render(path)
+
+
+# ============================================================================
+# Keys and units: each fault named with its file and key, nothing written
+# ============================================================================
+
+CELL_SIZES = ROOT / "sizes/ccccta_in.toml"
+KEPT       = "* kept from before\n"
+
+
+def cell_copy(tmp_path, change):
+    """A copy of the ccccta_in sizes in tmp_path with one change."""
+    text = CELL_SIZES.read_text()
+    changed = change(text)
+    assert changed != text
+    path = tmp_path / "ccccta_in.toml"
+    path.write_text(changed)
+    return path
+
+
+def refused(tmp_path, capsys, arguments, message):
+    """The command line fails with message, creates no file and changes none."""
+    out, kept = tmp_path / "out.spice", tmp_path / "kept.spice"
+    kept.write_text(KEPT)
+    for path in (out, kept):
+        assert netlist.main([*arguments, str(path)]) == 1
+        error = capsys.readouterr().err
+        assert error.startswith("error: ") and error.count("\n") == 1, error
+        assert re.search(message, error), error
+    assert not out.exists()
+    assert kept.read_text() == KEPT
+
+
+@pytest.mark.parametrize("change, message", [
+    (in_table("nmos.bias", "width", 'width   = "5"'),         r"\[nmos\.bias\] width: '5' is not a length"),
+    (in_table("pmos.cascode", "length", 'length  = "0.5"'),   r"\[pmos\.cascode\] length: '0\.5' is not a length"),
+    (in_table("nmos.half", "width", "width   = 10"),          r"\[nmos\.half\] width: '10' is not a length"),
+    (in_table("pmos.x", "width", 'width   = "4e-6"'),         r"\[pmos\.x\] width: '4e-6' is not a length"),
+    (in_table("nmos.bias", "fingers", "fingres = 4"),         r"\[nmos\.bias\] fingres is not a known key"),
+    (in_table("pmos.bias", "width", 'widht   = "5u"'),        r"\[pmos\.bias\] width is missing.*\[pmos\.bias\] widht is not"),
+    (renamed("nmos.bias", "nmos.biass"),                      r"\[nmos\.bias\] is missing.*\[nmos\.biass\] is not an nmos role"),
+    (appended("[pmos.follower]\nwidth = \"2u\"\nlength = \"1u\""), r"\[pmos\.follower\] is not a pmos role"),
+    (in_table("cell", "o_minus", "o_minus = 1\nz_copies = 1"), r"\[cell\] z_copies is not a known key"),
+    (in_table("npn", "follower", "follower = 4\nfolower  = 4"), r"\[npn\] folower is not an npn role"),
+    (appended("[resistor]\nwidth = \"2u\""),                  r"\[resistor\] is not a known table"),
+    (in_table("nmos.bias", "length", None),                   r"\[nmos\.bias\] length is missing"),
+    (in_table("npn", "loop", None),                           r"\[npn\] loop is missing"),
+    (in_table("npn", "gain", None),                           r"\[npn\] gain is missing"),
+    (in_table("cell", "z_inverted", None),                    r"\[cell\] z_inverted is missing"),
+], ids=["unitless_width", "unitless_length", "number_width", "metres_width",
+        "fingres", "widht", "table_biass", "table_follower", "cell_key", "npn_key",
+        "top_table", "no_length", "no_npn_loop", "no_npn_gain", "no_z_inverted"])
+def test_sizes_keys_and_units_refused(tmp_path, capsys, change, message):
+    path = cell_copy(tmp_path, change)
+    with pytest.raises(netlist.SizesError, match=message) as error:
+        netlist.render(path)
+    assert str(error.value).startswith(f"{path}: ")
+    assert "\n" not in str(error.value)
+    refused(tmp_path, capsys, [str(path)], message)
+
+
+@pytest.mark.parametrize("width", ["5u", "5000n", "0.005m"])
+def test_length_with_each_suffix_renders(tmp_path, width):
+    # nmos.bias is 5u wide in the committed sizes
+    change = in_table("nmos.bias", "width", f'width   = "{width}"')
+    path = tmp_path / "ccccta_in.toml"
+    path.write_text(change(CELL_SIZES.read_text()))
+    assert netlist.render(path) == netlist.render(CELL_SIZES).replace(
+        "sizes/ccccta_in.toml", "ccccta_in.toml")
+
+
+@pytest.mark.parametrize("text, metres", [
+    ("2u", 2e-6), ("0.45u", 0.45e-6), (".5u", 0.5e-6), ("18200n", 18.2e-6), ("0.002m", 2e-6),
+])
+def test_length_takes_each_suffix(text, metres):
+    assert netlist.length(text, "width") == pytest.approx(metres)
+
+
+@pytest.mark.parametrize("text", ["5", "0.5", "2e-6", "2E-6", "2um", "2 u", "2U", "u", "", 5])
+def test_length_without_its_unit_fails(text):
+    with pytest.raises(netlist.SizesError, match=r"^width: .* is not a length"):
+        netlist.length(text, "width")

@@ -47,3 +47,49 @@ def test_empty_folder_fails_on_one_line(tmp_path, name):
 def test_figure_lines_keep_order_and_six_digits():
     post = stand_in.load_post("post")
     assert post.figure_lines({"b": 1.23456789, "a": 2e-9}) == ["b = 1.23457", "a = 2e-09"]
+
+
+# ============================================================================
+# Shared readers: log, lines and numbers
+# ============================================================================
+
+class ReadError(RuntimeError):
+    """Stands for a script's own error class."""
+
+
+def test_read_log_takes_figure_lines(tmp_path):
+    post = stand_in.load_post("post")
+    path = tmp_path / "run.log"
+    path.write_text("Circuit: x\nfo_hz = 5e6\n bp_peak = 0.97 at= 5e6\nQ_Q1 = 0.98\n")
+    assert post.read_log(path, ReadError) == {"fo_hz": 5e6, "q_q1": 0.98}
+
+
+@pytest.mark.parametrize("line", ["fo_hz = nan", "fo_hz = inf", "fo_hz = 5e6x", "fo_hz = -"],
+                         ids=["nan", "inf", "suffix", "sign"])
+def test_read_log_refuses_a_garbled_figure(tmp_path, line):
+    post = stand_in.load_post("post")
+    path = tmp_path / "run.log"
+    path.write_text(f"trim_code = 8\n{line}\n")
+    with pytest.raises(ReadError, match=r"run.log:2: garbled figure line"):
+        post.read_log(path, ReadError)
+
+
+def test_readers_refuse_a_missing_file(tmp_path):
+    post = stand_in.load_post("post")
+    with pytest.raises(ReadError, match="no such file"):
+        post.read_log(tmp_path / "run.log", ReadError)
+    with pytest.raises(ReadError, match="no such file"):
+        post.read_lines(tmp_path / "thd_1.data", ReadError)
+
+
+@pytest.mark.parametrize("text, value", [("1e-3", 1e-3), ("-2.5", -2.5), (".5", 0.5)])
+def test_number_reads_finite_numbers(text, value):
+    post = stand_in.load_post("post")
+    assert post.number(text, "here", ReadError) == value
+
+
+@pytest.mark.parametrize("text", ["1e400", "nan", "1,5", ""])
+def test_number_refuses_others(text):
+    post = stand_in.load_post("post")
+    with pytest.raises(ReadError, match="here: not a finite number"):
+        post.number(text, "here", ReadError)

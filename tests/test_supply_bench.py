@@ -9,6 +9,7 @@ import pytest
 
 from gurnard_sizer import model, netlist, spice
 
+import limits
 import stand_in
 
 ROOT    = spice.ROOT
@@ -20,7 +21,7 @@ SIZES   = ROOT / "sizes/biquad.toml"
 
 FO_CODE  = 20                   # 10 MHz
 Q_CODES  = (0, 1, 2, 3)
-IDD_MAX  = 1.0e-3               # A, highest over the Q codes
+IDD_MAX  = limits.limit("biquad", "idd_10mhz")[1]   # A, highest over the Q codes
 PAST     = 0.01                 # step past a limit, relative
 # fo of the stand-in holds at 5 MHz, so the trim search keeps its first trial
 TRIM     = 8
@@ -114,6 +115,7 @@ def test_near_the_limit(tmp_path, side):
     found = run(tmp_path, idd_ib1=load_for(idd))
     assert found["idd_a"] == pytest.approx(idd, rel=1e-3)
     assert side * (found["idd_a"] - IDD_MAX) > 0
+    assert limits.meets("biquad", "idd_10mhz", found["idd_a"]) == (side < 0)
 
 
 # ============================================================================

@@ -9,6 +9,7 @@ import pytest
 
 from gurnard_sizer import model, netlist, spice
 
+import limits
 import stand_in
 
 ROOT    = spice.ROOT
@@ -20,9 +21,9 @@ SIZES   = ROOT / "sizes/biquad.toml"
 
 FO_CODES    = (1, 2, 5, 10, 15, 20, 21)
 FO_STEP     = model.FO_CODE_STEP_HZ     # Hz, fo per fo code
-FO_LOW_MAX  = 1.0e6                     # Hz, fo at code 1
-FO_HIGH_MIN = 10.0e6                    # Hz, fo at code 21
-Q_DEV_MAX   = 15.0                      # %, largest |Q/1 - 1|
+FO_LOW_MAX  = limits.limit("biquad", "fo_low")[1]      # Hz, fo at code 1
+FO_HIGH_MIN = limits.limit("biquad", "fo_high")[0]     # Hz, fo at code 21
+Q_DEV_MAX   = limits.limit("biquad", "q_tune")[1]      # %, largest |Q/1 - 1|
 PAST        = 0.01                      # step past a limit, relative
 
 # ============================================================================
@@ -116,7 +117,7 @@ FO_HIGH_PAST = FO_HIGH_MIN * (1 - PAST)         # Hz, fo at code 21
 Q_DEV_PAST   = Q_DEV_MAX * (1 + PAST)           # %
 Q_DEV_INSIDE = Q_DEV_MAX * (1 - PAST)           # %
 
-# side: +1 above the limit, -1 under it
+# case: row, then past or inside; side: +1 above the limit, -1 under it
 PAST_LIMITS = {
     #                 parameter   value                          figure        expected      limit        side
     "fo_low_past":   ("fo_below", FO_LOW_PAST / FO_STEP,         "fo_low_hz",  FO_LOW_PAST,  FO_LOW_MAX,  +1),
@@ -132,6 +133,8 @@ def test_near_a_limit(tmp_path, case):
     found = run(tmp_path, **{parameter: value})
     assert found[figure] == pytest.approx(expected, rel=0.01)
     assert side * (found[figure] - limit) > 0
+    row, verdict = case.rsplit("_", 1)
+    assert limits.meets("biquad", row, found[figure]) == (verdict == "inside")
 
 
 # ============================================================================

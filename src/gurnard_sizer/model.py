@@ -5,7 +5,7 @@
 
 """Design-equation model of the three-CCCCTA current-mode biquad.
 
-The node map is that of the architecture (section 1): node P holds Iin, Y1,
+The node map is that of the design (doc/design.md, section 2): node P holds Iin, Y1,
 the inverted copy -Z1 (sensed by gm1) and the damping copy of Z2; node B
 holds C1, -O1, -O2 and Y2; node A holds C2 and the main Z2 (sensed by gm2);
 node N3 holds X3, Z3 (sensed by gm3) and the band-pass copy of Z2. X1, X2
@@ -490,7 +490,7 @@ def largest_sensitivity(table, which):
 
 
 # ============================================================================
-# Codes and currents (architecture, section 3)
+# Codes and currents (doc/design.md, section 3)
 # ============================================================================
 
 def unit_current(temp_c=ROOM_CELSIUS, trim=1.0):

@@ -43,11 +43,13 @@ class SizesError(ValueError):
 # ============================================================================
 
 def length(text, where):
-    """Metres from a string such as '2u' or '0.45u'."""
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+)([mun]?)", str(text).strip())
+    """Metres from a string such as '2u' or '0.45u'; the unit is required."""
+    # Refuse a bare number: "5" would be 5 m, and 2e-6 is not the form of the sizes
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+)([mun])", str(text).strip())
     if not match:
-        raise SizesError(f"{where}: '{text}' is not a length such as 2u")
-    value = float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+        raise SizesError(f"{where}: '{text}' is not a length; give a number and its unit "
+                         f"u, n or m, as 2u (plain metres such as 2e-6 are refused)")
+    value = float(match.group(1)) * SUFFIX[match.group(2)]
     if value <= 0:
         raise SizesError(f"{where}: '{text}' must be above zero")
     return value
@@ -57,6 +59,84 @@ def micron(value):
     """A length in metres as a string in um, on the 5 nm grid."""
     um = round(value * 1e6 / 0.005) * 0.005
     return f"{um:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+# ============================================================================
+# Keys of each table
+# ============================================================================
+
+class Table:
+    """Keys of one sizes table: each maps to its own Table, or None for a value."""
+
+    def __init__(self, required, optional=None, noun=None):
+        self.required = required
+        self.optional = optional or {}
+        self.noun     = noun        # what an unknown key is not, in errors
+
+
+def holds(keys, scope):
+    """The keys a table takes, as one clause."""
+    required, optional = ", ".join(keys.required), ", ".join(keys.optional)
+    if not keys.optional:
+        return f"{scope} must hold exactly {required}"
+    if not keys.required:
+        return f"{scope} may hold {optional}"
+    return f"{scope} must hold {required} and may hold {optional}"
+
+
+def check_keys(path, table, keys, name=""):
+    """Refuse a missing or unknown key in a table or any table below it."""
+    known = {**keys.required, **keys.optional}
+
+    def label(key):
+        if known.get(key) is not None or (key not in known and isinstance(table[key], dict)):
+            return f"[{name}.{key}]" if name else f"[{key}]"
+        return f"[{name}] {key}" if name else key
+
+    faults = []
+    missing = [key for key in keys.required if key not in table]
+    unknown = [key for key in table if key not in known]
+    if missing:
+        faults.append(f"{label(missing[0])} is missing" if name else f"no {label(missing[0])} table")
+    if unknown:
+        kind = "table" if isinstance(table[unknown[0]], dict) else "key"
+        faults.append(f"{label(unknown[0])} is not {keys.noun or 'a known ' + kind}")
+    if faults:
+        scope = f"[{name}]" if name else "the file"
+        raise SizesError(f"{path}: {'; '.join(faults)}; {holds(keys, scope)}")
+    for key, below in known.items():
+        if key not in table:
+            continue
+        if below is None and isinstance(table[key], dict):
+            raise SizesError(f"{path}: {label(key)} must be a value, not a table")
+        if below is not None and not isinstance(table[key], dict):
+            raise SizesError(f"{path}: {label(key)} must be a table")
+        if below is not None:
+            check_keys(path, table[key], below, f"{name}.{key}" if name else key)
+
+
+def values(*keys):
+    """Plain values of a table, by key."""
+    return {key: None for key in keys}
+
+
+MOS_UNIT = Table(values("width", "length"), values("fingers"))
+
+
+def cell_keys(transconductor):
+    """Tables and keys of the sizes of a cell with this transconductor."""
+    extra = TRANSCONDUCTORS[transconductor]
+    npn_roles = NPN_ROLES + extra["npn"]
+    npn_noun = "an npn role of this cell"
+    return Table({
+        "cell": Table(values("name", *COUNTS), values("kit", "transconductor")),
+        "npn":  Table(values(*npn_roles),
+                      {"instances": Table({}, values(*npn_roles), npn_noun)}, npn_noun),
+        "nmos": Table({role: MOS_UNIT for role in NMOS_ROLES + extra["nmos"]},
+                      noun="an nmos role of this cell"),
+        "pmos": Table({role: MOS_UNIT for role in PMOS_ROLES},
+                      noun="a pmos role of this cell"),
+    })
 
 
 # ============================================================================
@@ -85,6 +165,12 @@ def load_sizes(path):
     """Read and check a sizes file; raise SizesError on any fault."""
     path = pathlib.Path(path)
     sizes, cell = read_sizes(path)
+    # Keys first: the transconductor names the roles that the cell takes
+    transconductor = cell.setdefault("transconductor", "pair")
+    if not isinstance(transconductor, str) or transconductor not in TRANSCONDUCTORS:
+        raise SizesError(f"{path}: [cell] transconductor '{transconductor}' is not one of "
+                         f"{', '.join(TRANSCONDUCTORS)}")
+    check_keys(path, sizes, cell_keys(transconductor))
     if not re.fullmatch(r"[a-z][a-z0-9_]*", str(cell.get("name", ""))):
         raise SizesError(f"{path}: [cell] name is missing or not a plain name")
     for key in COUNTS:
@@ -93,10 +179,6 @@ def load_sizes(path):
             raise SizesError(f"{path}: [cell] {key} must be a whole count of 0 to 4")
     if cell["z"] + cell["z_inverted"] == 0:
         raise SizesError(f"{path}: the cell needs at least one Z copy for gm to sense")
-    transconductor = cell.setdefault("transconductor", "pair")
-    if transconductor not in TRANSCONDUCTORS:
-        raise SizesError(f"{path}: [cell] transconductor '{transconductor}' is not one of "
-                         f"{', '.join(TRANSCONDUCTORS)}")
     extra = TRANSCONDUCTORS[transconductor]
     for role in NPN_ROLES + extra["npn"]:
         value = sizes.get("npn", {}).get(role)
@@ -213,18 +295,33 @@ TOP_PORTS  = ["IIN", "ILP", "IBP", "IBR", "IHP", "IAP", "IB1", "IS1", "IB2", "IS
               "AGND", "VCASN", "VCASP", "VCASC", "VDD", "VSS"]
 CMIM_F_UM2 = 1.5e-15            # cap_cmim area capacitance at cap_typ
 CMIM_F_UM  = 40e-18             # and its perimeter capacitance
+CAPACITOR  = ("width", "length", "c1_units", "c2_units", "dummies", "rows", "columns")
+SNUBBER    = ("resistor_width", "resistor_length", "capacitor_width", "capacitor_length")
+CODES      = ("unit_current", "r2", "k1", "k3", "trim_low", "trim_step")
+CODE_LISTS = ("q_values", "q_factors")
+STAND_IN   = ("resistor_width", "resistor_length", "resistor_ohm")
+TOP_KEYS   = Table({
+    "cell":      Table(values(*TOP_CELLS), values("name", "kit")),
+    "capacitor": Table(values(*CAPACITOR)),
+    "codes":     Table(values(*CODES, *CODE_LISTS)),
+    "stand_in":  Table(values(*STAND_IN)),
+}, {"snubber": Table(values(*SNUBBER))})
+
+
+def number(value):
+    """True for an int or float above zero, bool excluded."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and value > 0
 
 
 def load_top(path):
     """Read and check the sizes of a top cell; raise SizesError on any fault."""
     path = pathlib.Path(path)
     sizes, cell = read_sizes(path)
+    check_keys(path, sizes, TOP_KEYS)
     for key in TOP_CELLS:
         if not re.fullmatch(r"[a-z][a-z0-9_]*", str(cell.get(key, ""))):
             raise SizesError(f"{path}: [cell] {key} is missing or not a plain name")
-    capacitor = sizes.get("capacitor")
-    if not isinstance(capacitor, dict):
-        raise SizesError(f"{path}: no [capacitor] table")
+    capacitor = sizes["capacitor"]
     for key in ("width", "length"):
         length(capacitor.get(key, ""), f"{path}: [capacitor] {key}")
     for key in ("c1_units", "c2_units", "dummies", "rows", "columns"):
@@ -234,6 +331,19 @@ def load_top(path):
     used = capacitor["c1_units"] + capacitor["c2_units"] + capacitor["dummies"]
     if used != capacitor["rows"] * capacitor["columns"]:
         raise SizesError(f"{path}: [capacitor] c1_units + c2_units + dummies must fill rows by columns")
+    snubber(sizes, path)
+    codes, stand_in = sizes["codes"], sizes["stand_in"]
+    for key in CODES:
+        if not number(codes[key]):
+            raise SizesError(f"{path}: [codes] {key} must be a number above zero")
+    for key in CODE_LISTS:
+        found = codes[key]
+        if not isinstance(found, list) or len(found) != 4 or not all(map(number, found)):
+            raise SizesError(f"{path}: [codes] {key} must hold four numbers above zero")
+    for key in ("resistor_width", "resistor_length"):
+        length(stand_in[key], f"{path}: [stand_in] {key}")
+    if not number(stand_in["resistor_ohm"]):
+        raise SizesError(f"{path}: [stand_in] resistor_ohm must be a number above zero")
     return sizes
 
 
@@ -254,10 +364,7 @@ def snubber(sizes, sizes_path):
     table = sizes.get("snubber")
     if table is None:
         return None
-    keys = ("resistor_width", "resistor_length", "capacitor_width", "capacitor_length")
-    if not isinstance(table, dict) or set(table) != set(keys):
-        raise SizesError(f"{sizes_path}: [snubber] must hold exactly {', '.join(keys)}")
-    return {key: micron(length(table[key], f"{sizes_path}: [snubber] {key}")) for key in keys}
+    return {key: micron(length(table[key], f"{sizes_path}: [snubber] {key}")) for key in SNUBBER}
 
 
 def render_top(sizes_path):
@@ -289,21 +396,7 @@ def render_top(sizes_path):
 def render_bias(sizes_path):
     """Bench bias stand-in of a top cell, from its codes and stand-in tables."""
     sizes = load_top(sizes_path)
-    codes, stand_in = sizes.get("codes"), sizes.get("stand_in")
-    if not isinstance(codes, dict) or not isinstance(stand_in, dict):
-        raise SizesError(f"{sizes_path}: no [codes] or [stand_in] table")
-    for key in ("unit_current", "r2", "k1", "k3", "trim_low", "trim_step"):
-        value = codes.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise SizesError(f"{sizes_path}: [codes] {key} must be a number above zero")
-    for key in ("q_values", "q_factors"):
-        values = codes.get(key)
-        if (not isinstance(values, list) or len(values) != 4
-                or not all(isinstance(value, (int, float)) and value > 0 for value in values)):
-            raise SizesError(f"{sizes_path}: [codes] {key} must hold four numbers above zero")
-    ohm = stand_in.get("resistor_ohm")
-    if isinstance(ohm, bool) or not isinstance(ohm, (int, float)) or ohm <= 0:
-        raise SizesError(f"{sizes_path}: [stand_in] resistor_ohm must be a number above zero")
+    codes, stand_in = sizes["codes"], sizes["stand_in"]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     try:
@@ -312,9 +405,9 @@ def render_bias(sizes_path):
         sizes_name = pathlib.Path(sizes_path).name
     return environment.get_template("biquad_bias.inc.j2").render(
         generator="python -m gurnard_sizer.netlist --bias", sizes=sizes_name,
-        resistor_width=micron(length(stand_in.get("resistor_width", ""), "resistor width")),
-        resistor_length=micron(length(stand_in.get("resistor_length", ""), "resistor length")),
-        resistor_ohm=ohm, **codes)
+        resistor_width=micron(length(stand_in["resistor_width"], "resistor_width")),
+        resistor_length=micron(length(stand_in["resistor_length"], "resistor_length")),
+        resistor_ohm=stand_in["resistor_ohm"], **codes)
 
 
 def is_top(sizes_path):
@@ -323,7 +416,8 @@ def is_top(sizes_path):
         sizes = tomllib.loads(pathlib.Path(sizes_path).read_text())
     except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError):
         return False
-    return "input" in sizes.get("cell", {})
+    cell = sizes.get("cell")
+    return isinstance(cell, dict) and "input" in cell
 
 
 def write(sizes_path, out_path, template_name=None, bias=False):

@@ -7,7 +7,8 @@
 
 The folder holds copies of benches/ and netlist/ in the same layout, so the
 deck's relative includes hold, and a copy of the kit's .spiceinit beside the
-deck. Figures are the lines 'name = number' that the deck prints.
+deck, which also sets the variable ROOT to the folder for the decks' scripts.
+Figures are the lines 'name = number' that the deck prints.
 """
 
 import math
@@ -66,8 +67,11 @@ def prepare(folder, benches=None, netlists=None, kit=KIT):
             raise BenchError(f"{source}: no such folder")
         shutil.rmtree(folder / name, ignore_errors=True)
         shutil.copytree(source, folder / name)
+    # ROOT: the folder stands for the project's root, as signoff's $ROOT
+    # does, so 'source $ROOT/benches/NAME.ctl' finds the copied scripts
     init = (folder / "benches/.spiceinit")
-    init.write_text(spiceinit(kit).read_text() + "\nset num_threads=1\n")
+    init.write_text(spiceinit(kit).read_text() + "\nset num_threads=1\n"
+                    + f'setcs ROOT = "{folder.resolve()}"\n')
     return folder / "benches"
 
 

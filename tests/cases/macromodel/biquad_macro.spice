@@ -4,7 +4,7 @@
 * ============================================================================
 *
 * Test input, never a signed-off block. The node map is that of the
-* architecture, section 1: P holds IIN, Y1, -Z1 (sensed by gm1) and the
+* doc/design.md, section 2: P holds IIN, Y1, -Z1 (sensed by gm1) and the
 * damping copy of Z2; B holds C1, -O1, -O2 and Y2; A holds C2 and the main
 * Z2; N3 holds X3, Z3 and the band-pass copy of Z2; X1, X2 and Y3 sit at
 * AGND. Outputs: LP = -O2, BP = -O3, BR = +O1, HP = +O1 + +O2,

@@ -62,6 +62,9 @@
 *   lp_noise     LP copy of the 1 kohm resistor's noise current
 *   p_step       DC current into P from 10 ns on, A; it moves P by about
 *                Rx1*p_step once the .tran after the pulse has settled
+*   p_ring       peak-to-peak of a 100 MHz ring forced on P from 10 ns on
+*                in .tran, V; at 400 ns, 39 whole periods later, P is back
+*                at its start value
 
 .subckt biquad IIN ILP IBP IBR IHP IAP IB1 IS1 IB2 IS2 IB3 IS3 AGND VCASN VCASP VCASC VDD VSS
 
@@ -84,9 +87,11 @@
 .param lp_square = 0
 .param lp_noise  = 0
 .param p_step    = 0
+.param p_ring    = 0
 .param rx2       = {1 / (2 * 3.141592653589793 * fo * sqrt(c1 * c2))}
 .param ib2_on    = {ib2_fo > 0 ? 1 : 0}
 .param ib2_ref   = {ib2_fo > 0 ? ib2_fo : 1}
+.param ring_on   = {p_ring > 0 ? 1 : 0}
 
 * ============================================================================
 * Bias pins
@@ -127,6 +132,9 @@ CP      IIN     AGND    {cp}
 
 * Step into P: zero in op and .ac, on from 10 ns in .tran
 BPSTEP  AGND    IIN     i = time > 10n ? {p_step} : 0
+* Ring on P: 1 S to the ring voltage from 10 ns in .tran, against an Rx1
+* of kohms, so V(P) follows it to 0.1 %; off in op and .ac
+BPRING  IIN     AGND    i = time > 10n ? {ring_on} * (v(IIN, AGND) - {p_ring / 2} * sin(6.283185307179586e8 * (time - 10n))) : 0
 
 * ============================================================================
 * CCCCTA1: Y at P, X at AGND, inverted Z at P

@@ -52,9 +52,43 @@ The repository is laid out by concern, and every block has files of the same nam
 
 ## 6 Working on a cell
 
-`make model` (or `python -m gurnard_sizer model` in .venv) prints the design-equation model at the reference paper's published points. `make sim BENCH=rx CORNER=tt` runs one bench on the schematic through `signoff sim`; `make sim BLOCK=biquad BENCH=ac CORNER=slow_hot` runs one of the biquad's. `make build` renders the netlists to build/netlist/ and draws the layouts to build/gds/. GDS files, waveforms and extraction output are never committed.
+`make model` (or `python -m gurnard_sizer model` in .venv) prints the design-equation model at the reference paper's published points. `make build` renders the netlists to build/netlist/ and draws the layouts to build/gds/. GDS files, waveforms and extraction output are never committed.
 
-The batch driver (src/gurnard_sizer/driver.py) runs many parameter sets of one bench at the corners of a limits file. It writes one deck for each corner and worker, with the corner's .lib lines once and a loop of alterparam and reset, and runs as many ngspice processes at a time as the host has cores. A set that fails raises by its corner and index when it is read; the other sets keep their own values.
+### 6.1 One bench: make sim
+
+`make sim` runs one bench of one block on the schematic through `signoff sim`. Its settings are given in the following table.
+
+| setting | default | meaning |
+|---|---|---|
+| BLOCK | ccccta | block, as signoff/BLOCK.toml |
+| BENCH | rx | bench of that block's configuration |
+| CORNER | tt | corners of the block's limits file, with commas between them |
+| SAMPLES | 0 | mismatch samples on top of each corner's run; 0 leaves the mismatch rows out |
+| JOBS | cores of the host | cores that signoff sim uses |
+
+For example, `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot` runs the biquad's ac bench at two corners, and `make sim BLOCK=biquad BENCH=ac SAMPLES=10` adds the ten mismatch samples of q_4_mismatch at tt.
+
+`make sim` renders the netlists first and simulates the committed netlist/ only when it equals that fresh render. When a sizes file or a template has changed, it refuses with one line that names `make update-netlists`, which copies the fresh render into netlist/ and benches/. It also refuses a corner or bench that the block's files do not hold. Each refusal comes before `signoff sim` empties its run folder, so the last run's results stay.
+
+It prints one line saying what runs and where the results land, then signoff's lines, then a verdict line: `met`, `missed` with the rows named, or `no value` when a run failed. A missed row is a result, and `make sim` exits with 0; a run that failed, or a refusal, exits with a status above 0.
+
+### 6.2 Rerunning a deck by hand
+
+Each run of `signoff sim` leaves its deck in its own folder, build/signoff/BLOCK.sim.BENCH/spec/BENCH/CORNER/run.sp, with the corner's models, the cells and the project's root written in. ngspice reruns it there once the kit's settings sit beside it:
+
+    cd build/signoff/biquad.sim.ac/spec/ac/tt
+    cp ../../../spice/.spiceinit .
+    PDK=ihp-sg13g2 ngspice -b run.sp
+
+The decks in benches/ do not run by hand as they stand. Their .lib and .include lines serve the project's own runs through gurnard_sizer.spice (the tests), which copy benches/ and netlist/ into a run folder with the kit's .spiceinit and set ROOT there. The biquad decks source two shared ngspice scripts from $ROOT/benches: biquad_fo_q.ctl (fo and Q from the BP -3 dB points) and biquad_settle.ctl (the settle check).
+
+### 6.3 Pictures: make plots
+
+`make plots` runs the biquad's ac bench at the five corners through `make sim`'s checks and `signoff sim` into build/signoff/biquad.sim.ac, draws the Bode plots of doc/biquad.md from its raw files, and draws the ccccta layout picture of doc/ccccta.md from build/gds/ccccta.gds with KLayout. Each picture names its generator, its run and its commit.
+
+### 6.4 Batch driver and timing
+
+The batch driver (src/gurnard_sizer/driver.py) runs many parameter sets of one bench at the corners of a limits file. It writes one deck for each corner and worker, with the corner's .lib lines once and a loop of alterparam and reset, and runs as many ngspice processes at a time as the host has cores. A set that fails raises by its corner and index when it is read; the other sets keep their own values. The commands that use it are given in the following table.
 
 | command | what it does |
 |---|---|

@@ -2,9 +2,9 @@
 
 ## 1 Description
 
-biquad is the current-mode universal biquad of the reference paper "Universal Current-Controlled Current-Mode Biquad Filter Employing MO-CCCCTAs and Grounded Capacitors" (section 2), with the node map of the architecture (section 1). It holds three MO-CCCCTA variants and two grounded 10 pF capacitors. This release has the core on the schematic. The bias cell and the layout come later, and until then the benches feed the bias pins from a stand-in (section 7).
+biquad is the current-mode universal biquad of the reference paper "Universal Current-Controlled Current-Mode Biquad Filter Employing MO-CCCCTAs and Grounded Capacitors" (section 2), with the node map of doc/design.md (section 2). It holds three MO-CCCCTA variants and two grounded 10 pF capacitors. This release has the core on the schematic. The bias cell and the layout come later, and until then the benches feed the bias pins from a stand-in (section 7).
 
-The three cells are rendered from one template, templates/ccccta.spice.j2, with the copy counts of the architecture (section 4.1). Their places in the core are listed in the following table.
+The three cells are rendered from one template, templates/ccccta.spice.j2, with the copy counts of doc/design.md (section 4.1). Their places in the core are listed in the following table.
 
 | instance | cell | Y | X | copies | role |
 |---|---|---|---|---|---|
@@ -12,9 +12,9 @@ The three cells are rendered from one template, templates/ccccta.spice.j2, with 
 | XLOOP | ccccta_loop | B | AGND | Z at A (sensed); Z copies at P and N3; +O to HP; -O to B and LP | integrator loop |
 | XBP | ccccta_bp | AGND | N3 | Z at N3 (sensed); +O to AP; -O to BP | band-pass and all-pass |
 
-ccccta_in has no transconductor pair. In its place a translinear gain cell reads the X1 junction, so O1 = IS1/(4·IB1)·Ix1, linear up to the class-A limit of the X stage (review finding 2). Its Z copy is inverted, so P sees +Rx1 and the loop through P stays stable (review finding 1).
+ccccta_in has no transconductor pair. In its place a translinear gain cell reads the X1 junction, so O1 = IS1/(4·IB1)·Ix1, linear up to the class-A limit of the X stage (doc/design_review.rst, finding 2). Its Z copy is inverted, so P sees +Rx1 and the loop through P stays stable (doc/design_review.rst, finding 1).
 
-C1 (node B) and C2 (node A) are 20 cap_cmim units each, 18.2 um square and 0.4998 pF a unit at cap_typ, in the subcircuit capacitors. The 30 dummy units of the 7 by 10 array have both plates on VSS, as the layout will tie them (architecture, section 4.3).
+C1 (node B) and C2 (node A) are 20 cap_cmim units each, 18.2 um square and 0.4998 pF a unit at cap_typ, in the subcircuit capacitors. The 30 dummy units of the 7 by 10 array have both plates on VSS, as the layout will tie them (doc/design.md, section 4.3).
 
 A snubber of rppd (2 um by 7.6 um, about 1 kohm) and cap_cmim (16 um square, about 0.39 pF) runs from P to VSS. It damps the loop through P above 100 MHz, where the inverted Z1 copy lags past 90 degrees (section 4.2).
 
@@ -57,7 +57,7 @@ The rows are measured at the five corners of the specification, given in the fol
 
 ### 3.2 Code currents
 
-The codes follow the architecture (section 3) and the model datasheet (section 4), with r2 = 4, k1 = 3 and k3 = 1. At the Q = 4 code, IB1 and IB3 run at 0.93 of their law (section 4.3). The currents at the 5 MHz code (N = 10), 27 C and the middle trim code are given in the following table, in uA.
+The codes follow doc/design.md (section 3) and the model datasheet (section 4), with r2 = 4, k1 = 3 and k3 = 1. At the Q = 4 code, IB1 and IB3 run at 0.93 of their law (section 4.3). The currents at the 5 MHz code (N = 10), 27 C and the middle trim code are given in the following table, in uA.
 
 | current | Q = 0.5 | Q = 1 | Q = 2 | Q = 4 |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ Q = 4 within 20 % and the AP crossing within 5 % of the BP peak are the rows mos
 The largest lag is the input path. The current into P reaches X1 through 1/(1 + s·CP·Rx1), where CP is the capacitance on P, and Rx1 = VT/(2·IB1) is 2.1 kohm at the Q = 1 code. The choices below shorten it.
 
 - Small MOS devices. The mirrors and cascodes are 0.5 um long and 2 um to 4 um wide a finger (sizes/ccccta_*.toml), against 0.5 um to 1 um long and 10 um to 40 um wide in the first sizes. The first sizes gave q_q4 = 13.3 at tt, and P latched at the Q = 4 code.
-- k1 = 3 in place of the plan's 2. It runs ccccta_in at 1.5 times the current, so Rx1 and its mirror poles are 1.5 times faster. IB1 of the Q code follows IS1, so Q does not change.
+- k1 = 3 in place of the design's 2 (doc/design.md, section 3.2). It runs ccccta_in at 1.5 times the current, so Rx1 and its mirror poles are 1.5 times faster. IB1 of the Q code follows IS1, so Q does not change.
 - The snubber of section 1, which damps the loop through P at the Q = 4 code, where IB1 is largest and that loop fastest.
 
 ### 4.2 Study of k1 and the snubber
@@ -109,7 +109,7 @@ The VDD current at fo code 20, tt and the trim code of the search is given in th
 | 2 | 632 | 692 | 814 | 1026 |
 | 3 | 757 | 843 | 1019 | 1328 |
 
-Both pass the 1 mA row at the Q = 4 code, already at tt, and P oscillates there with either (section 6.4). The hand runs of the study of section 4.2 gave 373, 415, 500 and 647 uA for k1 = 3, half of these figures at every Q code: they were read at fo code 10, not 20. k1 = 3 was taken on those figures. The codes set Q = 4 by raising IB1 and IB3 fourfold (architecture, section 3), so ccccta_in carries IB1 = 45 uA at fo code 20. The row is a miss (section 6.5).
+Both pass the 1 mA row at the Q = 4 code, already at tt, and P oscillates there with either (section 6.4). The hand runs of the study of section 4.2 gave 373, 415, 500 and 647 uA for k1 = 3, half of these figures at every Q code: they were read at fo code 10, not 20. k1 = 3 was taken on those figures. The codes set Q = 4 by raising IB1 and IB3 fourfold (doc/design.md, section 3.2), so ccccta_in carries IB1 = 45 uA at fo code 20. The row is a miss (section 6.5).
 
 Excess phase lifts Q at the Q = 4 code: with IB1 and IB3 at their law, q_q4 read 4.76 at tt with k1 = 2. The codes run IB1 and IB3 at 0.93 of their law at that code (q_factors in sizes/biquad.toml), which gave 4.35 with k1 = 2 and gives 4.25 now.
 
@@ -213,7 +213,7 @@ benches/thd.sp trims once, then drives P with a sine at 625 kHz (fo/8) at the 5 
 | LP noise, 1 kHz to 10 MHz, nA rms | 42.0 | 45.4 | 45.2 | 36.9 | 46.2 |
 | dynamic range, dB (limit at least 40, stretch 50) | 41.5 | 39.6 | 41.0 | 41.0 | 41.3 |
 
-The section 5.4 estimate of the architecture is 44 dB at r2 = 4: an LP output of 2.9 uA rms at 1 % THD, set by an LP peak of about 0.25·IS2, over 18 nA rms of shot noise. At tt the LP output reaches 4.99 uA rms, a peak of 0.42·IS2, so the loop suppresses the pair's tanh law better than estimated (+4.7 dB). The noise is 42.0 nA, 2.3 times the estimate (-7.4 dB): the estimate counts the shot noise of about twelve sources, and the largest contributors (section 5.8) are the stand-in's PTAT resistor and MOS bias devices that it leaves out. At slow_hot THD rises faster with amplitude and the 1 % point falls to an LP peak of 0.28·IS2.
+The estimate of doc/design.md (section 5.4) is 44 dB at r2 = 4: an LP output of 2.9 uA rms at 1 % THD, set by an LP peak of about 0.25·IS2, over 18 nA rms of shot noise. At tt the LP output reaches 4.99 uA rms, a peak of 0.42·IS2, so the loop suppresses the pair's tanh law better than estimated (+4.7 dB). The noise is 42.0 nA, 2.3 times the estimate (-7.4 dB): the estimate counts the shot noise of about twelve sources, and the largest contributors (section 5.8) are the stand-in's PTAT resistor and MOS bias devices that it leaves out. At slow_hot THD rises faster with amplitude and the 1 % point falls to an LP peak of 0.28·IS2.
 
 ### 5.7 Swing
 
@@ -242,7 +242,7 @@ The first is part of the stand-in, which copies its resistor's noise into every 
 
 ### 5.9 Full forms against short forms
 
-The CI benches run short forms (architecture, section 5.5). `.venv/bin/python benchmarks/full_forms.py` ran the full forms once at tt, on commit 82aeaf5: tune.sp over every fo code 1 to 21, and thd.sp with its three peaks narrowed round the 1 % point four times (each round halves the bracket in log scale). The two forms are compared in the following table.
+The CI benches run short forms (doc/design.md, section 5.5). `.venv/bin/python benchmarks/full_forms.py` ran the full forms once at tt, on commit 82aeaf5: tune.sp over every fo code 1 to 21, and thd.sp with its three peaks narrowed round the 1 % point four times (each round halves the bracket in log scale). The two forms are compared in the following table.
 
 | figure | short form | full form |
 |---|---|---|
@@ -253,6 +253,22 @@ The CI benches run short forms (architecture, section 5.5). `.venv/bin/python be
 | dynamic range, dB | 41.49 | 41.56 |
 
 Over every code Q rises steadily from 0.886 at code 1 to 1.054 at code 21, so the short list holds the extremes. The short form's log-log interpolation between 0.45 and 0.65 of 2·IB1 reads the 1 % point 0.8 % low and the dynamic range 0.07 dB low.
+
+### 5.10 Bode plots
+
+The two plots below are drawn by `make plots` (python -m gurnard_sizer.plots) from the raw files that benches/ac.sp writes in the run `signoff sim signoff/biquad.toml ac --corner tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax --schematic --samples 0 -j 5 --out build/plots/ac`, at commit 2298165 with uncommitted changes; each names its run and commit in its footnote. They show the magnitude and phase of LP, BP, BR, HP and AP, in A per A of input, at the 5 MHz fo code after the trim search, from 100 kHz to 100 MHz at 50 points a decade. The dashed line marks 5 MHz.
+
+The first plot overlays the four Q codes at tt.
+
+![Five responses at tt, each Q code](biquad-bode-q.svg)
+
+The pass-band gains fall as Q rises, as the gain K = IS1/(4·IB1) gives (model datasheet, section 3.3): LP at fo/10 is 1.94, 1.03, 0.53 and 0.31 at the Q = 0.5, 1, 2 and 4 codes. The BR notch falls on the 4.79 MHz point of the sweep at every code, 19 dB to 21 dB deep there; the sweep's steps of 4.7 % do not resolve its depth. HP has a floor below fo, 0.12 of the input at 100 kHz at the Q = 1 code, about the difference of the BR and LP pass-band gains (section 5.2), and a null near 1.5 MHz where that floor cancels the s² term. At the Q = 0.5 code BR and AP peak at 83 MHz, 8 dB and 10 dB above their pass band, and HP there reaches +15 dB; the cause is not studied.
+
+The second plot overlays the five corners at the Q = 1 code.
+
+![Five responses at the Q = 1 code, each corner](biquad-bode-corners.svg)
+
+The plotted data agree with sections 5.1 and 5.2. fo from the BP -3 dB points of these sweeps is 4.808 MHz to 5.080 MHz, and Q 0.980 to 1.052, within 0.002 of the table of section 5.1. LP, BR and AP at fo/10, HP at 10·fo and the BP peak lie within 0.002 of the table of section 5.2. The AP phase crosses -180 degrees at 4.61 MHz to 4.84 MHz.
 
 ## 6 Misses and their causes
 
@@ -266,11 +282,11 @@ The same samples move the AP crossing from 2.9 % to 6.0 % and the AP gain at fo 
 
 ### 6.2 Untrimmed fo (stretch)
 
-The stretch row fo_untrimmed is missed at four corners: 3.89 MHz at slow_hot to 5.97 MHz at slow_cold_rcmin. This is the passives' spread that the trim takes out (architecture, section 3); the trimmed fo meets its row everywhere.
+The stretch row fo_untrimmed is missed at four corners: 3.89 MHz at slow_hot to 5.97 MHz at slow_cold_rcmin. This is the passives' spread that the trim takes out (doc/design.md, section 3.3); the trimmed fo meets its row everywhere.
 
 ### 6.3 Gain-cell linearity
 
-tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-A limit 2·IB at the 5 MHz and Q = 1 codes. The output leaves its tangent at Ix = 0 by 1.40 % at -90 %, 1.15 % at -80 % and -0.86 % at +90 %, against 1 %. The pair law of review finding 2 leaves it by 81 % at -90 % over the same sweep. The small-signal gain is 1.070 against IS/(4·IB) = 1.001, and the output at Ix = 0 is 1.12 uA. The case stays in as a listed miss (tests:gain_cell_linearity).
+tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-A limit 2·IB at the 5 MHz and Q = 1 codes. The output leaves its tangent at Ix = 0 by 1.40 % at -90 %, 1.15 % at -80 % and -0.86 % at +90 %, against 1 %. The pair law of finding 2 (doc/design_review.rst) leaves it by 81 % at -90 % over the same sweep. The small-signal gain is 1.070 against IS/(4·IB) = 1.001, and the output at Ix = 0 is 1.12 uA. The case stays in as a listed miss (tests:gain_cell_linearity).
 
 ### 6.4 P oscillates at fo code 20 and the Q = 4 code
 
@@ -292,11 +308,11 @@ Wider mirror devices add capacitance inside the same loop and make the 5 MHz cod
 
 ### 6.5 Supply current
 
-The supply row misses at every corner, 1.10 to 1.76 mA at the Q = 4 code against 1 mA (section 5.5). The Q = 0.5 code stays under 1 mA everywhere, and the Q = 1 code everywhere but at slow_hot and fast_hot_low_rcmax. The codes set Q = 4 by raising IB1 and IB3 fourfold, and with k1 = 3 ccccta_in carries IB1 = IS1 of 45 uA at code 20. Q goes as IB1/IS1 (model datasheet, section 3.2), so lowering IS1 at the high Q codes gives the same Q and pass-band gain at a fraction of ccccta_in's current, but a slower input path (section 4.1). That is a change to the code map of the architecture (section 3), and it is left to the sizing release.
+The supply row misses at every corner, 1.10 to 1.76 mA at the Q = 4 code against 1 mA (section 5.5). The Q = 0.5 code stays under 1 mA everywhere, and the Q = 1 code everywhere but at slow_hot and fast_hot_low_rcmax. The codes set Q = 4 by raising IB1 and IB3 fourfold, and with k1 = 3 ccccta_in carries IB1 = IS1 of 45 uA at code 20. Q goes as IB1/IS1 (model datasheet, section 3.2), so lowering IS1 at the high Q codes gives the same Q and pass-band gain at a fraction of ccccta_in's current, but a slower input path (section 4.1). That is a change to the code map of doc/design.md (section 3.2, finding S1), and it is left to the sizing release.
 
 ### 6.6 fo at code 21
 
-fo_high misses at slow_hot: 9.82 MHz against 10 MHz. The trim search ends at code 15, its top, and still leaves fo at the 5 MHz code 3.8 % low (4.81 MHz); at code 21 fo is 6.4 % under 10.5 MHz. The trim's range of 0.79 to 1.24 does not cover slow_hot with wcs passives here, where the untrimmed fo is 3.89 MHz (section 6.2). Review finding 3 expects the series resistance of the X2 path to compress fo further at the high codes; the two shares were not separated here.
+fo_high misses at slow_hot: 9.82 MHz against 10 MHz. The trim search ends at code 15, its top, and still leaves fo at the 5 MHz code 3.8 % low (4.81 MHz); at code 21 fo is 6.4 % under 10.5 MHz. The trim's range of 0.79 to 1.24 does not cover slow_hot with wcs passives here, where the untrimmed fo is 3.89 MHz (section 6.2). Finding 3 (doc/design_review.rst) expects the series resistance of the X2 path to compress fo further at the high codes; the two shares were not separated here.
 
 ### 6.7 Q over the codes
 
@@ -308,13 +324,13 @@ dr_lp misses at slow_hot: 39.6 dB against 40 dB. THD there rises faster with amp
 
 ## 7 Bench bias stand-in
 
-benches/biquad_bias.inc stands for the bias cell in the benches only (architecture, section 7.3). An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, which then follows the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code and trim ratios, and diode-connected replicas at 2·IB2 set the cascode gates. AGND is an ideal 1.1 V source. Every row measured with it stays in signoff/pending until the bias cell replaces it.
+benches/biquad_bias.inc stands for the bias cell in the benches only (doc/design.md, section 6.3). An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, which then follows the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code and trim ratios, and diode-connected replicas at 2·IB2 set the cascode gates. AGND is an ideal 1.1 V source. Every row measured with it stays in signoff/pending until the bias cell replaces it.
 
 Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q = 1 codes, through the shared benches/biquad_trim.inc: a 4-step successive approximation over codes 1 to 15 keeps the code whose fo lies closest to 5 MHz. The bench then returns to the corner's temperature and supply for every figure. Every bench that a row reads (ac, tune, supply, thd and swing) also runs a 400 ns .tran from an operating point after a 10 nA, 1 ns pulse into P, and fails when P moves by more than 1 mV. noise.sp, which no row reads, has no such check: its contributors are only valid at a code where ac.sp shows P settled, as at the 5 MHz and Q = 1 codes that it runs.
 
 ## 8 Checks of the benches
 
-tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A DC step into P of the stand-in moves P by 1.02 mV and by 0.98 mV, just past and just inside the settle check. It also holds Re V(P)/I(IIN) to +Rx1 (review finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
+tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A DC step into P of the stand-in moves P by 1.02 mV and by 0.98 mV, just past and just inside the settle check. It also holds Re V(P)/I(IIN) to +Rx1 (doc/design_review.rst, finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
 
 tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to the hand value of section 3.2 within 20 %. The bench gave 4.840 MHz at tt in the run of section 5, against 5.002 MHz, 3.2 % low. The same test shows that a factor of 2 in C falls outside the window.
 

@@ -80,6 +80,12 @@ The layout is 72.4 um by 143.2 um, 10,371 um2 (signoff figure ccccta.area_um2), 
 
 signoff notes that Magic extracts no resistance in the wires to an npn13G2, so the Rx figures above lack the route from the X follower's emitter to the X pin, which adds to Rx in full. The layout therefore runs X on six parallel tracks and spines from eight parallel emitter stubs, and the layout generator estimates each port route at the kit's high-end values (0.103 ohm/sq on Metal2 to Metal4, 20 ohm a cut). Its estimate for the X follower is 6.0 ohm (build/gds/ccccta.routes.csv of the same run), 1.6 % of the least Rx of the range, 385.8 ohm at IB = 40 uA and 85 C. tests/test_layout.py holds it under 2 %, and signoff/pending keeps rx_error open as a 'tool:' row until the extraction carries it. Added in full to the worst Rx error, it gives 11.3 %.
 
+### 4.2 Layout picture
+
+The picture below is the layout of build/gds/ccccta.gds from `make layouts`, drawn by KLayout in the kit's layer colours by `make plots` (python -m gurnard_sizer.plots) at commit 2298165 with uncommitted changes; its footnote names the run and commit. It shows the rows of section 1 with the pins along the top edge, the two ptap guard rings of the X loop and the pair, and the Metal4 spines of the ports.
+
+![ccccta layout](ccccta-layout.png)
+
 ## 5 Benches
 
 The benches are ngspice decks in benches/, run by `signoff` at every corner on the extracted netlist. They are listed in the following table.
@@ -98,4 +104,4 @@ The X stage is class A: an X current beyond -2·IB cuts the follower off, and V(
 
 V(X) - V(Y) at zero X current is 2.7 to 9.5 mV at tt in the run of section 4, from the mirror errors of the loop currents. No row limits it in this cell; in the biquad the loop of CCCCTA2 absorbs it as a DC shift of node B.
 
-The fault pmos_follower_cascode (tests/faults/) puts back the plan's PMOS cascode on the X follower; in the run of section 4 the row vce_x_follower then failed at fast_hot_high with 1.926 V on the extracted netlist, while the other four corners stayed at or under 1.5 V, the least at 1.08 V (doc/design_review.rst, case C1).
+The fault pmos_follower_cascode (tests/faults/) puts back the PMOS cascode of the first design on the X follower (doc/design.md, section 4.1); in the run of section 4 the row vce_x_follower then failed at fast_hot_high with 1.926 V on the extracted netlist, while the other four corners stayed at or under 1.5 V, the least at 1.08 V (doc/design_review.rst, case C1).

@@ -2,13 +2,13 @@
 
 ## 1 Description
 
-The module gurnard_sizer.model computes the biquad of three MO-CCCCTAs and two grounded capacitors from its design equations, before anything is sized or simulated. It follows the reference paper "Universal Current-Controlled Current-Mode Biquad Filter Employing MO-CCCCTAs and Grounded Capacitors" (sections 2 and 3) and the node map of the architecture (section 1). Every figure it reports has a second computation, listed in section 6.
+The module gurnard_sizer.model computes the biquad of three MO-CCCCTAs and two grounded capacitors from its design equations, before anything is sized or simulated. It follows the reference paper "Universal Current-Controlled Current-Mode Biquad Filter Employing MO-CCCCTAs and Grounded Capacitors" (sections 2 and 3) and the node map of doc/design.md (section 2). Every figure it reports has a second computation, listed in section 6.
 
 `python -m gurnard_sizer model` prints the model at the paper's published points beside the paper's simulated values (section 7).
 
 ## 2 Node map and conventions
 
-The nodes are those of the architecture, section 1. They are listed in the following table. Voltages are taken from AGND.
+The nodes are those of doc/design.md, section 2. They are listed in the following table. Voltages are taken from AGND.
 
 | node | capacitor | terminals |
 |---|---|---|
@@ -58,7 +58,7 @@ The numerators are given in the following table, each over D(s) and times K = gm
 | HP | γ+1·C1·C2·Rx2·s² + α2·β2·gm2·(γ+1·γ-2 - γ-1·γ+2) |
 | AP | γ+1·(C1·C2·Rx2·s² + α2·β2·γ-2·gm2) - α2·β2·γ-1·γ+3·gm3·Rx3·C2·s/(1 + α3) |
 
-LP, HP and BR match the paper's equations (15), (17) and (18) with the same label map. BP and AP carry α2 more than the paper's (16) and (19), the ratio of the Z2 copy at N3, as the architecture states in section 1. Every output has the gain K in its pass band, and K = IS1/(4·IB1).
+LP, HP and BR match the paper's equations (15), (17) and (18) with the same label map. BP and AP carry α2 more than the paper's (16) and (19), the ratio of the Z2 copy at N3, as doc/design.md states in section 2. Every output has the gain K in its pass band, and K = IS1/(4·IB1).
 
 The model also solves the node equations directly at each frequency, with a capacitance Cp on node P and either sense of Z1. This nodal solution is the route that the macromodel check compares with.
 
@@ -72,7 +72,7 @@ The paper's closed forms (equations (21) and (22)) give the sensitivities of ω0
 
 ## 4 Codes and currents
 
-The codes follow the architecture, section 3. All currents scale from the PTAT unit current Iu = 0.8126 uA × T/300.15 K, so fo does not depend on temperature. The currents for one code are given in the following table.
+The codes follow doc/design.md, section 3. All currents scale from the PTAT unit current Iu = 0.8126 uA × T/300.15 K, so fo does not depend on temperature. The currents for one code are given in the following table.
 
 | current | value |
 |---|---|
@@ -84,7 +84,7 @@ The fo code N runs from 1 to 31, and fo = N × 0.5 MHz at C1 = C2 = 10 pF. The Q
 
 ## 5 Large-signal laws and budgets
 
-The laws below stand behind the review findings of the document "gurnard-sizer design review" (section 2).
+The laws below stand behind findings 2, 3 and 4 of the first design review (doc/design_review.rst, section 2, and doc/design.md, section 7.1).
 
 | law | form | finding |
 |---|---|---|
@@ -93,7 +93,7 @@ The laws below stand behind the review findings of the document "gurnard-sizer d
 | fo(N) with series resistance Rs in the X2 path | Rx2 becomes VT/(2·IB2) + Rs | 3 |
 | currents after the 27 C trim | C·(T/300.15 K)/(1 + TC1·(T - 27 C)) | 4 |
 
-At IB1 = 8.13 uA the pair law reaches 1 % THD (harmonics 2 to 5) at 0.650 uA peak. The gain cell has no distortion below the class-A limit. With Rs above zero, fo(20)/fo(2) is under 10 at any current scale, so codes 2 and 20 cannot pass fo_low and fo_high together. With r2 = 1 the ratio is 9.96 at 7 ohm and 9.75 at 47 ohm, as in the review. Codes 1 and 21 pass at both.
+At IB1 = 8.13 uA the pair law reaches 1 % THD (harmonics 2 to 5) at 0.650 uA peak. The gain cell has no distortion below the class-A limit. With Rs above zero, fo(20)/fo(2) is under 10 at any current scale, so codes 2 and 20 cannot pass fo_low and fo_high together. With r2 = 1 the ratio is 9.96 at 7 ohm and 9.75 at 47 ohm, as in review finding 3 (doc/design_review.rst). Codes 1 and 21 pass at both.
 
 After the trim, currents at slow_hot and fast_hot_low_rcmax are 1.30 times their tt value (cap_cmim 1.10, rppd TC1 of 170 ppm/K). The 1 mA supply row therefore allows 0.77 mA at tt. Untrimmed, fo moves from 0.826 (res and cap wcs) to 1.235 (both bcs) times nominal.
 
@@ -160,6 +160,6 @@ The paper's simulated fo sits 3 to 13 % under the equations, the more so at high
 
 ## 8 Special cases
 
-With a non-inverted Z1, node P shows -Rx1. At the 5 MHz code with r2 = 1 and k1 = 2 (Rx1 = 1.59 kohm) and 0.2 pF on P, the model and the macromodel both give a real pole at +495.0 MHz. The review's +505 MHz is 1/(2π·Rx1·Cp) alone; the loop moves it by 2 %. With this sense the damping term also changes sign, so the biquad's own poles move into the right half plane at 2.53 ± 4.35j MHz. tests/test_model.py keeps this case.
+With a non-inverted Z1, node P shows -Rx1. At the 5 MHz code with r2 = 1 and k1 = 2 (Rx1 = 1.59 kohm) and 0.2 pF on P, the model and the macromodel both give a real pole at +495.0 MHz. The +505 MHz of review finding 1 (doc/design.md, section 7.1) is 1/(2π·Rx1·Cp) alone; the loop moves it by 2 %. With this sense the damping term also changes sign, so the biquad's own poles move into the right half plane at 2.53 ± 4.35j MHz. tests/test_model.py keeps this case.
 
 A negative, zero, missing or non-numeric current, capacitance or ratio raises ModelError with the parameter's name, as do a code out of range and an X current at or past the class-A limit.

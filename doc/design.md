@@ -1,0 +1,315 @@
+# design: biquad core, its cells, codes and budgets
+
+## 1 Description
+
+This document gives the design of the biquad core and its cells as the datasheets use it: the node map, the codes and their currents, the trim, the cells, the budgets, the bench bias stand-in and the review findings. The biquad is the current-mode universal biquad of the reference paper "Universal Current-Controlled Current-Mode Biquad Filter Employing MO-CCCCTAs and Grounded Capacitors" (section 2), built from three MO-CCCCTAs, two grounded 10 pF capacitors and a bias cell that sets every current from digital codes.
+
+Each section first states the design, then what is built in this release. Where the build differs from the design, both are given. Section 8 lists the differences in one table. The figures measured on the core are in the biquad datasheet (doc/biquad.md), and the review rows with their tests are in doc/design_review.rst.
+
+## 2 Node map
+
+The paper's figures are not in its text, so the connection was worked out from its equations (3) to (7) and (15) to (19) by nodal analysis. With this map the denominator and the LP, HP and BR numerators equal the paper's non-ideal equations term by term. BP and AP carry one factor more, α2, because the band-pass current is a copy of Z2 (model datasheet, doc/model.md, section 3.3).
+
+The four nodes and analog ground are listed in the following table. A "-" before a terminal marks an inverted copy.
+
+| node | capacitor | terminals |
+|---|---|---|
+| P, the input | none (parasitic CP only) | Iin, Y1, -Z1 (sensed by gm1), damping copy of Z2 |
+| B | C1 | -O1, -O2, Y2 |
+| A | C2 | Z2, the main copy (sensed by gm2) |
+| N3 | none | X3, Z3 (sensed by gm3), band-pass copy of Z2 |
+| AGND | none | X1, X2, Y3 |
+
+The outputs are further copies, listed in the following table. Each is counted positive out of the core into a load at AGND.
+
+| output | copies |
+|---|---|
+| LP | -O2 |
+| BP | -O3 |
+| BR | +O1 |
+| HP | +O1 and +O2 |
+| AP | +O1 and +O3 |
+
+CCCCTA1 is a transimpedance input stage: V(P) = Rx1·(Iin + V(B)/Rx2), and its outputs carry the current gain gm1·Rx1 = IS1/(4·IB1). CCCCTA2 closes the lossless loop of two integrators, B to A and back. CCCCTA3 has X3 joined to Z3 at N3, which gives the band-pass gain gm3·Rx3/2.
+
+The all-pass condition is IS3·IB1 = 2·IS1·IB3. When it holds, AP is HP plus BP minus LP, and every output has the positive gain gm1·Rx1 in its pass band.
+
+Z1 is inverted at P so that P shows +Rx1. With a non-inverted copy P shows -Rx1, and any capacitance on P puts a real pole in the right half plane. The block then latches in .tran while .ac still looks right, so every bench that starts from an operating point also runs a short .tran from it (section 6.1).
+
+## 3 Codes and currents
+
+### 3.1 fo code and Q code
+
+Every current scales from one PTAT unit current Iu = 0.8126 uA × T/300.15 K. Since the currents and VT both follow T, fo does not depend on temperature. The fo code N (5 bits) multiplies Iu, and with C1 = C2 = 10 pF at 27 C, sqrt(IS2·IB2) = N·Iu gives fo = N × 0.5 MHz: 1.625 uA of sqrt(IS2·IB2) for each MHz. Code 10 is the 5 MHz code and code 20 the 10 MHz code. Code 0 carries no bias and is not a tuning code.
+
+The tuning range is read at codes 1 and 21, 0.5 and 10.5 MHz nominal. At codes 2 and 20 both ends would sit exactly on their limits, and any series resistance in the X2 path (the emitter resistance and the AGND impedance) keeps fo(20)/fo(2) under 10, so no trim code could pass both rows (review finding 3, section 7.1).
+
+The Q code (2 bits) selects Q of 0.5, 1, 2 or 4, and every code keeps the all-pass condition.
+
+### 3.2 Currents of a code
+
+The currents are set by the sizing variables r2 = IS2/IB2, k1 and k3. With C1 = C2, Q = (2·IB1/IS1)·sqrt(r2). The laws as built are given in the following table, each times the trim factor of section 3.3. fQ is 0.93 at the Q = 4 code and 1 at the others.
+
+| current | law as built |
+|---|---|
+| IB2 | N·Iu/sqrt(r2) |
+| IS2 | N·Iu·sqrt(r2) |
+| IS1 | k1·N·Iu |
+| IB1 | fQ·Q·IS1/(2·sqrt(r2)) |
+| IS3 | k3·N·Iu |
+| IB3 | IS3·IB1/(2·IS1) |
+
+The build runs r2 = 4, k1 = 3 and k3 = 1 (sizes/biquad.toml, section [codes]). The design takes k1 = 2: with k1 = 3 the core alone leaves no room in the supply budget for the bias cell (section 5.2). k1 = 3 was chosen on the core for its faster input path (biquad datasheet, doc/biquad.md, section 4.1).
+
+The factor fQ = 0.93 holds Q = 4 down against the excess phase that lifts it at that code. The design keeps such a factor, set by the sizing at tt.
+
+The built map sets Q through IB1 and IB3 at every code, as review finding 4 first chose. So the Q = 4 code raises IB1 and IB3 fourfold, and at fo code 20 ccccta_in carries IB1 = 45 uA. The core review's finding S1 replaces this above Q = 1, as the following table gives. Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values. Each branch then lowers current as Q moves away from 1, and Q = 1 draws the most. This map is not built yet.
+
+| current | law of finding S1 (not built yet) |
+|---|---|
+| IS1 | k1·N·Iu/max(Q, 1) |
+| IB1 | min(Q, 1)·k1·N·Iu/(2·sqrt(r2)) |
+| IS3 | k3·N·Iu/max(Q, 1) |
+| IB3 | IS3·IB1/(2·IS1) |
+
+Both maps give the same Q and pass-band gain, since Q goes as IB1/IS1. The map of S1 gives a slower input path at the high Q codes, because Rx1 = VT/(2·IB1) no longer falls there.
+
+### 3.3 Trim
+
+With PTAT currents VT cancels, and fo then follows the product of the bias resistor and the capacitors. rppd spans 234 to 286 ohm/sq and cap_cmim ±10 % over the kit's corners, so an untrimmed fo moves from 0.826 to 1.235 times nominal where both passives move together (model datasheet, doc/model.md, section 5). The 15 % fo row cannot hold over that spread, so the bias cell carries a 4-bit trim of Iu, set once for each die at 27 C and 3.3 V (section 6.2).
+
+The core on the schematic needs more range than the passives alone. Its untrimmed fo spans 3.89 MHz at slow_hot to 5.97 MHz at slow_cold_rcmin and reads 3.2 % low at tt (doc/biquad.md, section 6.2), so the trim must reach 0.837 and 1.29.
+
+The trim as built multiplies Iu by 0.79 + 0.03·code (sizes/biquad.toml, trim_low and trim_step). The model and the bench bias stand-in take codes 0 to 15, 0.79 to 1.24, and the benches' search tries codes 1 to 15, so it reaches 0.82 to 1.24. At slow_hot it stops at code 15, and fo at code 21 reads 9.82 MHz against 10 MHz (doc/biquad.md, section 6.6).
+
+The core review's finding S4 asks for 0.775 + 0.036·code over codes 0 to 15, 0.775 to 1.315 in steps of 3.6 %, with the search trying every code, 0 included. This law is not built yet. The untrimmed fo stays a stretch row.
+
+## 4 Cells
+
+### 4.1 MO-CCCCTA variants
+
+One Jinja2 template, templates/ccccta.spice.j2, renders every variant, each with its own counts of Z, +O and -O copies. The variants are listed in the following table.
+
+| cell | Z copies | +O copies | -O copies | note |
+|---|---|---|---|---|
+| ccccta_in | 1 inverted | 3 | 1 | Y and -Z joined at P; translinear gain cell in place of the pair |
+| ccccta_loop | 3 | 1 | 2 | |
+| ccccta_bp | 1 | 1 | 1 | X and Z joined at N3 |
+| ccccta | 2 | 2 | 2 | release 0.1 reference cell |
+
+The X stage is a class-A translinear loop of npn13G2 devices. Its X follower runs at 2·IB, so Rx = VT/(2·IB). sg13_hv_pmos mirrors take the Z copies in place of the paper's PNP devices, and an inverted copy passes through one more mirror. The transconductor is an npn13G2 pair with a tail of IS and its reference input at AGND; its collector currents are mirrored to the outputs, so gm = IS/(2·VT).
+
+In ccccta_in a translinear gain cell takes the pair's place. Its output devices are driven from the X1 junction, so the logarithm of the X stage cancels their exponential, and O1 = IS1·Ix1/(4·IB1) stays linear up to the class-A limit |Ix1| < 2·IB1. A pair driven by the one X1 follower gives O1 = IS1·x/(2 + x) with x = Ix1/(2·IB1), whose distortion reaches 1 % at 0.65 uA peak at the 5 MHz code (review finding 2).
+
+Every npn13G2 collector that is not diode-connected is held by an sg13_hv_nmos cascode with its gate referred to ground, so no VCE follows VDD. The X follower's cascode sits between its collector and the PMOS mirror diode, gate on VCASC = AGND + 0.45 V + VGS. The first design had an sg13_hv_pmos cascode there: its source is pinned by the mirror diode, so at 3.63 V it falls into triode and the collector follows VDD (second review, case C1, section 7.2). The integrator nodes A and B carry cascoded outputs, because their total conductance must stay under 4 uS (section 5.3).
+
+The kit draws the area of each npn13G2 instance with 10 % sigma, whatever its emitter count. The gain cell's gain is a product of four such draws (XQ3, XQF, XQD and XQO), and Q goes as its inverse, so only independent instances average the spread down. The design holds at least 16 independent instances at each of the four positions and grows the MOS devices of the damping path until their share of the Q spread is 4.5 % or less (core review finding S3). As built, the X follower and the gain cell of ccccta_in are one four-emitter device each: repeated devices failed the operating point through NaN in the kit's self-heating node (doc/biquad.md, section 4.4). The instances, and a simulator option that cures the NaN on the extracted netlist too, are not built yet.
+
+HP = +O1 + +O2 and BR = +O1 cancel the low-pass part only when the gains of the BR path (through the gain cell) and the LP path match. The design holds HP at fo/10 and BR at fo at least 30 dB under their pass-band gains by own rows (finding S6). These rows are not built yet.
+
+### 4.2 Bias cell
+
+The bias cell is not built yet. The design holds a ΔVBE/R PTAT core (an npn13G2 pair of ratio 8 with an rppd resistor) and its start-up circuit, the 5-bit fo DAC, the 2-bit Q ratios, the 4-bit trim, the cascode gate biases and the AGND buffer. Its code inputs are CMOS levels at VDD or VSS. The DACs switch mirror legs with sg13_hv devices, and no switch touches the PTAT core's resistor.
+
+Start-up must take the core out of its zero-current state on every VDD ramp, starting fully discharged, and draw nothing once the core runs. A kick capacitor alone gives too little current on a slow ramp, so start-up is held on ramps of 1 us, 10 us and 1 ms at every corner (second review, case C3, section 7.2).
+
+VCASC sits near 2.6 V, so at 2.97 V its generator keeps only 0.32 to 0.48 V for the device that feeds it (doc/design_review.rst, section 3). The generator must keep that device saturated at slow_cold_rcmin and fast_hot_low_rcmax over fo codes 1 to 21, where IB spans 21 to 1. Until the cell is built, the benches use the stand-in of section 6.3.
+
+### 4.3 Capacitor array
+
+C1 and C2 are 10 pF each, 20 cap_cmim units each of 18.2 um square, 0.4998 pF a unit at cap_typ (sizes/biquad.toml, section [capacitor]). The 40 active units form a 5 by 8 common-centroid core, and a ring of 30 dummy units makes the array 7 by 10, about 28,000 um2. The dummies have both plates on VSS. The netlist of the array is built (subcircuit capacitors in netlist/biquad.spice); its layout is not built yet.
+
+### 4.4 Analog ground
+
+AGND is about 1.1 V, from a flipped voltage follower in the bias cell. X1 and X2 return their signal currents into it, so its impedance adds to Rx1 and Rx2. It must stay under 40 ohm up to 20 MHz, 2.5 % of Rx2 at the 10 MHz code with r2 = 4. Its level is held between about 1.05 and 1.15 V by the headroom of section 5.1. The buffer is part of the bias cell and is not built yet; the stand-in holds AGND with an ideal 1.1 V source.
+
+### 4.5 P snubber
+
+The loop through P (the Y1 follower, the X loop and follower, the X mirror diode and the inverted Z1 copy back into P) crosses over near 1/(2π·Rx1·CP), which rises with IB1 faster than the mirror poles. A snubber from P to VSS, rppd in series with cap_cmim, damps it.
+
+As built, the snubber is fixed: rppd of 2 um by 7.6 um (about 1 kohm) and cap_cmim of 16 um square (about 0.39 pF), chosen by the study of doc/biquad.md, section 4.2. P still oscillates at fo code 20 and the Q = 4 code (doc/biquad.md, section 6.4).
+
+The resistor must sit near Rx1, which spans 21 to 1 over the fo codes. The design of finding S2 switches the resistor with the fo code, about 3 kohm up to code 15 and 1.5 kohm from code 16, with 0.2 to 0.22 pF, and relies on the map of section 3.2 to hold IB1 at its Q = 1 value. The switched snubber is not built yet.
+
+### 4.6 Top cell
+
+The top cell holds the bias cell, the three variants and the capacitor array. Its ports in the design are listed in the following table. The top as built has no bias cell yet, so it carries the bias pins in place of the code inputs (doc/biquad.md, section 2).
+
+| port | kind |
+|---|---|
+| IIN | current input, node P |
+| ILP, IBP, IHP, IBR, IAP | current outputs into a load at AGND |
+| FO[4:0], Q[1:0], TRIM[3:0] | code inputs |
+| AGND | analog ground out, for the load |
+| VDD, VSS | supply |
+
+## 5 Budgets
+
+### 5.1 Headroom and VCE
+
+VDD runs from 2.97 to 3.63 V. The tightest case is slow_cold_rcmin (ss, 2.97 V, 0 C) at the 10 MHz code with the largest signal. The two stacks are budgeted there in the following table.
+
+| branch | stack from VDD down | total |
+|---|---|---|
+| X stage | PMOS mirror diode 1.10 V, NMOS cascode 0.25 V, X follower 0.45 V, AGND 1.10 V | 2.90 V |
+| transconductor | PMOS mirror 1.10 V, NMOS cascode 0.25 V, collector 0.45 V above AGND, VBE 0.80 V, NMOS tail 0.30 V | 2.90 V |
+
+The hv PMOS mirrors must therefore hold VSG at or under 1.10 V at slow_cold_rcmin, which takes W/L of 10 or more at 10 uA. The pair and gain-cell devices use Nx of 4 or more to lower VBE, and the tails are sg13_hv_nmos devices in saturation at 0.30 V. AGND cannot rise above about 1.15 V without saturating the X follower, nor fall below about 1.05 V without saturating the tails.
+
+At 3.63 V every npn13G2 VCE is fixed by a ground-referred cascode or a diode connection, so the highest VCE is about 0.5 V plus the signal swing, against the 1.5 V limit. The reference cell reads 0.509 V on its X follower (ccccta datasheet, doc/ccccta.md, section 4), and the core 1.09 to 1.21 V over all its devices at the 1 % THD amplitude (doc/biquad.md, section 5.7).
+
+### 5.2 Supply current
+
+After the 27 C trim the bias currents go as C·T/R(T). At slow_hot and fast_hot_low_rcmax (cap wcs, 85 C) the model gives 1.30 times the tt value (doc/model.md, section 5), and the core on the schematic reads 1.077 against 0.843 mA, 1.28 times (doc/biquad.md, section 5.5). The 1 mA row at every corner and Q code therefore allows about 0.77 mA at tt. The design target is 0.72 mA at tt at the worst Q code, bias cell included.
+
+With the map of finding S1 the worst code is Q = 1. The design budget at fo code 20, Q = 1 and tt, with k1 = 2, r2 = 4 and k3 = 1, is given in the following table. The branch counts are those of the first core's netlist; the targets include three cuts that save about 64 uA: the na and nb sink diodes of ccccta_in and ccccta_bp at 1:4, the gain cell's follower XQF at a quarter of its current and area, and the PMOS bias diodes at 1:4.
+
+| part | branches from VDD | target |
+|---|---|---|
+| ccccta_in | 12·IB1 + 5.5·IS1 | 250 uA |
+| ccccta_loop | 12·IB2 + 4.5·IS2 | 250 uA |
+| ccccta_bp | 8·IB3 + 4·IS3 | 60 uA |
+| bias cell with AGND | | 140 uA or less |
+| total | | 700 uA |
+
+As built, with k1 = 3 and Q set through IB1 and IB3, the core draws 0.843 mA at the Q = 1 code and 1.328 mA at the Q = 4 code at tt, stand-in currents included, and the row misses at every corner (doc/biquad.md, sections 4.3, 5.5 and 6.5). k1 = 2, the map of S1 and the three cuts are not built yet. The design also has the stand-in draw the bias cell's 140 uA from VDD, so that the supply row reads what the block will draw; the stand-in does not draw it yet.
+
+### 5.3 Q accuracy
+
+Excess phase in the integrators raises Q to about Q/(1 - Q·φ), where φ is the excess phase summed over the loop (review finding 9). For Q = 4 within 20 % at 5 MHz, φ must stay under 0.04 rad, so each of the two mirror poles in the loop must sit above about 250 MHz. Short mirrors need cascodes against channel-length modulation. Loss at A and B lowers Q, and for Q = 4 at 5 MHz the conductance on each node must stay under 4 uS. The Q code ratios are sized at tt to cancel the systematic part (the factor fQ of section 3.2), and the rows hold its spread over the corners.
+
+The settle check judges whether P has settled after a 10 nA, 1 ns pulse into IIN. The design reads the peak-to-peak swing of V(P) over the end of the record, not its end point alone (finding S7), and adds a settle bench at every fo code and Q code at the five corners outside CI, with a fixed short list of the fastest and slowest codes in CI (finding S2). As built, every biquad bench sources one script, benches/biquad_settle.ctl, which runs a 400 ns record at each of the bench's code pairs and reads two figures of V(P) against 1 mV: the peak-to-peak swing over the last quarter of the record (p_settle_v), which shows a ring whatever value it ends at, and the shift from start to end (p_shift_v), which shows a latch to another level. Its tests are in tests/test_ac_bench.py::test_settle_ring* and tests/test_settle.py. The settle bench over every code is not built yet.
+
+### 5.4 Noise and dynamic range
+
+The LP dynamic range is the LP output amplitude (rms) at the input level that gives 1 % THD, over the LP output noise integrated to 2·fo (review finding 11). At the 5 MHz code and Q = 1 the gain cell is linear up to its class-A limit, so the LP swing is bounded by the gm2 pair, whose tanh law the loop suppresses at fo/8.
+
+The design estimate puts 1 % THD at an LP peak of about 0.25·IS2. With r2 = 4, IS2 is 16 uA at the 5 MHz code, so the LP output reaches 2.9 uA rms. About twelve shot-noise sources near 10 uA, integrated to 2·fo, give about 18 nA rms. The estimate is 44 dB against the 40 dB row. At a fixed current the figure grows only as r2 to the power 1/4, so the stretch of 50 dB needs r2 near 64 or more current.
+
+The core on the schematic reads 41.5 dB at tt and 39.6 dB at slow_hot (doc/biquad.md, section 5.6). Its LP output at 1 % THD is better than the estimate, but its noise is 2.3 times the estimate, led by the stand-in's PTAT resistor and the flicker of small bias devices (doc/biquad.md, section 5.8). Finding S5 asks for sixteen times the gate area of those devices and a bias cell that filters its noise before copying it, about +1.8 dB by hand estimate (43.3 dB at tt, 41.3 dB at slow_hot). These are not built yet. A class-A core at 10 pF is bounded near C·VT/q, about 62 dB for one integrator, so the stretch needs class-AB X stages and output copies: a rival core with stretch rows, after the binding rows hold.
+
+### 5.5 CI time
+
+CI must end in 60 minutes on a 2-core machine. The budget is therefore 120 core-minutes, and the target is 60 (review finding 6). The design split is given in the following table.
+
+| step | core-minutes |
+|---|---|
+| unit tests, netlist and layout builds | 6 |
+| signoff ccccta | 6 |
+| signoff biquad: DRC, LVS, extraction | 8 |
+| signoff biquad: rows at five corners | 20 |
+| signoff biquad: Monte Carlo (10 and 30 samples) | 5 |
+| signoff biquad: five faults | 15 |
+| total | 60 |
+
+The benches run short forms in CI, as built. The thd bench measures three fixed amplitudes and interpolates the 1 % point, the tune bench runs codes 1, 2, 5, 10, 15, 20 and 21, and the trim search takes four steps. The full forms run outside CI, and their figures are compared with the short forms once a release (doc/biquad.md, section 5.9, by benchmarks/full_forms.py).
+
+.ci/run prints the time of every step. On two cores the sign-off of the reference cell took 134 s and the whole of .ci/run 163 s (doc/ccccta.md, section 4). The report of a step that passes its share by half is not built yet.
+
+## 6 Verification
+
+### 6.1 Benches
+
+Every bench is an ngspice deck with a title line and a .control section, and prints its figures as "name = value". Every bench that a row reads also runs a short .tran after a 10 nA, 1 ns pulse into IIN from its operating point, and fails when P does not settle (section 5.3). The benches of the design and their state are listed in the following table.
+
+| bench | cell | figures | state |
+|---|---|---|---|
+| rx | ccccta | Rx against VT/(2·IB) at 2 to 40 uA | built, benches/rx.sp |
+| gm | ccccta | gm against IS/(2·VT) at the same currents | built, benches/gm.sp |
+| swing | ccccta, biquad | lowest and highest npn13G2 VCE over the swing | built, benches/swing.sp and benches/biquad_swing.sp |
+| ac | biquad | five responses, fo, Q at each Q code, AP crossing, AP flatness, input resistance | built, benches/ac.sp; HP at fo/10 and BR at fo not built yet (finding S6) |
+| tune | biquad | fo and Q at fo codes 1 to 21 (a short list in CI) | built, benches/tune.sp |
+| noise | biquad | LP output noise to 2·fo, contributors | built, benches/noise.sp |
+| thd | biquad | THD, LP amplitude at 1 % THD, dynamic range | built, benches/thd.sp |
+| supply | biquad | VDD current at the 10 MHz code, each Q code | built, benches/supply.sp |
+| settle | biquad | peak-to-peak swing of P after a pulse at every fo and Q code | not built yet (finding S2) |
+| startup | bias cell | PTAT current after a VDD ramp | not built yet |
+| offset | biquad | LP output DC offset over seeded mismatch | not built yet |
+
+The thd bench drives fo/8 with 16 whole periods in the record. The fo of the AP 180-degree crossing is held against the BP peak.
+
+### 6.2 Production trim in the benches
+
+Each biquad bench first sets 27 C and 3.3 V, searches the trim for the fo closest to 5 MHz at the 5 MHz and Q = 1 codes, and then returns to the corner's temperature and supply. This stands for the trim done once on each die, and every row is measured with it. signoff gives the corner temperature only as a .temp line, so the deck reads it from a B-source of temper in a first op and restores it with `option temp`. This search is built, shared by every biquad bench in benches/biquad_trim.inc.
+
+### 6.3 Bench bias stand-in
+
+Until the bias cell is built, benches/biquad_bias.inc stands for it in the benches only. It is rendered from sizes/biquad.toml and templates/biquad_bias.inc.j2. An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, 2619.5 ohm at res_typ and 27 C, so the currents follow the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code laws of section 3.2 and the trim of section 3.3. Diode-connected replicas at 2·IB2 set VCASC, VCASN and VCASP, and an ideal source holds AGND at 1.1 V.
+
+The stand-in leaves the benches when the bias cell joins the top cell. Until then every row measured with it stays in signoff/pending with the figure reached. The stand-in does not yet draw the bias cell's 140 uA budget (section 5.2).
+
+### 6.4 Faults
+
+Each fault is a patch applied to a copy, whose first lines say that it is a deliberate test bug. The trim pulls a sizing fault's fo back at the typical corner, so the sizing faults are caught by Q at every corner and by fo at the corners with bcs passives (review finding 8). The faults are listed in the following table.
+
+| fault | expected catch | state |
+|---|---|---|
+| C1 halved in sizes | q_1 | built, tests/faults/c1_halved.patch, caught |
+| IS2 mirror ratio doubled in sizes | q_1 | not built yet |
+| noise-over-amplitude sign flipped in the objective | dr_lp | not built yet (optimiser) |
+| an output net shorted in the layout | lvs | not built yet (layout) |
+| a cut spacing in the layout | drc | not built yet (layout) |
+| PMOS cascode on the X follower (ccccta) | vce_x_follower | built, tests/faults/pmos_follower_cascode.patch, caught |
+| IB3 × 1.5, the all-pass condition broken | ap_flat | not built yet (finding S8) |
+
+## 7 Review findings
+
+The design went through three reviews: the first review of the whole design (findings 1 to 11), the second review, of the reference cell and the parts still to build (cases C1 to C3), and the core review, of the core on the schematic (findings S1 to S8). Each is given here in one row with its state in the project. doc/design_review.rst carries the same rows with the failing case, the severity, the fix and the test or run that shows it.
+
+### 7.1 First review
+
+The findings of the first review are listed in the following table.
+
+| no. | finding | fix in the design | state in the project |
+|---|---|---|---|
+| 1 | A non-inverted Z1 gives P -Rx1, a right-half-plane pole with CP (+505 MHz for 0.2 pF), so .tran latches | -Z1 at P and -O1 into B | built; row zin_rx1 met on the schematic, model and macromodel tests |
+| 2 | A pair driven by the class-A X1 follower reaches 1 % THD at 0.65 uA peak, about 23 dB of range | translinear gain cell in ccccta_in | built; the gain cell leaves its tangent by 1.40 % at -90 % of its limit, a listed miss |
+| 3 | fo_low and fo_high at codes 2 and 20 cannot both pass with series resistance in the X2 path | range read at codes 1 and 21 | built; fo_high misses at slow_hot (9.82 MHz), see S4 |
+| 4 | After the trim the supply grows by 1.30 at the hot corners and passes 1 mA | 0.72 mA target at tt; Q set through IB1 and IB3 | built as first chosen; the row misses, see S1 |
+| 5 | The X branch saturates the follower at slow_cold_rcmin, and an uncascoded follower reaches 1.6 V VCE | AGND at 1.1 V, ground-referred cascode on the X follower | built; vce_max and vce_x_follower met |
+| 6 | CI needs 200 core-minutes against 120 | 60 core-minutes, short-form benches | built in part; step times printed |
+| 7 | A failed analysis leaves the previous plot current, a silent pass | destroy all, markers, sets tagged and raised by name | built in the driver; the optimiser's count not built yet |
+| 8 | The sizing faults hide at tt behind the trim | catches at q_1 and at fo_5mhz at bcs corners | C1 halved built and caught; the others not built yet |
+| 9 | Excess phase was doubled, and a 1 GHz mirror pole is out of reach | Q/(1 - Q·φ), mirror poles above 250 MHz | row q_4 met on the schematic; .pz of ccccta_loop not built yet |
+| 10 | A 7 by 7 array holds 25 units where 40 are needed | 5 by 8 core in a 7 by 10 array | netlist built; layout not built yet |
+| 11 | The range row divided input amplitude by output noise | LP output amplitude over LP output noise | built; dr_lp 39.6 to 41.5 dB |
+
+### 7.2 Second review
+
+The cases of the second review are listed in the following table.
+
+| no. | case | fix in the design | state in the project |
+|---|---|---|---|
+| C1 | A PMOS cascode on the X follower has its source pinned by the mirror diode, so the collector follows VDD | sg13_hv_nmos cascode, gate on VCASC | built; row vce_x_follower and fault pmos_follower_cascode |
+| C2 | Least absolute noise drives r2 down and the range with it, and hides the noise-sign fault | objective of LP noise over LP amplitude at 1 % THD | not built yet (optimiser) |
+| C3 | A kick capacitor starts the core on a 10 us ramp but not on a 1 ms ramp | start-up held on 1 us, 10 us and 1 ms ramps from discharge | not built yet (bias cell) |
+
+### 7.3 Core review
+
+The findings of the review of the core on the schematic are listed in the following table.
+
+| no. | finding | fix in the design | state in the project |
+|---|---|---|---|
+| S1 | Q = 4 through a fourfold IB1 and IB3 draws 1.33 mA at tt at fo code 20; k1 = 3 leaves nothing for the bias cell | map of section 3.2 above Q = 1, k1 = 2, three cuts, stand-in draws 140 uA | not built yet; idd_10mhz misses |
+| S2 | P oscillates at fo code 20 and the Q = 4 code, and no fixed snubber both settles and holds the AP crossing | IB1 held at its Q = 1 value; snubber switched with the fo code; settle bench at every code | not built yet; the run is void at tt and slow_cold_rcmin |
+| S3 | Q at the Q = 4 code spreads from 2.67 to 6.53 over ten samples | 16 independent instances a gain-cell position, larger damping-path MOS, a simulator option against the NaN | not built yet; q_4_mismatch misses |
+| S4 | The trim tops at 1.24, and fo at code 21 reads 9.82 MHz at slow_hot | 0.775 + 0.036·code over codes 0 to 15 | not built yet; fo_high misses |
+| S5 | Dynamic range 39.6 dB at slow_hot, noise 2.3 times the estimate | larger bias devices and a filtered bias, about +1.8 dB | not built yet; dr_lp misses |
+| S6 | BR and LP path gains differ by 10 %, so HP keeps a low-pass floor and no row reads it | rows for HP at fo/10 and BR at fo, 30 dB under their pass bands | not built yet |
+| S7 | The settle check reads only the end point of the record; every first op needs gmin stepping | peak-to-peak of P over the end of the record; a simulator option, timed | settle part built (benches/biquad_settle.ctl); op-time part not built yet |
+| S8 | No row holds the all-pass condition, and the crossing barely moves when it is broken | row ap_flat and a fault IB3 × 1.5 | figure ap_flat printed by the ac bench; row and fault not built yet |
+
+## 8 Build against design
+
+The places where this release's build differs from the design are listed in the following table.
+
+| item | design | as built | section |
+|---|---|---|---|
+| k1 | 2 | 3 | 3.2 |
+| Q code above Q = 1 | lowers IS1 and IS3, holds IB1 and IB3 | raises IB1 and IB3, IS1 and IS3 fixed | 3.2 |
+| trim law | 0.775 + 0.036·code, codes 0 to 15 | 0.79 + 0.03·code, searched over codes 1 to 15 | 3.3 |
+| gain-cell positions | 16 or more independent instances each | one four-emitter device each | 4.1 |
+| P snubber | resistor switched with the fo code | fixed, about 1 kohm and 0.39 pF | 4.5 |
+| bias cell and AGND | transistor cell | bench stand-in, ideal AGND source | 6.3 |
+| stand-in supply | draws the bias cell's 140 uA | draws the pin and replica currents only | 5.2 |
+| settle check | peak-to-peak over the end of the record, every code | peak-to-peak over the last quarter and the end-point shift, at each bench's own codes | 5.3 |
