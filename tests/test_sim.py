@@ -134,6 +134,19 @@ def test_verdict_missed_in_both_orders(order):
     assert line == "missed: row q_4_mismatch; every run gave its values"
 
 
+def test_verdict_marks_a_stretch_row():
+    line = "row fo_untrimmed, missed on the schematic: 3893640 Hz (at least 4250000) at slow_hot"
+    status, text = sim.verdict([MET, line], 1, stretch={"fo_untrimmed"})
+    assert (status, text) == (0, "missed: row fo_untrimmed (stretch); every run gave its values")
+
+
+def test_stretch_rows_are_read_from_both_files():
+    config = sim.read_toml(ROOT / "signoff/biquad.toml")
+    stretch = sim.stretch_rows(config, ROOT)
+    assert "fo_untrimmed" in stretch
+    assert "fo_5mhz" not in stretch
+
+
 @pytest.mark.parametrize("order", [(MISSED, VOID), (VOID, MISSED)], ids=["missed_first", "void_first"])
 def test_verdict_void_wins_in_both_orders(order):
     status, line = sim.verdict(list(order), 1)

@@ -80,11 +80,14 @@ class PlotError(RuntimeError):
 # ============================================================================
 
 def commit():
-    """Short hash of HEAD, with '+ changes' when tracked files differ from it."""
+    """Short hash of HEAD, with '+ changes' when tracked files other than the pictures differ from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
                               capture_output=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        # the pictures themselves are left out: drawing one changes it
+        outputs = [f":(exclude)doc/{name}" for name in (BODE_Q, BODE_CORNERS, LAYOUT)]
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no",
+                                 "--", ".", *outputs],
                                 cwd=ROOT, text=True, capture_output=True,
                                 check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:

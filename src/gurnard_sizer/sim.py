@@ -12,7 +12,8 @@ bench that the block's configuration does not hold, and a committed view
 that differs from its fresh render (the [[rebuilt]] pairs of the
 configuration). It prints one line saying what runs and where the results
 land, then signoff's own lines, then one line with the verdict: every row
-met, the rows missed, or the runs that gave no value.
+met, the rows missed (stretch rows marked so), or the runs that gave no
+value.
 
 Exit status: 0 when every run gave its values, whether the rows were met or
 missed; 1 when a run gave no value or signoff sim failed; 2 when the
@@ -68,6 +69,13 @@ def configuration(block, root="."):
     return path, config, include, corners
 
 
+def stretch_rows(config, root="."):
+    """Names of the stretch rows of a configuration and its limits file."""
+    tables = [config, read_toml(pathlib.Path(root, config["include"]))]
+    return {entry.get("name") for table in tables for entry in table.get("spec", [])
+            if entry.get("stretch") is True}
+
+
 def check_corners(requested, corners, limits_name):
     """Corner names of a comma list, each one of the limits file's."""
     names = [name.strip() for name in requested.split(",")]
@@ -103,10 +111,11 @@ def check_rebuilt(config, config_name, root="."):
 # Verdict
 # ============================================================================
 
-def verdict(lines, status):
+def verdict(lines, status, stretch=()):
     """Exit status and one line of verdict from signoff sim's lines and status."""
     rows = [match.groups() for match in map(ROW.match, lines) if match]
-    missed = [name for name, state, _ in rows if state == "missed"]
+    missed = [name + (" (stretch)" if name in stretch else "")
+              for name, state, _ in rows if state == "missed"]
     void = [name for name, state, _ in rows if state == "not measured"]
     if void:
         return 1, f"no value for row {', '.join(void)}: a run failed; see its run.log"
@@ -140,6 +149,7 @@ def run(block, bench, corner="tt", samples=0, jobs=1, root="."):
         names = check_corners(corner, corners, limits_name)
         check_bench(bench, config, config_path.relative_to(root))
         check_rebuilt(config, config_path.relative_to(root), root)
+        stretch = stretch_rows(config, root)
     except SimError as error:
         print(f"{PREFIX}: refused: {error}", file=sys.stderr)
         return 2
@@ -159,7 +169,7 @@ def run(block, bench, corner="tt", samples=0, jobs=1, root="."):
     for line in process.stdout:
         print(line, end="", flush=True)
         lines.append(line.rstrip("\n"))
-    status, line = verdict(lines, process.wait())
+    status, line = verdict(lines, process.wait(), stretch)
     print(f"{PREFIX}: {line}", file=sys.stderr if status else sys.stdout)
     return status
 
