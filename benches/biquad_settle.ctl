@@ -55,11 +55,14 @@ foreach settle_fo $settle_fo_codes
     alterparam kick = 10n
     reset
     tran $settle_grid
-    meas tran settle_top max v(iin) from=$settle_from to=$settle_to
-    meas tran settle_bottom min v(iin) from=$settle_from to=$settle_to
+    * V(P) from its start value: meas keeps seven digits, which on 1.1 V
+    * itself would read the swing in steps of 1 uV
+    let p_moved = v(iin) - v(iin)[0]
+    meas tran settle_top max p_moved from=$settle_from to=$settle_to
+    meas tran settle_bottom min p_moved from=$settle_from to=$settle_to
     let swing = settle_top - settle_bottom
     let last = length(time) - 1
-    let shift = abs(v(iin)[last] - v(iin)[0])
+    let shift = abs(p_moved[last])
     if swing > $settle_swing_worst
       set settle_swing_worst = "$&swing"
     end

@@ -79,8 +79,8 @@ def test_script_reads_the_last_quarter():
     text = (BENCHES / "biquad_settle.ctl").read_text()
     assert text.startswith("*ng_script\n")
     assert "let settle_from = 0.75 * settle_stop" in text
-    assert "meas tran settle_top max v(iin) from=$settle_from to=$settle_to" in text
-    assert "meas tran settle_bottom min v(iin) from=$settle_from to=$settle_to" in text
+    assert "meas tran settle_top max p_moved from=$settle_from to=$settle_to" in text
+    assert "meas tran settle_bottom min p_moved from=$settle_from to=$settle_to" in text
 
 
 # ============================================================================

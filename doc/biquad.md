@@ -136,7 +136,10 @@ The ac bench's figures at each corner are given in the following table.
 | AP gain at fo over its gain at fo/10 | | 0.940 | 1.008 | 0.954 | 0.972 | 0.995 |
 | untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 4.840 | 3.894 | 5.914 | 5.973 | 3.964 |
 | Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 1.000 | 1.057 | 1.004 | 1.006 | 1.037 |
-| largest V(P) move after the pulse, V | under 1e-3 | 1.7e-8 | 8.0e-8 | 1.5e-8 | 2.4e-8 | 1.1e-8 |
+| largest V(P) shift after the pulse, V | under 1e-3 | 1.7e-8 | 8.0e-8 | 1.5e-8 | 2.4e-8 | 1.1e-8 |
+| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 0 | 0 | 0 | 0 | 1e-6 |
+
+The last row is the settle check as it now stands (benches/biquad_settle.ctl, section 7): the peak-to-peak swing of V(P) from 300 ns to 400 ns after the pulse, the worst of the Q = 1, 4 and 0.5 codes. It is from the ac run of `make plots` at commit 02d8508, whose other figures equal the table's to the digits shown; ngspice prints it to six digits, so 0 is a swing under 5e-7 V.
 
 fo_5mhz, q_1, q_4, fo_ap_bp and zin_rx1 are met on the schematic at every corner. The crossing's margin is least at slow_cold_rcmin, 0.21 % of fo. The trim reaches code 15, its top, at slow_hot and fast_hot_low_rcmax, and code 2 at the two corners with bcs passives; the search tries codes 1 to 15 and never returns code 0.
 
@@ -256,7 +259,7 @@ Over every code Q rises steadily from 0.886 at code 1 to 1.054 at code 21, so th
 
 ### 5.10 Bode plots
 
-The two plots below are drawn by `make plots` (python -m gurnard_sizer.plots) from the raw files that benches/ac.sp writes in the run `signoff sim signoff/biquad.toml ac --corner tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax --schematic --samples 0 -j 5 --out build/plots/ac`, at commit 2298165 with uncommitted changes; each names its run and commit in its footnote. They show the magnitude and phase of LP, BP, BR, HP and AP, in A per A of input, at the 5 MHz fo code after the trim search, from 100 kHz to 100 MHz at 50 points a decade. The dashed line marks 5 MHz.
+The two plots below are drawn by `make plots` (python -m gurnard_sizer.plots) from the raw files that benches/ac.sp writes in the run `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax SAMPLES=0` that `make plots` makes, at commit 02d8508; each names its run and commit in its footnote. They show the magnitude and phase of LP, BP, BR, HP and AP, in A per A of input, at the 5 MHz fo code after the trim search, from 100 kHz to 100 MHz at 50 points a decade. The dashed line marks 5 MHz.
 
 The first plot overlays the four Q codes at tt.
 

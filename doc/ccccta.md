@@ -82,7 +82,7 @@ signoff notes that Magic extracts no resistance in the wires to an npn13G2, so t
 
 ### 4.2 Layout picture
 
-The picture below is the layout of build/gds/ccccta.gds from `make layouts`, drawn by KLayout in the kit's layer colours by `make plots` (python -m gurnard_sizer.plots) at commit 2298165 with uncommitted changes; its footnote names the run and commit. It shows the rows of section 1 with the pins along the top edge, the two ptap guard rings of the X loop and the pair, and the Metal4 spines of the ports.
+The picture below is the layout of build/gds/ccccta.gds from `make layouts`, drawn by KLayout in the kit's layer colours by `make plots` (python -m gurnard_sizer.plots) at commit 02d8508; its footnote names the run and commit. It shows the rows of section 1 with the pins along the top edge, the two ptap guard rings of the X loop and the pair, and the Metal4 spines of the ports.
 
 ![ccccta layout](ccccta-layout.png)
 
