@@ -9,6 +9,8 @@ import pytest
 
 from gurnard_sizer import characterise, driver, spice
 
+import limits
+
 ROOT = spice.ROOT
 TT   = driver.Corner(name="tt", process="tt", vdd=3.3, temp=27)
 
@@ -120,3 +122,31 @@ def test_gm_against_hand_value(tmp_path):
     # every copy within 20 %: a factor of 2 or a sunk copy read as sourced fails
     for copy in characterise.COPIES:
         assert values[copy] == pytest.approx(hand, rel=0.2)
+
+
+# ============================================================================
+# Limit lines of the plot, read from the limits file
+# ============================================================================
+
+def test_plot_limit_is_the_locked_row():
+    assert characterise.row_limit("rx_error") == limits.limit("ccccta", "rx_error")[1]
+    assert characterise.row_limit("gm_error") == limits.limit("ccccta", "gm_error")[1]
+
+
+def test_plot_limit_follows_a_tightened_copy(tmp_path):
+    path = limits.copy_with(tmp_path, "ccccta", "rx_error", "max", 12.0)
+    assert characterise.row_limit("rx_error", path) == 12.0
+
+
+def test_plot_limit_without_its_row_fails():
+    with pytest.raises(characterise.CharacteriseError, match="no row absent"):
+        characterise.row_limit("absent")
+
+
+@pytest.mark.parametrize("text", ["[[spec\n", '[[spec]]\nname = "rx_error"\nmax = "15"\n'],
+                         ids=["garbled_file", "text_bound"])
+def test_plot_limit_of_a_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "ccccta.limits.toml"
+    path.write_text(text)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.row_limit("rx_error", path)

@@ -21,6 +21,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 from gurnard_sizer import driver, model
 
@@ -303,6 +304,18 @@ def report(corners, rows, second, head, dirty, plot_name):
     return "\n".join(lines)
 
 
+def row_limit(name, limits=LIMITS):
+    """The max of one [[spec]] row of the limits file; a missing row or bound raises."""
+    try:
+        rows = tomllib.loads(pathlib.Path(limits).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{limits}: {error}") from None
+    found = [row.get("max") for row in rows if row.get("name") == name]
+    if len(found) != 1 or isinstance(found[0], bool) or not isinstance(found[0], (int, float)):
+        raise CharacteriseError(f"{limits}: no row {name} with one numeric max")
+    return float(found[0])
+
+
 def plot(rows, corners, path):
     """Rx and gm error against bias, a line for each corner and view."""
     import matplotlib
@@ -314,16 +327,18 @@ def plot(rows, corners, path):
 
     figure, axes = pyplot.subplots(1, 2, figsize=(9, 4.2), sharex=True)
     styles = {"schematic": "-", "extracted": "--"}
-    for axis, key, title in ((axes[0], "rx_err_pct", "Rx against VT/(2·IB)"),
-                             (axes[1], "gm_err_pct", "gm against IS/(2·VT)")):
+    for axis, key, title, row in ((axes[0], "rx_err_pct", "Rx against VT/(2·IB)", "rx_error"),
+                                  (axes[1], "gm_err_pct", "gm against IS/(2·VT)", "gm_error")):
         for view in dict.fromkeys(row["view"] for row in rows):
             for number, corner in enumerate(corners):
                 points = [pick(rows, view, corner.name, bias) for bias in BIASES_UA]
                 axis.plot(BIASES_UA, [point[key] for point in points], styles.get(view, ":"),
                           color=f"C{number}", marker=".",
                           label=f"{corner.name}, {view}")
-        axis.axhline(15, color="grey", linewidth=0.8)
-        axis.axhline(-15, color="grey", linewidth=0.8)
+        # the row's limit, read from the limits file
+        bound = row_limit(row)
+        axis.axhline(bound, color="grey", linewidth=0.8)
+        axis.axhline(-bound, color="grey", linewidth=0.8)
         axis.set_xscale("log")
         axis.set_xticks(BIASES_UA, [str(bias) for bias in BIASES_UA])
         axis.xaxis.set_minor_locator(ticker.NullLocator())

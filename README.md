@@ -32,7 +32,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## 4 Packages
 
-The Python packages come from PyPI: Jinja2 renders the netlists, NumPy finds the model's poles, klayout draws the layouts, psutil is imported by the kit's PCell library, spicelib reads the driver's raw files, Matplotlib draws the characterisation plot, and pytest runs the tests. All seven are served there, so none is replaced. SciPy, Optuna and pymoo are not installed yet, because no part that imports them is built yet; whether PyPI serves them is settled when that part is built.
+The Python packages come from PyPI: Jinja2 renders the netlists, NumPy finds the model's poles, klayout draws the layouts, psutil is imported by the kit's PCell library, spicelib reads the driver's raw files, Matplotlib draws the characterisation plot and the Bode plots, and pytest runs the tests. All seven are served there, so none is replaced. SciPy, Optuna and pymoo are not installed yet, because no part that imports them is built yet; whether PyPI serves them is settled when that part is built.
 
 ## 5 Layout of the repository
 
@@ -48,7 +48,7 @@ The repository is laid out by concern, and every block has files of the same nam
 | benchmarks/ | timing scripts, run by hand |
 | signoff/ | configurations, copies of the locked limits, the open items |
 | tests/ | pytest, with tests/cases/ (own inputs) and tests/faults/ (planted faults) |
-| doc/ | datasheets and the design review |
+| doc/ | datasheets, the design (doc/design.md), the design review and the generated pictures |
 
 ## 6 Working on a cell
 
