@@ -137,9 +137,9 @@ The ac bench's figures at each corner are given in the following table.
 | untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 4.840 | 3.894 | 5.914 | 5.973 | 3.964 |
 | Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 1.000 | 1.057 | 1.004 | 1.006 | 1.037 |
 | largest V(P) shift after the pulse, V | under 1e-3 | 1.7e-8 | 8.0e-8 | 1.5e-8 | 2.4e-8 | 1.1e-8 |
-| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 0 | 0 | 0 | 0 | 1e-6 |
+| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 5.7e-8 | 4.7e-8 | 6.8e-8 | 6.9e-8 | 5.1e-8 |
 
-The last row is the settle check as it now stands (benches/biquad_settle.ctl, section 7): the peak-to-peak swing of V(P) from 300 ns to 400 ns after the pulse, the worst of the Q = 1, 4 and 0.5 codes. It is from the ac run of `make plots` at commit 02d8508, whose other figures equal the table's to the digits shown; ngspice prints it to six digits, so 0 is a swing under 5e-7 V.
+The last row is the settle check as it now stands (benches/biquad_settle.ctl, section 5.11): the peak-to-peak swing of V(P) from 300 ns to 400 ns after the pulse, the worst of the Q = 1, 4 and 0.5 codes. It is from `signoff run signoff/biquad.toml` at commit 76165db (section 5.11), whose other ac figures equal the table's to the digits shown.
 
 fo_5mhz, q_1, q_4, fo_ap_bp and zin_rx1 are met on the schematic at every corner. The crossing's margin is least at slow_cold_rcmin, 0.21 % of fo. The trim reaches code 15, its top, at slow_hot and fast_hot_low_rcmax, and code 2 at the two corners with bcs passives; the search tries codes 1 to 15 and never returns code 0.
 
@@ -202,7 +202,7 @@ benches/supply.sp trims once, then reads the VDD current in an op at fo code 20 
 | 4 | 1.328 | 1.765 | 1.466 | 1.100 | 1.749 |
 | run | void | | | void | |
 
-The deck then runs the settle .tran at the Q = 4 code. At tt and slow_cold_rcmin P moved by 42 mV and 40 mV, so signoff voids those runs; the currents above are from their logs. The row misses at every corner (sections 6.4 and 6.5).
+The deck then runs the settle .tran at the Q = 4 code. At tt and slow_cold_rcmin P ends 42 mV and 40 mV from its start and swings 0.107 V and 0.118 V peak to peak over the last quarter (section 5.11), so signoff voids those runs; the currents above are from their logs. The row misses at every corner (sections 6.4 and 6.5).
 
 ### 5.6 Dynamic range
 
@@ -273,6 +273,30 @@ The second plot overlays the five corners at the Q = 1 code.
 
 The plotted data agree with sections 5.1 and 5.2. fo from the BP -3 dB points of these sweeps is 4.808 MHz to 5.080 MHz, and Q 0.980 to 1.052, within 0.002 of the table of section 5.1. LP, BR and AP at fo/10, HP at 10·fo and the BP peak lie within 0.002 of the table of section 5.2. The AP phase crosses -180 degrees at 4.61 MHz to 4.84 MHz.
 
+### 5.11 Settling after the pulse
+
+Every biquad bench sources benches/biquad_settle.ctl last. At each of the bench's code pairs it runs a 400 ns .tran from the operating point with a 10 nA, 1 ns pulse into P at 10 ns, and reads two figures of V(P): the peak-to-peak swing over the last quarter, 300 ns to 400 ns, which shows a ring whatever value it ends at, and the shift from start to end, which shows a latch to another level. Either above 1 mV voids the run. The code pairs of each bench are given in the following table.
+
+| bench | fo codes | Q codes |
+|---|---|---|
+| ac | 10 | 1, 4 and 0.5 (codes 1, 3 and 0) |
+| tune | 1 and 21 | 1 |
+| supply | 20 | 4 (code 3) |
+| thd | 10 | 1 |
+| swing | 1 and 21 | 1 |
+
+The worst swing over each bench's pairs, in V, is given in the following table, from `signoff run signoff/biquad.toml` at commit 76165db on the schematic.
+
+| bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| ac | 5.7e-8 | 4.7e-8 | 6.8e-8 | 6.9e-8 | 5.1e-8 |
+| tune | 2.8e-7 | 2.6e-7 | 3.2e-7 | 3.1e-7 | 2.6e-7 |
+| supply | 0.107 | 3.3e-8 | 1.5e-8 | 0.118 | 7.1e-9 |
+| thd | 1.0e-8 | 1.2e-8 | 1.2e-8 | 1.3e-8 | 1.2e-8 |
+| swing | 2.8e-7 | 2.6e-7 | 3.2e-7 | 3.1e-7 | 2.6e-7 |
+
+The worst shift in the same run is 8.0e-8 V in ac, 4.1e-8 V in tune and swing and 2.6e-9 V in thd. In supply it is 42 mV at tt and 40 mV at slow_cold_rcmin, where P oscillates (section 6.4), and at most 5.3e-6 V at the other corners. Only supply at tt and slow_cold_rcmin breaks the check; signoff voids those two runs, as it did under the end-point check before. The swing reads 0.107 V and 0.118 V there, against shifts of 42 mV and 40 mV: the end point alone read the oscillation at under half its size.
+
 ## 6 Misses and their causes
 
 ### 6.1 Q under mismatch
@@ -333,7 +357,7 @@ Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q 
 
 ## 8 Checks of the benches
 
-tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A DC step into P of the stand-in moves P by 1.02 mV and by 0.98 mV, just past and just inside the settle check. It also holds Re V(P)/I(IIN) to +Rx1 (doc/design_review.rst, finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
+tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A ring forced on P of the stand-in at 2 mV peak to peak, ending at its start value, fails the settle check; rings of 1.02 mV and 0.98 mV fall just past and just inside it, and a DC step into P that shifts P by 1.02 mV and 0.98 mV does the same for the shift. tests/test_settle.py holds that each biquad deck sources the one settle script and the one fo and Q script (benches/biquad_fo_q.ctl), and that the 2 mV ring fails ac.sp, tune.sp, supply.sp and thd.sp. It also holds Re V(P)/I(IIN) to +Rx1 (doc/design_review.rst, finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
 
 tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to the hand value of section 3.2 within 20 %. The bench gave 4.840 MHz at tt in the run of section 5, against 5.002 MHz, 3.2 % low. The same test shows that a factor of 2 in C falls outside the window.
 
