@@ -179,6 +179,25 @@ def test_settle_ring_near_its_limit(tmp_path, side):
         assert found["p_shift_v"] < 0.01 * SETTLE
 
 
+# the ring at the Q = 4 code (second of the codes 1, 3, 0) against the one
+# at the Q = 1 and 0.5 codes, the larger in both orders
+UNEQUAL_RINGS = {"q4_larger": {"p_ring": 0.5e-3, "p_ring_q4": 0.9e-3},
+                 "q1_larger": {"p_ring": 0.9e-3, "p_ring_q4": 0.5e-3}}
+
+
+@pytest.mark.parametrize("case", UNEQUAL_RINGS)
+def test_settle_keeps_the_largest_ring_in_both_orders(tmp_path, case):
+    found = run(tmp_path, **UNEQUAL_RINGS[case])
+    assert found["p_settle_v"] == pytest.approx(0.9e-3, rel=0.005)
+
+
+@pytest.mark.parametrize("case", UNEQUAL_RINGS)
+def test_settle_fails_on_the_one_ring_past_its_limit(tmp_path, case):
+    rings = {name: 1.02e-3 if value > 0.6e-3 else value for name, value in UNEQUAL_RINGS[case].items()}
+    with pytest.raises(spice.BenchError, match="p_unsettled"):
+        run(tmp_path, **rings)
+
+
 @pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
 def test_settle_shift_near_its_limit(tmp_path, nominal, side):
     # Rx1 doubles at the Q = 0.5 code, where the largest shift of P falls

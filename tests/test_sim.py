@@ -141,8 +141,8 @@ def test_verdict_marks_a_stretch_row():
 
 
 def test_stretch_rows_are_read_from_both_files():
-    config = sim.read_toml(ROOT / "signoff/biquad.toml")
-    stretch = sim.stretch_rows(config, ROOT)
+    _, config, _, limits = sim.configuration("biquad", ROOT)
+    stretch = sim.stretch_rows(config, limits)
     assert "fo_untrimmed" in stretch
     assert "fo_5mhz" not in stretch
 
@@ -162,7 +162,7 @@ def test_verdict_without_rows_fails(lines, status):
 
 
 def test_corner_check_takes_a_list():
-    corners = ["tt", "slow_hot"]
-    assert sim.check_corners("tt,slow_hot", corners, "limits") == ["tt", "slow_hot"]
-    with pytest.raises(sim.SimError, match="corner typ is not in limits"):
-        sim.check_corners("typ", corners, "limits")
+    limits = ROOT / "signoff/biquad.limits.toml"
+    assert sim.check_corners("tt,slow_hot", limits) == ["tt", "slow_hot"]
+    with pytest.raises(sim.SimError, match="no corner typ"):
+        sim.check_corners("typ", limits)

@@ -179,27 +179,21 @@ def load_sizes(path):
             raise SizesError(f"{path}: [cell] {key} must be a whole count of 0 to 4")
     if cell["z"] + cell["z_inverted"] == 0:
         raise SizesError(f"{path}: the cell needs at least one Z copy for gm to sense")
+    # Values: check_keys has held every key and table to the cell's roles
     extra = TRANSCONDUCTORS[transconductor]
     for role in NPN_ROLES + extra["npn"]:
-        value = sizes.get("npn", {}).get(role)
+        value = sizes["npn"][role]
         if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= 10:
             raise SizesError(f"{path}: [npn] {role} must be an Nx of 1 to 10")
-    instances = sizes.get("npn", {}).setdefault("instances", {})
-    if not isinstance(instances, dict):
-        raise SizesError(f"{path}: [npn.instances] must be a table")
-    for role, value in instances.items():
-        if role not in NPN_ROLES + extra["npn"]:
-            raise SizesError(f"{path}: [npn.instances] {role} is not an npn role of this cell")
+    for role, value in sizes["npn"].setdefault("instances", {}).items():
         if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= 32:
             raise SizesError(f"{path}: [npn.instances] {role} must be a count of 1 to 32")
     for kind, roles in (("nmos", NMOS_ROLES + extra["nmos"]), ("pmos", PMOS_ROLES)):
         for role in roles:
-            unit = sizes.get(kind, {}).get(role)
+            unit = sizes[kind][role]
             where = f"{path}: [{kind}.{role}]"
-            if not isinstance(unit, dict):
-                raise SizesError(f"{where} is missing")
-            length(unit.get("width", ""), f"{where} width")
-            length(unit.get("length", ""), f"{where} length")
+            length(unit["width"], f"{where} width")
+            length(unit["length"], f"{where} length")
             fingers = unit.get("fingers", 1)
             if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
                 raise SizesError(f"{where} fingers must be a whole count of 1 or more")

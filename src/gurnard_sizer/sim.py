@@ -28,6 +28,8 @@ import subprocess
 import sys
 import tomllib
 
+from gurnard_sizer import driver
+
 # ============================================================================
 # Constants
 # ============================================================================
@@ -56,34 +58,30 @@ def read_toml(path):
 
 
 def configuration(block, root="."):
-    """Path and table of signoff/BLOCK.toml, with its limits file's corners."""
+    """Path and table of signoff/BLOCK.toml, and path and table of its limits file."""
     path = pathlib.Path(root, "signoff", f"{block}.toml")
     config = read_toml(path)
     include = config.get("include")
     if not isinstance(include, str):
         raise SimError(f"{path}: no include of a limits file")
-    limits = read_toml(pathlib.Path(root, include))
-    corners = [entry.get("name") for entry in limits.get("corner", [])]
-    if not corners or not all(isinstance(name, str) for name in corners):
-        raise SimError(f"{include}: no named corners")
-    return path, config, include, corners
+    return path, config, include, read_toml(pathlib.Path(root, include))
 
 
-def stretch_rows(config, root="."):
+def stretch_rows(*tables):
     """Names of the stretch rows of a configuration and its limits file."""
-    tables = [config, read_toml(pathlib.Path(root, config["include"]))]
     return {entry.get("name") for table in tables for entry in table.get("spec", [])
             if entry.get("stretch") is True}
 
 
-def check_corners(requested, corners, limits_name):
-    """Corner names of a comma list, each one of the limits file's."""
+def check_corners(requested, limits_path):
+    """Corner names of a comma list, each one of the limits file's (driver.corners)."""
     names = [name.strip() for name in requested.split(",")]
-    unknown = [name for name in names if name not in corners]
-    if not names or unknown or "" in names:
-        shown = ", ".join(unknown) if unknown else f"'{requested}'"
-        raise SimError(f"corner {shown} is not in {limits_name} ({', '.join(corners)})")
-    return names
+    if "" in names:
+        raise SimError(f"corner list '{requested}' holds an empty name ({limits_path})")
+    try:
+        return [corner.name for corner in driver.corners(limits_path, names)]
+    except driver.DriverError as error:
+        raise SimError(str(error)) from None
 
 
 def check_bench(bench, config, config_name):
@@ -145,11 +143,11 @@ def run(block, bench, corner="tt", samples=0, jobs=1, root="."):
             raise SimError(f"SAMPLES must be a whole count of 0 or more, not '{samples}'")
         if not isinstance(jobs, int) or jobs < 1:
             raise SimError(f"JOBS must be a whole count of 1 or more, not '{jobs}'")
-        config_path, config, limits_name, corners = configuration(block, root)
-        names = check_corners(corner, corners, limits_name)
+        config_path, config, limits_name, limits = configuration(block, root)
+        names = check_corners(corner, pathlib.Path(root, limits_name))
         check_bench(bench, config, config_path.relative_to(root))
         check_rebuilt(config, config_path.relative_to(root), root)
-        stretch = stretch_rows(config, root)
+        stretch = stretch_rows(config, limits)
     except SimError as error:
         print(f"{PREFIX}: refused: {error}", file=sys.stderr)
         return 2

@@ -62,6 +62,8 @@
 *   lp_noise     LP copy of the 1 kohm resistor's noise current
 *   p_step       DC current into P from 10 ns on, A; it moves P by about
 *                Rx1*p_step once the .tran after the pulse has settled
+*   p_ring_q4    p_ring while the pins carry the Q = 4 code; p_ring by
+*                default
 *   p_ring       peak-to-peak of a 100 MHz ring forced on P from 10 ns on
 *                in .tran, V; at 400 ns, 39 whole periods later, P is back
 *                at its start value
@@ -88,10 +90,11 @@
 .param lp_noise  = 0
 .param p_step    = 0
 .param p_ring    = 0
+.param p_ring_q4 = {p_ring}
 .param rx2       = {1 / (2 * 3.141592653589793 * fo * sqrt(c1 * c2))}
 .param ib2_on    = {ib2_fo > 0 ? 1 : 0}
 .param ib2_ref   = {ib2_fo > 0 ? ib2_fo : 1}
-.param ring_on   = {p_ring > 0 ? 1 : 0}
+.param ring_on   = {max(p_ring, p_ring_q4) > 0 ? 1 : 0}
 
 * ============================================================================
 * Bias pins
@@ -134,7 +137,7 @@ CP      IIN     AGND    {cp}
 BPSTEP  AGND    IIN     i = time > 10n ? {p_step} : 0
 * Ring on P: 1 S to the ring voltage from 10 ns in .tran, against an Rx1
 * of kohms, so V(P) follows it to 0.1 %; off in op and .ac
-BPRING  IIN     AGND    i = time > 10n ? {ring_on} * (v(IIN, AGND) - {p_ring / 2} * sin(6.283185307179586e8 * (time - 10n))) : 0
+BPRING  IIN     AGND    i = time > 10n ? {ring_on} * (v(IIN, AGND) - (4 * i(VIB1) * i(VIB1) * i(VIS2) > 7.84 * i(VIS1) * i(VIS1) * i(VIB2) ? {p_ring_q4 / 2} : {p_ring / 2}) * sin(6.283185307179586e8 * (time - 10n))) : 0
 
 * ============================================================================
 * CCCCTA1: Y at P, X at AGND, inverted Z at P

@@ -357,11 +357,11 @@ Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q 
 
 ## 8 Checks of the benches
 
-tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A ring forced on P of the stand-in at 2 mV peak to peak, ending at its start value, fails the settle check; rings of 1.02 mV and 0.98 mV fall just past and just inside it, and a DC step into P that shifts P by 1.02 mV and 0.98 mV does the same for the shift. tests/test_settle.py holds that each biquad deck sources the one settle script and the one fo and Q script (benches/biquad_fo_q.ctl), and that the 2 mV ring fails ac.sp, tune.sp, supply.sp and thd.sp. It also holds Re V(P)/I(IIN) to +Rx1 (doc/design_review.rst, finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
+tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A ring forced on P of the stand-in at 2 mV peak to peak, ending at its start value, fails the settle check; rings of 1.02 mV and 0.98 mV fall just past and just inside it, a larger ring at the Q = 4 code or at the other codes is the one kept, in both orders, and a DC step into P that shifts P by 1.02 mV and 0.98 mV does the same for the shift. tests/test_settle.py holds that each biquad deck sources the one settle script and the one fo and Q script (benches/biquad_fo_q.ctl), and that the 2 mV ring fails ac.sp, tune.sp, supply.sp and thd.sp. It also holds Re V(P)/I(IIN) to +Rx1 (doc/design_review.rst, finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
 
 tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to the hand value of section 3.2 within 20 %. The bench gave 4.840 MHz at tt in the run of section 5, against 5.002 MHz, 3.2 % low. The same test shows that a factor of 2 in C falls outside the window.
 
-The other benches are held to the same stand-in (tests/cases/standin/biquad.spice), whose optional parameters make fo follow the code, add a VDD load, a square term in LP, a resistor's noise and the step into P. The tests are listed in the following table.
+The other benches are held to the same stand-in (tests/cases/standin/biquad.spice), whose optional parameters make fo follow the code, add a VDD load, a square term in LP, a resistor's noise, the step into P and a ring on P. The tests are listed in the following table.
 
 | bench | test file | cases |
 |---|---|---|
