@@ -24,7 +24,7 @@ REPORT   ?= doc/characterisation-0.1
 export PDK := $(KIT)
 
 .PHONY: all build netlists layouts signoff test model characterise benchmark sim \
-        update-netlists plots clean
+        update-netlists plots settle-grid clean
 
 # ============================================================================
 # Everything: build and sign off every block
@@ -144,6 +144,30 @@ plots: netlists layouts
 	$(PYTHON) -m gurnard_sizer.plots bode build/signoff/biquad.sim.ac \
 	    --corners $(PLOT_CORNERS) --run '$(PLOT_RUN)'
 	$(PYTHON) -m gurnard_sizer.plots layout build/gds/ccccta.gds --run 'make layouts'
+
+# ============================================================================
+# Settle grid: every fo and Q code at the five corners, outside CI
+# ============================================================================
+
+# benches/settle_grid.sp, settle.sp over every fo code 1 to 21 and Q code 0
+# to 3, through make sim's checks into build/signoff/biquad.sim.settle_grid;
+# then the table of every pair, the worst pair at each corner and the
+# candidates for settle.sp's short list, in settle_grid.md there. No row
+# reads the bench, so make sim ends with status 1 ("printed no row") even
+# when every run gave its values: accept 1, and let the table's reader
+# fail on a missing corner or pair or a run that logged an error. A
+# refusal (2) stops here. Empty the last run first, so that a run that
+# never started cannot leave an old table.
+SETTLE_CORNERS := tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax
+SETTLE_RUN     := build/signoff/biquad.sim.settle_grid
+
+settle-grid: netlists
+	rm -rf $(SETTLE_RUN)
+	$(PYTHON) -m gurnard_sizer.sim biquad settle_grid --corner='$(SETTLE_CORNERS)' --samples=0 \
+	    --jobs='$(JOBS)' || test $$? -eq 1
+	$(PYTHON) -m gurnard_sizer.settle_grid $(SETTLE_RUN) --corners='$(SETTLE_CORNERS)' \
+	    > $(SETTLE_RUN)/settle_grid.md
+	cat $(SETTLE_RUN)/settle_grid.md
 
 # ============================================================================
 # Clean

@@ -6,8 +6,8 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 *
 * The trim is searched first at 27 C and 3.3 V at the 5 MHz and Q = 1
 * codes by benches/biquad_trim.inc, which the biquad benches share: a
-* 4-step successive approximation over trim codes 1 to 15 keeps the code
-* whose fo lies closest to 5 MHz (doc/design.md, section 6.2). The run then
+* successive approximation over trim codes 0 to 15 keeps the code whose
+* fo lies closest to 5 MHz (doc/design.md, section 6.2). The run then
 * returns to the corner's temperature and supply.
 *
 * fo and Q come from the BP response through benches/biquad_fo_q.ctl: its
@@ -29,7 +29,7 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 *   fo_ap_bp_pct     AP -180 degree crossing against fo, in %
 *   ap_flat          AP gain at fo over its gain at fo/10; the crossing
 *                    does not move with the all-pass condition, this does
-*   fo_untrimmed_hz  fo at the middle trim code 7
+*   fo_untrimmed_hz  fo at the middle trim code 6, factor 0.991
 *   zin_ohm          Re V(P)/I(IIN) at 100 kHz; zin_rx1_ratio against
 *                    VT/(2*IB1), which must sit near +1 (review finding 1)
 *   p_settle_v       largest peak-to-peak of V(P) over the last quarter
@@ -69,7 +69,7 @@ VBP     ibp     agnd    0
 VBR     ibr     agnd    0
 VHP     ihp     agnd    0
 VAP     iap     agnd    0
-XDUT    iin ilp ibp ibr ihp iap ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
+XDUT    iin ilp ibp ibr ihp iap damp ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
 
 * trim search at 27 C and 3.3 V, then back to the corner
 .include biquad_trim.inc
@@ -139,7 +139,7 @@ echo "q_q4 = $&q"
 * ----------------------------------------------------------------------------
 
 alterparam q_code = 1
-alterparam trim_code = 7
+alterparam trim_code = 6
 reset
 ac dec 50 1meg 25meg
 source $ROOT/benches/biquad_fo_q.ctl

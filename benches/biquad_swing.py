@@ -8,7 +8,7 @@
 Reads the run folder ($SIGNOFF_DIR, or the first argument):
 
   run.log            the deck's output: swing_frequency_hz_N, and
-                     amplitude_a_N_K and vce_max_v_N_K for K = 1 to 3
+                     amplitude_a_N_K and vce_max_v_N_K for K = 1 to 4
   swing_N_K.data     the LP output at fo code N and amplitude K
 
 At each fo code the THD of each record comes from benches/thd.py, and the
@@ -35,7 +35,7 @@ import thd   # noqa: E402  (benches/thd.py, beside this script)
 # ============================================================================
 
 CODES   = (1, 21)               # fo codes of the deck
-RECORDS = 3                     # amplitudes a code
+RECORDS = 4                     # amplitudes a code
 
 
 # ============================================================================

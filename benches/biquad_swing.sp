@@ -6,13 +6,16 @@ swing bench: biquad npn13G2 VCE over the swing at the 1 % THD level
 *
 * Trimmed once by benches/biquad_trim.inc, then at the corner's temperature
 * and supply, the Q = 1 code and fo codes 1 and 21 in turn: a sine into P
-* at fo/8 (N*62.5 kHz) at three amplitudes, 0.1, 0.3 and 0.9 of the class-A
-* limit 2*IB1 at that code. Each .tran runs 2 periods of lead-in and a
-* record of 16 whole periods, 64 points a period: enough for harmonics 2
-* to 5, and a quarter of the time of 256 points.
+* at fo/8 (N*62.5 kHz) at four amplitudes, 0.1, 0.3, 0.9 and 0.98 of the
+* class-A limit 2*IB1 at that code. The 1 % THD point spans the list: THD
+* read 1.09 % at 0.3 at fo code 21 at slow_hot, and 0.94 % at 0.9 at fo
+* code 1 at fast_hot_low_rcmax, in `signoff run`. Each .tran runs 2
+* periods of lead-in and a record of 16 whole periods, 64 points a
+* period: enough for harmonics 2 to 5, and a quarter of the time of 256
+* points.
 *
 * For each code and amplitude the deck writes the LP output record to
-* swing_N_K.data (time, LP current; K = 1 to 3), and prints the amplitude
+* swing_N_K.data (time, LP current; K = 1 to 4), and prints the amplitude
 * and the highest VCE over every npn13G2 of the core over the record. The
 * post script benches/biquad_swing.py reads the records, finds the 1 % THD
 * amplitude at each code as benches/thd.py does, and interpolates the
@@ -53,7 +56,7 @@ VBP     ibp     agnd    0
 VBR     ibr     agnd    0
 VHP     ihp     agnd    0
 VAP     iap     agnd    0
-XDUT    iin ilp ibp ibr ihp iap ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
+XDUT    iin ilp ibp ibr ihp iap damp ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
 
 * trim search at 27 C and 3.3 V, then back to the corner
 .include biquad_trim.inc
@@ -83,11 +86,11 @@ foreach code 1 21
   echo "swing_frequency_hz_{$code} = $input_frequency"
 
   * --------------------------------------------------------------------------
-  * Three amplitudes: record and highest VCE
+  * Four amplitudes: record and highest VCE
   * --------------------------------------------------------------------------
 
   set index = 0
-  foreach fraction 0.1 0.3 0.9
+  foreach fraction 0.1 0.3 0.9 0.98
     let index = $index + 1
     set index = "$&index"
     let amplitude = $fraction * $limit

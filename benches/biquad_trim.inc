@@ -10,10 +10,11 @@
 *
 * 1. Read the corner's temperature and supply from a first op: signoff
 *    gives the temperature only as a .temp line.
-* 2. At 27 C and 3.3 V, the 5 MHz and Q = 1 codes, search trim codes 1 to
+* 2. At 27 C and 3.3 V, the 5 MHz and Q = 1 codes, search trim codes 0 to
 *    15 in four steps of successive approximation; keep the code whose fo,
 *    from the BP -3 dB points (benches/biquad_fo_q.ctl), lies closest to
-*    5 MHz.
+*    5 MHz. The four steps try codes 1 to 15; a fifth tries code 0 only
+*    when code 1 is already above 5 MHz.
 * 3. Return to the corner's temperature and supply at that trim code.
 *
 * Control variables left for the deck: tcv and vcv (corner temperature in
@@ -61,6 +62,18 @@ foreach bit 8 4 2 1
   end
   if fo <= 5e6
     set code = $trial
+  end
+end
+* code 0: every step read fo above 5 MHz
+if $code = 0
+  alterparam trim_code = 0
+  reset
+  ac dec 50 1meg 25meg
+  source $ROOT/benches/biquad_fo_q.ctl
+  let err = abs(fo - 5e6)
+  if err < $best_err
+    set best_err = "$&err"
+    set best_code = 0
   end
 end
 echo "trim_code = $best_code"

@@ -9,10 +9,11 @@ thd bench: biquad core, LP THD at fo/8, LP noise and settling
 * taken at the corner's temperature and supply, trimmed, at the same codes.
 *
 * Distortion: a sine into P at fo/8 of the nominal fo, 625 kHz, at three
-* input peaks: 0.30, 0.45 and 0.65 of the class-A limit 2*IB1, with IB1
-* read from the stand-in's sense source VSIB1 at the corner. The 1 % THD
-* point of LP lay from 0.39 (slow_hot) to 0.55 (slow_cold_rcmin) of 2*IB1
-* in hand runs at the five corners, so a pair brackets it at each. Each
+* input peaks: 0.45, 0.65 and 0.90 of the class-A limit 2*IB1, with IB1
+* read from the stand-in's sense source VSIB1 at the corner. With k1 = 2
+* the 1 % THD point of LP lies above 0.65 of 2*IB1 at four corners (THD
+* 0.63 % to 0.81 % there in `signoff run` before this list), so the list
+* reaches 0.90 and a pair brackets it at each. Each
 * .tran runs 4 whole periods of lead-in, then records 16 whole periods,
 * linearized to 256 points a period, into thd_1.data to thd_3.data in
 * the run folder. benches/thd.py, the post script, reads them.
@@ -65,7 +66,7 @@ VBP     ibp     agnd    0
 VBR     ibr     agnd    0
 VHP     ihp     agnd    0
 VAP     iap     agnd    0
-XDUT    iin ilp ibp ibr ihp iap ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
+XDUT    iin ilp ibp ibr ihp iap damp ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
 
 * LP current as a voltage for .noise, 1 V per A
 HLP     nlp     0       VLP     1
@@ -114,7 +115,7 @@ set tran_grid = ( "$&step" "$&stop" "$&start" "$&ceiling" )
 echo "thd_frequency_hz = $&tone"
 alterparam tone = $&tone
 set index = 0
-foreach share 0.30 0.45 0.65
+foreach share 0.45 0.65 0.90
   let index = $index + 1
   set index = "$&index"
   let peak = 2 * $share * $ib1v

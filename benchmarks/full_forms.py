@@ -37,7 +37,7 @@ from gurnard_sizer import spice
 ROOT        = spice.ROOT
 SHORT_CODES = "1 2 5 10 15 20 21"
 FULL_CODES  = " ".join(str(code) for code in range(1, 22))
-SHORT_PEAKS = "0.30 0.45 0.65"
+SHORT_PEAKS = "0.45 0.65 0.90"
 
 
 def load_thd():

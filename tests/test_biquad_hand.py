@@ -19,7 +19,7 @@ NETLISTS  = ROOT / "netlist"    # spice.run's default, named here for the reader
 # ============================================================================
 
 FO_CODE   = 10                  # N of the 5 MHz code
-TRIM_CODE = 7                   # middle trim code
+TRIM_CODE = 6                   # middle trim code, as ac.sp reads it
 KELVIN    = 300.15              # 27 C
 WINDOW    = 0.20                # hand against bench, relative
 

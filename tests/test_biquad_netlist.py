@@ -138,7 +138,7 @@ def node_map(text):
     for words in elements:
         name, nodes, model, parameters = instance(words)
         # Skip the P snubber: its own tests below hold its nodes
-        if model in KIT_DEVICES and name in {"XRSN", "XCSN"}:
+        if model in KIT_DEVICES and name in SNUBBER_DEVICES:
             continue
         assert model in found, name
         cell_ports, cell_elements = found[model]
@@ -296,11 +296,19 @@ def test_faulty_sizes_fail(tmp_path, capsys, file, garble, message):
 # ============================================================================
 
 SNUBBER = {
-    "resistor_width":   "1u",
-    "resistor_length":  "4u",
-    "capacitor_width":  "6u",
-    "capacitor_length": "6u",
+    "resistor_width":            "1u",
+    "resistor_length":           "4u",
+    "capacitor_width":           "6u",
+    "capacitor_length":          "6u",
+    "switched_length":           "3u",
+    "switched_capacitor_width":  "5u",
+    "switched_capacitor_length": "4u",
+    "switch_width":              "2u",
+    "switch_length":             "0.5u",
+    "switch_fingers":            3,
+    "keeper_width":              "1.5u",
 }
+SNUBBER_DEVICES = {"XRSN", "XCSN", "XRSW", "XMSW", "XCSW", "XMINP", "XMINN", "XMKP"}
 
 
 def without_snubber(text):
@@ -320,7 +328,9 @@ def snubber_sizes(tmp_path, table):
     # Set the table here: the committed sizes may hold one while it is tuned
     text = without_snubber(SIZES.read_text())
     if table is not None:
-        text += "\n[snubber]\n" + "".join(f'{key} = "{value}"\n' for key, value in table.items())
+        text += "\n[snubber]\n" + "".join(
+            f"{key} = {value}\n" if isinstance(value, int) else f'{key} = "{value}"\n'
+            for key, value in table.items())
     path = folder / "biquad.toml"
     path.write_text(text)
     return path
@@ -350,9 +360,35 @@ def test_snubber_renders_rppd_and_cap_cmim(tmp_path):
     assert sorted(element[0] for element in inner) == ["XCSN", "XRSN"]
 
 
+def test_switched_branch_and_keeper(tmp_path):
+    elements = top_elements(netlist.render_top(snubber_sizes(tmp_path, SNUBBER)))
+    # IIN, rppd, the DAMP switch, cap_cmim to VSS
+    name, (near, far, body), model, parameters = elements["XRSW"]
+    assert (model, near, body) == ("rppd", "IIN", "VSS")
+    assert netlist.length(parameters["l"], name) == pytest.approx(3e-6)
+    name, (drain, gate, source, bulk), model, parameters = elements["XMSW"]
+    assert (model, drain, gate, bulk) == ("sg13_hv_nmos", far, "DAMP", "VSS")
+    assert netlist.length(parameters["w"], name) == pytest.approx(6e-6)   # 3 fingers of 2u
+    assert parameters["ng"] == "3"
+    name, plates, model, parameters = elements["XCSW"]
+    assert (model, plates) == ("cap_cmim", [source, "VSS"])
+    assert netlist.length(parameters["l"], name) == pytest.approx(4e-6)
+    # DAMP inverted, and the keeper holds the switched plate at VSS
+    inverted = elements["XMINN"][1][0]
+    assert elements["XMINP"][1][:3] == [inverted, "DAMP", "VDD"]
+    assert elements["XMINN"][1][:3] == [inverted, "DAMP", "VSS"]
+    assert elements["XMKP"][1] == [source, inverted, "VSS", "VSS"]
+    for device in ("XMINP", "XMINN", "XMKP"):
+        assert netlist.length(elements[device][3]["w"], device) == pytest.approx(1.5e-6)
+    # the inner nodes touch the snubber only
+    for node in (far, source, inverted):
+        touching = {element[0] for element in elements.values() if node in element[1]}
+        assert touching <= SNUBBER_DEVICES, node
+
+
 def test_no_snubber_without_its_table(tmp_path):
     elements = top_elements(netlist.render_top(snubber_sizes(tmp_path, None)))
-    assert not {"XRSN", "XCSN"} & set(elements)
+    assert not SNUBBER_DEVICES & set(elements)
     assert not {"rppd", "cap_cmim"} & {model for name, nodes, model, parameters
                                        in elements.values()}
 
@@ -362,7 +398,9 @@ def test_no_snubber_without_its_table(tmp_path):
     (dict(SNUBBER, resistor_fingers="2u"),               "must hold exactly"),
     (dict(SNUBBER, resistor_length="4 um"),              "resistor_length.*not a length"),
     (dict(SNUBBER, capacitor_width="0u"),                "capacitor_width.*above zero"),
-], ids=["missing_key", "extra_key", "garbled_length", "zero_length"])
+    (dict(SNUBBER, switch_fingers=0),                    "switch_fingers must be a whole count"),
+    (dict(SNUBBER, keeper_width="1"),                    "keeper_width.*not a length"),
+], ids=["missing_key", "extra_key", "garbled_length", "zero_length", "no_fingers", "unitless_keeper"])
 def test_faulty_snubber_fails(tmp_path, capsys, table, message):
     path = snubber_sizes(tmp_path, table)
     with pytest.raises(netlist.SizesError, match=message):

@@ -113,8 +113,8 @@ def test_small_signal_gain_is_is_over_four_ib(found):
 # Linearity to 90 % of the class-A limit
 # ============================================================================
 
-@pytest.mark.xfail(strict=True, reason="1.40 % of gain*Ix at -90 % of 2*IB (1.15 % at -80 %, "
-                                       "-0.86 % at +90 %): listed as tests:gain_cell_linearity "
+@pytest.mark.xfail(strict=True, reason="1.37 % of gain*Ix at -90 % of 2*IB (1.11 % at -80 %, "
+                                       "-0.81 % at +90 %): listed as tests:gain_cell_linearity "
                                        "in signoff/pending")
 def test_linear_law_holds_to_ninety_percent(found):
     print()

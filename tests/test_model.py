@@ -220,22 +220,56 @@ def test_unit_current_hand_value():
     assert model.unit_current(85) == pytest.approx(0.8126e-6 * 358.15 / 300.15)
 
 
+@pytest.mark.parametrize("fo_code", [1, 10, 21])
 @pytest.mark.parametrize("q_code", [0, 1, 2, 3])
-def test_q_code_sets_q_and_keeps_allpass(q_code):
-    currents = model.code_currents(10, q_code, r2=4, k1=2, k3=1)
+def test_q_code_sets_q_and_keeps_allpass(q_code, fo_code):
+    currents = model.code_currents(fo_code, q_code, r2=4, k1=2, k3=1)
     b = model.Biquad.from_currents(currents, 10e-12, 10e-12)
-    assert model.quality(b) == pytest.approx(model.Q_CODES[q_code], rel=1e-9)
+    assert model.quality(b) == pytest.approx(model.Q_CODES[q_code], rel=1e-3)
     assert model.allpass_error(b) == pytest.approx(0.0, abs=1e-12)
-    # Q moves IB1 and IB3 only
-    base = model.code_currents(10, 1, r2=4, k1=2, k3=1)
-    for name in ("is1", "is2", "ib2", "is3"):
-        assert getattr(currents, name) == getattr(base, name)
+    assert model.fo(b) == pytest.approx(fo_code * 0.5e6, rel=2e-4)
+
+
+@pytest.mark.parametrize("q_code", [0, 1, 2, 3])
+def test_q_factor_scales_q_and_keeps_allpass(q_code):
+    currents = model.code_currents(10, q_code, r2=4, k1=2, k3=1, q_factor=0.865)
+    b = model.Biquad.from_currents(currents, 10e-12, 10e-12)
+    assert model.quality(b) == pytest.approx(0.865 * model.Q_CODES[q_code], rel=1e-3)
+    assert model.allpass_error(b) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_q_map_lowers_currents_away_from_q_1():
+    # below Q = 1 IB1 and IB3 fall, above it IS1 and IS3; IS1 and IB1 never rise
+    table = [model.code_currents(20, q_code, r2=4, k1=2, k3=1) for q_code in range(4)]
+    low, one, two, four = table
+    assert (low.is1, low.is3) == (one.is1, one.is3)
+    assert low.ib1 == pytest.approx(one.ib1 / 2) and low.ib3 == pytest.approx(one.ib3 / 2)
+    for high, q in ((two, 2), (four, 4)):
+        assert high.ib1 == pytest.approx(one.ib1)
+        assert high.is1 == pytest.approx(one.is1 / q) and high.is3 == pytest.approx(one.is3 / q)
+    for currents in table:
+        assert currents.ib2 == one.ib2 and currents.is2 == one.is2
+        assert currents.is1 <= one.is1 and currents.ib1 <= one.ib1
+
+
+def test_code_currents_hand_values_at_code_20():
+    # Iu = 0.8126 uA; N = 20, k1 = 2, r2 = 4: IS1 = 32.50 uA, IB1 = 8.126 uA,
+    # IS2 = 32.50 uA, IB2 = 8.126 uA, IS3 = 16.25 uA, IB3 = 2.032 uA at Q = 1;
+    # at Q = 4, IS1 = 8.126 uA and IS3 = 4.063 uA, IB3 = 4.063*8.126/(2*8.126)
+    one = model.code_currents(20, 1, r2=4, k1=2, k3=1)
+    assert (one.is1, one.ib1, one.is2, one.ib2, one.is3, one.ib3) == pytest.approx(
+        (32.504e-6, 8.126e-6, 32.504e-6, 8.126e-6, 16.252e-6, 2.0315e-6), rel=1e-4)
+    four = model.code_currents(20, 3, r2=4, k1=2, k3=1)
+    assert (four.is1, four.ib1, four.is3, four.ib3) == pytest.approx(
+        (8.126e-6, 8.126e-6, 4.063e-6, 2.0315e-6), rel=1e-4)
 
 
 def test_trim_codes():
-    assert model.trim_factor(0) == pytest.approx(0.79)
-    assert model.trim_factor(model.TRIM_MIDDLE) == pytest.approx(1.00)
-    assert model.trim_factor(15) == pytest.approx(1.24)
+    assert model.trim_factor(0) == pytest.approx(0.775)
+    assert model.trim_factor(model.TRIM_MIDDLE) == pytest.approx(0.991)
+    assert model.trim_factor(15) == pytest.approx(1.315)
+    # the core's untrimmed fo needs 0.837 (slow_cold_rcmin) to 1.29 (slow_hot)
+    assert model.trim_factor(0) < 0.837 and model.trim_factor(15) > 1.29
 
 
 @pytest.mark.parametrize("call", [
@@ -244,6 +278,7 @@ def test_trim_codes():
     lambda: model.code_currents(10, 4, 4, 2, 1),
     lambda: model.code_currents(True, 1, 4, 2, 1),
     lambda: model.code_currents(10, 1, -4, 2, 1),
+    lambda: model.code_currents(10, 1, 4, 2, 1, q_factor=0),
     lambda: model.trim_factor(16),
     lambda: model.trim_factor(-1),
 ])

@@ -312,3 +312,56 @@ def test_length_takes_each_suffix(text, metres):
 def test_length_without_its_unit_fails(text):
     with pytest.raises(netlist.SizesError, match=r"^width: .* is not a length"):
         netlist.length(text, "width")
+
+
+# ============================================================================
+# Current cuts: a diode at 1:N of its copies
+# ============================================================================
+
+def device_map(text, cell):
+    """Devices of one subcircuit of a netlist, by instance name."""
+    block = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends {cell}", text)[0]
+    return {name: (nodes, model, dict(word.split("=") for word in parameters))
+            for name, nodes, model, parameters in devices(block)}
+
+
+def total_width(parameters):
+    return netlist.length(parameters["w"], "w")
+
+
+@pytest.mark.parametrize("name", ["ccccta_in", "ccccta_bp"])
+def test_sink_diodes_at_their_ratio(name):
+    found = device_map(netlist.render(ROOT / f"sizes/{name}.toml"), name)
+    sink = netlist.load_sizes(ROOT / f"sizes/{name}.toml")["ratios"]["sink_diode"]
+    assert sink == 2
+    # each diode's width is its copy's over the ratio, at the same length
+    for diode, copy in (("XMNDA", "XMNON1"), ("XMPNA", "XMPOP1"),
+                        ("XMNDB", "XMNOP1")):
+        assert total_width(found[diode][2]) * sink == pytest.approx(total_width(found[copy][2])), diode
+        assert found[diode][2]["l"] == found[copy][2]["l"], diode
+    # the PMOS IB diode keeps its full current
+    assert total_width(found["XMPIB"][2]) == pytest.approx(total_width(found["XMPL"][2]))
+
+
+def test_reference_cell_keeps_full_diodes():
+    # the signed-off ccccta has no [ratios]: its diodes equal their copies
+    found = device_map(netlist.render(ROOT / "sizes/ccccta.toml"), "ccccta")
+    for diode, copy in (("XMNDA", "XMNON1"), ("XMPIB", "XMPL"), ("XMNIBP", "XMNIB")):
+        assert total_width(found[diode][2]) == pytest.approx(total_width(found[copy][2])), diode
+
+
+@pytest.mark.parametrize("change, message", [
+    (in_table("ratios", "sink_diode", "sink_diode = 3"),        r"\[ratios\] sink_diode must be 1, 2 or 4"),
+    (in_table("ratios", "sink_diode", "sink_diode = 2.0"),      r"\[ratios\] sink_diode must be 1, 2 or 4"),
+    (in_table("ratios", "sink_diode", "sink_diode = 2\nbias_diode = 2"), r"\[ratios\] bias_diode is not a ratio"),
+    (in_table("nmos.mirror", "fingers", "fingers = 3"),         r"\[nmos\.mirror\] 3 fingers cannot take a ratio of 0.5"),
+    (in_table("npn", "gain_follower", "gain_follower = 1"),     r"gain_follower of 1 emitters in all must equal follower's 4"),
+    (in_table("npn", "gain_follower", None),                    r"\[npn\] gain_follower is missing"),
+], ids=["ratio_three", "ratio_float", "ratio_unknown", "fingers_split", "follower_area",
+        "no_gain_follower"])
+def test_ratio_faults_refused(tmp_path, capsys, change, message):
+    path = cell_copy(tmp_path, change)
+    with pytest.raises(netlist.SizesError, match=message) as error:
+        netlist.render(path)
+    assert str(error.value).startswith(f"{path}: ")
+    refused(tmp_path, capsys, [str(path)], message)

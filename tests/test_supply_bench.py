@@ -30,8 +30,9 @@ TRIM     = 8
 # Stand-in: VDD current known per Q code
 # ============================================================================
 
-CODES = netlist.load_top(SIZES)["codes"]
-# IB2 at the 5 MHz code and trim code 7, 27 C: fo of the stand-in follows
+CODES  = netlist.load_top(SIZES)["codes"]
+BUDGET = netlist.load_top(SIZES)["stand_in"]["bias_budget"]
+# IB2 at the 5 MHz code and the middle trim code, 27 C: fo of the stand-in follows
 # IB2 and Q takes q_above at code 20 (tests/test_tune_bench.py)
 IB2_FO = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],
                              trim=model.trim_factor(model.TRIM_MIDDLE)).ib2
@@ -40,23 +41,22 @@ IB2_FO = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],
 def bias_currents(q_code, trim_code=TRIM):
     """Pin currents of benches/biquad_bias.inc at fo code 20, trimmed, 27 C."""
     currents = model.code_currents(FO_CODE, q_code, CODES["r2"], CODES["k1"], CODES["k3"],
-                                   trim=model.trim_factor(trim_code))
-    # IB1 and IB3 run at q_factors of their law
-    factor = CODES["q_factors"][q_code]
-    return (currents.ib1 * factor, currents.is1, currents.ib2, currents.is2,
-            currents.ib3 * factor, currents.is3)
+                                   trim=model.trim_factor(trim_code),
+                                   q_factor=CODES["q_factors"][q_code])
+    return (currents.ib1, currents.is1, currents.ib2, currents.is2, currents.ib3, currents.is3)
 
 
-def known(q_code, idd_ib1=0.0, trim_code=TRIM):
-    """VDD current of the stand-in and its bias: pins, cascode replicas, load."""
+def known(q_code, idd_ib1=0.0, idd_is1=0.0, trim_code=TRIM):
+    """VDD current of the stand-in and its bias: pins, the bias cell's budget, load."""
     ib1, is1, ib2, is2, ib3, is3 = bias_currents(q_code, trim_code)
-    # three cascode gate replicas at 2*IB2 each, all fed from VDD
-    return ib1 + is1 + ib2 + is2 + ib3 + is3 + 3 * 2 * ib2 + idd_ib1 * ib1
+    # the cascode gate replicas draw from VREP, outside VDD; the budget
+    # load stands for the bias cell at 27 C and res_typ
+    return ib1 + is1 + ib2 + is2 + ib3 + is3 + BUDGET + idd_ib1 * ib1 + idd_is1 * is1
 
 
 def load_for(idd):
-    """idd_ib1 that puts the VDD current at the Q = 4 code at idd."""
-    return (idd - known(3)) / bias_currents(3)[0]
+    """idd_ib1 that puts the VDD current at the Q = 1 code, the highest, at idd."""
+    return (idd - known(1)) / bias_currents(1)[0]
 
 
 def run(tmp_path, name="standin", **values):
@@ -88,18 +88,19 @@ def test_idd_at_each_q_code(nominal, q_code):
 # ============================================================================
 
 LOADS = {
-    #                   idd_ib1  highest Q code
-    "rising_with_q":   (2.0,     3),
-    "falling_with_q":  (-3.0,    0),
+    #                   idd_ib1  idd_is1  highest Q code
+    "highest_first":   (-5.0,    0.0,     0),
+    "design_map":      (0.0,     0.0,     1),
+    "highest_last":    (0.0,     -3.0,    3),
 }
 
 
 @pytest.mark.parametrize("case", LOADS)
 def test_highest_over_q_codes(tmp_path, case):
-    idd_ib1, highest = LOADS[case]
-    expected = {code: known(code, idd_ib1) for code in Q_CODES}
+    idd_ib1, idd_is1, highest = LOADS[case]
+    expected = {code: known(code, idd_ib1, idd_is1) for code in Q_CODES}
     assert max(expected, key=expected.get) == highest
-    found = run(tmp_path, idd_ib1=idd_ib1)
+    found = run(tmp_path, idd_ib1=idd_ib1, idd_is1=idd_is1)
     for code in Q_CODES:
         assert found[f"idd_a_q{code}"] == pytest.approx(expected[code], rel=1e-3)
     assert found["idd_a"] == pytest.approx(expected[highest], rel=1e-3)
@@ -144,9 +145,6 @@ def real(tmp_path_factory):
     return spice.run("supply.sp", tmp_path_factory.mktemp("real"))
 
 
-@pytest.mark.xfail(strict=True, reason="P oscillates at fo code 20 and the Q = 4 code at "
-                                       "tt, so the run fails its settle check: listed as "
-                                       "tests:supply_real_netlist in signoff/pending")
 def test_real_netlist_figures(real):
     idd = [real[f"idd_a_q{code}"] for code in Q_CODES]
     assert all(math.isfinite(value) for value in idd)

@@ -20,7 +20,7 @@ swing = stand_in.load_post("biquad_swing")
 POINTS    = 64                  # a period, as the deck writes
 PERIODS   = 16
 # LP = x + b*x^2 for x = A*sin(w*t): THD = HD2 = b*A/2, so 1 % at A = 0.02/b
-PEAKS     = (0.1, 0.3, 0.9)     # fractions of the class-A limit, as the deck
+PEAKS     = (0.1, 0.3, 0.9, 0.98)   # fractions of the class-A limit, as the deck
 
 
 def write_code(folder, code, limit, one_percent, vces, log):
@@ -41,7 +41,7 @@ def write_code(folder, code, limit, one_percent, vces, log):
 
 
 def folder_with(tmp_path, codes):
-    """A run folder; codes maps code -> (limit, 1 % point, three VCEs)."""
+    """A run folder; codes maps code -> (limit, 1 % point, four VCEs)."""
     folder = tmp_path / "run"
     folder.mkdir()
     log = ["trim_code = 8"]
@@ -63,8 +63,8 @@ def expected_vce(limit, one_percent, vces):
 
 
 NOMINAL = {
-    1:  (1.2e-6, 0.4e-6, (1.10, 1.11, 1.13)),
-    21: (26e-6, 9.0e-6, (1.17, 1.18, 1.20)),
+    1:  (1.2e-6, 0.4e-6, (1.10, 1.11, 1.13, 1.14)),
+    21: (26e-6, 9.0e-6, (1.17, 1.18, 1.20, 1.21)),
 }
 
 # ============================================================================
@@ -87,8 +87,8 @@ def test_one_percent_point_and_vce(tmp_path):
 @pytest.mark.parametrize("highest", [1, 21], ids=["code_1_highest", "code_21_highest"])
 def test_highest_over_codes_both_orders(tmp_path, highest):
     codes = {
-        1:  (1.2e-6, 0.4e-6, (1.10, 1.11, 1.13)),
-        21: (26e-6, 9.0e-6, (1.10, 1.11, 1.13)),
+        1:  (1.2e-6, 0.4e-6, (1.10, 1.11, 1.13, 1.14)),
+        21: (26e-6, 9.0e-6, (1.10, 1.11, 1.13, 1.14)),
     }
     limit, one_percent, vces = codes[highest]
     codes[highest] = (limit, one_percent, tuple(vce + 0.2 for vce in vces))
@@ -149,7 +149,7 @@ def test_faulty_folder_fails(tmp_path, capsys, damage, message):
 
 def test_no_bracket_fails(tmp_path):
     # 1 % above the largest amplitude: the swing there is not the 1 % level
-    codes = {**NOMINAL, 21: (26e-6, 40e-6, (1.17, 1.18, 1.20))}
+    codes = {**NOMINAL, 21: (26e-6, 40e-6, (1.17, 1.18, 1.20, 1.21))}
     with pytest.raises(swing.thd.ThdError, match="brackets"):
         swing.measure(folder_with(tmp_path, codes))
 

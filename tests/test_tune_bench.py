@@ -30,7 +30,7 @@ PAST        = 0.01                      # step past a limit, relative
 # Stand-in: fo follows IB2
 # ============================================================================
 
-# IB2 at the 5 MHz code and trim code 7, 27 C: the trim search keeps code 7
+# IB2 at the 5 MHz code and the middle trim code, 27 C: the trim search keeps it
 # and the stand-in's fo reads N*0.5 MHz at code N
 CODES  = netlist.load_top(SIZES)["codes"]
 IB2_FO = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],
@@ -71,6 +71,17 @@ def nominal(tmp_path_factory):
 
 def test_trim_keeps_the_middle_code(nominal):
     assert nominal["trim_code"] == model.TRIM_MIDDLE
+
+
+@pytest.mark.parametrize("trim_code", [0, 15])
+def test_trim_search_returns_each_end(tmp_path, trim_code):
+    # fo holds at 5 MHz at this trim code alone; the next code lies 4.6 %
+    # (code 1) or 2.7 % (code 14) away, so the search must return it
+    ib2_fo = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],
+                                 trim=model.trim_factor(trim_code)).ib2
+    found = run(tmp_path, ib2_fo=ib2_fo)
+    assert found["trim_code"] == trim_code
+    assert found["fo_n10_hz"] == pytest.approx(5e6, rel=0.01)
 
 
 @pytest.mark.parametrize("code", FO_CODES)

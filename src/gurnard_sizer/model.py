@@ -38,10 +38,10 @@ OUTPUTS          = ("lp", "bp", "br", "hp", "ap")
 Q_CODES          = (0.5, 1.0, 2.0, 4.0)
 FO_CODE_STEP_HZ  = 0.5e6
 FO_CODES         = range(1, 32)     # code 0 carries no bias
-TRIM_LOW         = 0.79             # trim code 0
-TRIM_STEP        = 0.03             # per trim code, codes 0 to 15
+TRIM_LOW         = 0.775            # trim code 0
+TRIM_STEP        = 0.036            # per trim code, codes 0 to 15
 TRIM_CODES       = range(16)
-TRIM_MIDDLE      = 7                # factor 1.00
+TRIM_MIDDLE      = 6                # factor 0.991, the nearest to 1
 
 # Kit passives over the corners (IHP SG13G2 notes for gurnard-sizer, section 1)
 RPPD_OHM_SQ      = {"bcs": 234.0, "typ": 260.0, "wcs": 286.0}
@@ -500,7 +500,7 @@ def unit_current(temp_c=ROOM_CELSIUS, trim=1.0):
 
 
 def trim_factor(trim_code):
-    """Trim factor of a 4-bit code: 0.79 at code 0 to 1.24 at code 15."""
+    """Trim factor of a 4-bit code: 0.775 at code 0 to 1.315 at code 15."""
     return TRIM_LOW + TRIM_STEP * whole("trim code", trim_code, TRIM_CODES)
 
 
@@ -509,15 +509,19 @@ def q_value(q_code):
     return Q_CODES[whole("Q code", q_code, range(len(Q_CODES)))]
 
 
-def code_currents(fo_code, q_code, r2, k1, k3, temp_c=ROOM_CELSIUS, trim=1.0):
-    """Bias currents of one fo code and Q code, the AP condition kept."""
+def code_currents(fo_code, q_code, r2, k1, k3, temp_c=ROOM_CELSIUS, trim=1.0, q_factor=1.0):
+    """Bias currents of one fo code and Q code, the AP condition kept.
+
+    Below Q = 1 the code lowers IB1 and IB3; above it, IS1 and IS3, with IB1
+    and IB3 held at their Q = 1 values. The code runs at q_factor times its Q.
+    """
     n = whole("fo code", fo_code, FO_CODES)
-    q = q_value(q_code)
+    q = q_value(q_code) * positive("Q factor", q_factor)
     r2, k1, k3 = positive("r2", r2), positive("k1", k1), positive("k3", k3)
     iu = unit_current(temp_c, trim)
-    is1 = k1 * n * iu
-    ib1 = q * is1 / (2 * math.sqrt(r2))
-    is3 = k3 * n * iu
+    is1 = k1 * n * iu / max(q, 1.0)
+    ib1 = min(q, 1.0) * k1 * n * iu / (2 * math.sqrt(r2))
+    is3 = k3 * n * iu / max(q, 1.0)
     return Currents(ib1=ib1, is1=is1,
                     ib2=n * iu / math.sqrt(r2), is2=n * iu * math.sqrt(r2),
                     ib3=is3 * ib1 / (2 * is1), is3=is3)

@@ -28,9 +28,10 @@ NMOS_ROLES = ("bias", "tail", "mirror", "inverted", "cascode", "collector")
 PMOS_ROLES = ("x", "pair", "bias", "cascode")
 NPN_ROLES  = ("loop", "follower", "pair")
 TRANSCONDUCTORS = {             # extra roles that each transconductor needs
-    "pair":      {"npn": (), "nmos": ()},
-    "gain_cell": {"npn": ("gain",), "nmos": ("half",)},
+    "pair":      {"npn": (), "nmos": (), "pmos": ()},
+    "gain_cell": {"npn": ("gain", "gain_follower"), "nmos": ("half",), "pmos": ("reference",)},
 }
+RATIOS    = ("sink_diode",)                  # current cuts, each a copy over its diode
 SUFFIX    = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
@@ -134,9 +135,9 @@ def cell_keys(transconductor):
                       {"instances": Table({}, values(*npn_roles), npn_noun)}, npn_noun),
         "nmos": Table({role: MOS_UNIT for role in NMOS_ROLES + extra["nmos"]},
                       noun="an nmos role of this cell"),
-        "pmos": Table({role: MOS_UNIT for role in PMOS_ROLES},
+        "pmos": Table({role: MOS_UNIT for role in PMOS_ROLES + extra["pmos"]},
                       noun="a pmos role of this cell"),
-    })
+    }, {"ratios": Table({}, values(*RATIOS), "a ratio of this cell")})
 
 
 # ============================================================================
@@ -188,7 +189,12 @@ def load_sizes(path):
     for role, value in sizes["npn"].setdefault("instances", {}).items():
         if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= 32:
             raise SizesError(f"{path}: [npn.instances] {role} must be a count of 1 to 32")
-    for kind, roles in (("nmos", NMOS_ROLES + extra["nmos"]), ("pmos", PMOS_ROLES)):
+    for key, value in sizes.setdefault("ratios", {}).items():
+        if not isinstance(value, int) or isinstance(value, bool) or value not in (1, 2, 4):
+            raise SizesError(f"{path}: [ratios] {key} must be 1, 2 or 4")
+    if transconductor == "gain_cell":
+        follower_area(path, sizes)
+    for kind, roles in (("nmos", NMOS_ROLES + extra["nmos"]), ("pmos", PMOS_ROLES + extra["pmos"])):
         for role in roles:
             unit = sizes[kind][role]
             where = f"{path}: [{kind}.{role}]"
@@ -198,6 +204,20 @@ def load_sizes(path):
             if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
                 raise SizesError(f"{where} fingers must be a whole count of 1 or more")
     return sizes
+
+
+def follower_area(path, sizes):
+    """Refuse a gain-cell follower whose emitter area is not XQ3's.
+
+    XQF runs at XQ3's 2*IB; the gain IS*Ix/(4*IB) holds only at equal
+    current density.
+    """
+    npn, count = sizes["npn"], sizes["npn"]["instances"]
+    area = npn["follower"] * count.get("follower", 1)
+    follower = npn["gain_follower"] * count.get("gain_follower", 1)
+    if follower != area:
+        raise SizesError(f"{path}: [npn] gain_follower of {follower} emitters in all must equal "
+                         f"follower's {area}")
 
 
 def ports(cell):
@@ -246,10 +266,15 @@ def render(sizes_path, template_name=None):
     template_name = template_name or "ccccta.spice.j2"
 
     def mos(kind):
-        # A ratio repeats the role's unit of fingers; w is the total width
+        # A ratio repeats the role's unit of fingers; w is the total width.
+        # A ratio under 1 (a diode of a cut) must leave whole fingers.
         def unit(role, ratio=1):
             table = sizes[kind][role]
-            count = table.get("fingers", 1) * ratio
+            fingers = table.get("fingers", 1) * ratio
+            count = round(fingers)
+            if count < 1 or abs(fingers - count) > 1e-9:
+                raise SizesError(f"{sizes_path}: [{kind}.{role}] {table.get('fingers', 1)} "
+                                 f"fingers cannot take a ratio of {ratio:g}")
             width = length(table["width"], role) * count
             return f"w={micron(width)} l={micron(length(table['length'], role))} ng={count}"
         return unit
@@ -271,6 +296,7 @@ def render(sizes_path, template_name=None):
         template=f"templates/{template_name}",
         npn=sizes["npn"],
         instances=lambda role: sizes["npn"]["instances"].get(role, 1),
+        ratios={key: sizes["ratios"].get(key, 1) for key in RATIOS},
         nmos=mos("nmos"),
         pmos=mos("pmos"),
         transconductor=cell["transconductor"],
@@ -285,21 +311,24 @@ def render(sizes_path, template_name=None):
 # ============================================================================
 
 TOP_CELLS  = ("input", "loop", "band_pass")
-TOP_PORTS  = ["IIN", "ILP", "IBP", "IBR", "IHP", "IAP", "IB1", "IS1", "IB2", "IS2", "IB3", "IS3",
+TOP_PORTS  = ["IIN", "ILP", "IBP", "IBR", "IHP", "IAP", "DAMP", "IB1", "IS1", "IB2", "IS2", "IB3", "IS3",
               "AGND", "VCASN", "VCASP", "VCASC", "VDD", "VSS"]
 CMIM_F_UM2 = 1.5e-15            # cap_cmim area capacitance at cap_typ
 CMIM_F_UM  = 40e-18             # and its perimeter capacitance
 CAPACITOR  = ("width", "length", "c1_units", "c2_units", "dummies", "rows", "columns")
-SNUBBER    = ("resistor_width", "resistor_length", "capacitor_width", "capacitor_length")
+SNUBBER    = ("resistor_width", "resistor_length", "capacitor_width", "capacitor_length",
+              "switched_length", "switched_capacitor_width", "switched_capacitor_length",
+              "switch_width", "switch_length", "keeper_width")
+SNUBBER_FINGERS = "switch_fingers"
 CODES      = ("unit_current", "r2", "k1", "k3", "trim_low", "trim_step")
 CODE_LISTS = ("q_values", "q_factors")
-STAND_IN   = ("resistor_width", "resistor_length", "resistor_ohm")
+STAND_IN   = ("resistor_width", "resistor_length", "resistor_ohm", "bias_budget")
 TOP_KEYS   = Table({
     "cell":      Table(values(*TOP_CELLS), values("name", "kit")),
     "capacitor": Table(values(*CAPACITOR)),
     "codes":     Table(values(*CODES, *CODE_LISTS)),
     "stand_in":  Table(values(*STAND_IN)),
-}, {"snubber": Table(values(*SNUBBER))})
+}, {"snubber": Table(values(*SNUBBER, SNUBBER_FINGERS))})
 
 
 def number(value):
@@ -336,8 +365,9 @@ def load_top(path):
             raise SizesError(f"{path}: [codes] {key} must hold four numbers above zero")
     for key in ("resistor_width", "resistor_length"):
         length(stand_in[key], f"{path}: [stand_in] {key}")
-    if not number(stand_in["resistor_ohm"]):
-        raise SizesError(f"{path}: [stand_in] resistor_ohm must be a number above zero")
+    for key in ("resistor_ohm", "bias_budget"):
+        if not number(stand_in[key]):
+            raise SizesError(f"{path}: [stand_in] {key} must be a number above zero")
     return sizes
 
 
@@ -358,7 +388,14 @@ def snubber(sizes, sizes_path):
     table = sizes.get("snubber")
     if table is None:
         return None
-    return {key: micron(length(table[key], f"{sizes_path}: [snubber] {key}")) for key in SNUBBER}
+    found = {key: micron(length(table[key], f"{sizes_path}: [snubber] {key}")) for key in SNUBBER}
+    fingers = table[SNUBBER_FINGERS]
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise SizesError(f"{sizes_path}: [snubber] {SNUBBER_FINGERS} must be a whole count of 1 or more")
+    # w is the total width, as the cells' units
+    found["switch_width"] = micron(length(table["switch_width"], "switch_width") * fingers)
+    found[SNUBBER_FINGERS] = fingers
+    return found
 
 
 def render_top(sizes_path):
@@ -401,7 +438,7 @@ def render_bias(sizes_path):
         generator="python -m gurnard_sizer.netlist --bias", sizes=sizes_name,
         resistor_width=micron(length(stand_in["resistor_width"], "resistor_width")),
         resistor_length=micron(length(stand_in["resistor_length"], "resistor_length")),
-        resistor_ohm=stand_in["resistor_ohm"], **codes)
+        resistor_ohm=stand_in["resistor_ohm"], bias_budget=stand_in["bias_budget"], **codes)
 
 
 def is_top(sizes_path):

@@ -17,12 +17,13 @@
 * the 5 MHz code, and fo follows the fo code. Where IB2/ib2_fo is below
 * 0.75 (fo codes 1 to 7 after the trim), fo is multiplied by fo_below and
 * Q by q_below; above 1.25 (codes 13 and up), by fo_above and q_above.
-* At 4.063 uA, IB2 at the 5 MHz code and trim code 7 at 27 C, the trim
-* keeps code 7 and fo_nN_hz reads N*fo/10.
+* At 4.027 uA, IB2 at the 5 MHz code and trim code 6 at 27 C, the trim
+* keeps code 6 and fo_nN_hz reads N*fo/10.
 *
 * For benches/supply.sp, the stand-in draws idd_ib1 times the IB1 pin
-* current from VDD to VSS; IB1 follows the Q code. A negative idd_ib1
-* returns current to VDD, so that the VDD current falls with Q.
+* current and idd_is1 times the IS1 pin current from VDD to VSS; IB1 and
+* IS1 follow the Q code. A negative factor returns current to VDD: -3 on
+* IS1 makes the Q = 4 code draw the most, -5 on IB1 the Q = 0.5 code.
 *
 * For benches/thd.sp and noise.sp, lp_square adds lp_square*x^2 to LP,
 * where x is the linear LP current after the filter, so that HD2 is
@@ -58,6 +59,7 @@
 *   q_below      Q multiplier, IB2 under 0.75*ib2_fo
 *   q_above      Q multiplier, IB2 over 1.25*ib2_fo
 *   idd_ib1      VDD load over the IB1 pin current
+*   idd_is1      VDD load over the IS1 pin current
 *   lp_square    LP square-term coefficient, 1/A
 *   lp_noise     LP copy of the 1 kohm resistor's noise current
 *   p_step       DC current into P from 10 ns on, A; it moves P by about
@@ -65,10 +67,15 @@
 *   p_ring_q4    p_ring while the pins carry the Q = 4 code; p_ring by
 *                default
 *   p_ring       peak-to-peak of a 100 MHz ring forced on P from 10 ns on
-*                in .tran, V; at 400 ns, 39 whole periods later, P is back
-*                at its start value
+*                in .tran, V; at 400 ns and at 600 ns, 39 and 59 whole
+*                periods later, P is back at its start value
+*   p_ring_fo    fo code at which p_ring applies; 0, every code
+*   p_ring_q4_fo fo code at which p_ring_q4 applies; p_ring_fo by default
+*
+* The pins carry no whole fo code, so p_ring_fo and p_ring_q4_fo compare
+* the deck's own parameter fo_code, which every biquad bench defines.
 
-.subckt biquad IIN ILP IBP IBR IHP IAP IB1 IS1 IB2 IS2 IB3 IS3 AGND VCASN VCASP VCASC VDD VSS
+.subckt biquad IIN ILP IBP IBR IHP IAP DAMP IB1 IS1 IB2 IS2 IB3 IS3 AGND VCASN VCASP VCASC VDD VSS
 
 .param fo        = 5e6
 .param q1        = 1.0
@@ -86,15 +93,21 @@
 .param q_below   = 1
 .param q_above   = 1
 .param idd_ib1   = 0
+.param idd_is1   = 0
 .param lp_square = 0
 .param lp_noise  = 0
 .param p_step    = 0
 .param p_ring    = 0
 .param p_ring_q4 = {p_ring}
+.param p_ring_fo = 0
+.param p_ring_q4_fo = {p_ring_fo}
 .param rx2       = {1 / (2 * 3.141592653589793 * fo * sqrt(c1 * c2))}
 .param ib2_on    = {ib2_fo > 0 ? 1 : 0}
 .param ib2_ref   = {ib2_fo > 0 ? ib2_fo : 1}
 .param ring_on   = {max(p_ring, p_ring_q4) > 0 ? 1 : 0}
+* each ring at its fo code, or at every code
+.param ring_here = {p_ring_fo == 0 ? 1 : fo_code == p_ring_fo ? 1 : 0}
+.param ring_q4_here = {p_ring_q4_fo == 0 ? 1 : fo_code == p_ring_q4_fo ? 1 : 0}
 
 * ============================================================================
 * Bias pins
@@ -123,7 +136,7 @@ BIB2FO  ib2fo   0       v = {ib2_on} * max(i(VIB2), 1n) / {ib2_ref} + 1 - {ib2_o
 BFOSC   foscale 0       v = v(ib2fo) * (v(ib2fo) < 0.75 ? {fo_below} : v(ib2fo) > 1.25 ? {fo_above} : 1)
 BQSC    qscale  0       v = v(ib2fo) < 0.75 ? {q_below} : v(ib2fo) > 1.25 ? {q_above} : 1
 * VDD load
-BIDD    VDD     VSS     i = {idd_ib1} * i(VIB1)
+BIDD    VDD     VSS     i = {idd_ib1} * i(VIB1) + {idd_is1} * i(VIS1)
 
 * ============================================================================
 * Capacitors
@@ -137,7 +150,7 @@ CP      IIN     AGND    {cp}
 BPSTEP  AGND    IIN     i = time > 10n ? {p_step} : 0
 * Ring on P: 1 S to the ring voltage from 10 ns in .tran, against an Rx1
 * of kohms, so V(P) follows it to 0.1 %; off in op and .ac
-BPRING  IIN     AGND    i = time > 10n ? {ring_on} * (v(IIN, AGND) - (4 * i(VIB1) * i(VIB1) * i(VIS2) > 7.84 * i(VIS1) * i(VIS1) * i(VIB2) ? {p_ring_q4 / 2} : {p_ring / 2}) * sin(6.283185307179586e8 * (time - 10n))) : 0
+BPRING  IIN     AGND    i = time > 10n ? {ring_on} * (v(IIN, AGND) - (4 * i(VIB1) * i(VIB1) * i(VIS2) > 7.84 * i(VIS1) * i(VIS1) * i(VIB2) ? {p_ring_q4 * ring_q4_here / 2} : {p_ring * ring_here / 2}) * sin(6.283185307179586e8 * (time - 10n))) : 0
 
 * ============================================================================
 * CCCCTA1: Y at P, X at AGND, inverted Z at P
