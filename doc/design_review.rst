@@ -58,8 +58,8 @@ the cases of the second review and the findings of the core review.
        tests/test_netlist.py checks that the ccccta_in variant senses its
        inverted copy, and tests/test_biquad_netlist.py that -Z1 sits at P.
        On the core: row zin_rx1 of signoff/biquad.toml (Re V(P)/I(IIN)
-       over Rx1, 1.000 to 1.057 at the five corners, doc/biquad.md
-       section 5), tests/test_ac_bench.py: test_input_resistance_is_rx1,
+       over Rx1, 0.987 to 1.043 at the five corners, doc/biquad.md
+       section 5.1), tests/test_ac_bench.py: test_input_resistance_is_rx1,
        and the .tran after a 10 nA pulse in benches/ac.sp, which fails the
        run when P moves by more than 1 mV.
    * - 2
@@ -73,10 +73,12 @@ the cases of the second review and the findings of the core review.
        test_gain_cell_is_linear_to_the_class_a_limit.
        tests/test_gain_cell.py: the .dc sweep of ccccta_in (benches/gain_cell.sp)
        against the linear law and the pair law. The gain cell leaves its
-       tangent by 1.40 % at -90 % of the class-A limit against 1 %, a
+       tangent by 1.37 % at -90 % of the class-A limit against 1 %, a
        listed miss (tests:gain_cell_linearity); the pair law leaves it by
-       81 %. Not built: the thd bench of the biquad (pending
-       biquad:spec:dr_lp).
+       81 %. The thd bench of the biquad (benches/thd.sp, row dr_lp)
+       reads 41.1 to 42.6 dB at the five corners on the schematic in
+       ``signoff run signoff/biquad.toml`` on the sizes of this release
+       (doc/biquad.md, section 5.6); the row stays open until the layout.
    * - 3
      - fo_low and fo_high read at codes 2 and 20 cannot both pass once the
        X2 path has series resistance.
@@ -86,8 +88,9 @@ the cases of the second review and the findings of the core review.
        resistance of 1 mohm to 1 kohm, r2 of 1 and 4),
        test_codes_1_and_21_pass and test_compression_against_review_figures
        (9.96 at 7 ohm, 9.75 at 47 ohm). On the core: benches/tune.sp reads
-       the range at codes 1 and 21 (rows fo_low and fo_high); fo_high
-       misses at slow_hot, 9.82 MHz (doc/biquad.md, section 6.6).
+       the range at codes 1 and 21 (rows fo_low and fo_high), met at
+       every corner: 0.507 to 0.520 MHz and 10.20 to 10.63 MHz
+       (doc/biquad.md, section 5.4).
    * - 4
      - After the 27 C trim the supply current grows by 1.30 at the hot
        corners and passes 1 mA.
@@ -95,9 +98,10 @@ the cases of the second review and the findings of the core review.
      - 0.72 mA target at tt, Q set through IB1 and IB3.
      - tests/test_model.py: test_supply_scale_at_the_hot_corners (1.30 at
        slow_hot and fast_hot_low_rcmax, 0.77 mA allowed at tt). On the
-       core: benches/supply.sp at every Q code (row idd_10mhz) reads 1.33 mA
-       at tt and up to 1.76 mA at the Q = 4 code, a miss (doc/biquad.md,
-       sections 4.3 and 6.5).
+       core: benches/supply.sp at every Q code (row idd_10mhz) read
+       1.33 mA at tt and up to 1.765 mA at the Q = 4 code with this
+       choice. Above Q = 1 the map of S1 replaces it, and the row is met
+       (doc/biquad.md, sections 4.3 and 5.5).
    * - 5
      - The X branch saturates the follower at slow_cold_rcmin, and without
        a cascode its VCE reaches 1.6 V at fast_hot_high.
@@ -140,11 +144,11 @@ the cases of the second review and the findings of the core review.
      - minor
      - Q/(1 - Q·φ), mirror poles above 250 MHz.
      - Row q_4 of signoff/biquad.toml: q_q4 from the BP -3 dB points in
-       benches/ac.sp, 3.76 to 4.60 at the five corners, with IB1 and IB3
-       at 0.93 of their law at the Q = 4 code (q_factors in
-       sizes/biquad.toml) against the excess phase that lifts Q there
-       (doc/biquad.md, section 4.3). tests/test_ac_bench.py holds the
-       measurement to the macromodel. Not built: the .pz of ccccta_loop.
+       benches/ac.sp, 3.862 to 4.118 at the five corners, with the Q = 4
+       code at 0.822 of its Q (q_factors in sizes/biquad.toml) against
+       the excess phase that lifts Q there (doc/biquad.md, section 4.3).
+       tests/test_ac_bench.py holds the measurement to the macromodel.
+       Not built: the .pz of ccccta_loop.
    * - 10
      - A 7 by 7 capacitor array holds 25 units where 40 are needed.
      - minor
@@ -158,7 +162,7 @@ the cases of the second review and the findings of the core review.
      - minor
      - LP output amplitude over LP output noise.
      - benches/thd.sp with benches/thd.py (row dr_lp): LP output rms at
-       1 % THD over LP output noise, 39.6 to 41.5 dB at the five corners;
+       1 % THD over LP output noise, 41.1 to 42.6 dB at the five corners;
        tests/test_thd_bench.py and tests/test_noise_bench.py.
    * - C1
      - The PMOS cascode between the X follower and its mirror diode has
@@ -200,18 +204,26 @@ the cases of the second review and the findings of the core review.
        0.843 mA at tt at the Q = 1 code, which leaves no room for the bias
        cell in the 0.72 mA target.
      - blocker
-     - Above Q = 1 the code lowers IS1 and IS3 and holds IB1 and IB3 at
-       their Q = 1 values, so Q = 1 draws the most; k1 = 2; three current
-       cuts (na and nb sink diodes at 1:4, the follower XQF at a quarter,
-       the PMOS bias diodes at 1:4); the stand-in draws the bias cell's
-       140 uA from VDD (doc/design.md, sections 3.2 and 5.2). Replaces the
-       choice of finding 4 above Q = 1.
-     - The supply bench at every Q code and corner (row idd_10mhz), which
-       shows the failing case now: 1.10 to 1.76 mA at the Q = 4 code
-       (doc/biquad.md, sections 5.5 and 6.5). Not built yet: the new code
-       map, k1 = 2 and the cuts (sizes/biquad.toml, the bias stand-in
-       template and the model, at the sizing release) and the stand-in's
-       140 uA.
+     - Built. Above Q = 1 the code lowers IS1 and IS3 and holds IB1 and
+       IB3 at their Q = 1 values, so Q = 1 draws the most; k1 = 2; the
+       stand-in draws the bias cell's 140 uA from VDD and feeds its
+       cascode gate replicas from VREP, outside the VDD current. Of the
+       three cuts, the na and nb sink diodes are built at 1:2, since at
+       1:4 the AP crossing read 5.03 % at slow_cold_rcmin; the follower
+       XQF keeps its full current, since a quarter raised the gain cell's
+       gain to 1.242; the PMOS IB diodes keep 1:1, since 1:4 and 1:2
+       failed operating points (doc/design.md, sections 3.2 and 5.2;
+       doc/biquad.md, section 4.3). Replaces the choice of finding 4
+       above Q = 1.
+     - tests/test_code_map.py: the stand-in's pin currents against
+       model.code_currents at fo codes 1, 10 and 21 and every Q code,
+       and the budget load against 140 uA. tests/test_supply_bench.py:
+       each Q code's current against the stand-in's load, budget
+       included. tests/test_netlist.py: the sink diodes at 1:2 and the
+       refusal of other ratios. Row idd_10mhz of
+       ``signoff run signoff/biquad.toml`` on the sizes of this release:
+       met at every corner, 0.650 to 0.962 mA at the Q = 1 code, the
+       highest of the Q codes (doc/biquad.md, section 5.5).
    * - S2
      - P oscillates after the settle pulse at fo code 20 and the Q = 4
        code, about 110 mV peak to peak at tt, also at slow_cold_rcmin. The
@@ -219,17 +231,30 @@ the cases of the second review and the findings of the core review.
        1/(2π·Rx1·CP), which rises with IB1. No fixed snubber both settles
        every code and holds the AP crossing within 5 %.
      - blocker
-     - IB1 held at its Q = 1 value by the map of S1; the snubber resistor
-       switched with the fo code, about 3 kohm up to code 15 and 1.5 kohm
-       from code 16, with 0.2 to 0.22 pF (doc/design.md, section 4.5); a
-       settle bench at every fo code and Q code at the five corners
-       outside CI, with a short list of codes in CI.
-     - The settle check of the supply bench at fo code 20 and the Q = 4
-       code: tests/test_supply_bench.py::test_real_netlist_figures fails
-       on it, a listed miss (tests:supply_real_netlist); the snubber
-       attempts are in doc/biquad.md, section 6.4. Not built yet: the
-       switched snubber (sizes/biquad.toml and
-       templates/biquad.spice.j2) and the settle bench over every code.
+     - Built. IB1 held at its Q = 1 value by the map of S1. The snubber
+       has two branches: a fixed one of about 3.9 kohm and 0.21 pF, and
+       one of about 3 kohm and 0.086 pF that the new top pin DAMP
+       switches in at fo codes 11 and up, with a keeper that holds its
+       capacitor at VSS while it is open. The threshold is 11, not 16:
+       at 16, code 15 rang at fast_hot_low_rcmax (doc/design.md,
+       section 4.5; doc/biquad.md, section 4.2). The settle bench
+       benches/settle.sp, with its own rows settle_p and settle_shift,
+       runs a short list in CI, fo codes 1, 11 and 21 at the Q = 0.5,
+       1 and 4 codes; benches/settle_grid.sp runs every fo code and Q
+       code at the five corners outside CI (``make settle-grid``).
+     - Rows settle_p and settle_shift of
+       ``signoff run signoff/biquad.toml`` on the sizes of this release:
+       at most 1.8e-5 V and 4.3e-6 V at the five corners; the supply
+       bench settles at fo code 20 and the Q = 4 code at every corner
+       (doc/biquad.md, section 5.11). The grid of ``make settle-grid``:
+       at most 1.8e-5 V, at fo code 1 and the Q = 0.5 code at every
+       corner, the first pair of the short list (doc/biquad.md,
+       section 5.12).
+       tests/test_settle.py (settle.sp's
+       cases) and tests/test_settle_grid.py. tests/test_code_map.py:
+       DAMP and the switch off at fo code 10 and on at code 11.
+       tests/test_supply_bench.py::test_real_netlist_figures runs the
+       supply bench on the netlist at tt, its settle check included.
    * - S3
      - Q at the Q = 4 code spreads from 2.67 to 6.53 over ten mismatch
        samples at tt. The kit draws the area of each npn13G2 instance with
@@ -252,14 +277,17 @@ the cases of the second review and the findings of the core review.
        1.24. At slow_hot the untrimmed fo is 3.89 MHz and needs 1.29, so
        fo at code 21 reads 9.82 MHz against 10 MHz.
      - major
-     - Trim 0.775 + 0.036·code over codes 0 to 15 (0.775 to 1.315), with
-       the search trying every code, 0 included (doc/design.md,
-       section 3.3).
-     - The tune bench at slow_hot and fast_hot_low_rcmax (row fo_high),
-       which shows the failing case now (doc/biquad.md, section 6.6).
-       Not built yet: the law in sizes/biquad.toml, the model and the bias
-       stand-in template, and the search over code 0 in
-       benches/biquad_trim.inc.
+     - Built. Trim 0.775 + 0.036·code over codes 0 to 15 (0.775 to
+       1.315) in sizes/biquad.toml, the model and the bias stand-in; the
+       search of benches/biquad_trim.inc tries code 0 in a fifth step
+       when every step read fo above 5 MHz (doc/design.md, section 3.3).
+     - tests/test_tune_bench.py::test_trim_search_returns_each_end (a
+       stand-in that needs code 0 and one that needs code 15). Rows
+       fo_high and q_tune of ``signoff run signoff/biquad.toml`` on the
+       sizes of this release: fo at code 21 10.20 to 10.63 MHz, with the
+       trim at code 14 at slow_hot and fast_hot_low_rcmax; the largest
+       deviation of Q over the codes 4.8 % to 12.2 %, met since the long
+       pb mirror of the gain cell (doc/biquad.md, sections 4.5 and 5.4).
    * - S5
      - Dynamic range 39.6 dB at slow_hot against 40 dB. The noise is 2.3
        times the estimate, led by the stand-in's PTAT resistor and the
@@ -293,19 +321,26 @@ the cases of the second review and the findings of the core review.
        from the kit's thermal limiter and needs gmin stepping, which slows
        each op.
      - major
-     - The settle check reads the peak-to-peak swing of V(P) over the
-       last quarter of the record (doc/design.md, section 5.3); a
-       simulator option that converges without stepping, with the op time
-       taken before and after.
-     - Settle part, repaired: benches/biquad_settle.ctl, which every
-       biquad bench sources, reads the peak-to-peak swing of V(P) over the
-       last quarter of the record, and the shift from start to end, each
+     - Settle part, built: the settle check reads the peak-to-peak
+       swing of V(P) over the last quarter of the record (doc/design.md,
+       section 5.3); the settle bench records 600 ns. Option part: no
+       option was adopted. The study of doc/biquad.md, section 4.7 timed
+       the op with and without each option at the five corners; no option
+       converged without gmin stepping, and noopiter, the only one that
+       saved time, failed the tune bench's op at fo code 1 at tt, where
+       the op converges without it.
+     - Settle part: benches/biquad_settle.ctl, which every biquad bench
+       sources, reads the peak-to-peak swing of V(P) over the last
+       quarter of the record, and the shift from start to end, each
        against 1 mV. Tests: tests/test_ac_bench.py::test_settle_ring*
        (a stand-in that rings at 2 mV peak to peak with its end point at
        its start value fails; 1.02 mV fails and 0.98 mV passes) and
        tests/test_settle.py (the ring fails ac.sp, tune.sp, supply.sp and
-       thd.sp). Op-time part: not built yet (the simulator option in
-       signoff/biquad.toml and the op times in the CI log of .ci/run).
+       thd.sp, and settle.sp prints it for row settle_p). Rows settle_p
+       and settle_shift of ``signoff run signoff/biquad.toml``
+       (doc/biquad.md, section 5.11). Option part: the hand runs of the
+       study, with their table in doc/biquad.md, section 4.7;
+       signoff/biquad.toml sets no simulator option.
    * - S8
      - No row holds the all-pass condition IS3·IB1 = 2·IS1·IB3. When it
        is broken the AP crossing stays near fo and only the AP gain at fo
@@ -317,7 +352,7 @@ the cases of the second review and the findings of the core review.
      - tests/test_ac_bench.py::test_ap_condition_off_keeps_the_crossing_at_fo
        shows the failing case: with the condition missed by 20 % on the
        stand-in the crossing stays under 0.1 %. benches/ac.sp prints the
-       figure ap_flat, 0.940 to 1.008 at the five corners (doc/biquad.md,
+       figure ap_flat, 0.968 to 1.020 at the five corners (doc/biquad.md,
        section 5.1). Not built yet: the row in signoff/biquad.toml and the
        fault in tests/faults/.
 

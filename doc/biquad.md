@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-biquad is the current-mode universal biquad of the reference paper "Universal Current-Controlled Current-Mode Biquad Filter Employing MO-CCCCTAs and Grounded Capacitors" (section 2), with the node map of doc/design.md (section 2). It holds three MO-CCCCTA variants and two grounded 10 pF capacitors. This release has the core on the schematic. The bias cell and the layout come later, and until then the benches feed the bias pins from a stand-in (section 7).
+biquad is the current-mode universal biquad of the reference paper "Universal Current-Controlled Current-Mode Biquad Filter Employing MO-CCCCTAs and Grounded Capacitors" (section 2), with the node map of doc/design.md (section 2). It holds three MO-CCCCTA variants and two grounded 10 pF capacitors. This release has the core on the schematic. The bias cell and the layout come later, and until then the benches feed the bias pins and DAMP from a stand-in (section 7).
 
 The three cells are rendered from one template, templates/ccccta.spice.j2, with the copy counts of doc/design.md (section 4.1). Their places in the core are listed in the following table.
 
@@ -16,7 +16,9 @@ ccccta_in has no transconductor pair. In its place a translinear gain cell reads
 
 C1 (node B) and C2 (node A) are 20 cap_cmim units each, 18.2 um square and 0.4998 pF a unit at cap_typ, in the subcircuit capacitors. The 30 dummy units of the 7 by 10 array have both plates on VSS, as the layout will tie them (doc/design.md, section 4.3).
 
-A snubber of rppd (2 um by 7.6 um, about 1 kohm) and cap_cmim (16 um square, about 0.39 pF) runs from P to VSS. It damps the loop through P above 100 MHz, where the inverted Z1 copy lags past 90 degrees (section 4.2).
+A snubber of two branches runs from P to VSS and damps the loop through P, whose crossover 1/(2π·Rx1·CP) rises with IB1 (section 4.2). The fixed branch is rppd of 2 um by 30 um (about 3.9 kohm) in series with cap_cmim of 11.8 um square (0.21 pF). The switched branch is rppd of 2 um by 21.6 um and the sg13_hv_nmos switch XMSW in series with cap_cmim of 7.5 um square (0.086 pF). The top pin DAMP closes the switch at fo codes 11 and up. While it is open, a keeper, XMKP, driven by a CMOS inverter from DAMP, holds the switched capacitor's plate at VSS.
+
+The codes run k1 = 2, and above Q = 1 they lower IS1 and IS3 in place of raising IB1 and IB3 (section 3.2). Of the three current cuts of doc/design.md (section 5.2), one is built: the na and nb sink diodes of ccccta_in and ccccta_bp carry half the current of their copies. The gain cell's follower XQF and the PMOS IB diodes keep their full current (section 4.3). The gain cell's pb mirror in ccccta_in is 1 um long (section 4.5).
 
 The sizes are in sizes/biquad.toml and in sizes/ccccta_in.toml, ccccta_loop.toml and ccccta_bp.toml. `make update-netlists` renders netlist/biquad.spice from them, and benches/biquad_bias.inc from the codes. No project cell carries m=.
 
@@ -32,6 +34,7 @@ The ports of the top cell are listed in the following table, in subcircuit order
 | IBR | current output | BR = +O1 |
 | IHP | current output | HP = +O1 + +O2 |
 | IAP | current output | AP = +O1 + +O3 |
+| DAMP | code input | closes the P snubber's second branch: high (VDD) at fo codes 11 and up, from the bias cell's decode of the fo code; until then the bench stand-in drives it (section 7) |
 | IB1, IS1 | bias current in | IB and IS of XIN, each sunk by an sg13_hv_nmos diode |
 | IB2, IS2 | bias current in | IB and IS of XLOOP |
 | IB3, IS3 | bias current in | IB and IS of XBP |
@@ -39,7 +42,7 @@ The ports of the top cell are listed in the following table, in subcircuit order
 | VCASN, VCASP, VCASC | bias voltage | cascode gates, as in the ccccta datasheet (section 2) |
 | VDD, VSS | supply | 3.3 V nominal |
 
-The bias pins leave the top when the bias cell joins it.
+The bias pins and DAMP leave the top when the bias cell joins it.
 
 ## 3 Operating conditions and codes
 
@@ -57,69 +60,131 @@ The rows are measured at the five corners of the specification, given in the fol
 
 ### 3.2 Code currents
 
-The codes follow doc/design.md (section 3) and the model datasheet (section 4), with r2 = 4, k1 = 3 and k3 = 1. At the Q = 4 code, IB1 and IB3 run at 0.93 of their law (section 4.3). The currents at the 5 MHz code (N = 10), 27 C and the middle trim code are given in the following table, in uA.
+The codes follow doc/design.md (section 3) and the model datasheet (section 4), with r2 = 4, k1 = 2 and k3 = 1. Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values. The Q = 4 code runs at 0.822 of its Q, 3.288 in the law (section 4.3). The currents at the 5 MHz code (N = 10), 27 C and trim code 6 (factor 0.991, the nearest to 1) are given in the following table, in uA.
 
 | current | Q = 0.5 | Q = 1 | Q = 2 | Q = 4 |
 |---|---|---|---|---|
-| IB2 | 4.063 | 4.063 | 4.063 | 4.063 |
-| IS2 | 16.25 | 16.25 | 16.25 | 16.25 |
-| IS1 | 24.38 | 24.38 | 24.38 | 24.38 |
-| IB1 | 3.047 | 6.095 | 12.19 | 22.67 |
-| IS3 | 8.126 | 8.126 | 8.126 | 8.126 |
-| IB3 | 0.508 | 1.016 | 2.031 | 3.779 |
+| IB2 | 4.026 | 4.026 | 4.026 | 4.026 |
+| IS2 | 16.11 | 16.11 | 16.11 | 16.11 |
+| IS1 | 16.11 | 16.11 | 8.053 | 4.898 |
+| IB1 | 2.013 | 4.026 | 4.026 | 4.026 |
+| IS3 | 8.053 | 8.053 | 4.026 | 2.449 |
+| IB3 | 0.503 | 1.007 | 1.007 | 1.007 |
 
-By hand, fo = sqrt(IS2·IB2)/(2π·VT·C) = 8.126 uA/(2π × 25.865 mV × 9.996 pF) = 5.002 MHz at this point.
+By hand, fo = sqrt(IS2·IB2)/(2π·VT·C) = 8.053 uA/(2π × 25.865 mV × 9.996 pF) = 4.957 MHz at this point, 0.9 % under 5 MHz by the trim factor.
 
 ## 4 Design choices
+
+The studies below name their runs. Runs 1 to 4 are `signoff run signoff/biquad.toml` on successive interim sizes of this release. Runs 5 and 6 are on its final sizes; run 6, the run of section 5, differs from run 5 only in the settle bench's short list and the trim code of the untrimmed fo. Hand runs are copies of benches/ac.sp or benches/settle.sp on variant sizes at one corner, one thread a run, with the deck's .lib lines set to the corner and the trim code fixed to the corner's search result (settle) or searched (ac).
 
 ### 4.1 Excess phase and the AP crossing
 
 Q = 4 within 20 % and the AP crossing within 5 % of the BP peak are the rows most at risk from excess phase. Any lag θ common to the loop moves the AP -180 degree crossing below fo by about θ/(4·Q) of fo, since the all-pass phase falls by 4·Q radians for each relative unit of frequency at fo. A crossing 4.4 % low at Q = 1 is a lag of about 10 degrees at 5 MHz.
 
-The largest lag is the input path. The current into P reaches X1 through 1/(1 + s·CP·Rx1), where CP is the capacitance on P, and Rx1 = VT/(2·IB1) is 2.1 kohm at the Q = 1 code. The choices below shorten it.
+The largest lag is the input path. The current into P reaches X1 through 1/(1 + s·CP·Rx1), where CP is the capacitance on P, and Rx1 = VT/(2·IB1) is 3.2 kohm at the Q = 1 code (section 3.2). The choices below shorten it.
 
-- Small MOS devices. The mirrors and cascodes are 0.5 um long and 2 um to 4 um wide a finger (sizes/ccccta_*.toml), against 0.5 um to 1 um long and 10 um to 40 um wide in the first sizes. The first sizes gave q_q4 = 13.3 at tt, and P latched at the Q = 4 code.
-- k1 = 3 in place of the design's 2 (doc/design.md, section 3.2). It runs ccccta_in at 1.5 times the current, so Rx1 and its mirror poles are 1.5 times faster. IB1 of the Q code follows IS1, so Q does not change.
-- The snubber of section 1, which damps the loop through P at the Q = 4 code, where IB1 is largest and that loop fastest.
+- Small MOS devices. The mirrors and cascodes are 0.5 um long and 0.5 um to 4 um wide a finger (sizes/ccccta_*.toml), against 0.5 um to 1 um long and 10 um to 40 um wide in the first sizes. The first sizes gave q_q4 = 13.3 at tt, and P latched at the Q = 4 code. The gain cell's pb mirror is the exception: it carries DC only and is 1 um long (section 4.5).
+- k1 = 2, as the design gives (doc/design.md, section 3.2). The previous release ran k1 = 3, for an input path 1.5 times faster, and with it the core alone left the bias cell no room in the supply budget (doc/design.md, section 5.2). Above Q = 1 the code now holds IB1 at its Q = 1 value, so Rx1 no longer falls at the high Q codes.
+- The na and nb sink diodes at 1:2, not the design's 1:4, whose poles moved the AP crossing past 5 % (section 4.3).
+- The snubber of section 4.2, whose fixed branch alone damps P at the 5 MHz code, where the AP crossing is read.
 
-### 4.2 Study of k1 and the snubber
+### 4.2 P snubber
 
-The variants were compared with hand runs of a copy of benches/ac.sp on variant sizes, at the five corners, before this release's netlist was rendered. In those runs the X follower and the gain cell were four repeated single-emitter devices each (section 4.4); on the final sizes they gave the same fo, Q and crossing at tt to 0.3 %. The W variants run IB1 and IB3 at 0.93 of their law at the Q = 4 code (section 4.3). The results are given in the following table, with the AP crossing at the corners where it was largest. "Latches" means that P moved by more than 1 mV after the 10 nA pulse at the Q = 4 code.
+The previous release had one fixed snubber, about 1 kohm and 0.39 pF. P oscillated at fo code 20 and the Q = 4 code, and a larger snubber moved the AP crossing past 5 %. The snubber as built has two branches (section 1), the second closed by DAMP from fo code 11 (doc/design.md, section 4.5).
 
-| variant | k1 | snubber | fo_ap_bp | P after the pulse |
+The variants were compared in hand runs. The settle figure is the peak-to-peak swing of V(P) over 450 ns to 600 ns after the pulse, the worst of the listed code pairs; the AP crossing is from benches/ac.sp at slow_cold_rcmin unless the table names another corner. In these runs the switched branch closed from fo code 16. Crossings marked "sinks 1:4" were read with the interim sink diodes at 1:4 (section 4.3). The results are given in the following table.
+
+| variant | fixed branch | switched branch | settle | AP crossing |
 |---|---|---|---|---|
-| V8 | 2 | 1 kohm, 0.30 pF | 5.28 % at slow_cold_rcmin | latches at fast_hot_high (50 mV) and slow_cold_rcmin (22 mV) |
-| V13 | 2 | 1 kohm, 0.40 pF | 5.47 % at fast_hot_high, 5.79 % at slow_cold_rcmin | settles |
-| V14 | 2 | 1 kohm, 0.35 pF | 5.26 % and 5.58 % at the same two | settles |
-| V15 | 2 | 1.5 kohm, 0.35 pF | as V14 | settles |
-| V16 | 3 | 1 kohm, 0.30 pF | 4.12 % and 4.48 % at the same two | latches (9 mV and 16 mV) |
-| W1 (chosen) | 3 | 1 kohm, 0.40 pF | 4.81 % at slow_cold_rcmin | settles |
-| W2 | 3 | 0.7 kohm, 0.40 pF | as W1 | settles |
-| W3 | 3 | 1 kohm, 0.50 pF | 4.82 % and 5.16 % at the same two | settles |
-| W4 | 4 | 1 kohm, 0.40 pF | 3.89 % at fast_hot_high; other corners not kept | settles |
+| V0 | 3 kohm, 0.21 pF | resistor only, 1.5 kohm in all | 41 mV at code 21, slow_cold_rcmin; 0.12 mV at fast_hot_high | 5.06 % (sinks 1:4) |
+| V2 | 3 kohm, 0.26 pF (one capacitor) | resistor only | settles (under 0.11 uV) | not run |
+| V5 | 3 kohm, 0.15 pF | 3 kohm, 0.15 pF | code 15: 0.28 V at slow_cold_rcmin, 0.36 V at fast_hot_high; ac void at code 10 | void |
+| V6 | 3 kohm, 0.21 pF | 3 kohm, 0.086 pF | settles (under 0.46 uV) | 5.03 % |
+| V7 | 3 kohm, 0.12 pF | 3 kohm, 0.18 pF | ac void at code 10 (P unsettled) | void |
+| A | 3 kohm, 0.20 pF | 3 kohm, 0.086 pF | code 15: 31 mV at slow_cold_rcmin, 63 mV at fast_hot_high | 4.97 % |
+| B (built, switched from code 11) | 3.9 kohm, 0.21 pF | 3 kohm, 0.086 pF | code 15 settles (5.6 nV and 0.89 uV) | 5.03 % (sinks 1:4) |
+| T1 | 3.9 kohm, 0.21 pF | resistor only, 1.85 kohm | 84 mV at code 21, slow_cold_rcmin | 4.91 % |
+| T2 | 3.9 kohm, 0.21 pF | resistor only, 1.4 kohm | 119 mV | 4.90 % |
 
-The snubber capacitor trades the crossing against settling: 0.30 pF latches and 0.50 pF moves the crossing past 5 %. The resistor matters little from 0.7 to 1.5 kohm. k1 = 4 gains about another 0.5 % on the crossing at fast_hot_high, but it costs more supply current (section 4.3).
+The snubber capacitor sets the settling. The resistor sets little of the AP crossing, since at 5 MHz the branch is nearly its capacitor. Higher currents need more capacitance, and the 5 MHz code's AP crossing needs less, so the second branch adds capacitor, not only conductance. V0, T1 and T2, whose second branch is a resistor alone, ring at code 21; V2 settles with one larger capacitor of 0.26 pF, but its crossing was not run.
 
-### 4.3 Supply current and the Q = 4 factor
+The switch leaves the switched capacitor's plate pss floating while it is open. With pss floating, the operating point at tt, trim code 8, fo code 10 and the Q = 1 code failed both gmin and source stepping; without the second branch it converged. A keeper, XMKP (1 um by 0.45 um), driven from DAMP by a CMOS inverter (XMINP and XMINN, 1 um by 0.45 um), holds pss at VSS while the switch is open, and with it the same op converged. The switch XMSW is 10 um by 0.45 um in 2 fingers; with its resistor it makes 3.04 kohm at tt, with the source at 1.1 V, and 3.12 kohm at 85 C.
 
-The VDD current at fo code 20, tt and the trim code of the search is given in the following table, in uA. The figures are from benches/supply.sp on a copy of the sizes with each k1, stand-in currents included.
+The switch closes from fo code 11, not 16. Run 2 had it at code 16, and code 15 rang at fast_hot_low_rcmax (0.085 V and 0.090 V peak to peak at Q codes 1 and 3) and at slow_hot (2.5 mV), both at trim code 14. There IB1 at code 15 is 1.53 times its tt value: the trim's 1.279 times 358/300 K. The fixed branch alone held code 15 at tt and code 10 at every corner. Switching from code 11 leaves the 5 MHz code, code 10, on the fixed branch alone, where the AP crossing is read.
 
-| k1 | Q = 0.5 | Q = 1 | Q = 2 | Q = 4 |
-|---|---|---|---|---|
-| 2 | 632 | 692 | 814 | 1026 |
-| 3 | 757 | 843 | 1019 | 1328 |
+### 4.3 Supply current, the cuts and the Q = 4 factor
 
-Both pass the 1 mA row at the Q = 4 code, already at tt, and P oscillates there with either (section 6.4). The hand runs of the study of section 4.2 gave 373, 415, 500 and 647 uA for k1 = 3, half of these figures at every Q code: they were read at fo code 10, not 20. k1 = 3 was taken on those figures. The codes set Q = 4 by raising IB1 and IB3 fourfold (doc/design.md, section 3.2), so ccccta_in carries IB1 = 45 uA at fo code 20. The row is a miss (section 6.5).
+The supply budget of doc/design.md (section 5.2) asks for the map of section 3.2, k1 = 2 and three current cuts. The map and k1 = 2 are built. Of the cuts, one is built, at half its depth. The cuts are given in the following table, with the figure that each moved.
 
-Excess phase lifts Q at the Q = 4 code: with IB1 and IB3 at their law, q_q4 read 4.76 at tt with k1 = 2. The codes run IB1 and IB3 at 0.93 of their law at that code (q_factors in sizes/biquad.toml), which gave 4.35 with k1 = 2 and gives 4.25 now.
+| cut | design | built | figure |
+|---|---|---|---|
+| na and nb sink diodes of ccccta_in and ccccta_bp | 1:4 | 1:2 | AP crossing at slow_cold_rcmin, hand runs of benches/ac.sp: 5.03 % at 1:4, 4.88 % at 1:2 |
+| gain-cell follower XQF | a quarter of its current and area | full, Nx = 4 at 2·IB | small-signal gain of the gain cell: 1.242 at a quarter, 1.128 at a half, 1.077 at full, against IS/(4·IB) = 1.001 |
+| PMOS IB diodes XMPIB | 1:4 | 1:1 | operating point: 2 of the first 4 low-code ops failed at 1:4; mismatch sample 6 failed at 1:2 |
+
+The sink diodes were run in four variants, with the interim snubber: the AP crossing read 5.03 % with ccccta_bp's sink at 1:1, 4.93 % with ccccta_in's at 1:1, 4.93 % with both at 1:1 and 4.88 % with both at 1:2. Both at 1:2 were built.
+
+The gain figures are from benches/gain_cell.sp at the 5 MHz and Q = 1 codes at tt, with XQF at Nx = 1 and IB/2 (a quarter), Nx = 2 and IB (a half) and Nx = 4 and 2·IB (full). XQF carries the difference of the IS/2 currents at node f as well as its own bias, so a smaller XQF current multiplies the mirror error of XMPG (section 4.5) into the gain. XQF keeps its full current.
+
+The PMOS IB diodes were run at the low fo codes: at fo codes 1 to 3 and Q codes 0 to 3, tt, trim code 7, 2 of the first 4 ops failed at 1:4 ("gmin stepping failed ... Transient op failed"), and all 12 converged at 1:2 and at 1:1. At 1:2 the ac deck of mismatch sample 6 at tt (signoff's deck, seed 6) failed its op at the Q = 4 code; at 1:1 the same deck converged (q_q4 4.767). The diodes stay at 1:1.
+
+The stand-in now draws the bias cell's 140 uA budget from VDD (section 7). With the map, k1 = 2 and the sink diodes at 1:2, run 4 read 0.750 mA at tt at fo code 20 and the Q = 1 code. The previous core, with k1 = 3 and Q set through IB1, read 0.843 mA there at the Q = 1 code and 1.328 mA at the Q = 4 code, with the stand-in's pin and replica currents but no budget load. Run 5's figures are in section 5.5.
+
+Excess phase lifts Q at the Q = 4 code, so that code runs at a factor of its Q (q_factors in sizes/biquad.toml), fitted at tt. The core review's factor, 0.865, gave q_q4 = 3.942 at tt in a `make sim` run of the ac bench on interim sizes with the sink diodes at 1:4. 0.878 gave 4.001 at tt in run 2. The long pb mirror of section 4.5 then raised Q by about 7 %: run 4 read 4.272 at tt with 0.878. The factor was fitted again to 0.822 = 0.878 × 4/4.272, and run 6 reads 3.930 at tt and 3.862 to 4.118 over the corners (section 5.1).
 
 ### 4.4 One four-emitter device for the follower and the gain cell
 
 The X follower and the gain cell of ccccta_in are one npn13G2 of four emitters each (Nx = 4). Four repeated single-emitter devices gave the same figures at tt: fo_ap_bp 4.358 % against 4.348 %, q_q4 4.253 against 4.252, in a hand run of signoff's tt deck on each netlist. But the operating point failed with them: in benches/gain_cell.sp at its first point, and in the first op of benches/ac.sp at tt. ngspice reported NaN in the self-heating node of the kit's npn13G2, and every node went to NaN. With self-heating off (selft=0) the gain-cell bench converged on the same netlist. The kit's device keeps its self-heating here, so the parallel devices were merged.
 
+### 4.5 Long pb mirror in the gain cell
+
+In ccccta_in the gain cell's pb mirror (XMPB, XMPG, XMPNB and the XMPON copies) has a PMOS role of its own, reference: 2 um fingers, 4 of them, 1 um long (sizes/ccccta_in.toml, section [pmos.reference]). These devices were the pair role's, 1 um fingers, 4 of them, 0.5 um long. pb carries only the standing IS/2 of the gain cell, a DC reference, so its length costs no excess phase.
+
+XMPG, the copy that feeds the diode XQD, has no cascode, and its drain sits near AGND + 0.75 V, while the pb diode sees another drain voltage. The copy's drain-induced error is largest in weak inversion, at the low fo codes, and it lifts the gain cell's gain there. The gain from benches/gain_cell.sp, with IB and IS scaled from the 5 MHz code's 4.06 uA and 16.25 uA, is given in the following table against the scale and the fo code it stands for.
+
+| pb mirror | 0.1 (code 1) | 0.2 (code 2) | 1 (code 10) | 2 (code 20) |
+|---|---|---|---|---|
+| 0.5 um long, the pair role's | 1.249 | 1.188 | 1.077 | 1.041 |
+| 1 um long, 2 um fingers (built) | 1.100 | 1.078 | 1.030 | 1.011 |
+| 2 um long, 4 um fingers (not built) | 1.078 | not run | 1.023 | not run |
+
+Q goes as the inverse of this gain. With the 0.5 um mirror, Q at fo code 1 sat 12 % to 19 % under its value at code 21, and q_tune read 18.8 % at fast_hot_high in run 2 (Q 0.812 at code 1). With the 1 um mirror q_tune read 4.9 % to 12.2 % in runs 3 and 4, and run 6 reads 4.8 % to 12.2 % (section 5.4). The mirror also raised Q at the Q = 4 code by about 7 % (section 4.3).
+
+### 4.6 Amplitudes of the thd and swing benches
+
+k1 = 2 lowers the class-A limit 2·IB1 by a third, so the thd and swing benches, whose amplitudes are fractions of 2·IB1, moved their lists up.
+
+- benches/thd.sp drives 0.45, 0.65 and 0.90 of 2·IB1, where it drove 0.30, 0.45 and 0.65. In run 1 THD at 0.65 read 0.63 % at tt, 0.72 % at fast_hot_high, 0.64 % at slow_cold_rcmin and 0.81 % at fast_hot_low_rcmax, so no pair of the old list bracketed 1 % there. The short list of benchmarks/full_forms.py follows the bench.
+- benches/biquad_swing.sp records four amplitudes, 0.1, 0.3, 0.9 and 0.98 of 2·IB1, where it recorded three, 0.1, 0.3 and 0.9. THD read 0.94 % at 0.9 at fo code 1 at fast_hot_low_rcmax in run 3, and 1.09 % at 0.3 at fo code 21 at slow_hot in run 4, when the list was 0.3, 0.9 and 0.98. The four amplitudes bracket both.
+
+### 4.7 Simulator options for the operating point
+
+Every first operating point of the core goes through gmin stepping (core review finding S7). Simulator options were tried against it in a deck of one op a run, at fo codes 10 and 20 and Q codes 1 and 3, on an interim netlist of this release with the FO4 port, before the second snubber branch as built. No option converged directly at any corner: every op went through dynamic gmin stepping. The ngspice analysis time (rusage, the median of the four ops) and the range of iterations of the four ops are given in the following table.
+
+| corner | no option | noopiter | itl1=1000 | rshunt=1e12 |
+|---|---|---|---|---|
+| tt | 1.97 s, 2510 to 3024 | 1.74 s, 2409 to 2923 | 2.33 s, 3410 to 3924 | 2.30 s, 2624 to 2978 |
+| slow_hot | 1.75 s, 2140 to 2495 | 1.56 s, 2039 to 2394 | 2.02 s | 1.71 s |
+| fast_hot_high | 1.90 s, 2507 to 3491 | 2.06 s, 2406 to 3390 | 2.39 s | 2.31 s |
+| slow_cold_rcmin | 2.17 s, 2062 to 2335 | 1.83 s, 1961 to 2235 | 3.41 s | 2.29 s |
+| fast_hot_low_rcmax | 2.29 s, 1922 to 2608 | 2.27 s, 1821 to 2507 | 3.03 s | 2.26 s |
+
+The host ran at a load of 9 to 15 on 8 cores, so the times vary by about 0.3 s; the iteration counts are exact.
+
+noopiter skips the direct attempt, which always fails. It saves about 100 iterations an op (4 %) and gives the same solution, V(P) within 0.001 uV. But a hand run of benches/tune.sp at tt with `.options noopiter`, on an interim netlist, failed its op at fo code 1 ("Transient op failed, timestep too small"), where the run without it passed. So no option was adopted: signoff/biquad.toml sets no [spice] options, and the op and CI step times are unchanged.
+
+The other options tried at tt gave nothing or worse:
+
+- gminsteps=0 or 10: the op fails after about 25 s.
+- pivtol, pivrel, sparse, gshunt=1e-12, gminfactor=3 and 100, itl1=300 and 5000: still gmin stepping, no gain.
+- gmin=1e-10 moves V(P) by 12 uV; rshunt=1e10 moves a sense current by 1.1 %; klu fails at some corners and moves a current by 0.6 %.
+- At an op that fails (tt, fo code 2): itl6=100, gminsteps=20 and 100, srcsteps=50, gmin=1e-14, vntol=1e-5, abstol=1e-10, rshunt=1e15 and cshunt=1e-15 all failed. `optran 0 0 0 10n 100u 0`, an operating point by transient only, converged there but failed at fo code 10, where gmin stepping converges.
+
+The runs point to the cause. The kit's MOS model (PSP103, compiled Verilog-A) has no step limiting, so on the first Newton step the nodes seen only by off devices go to 1e6 to 1e10 V, where a lone sg13_hv device returns NaN. With self-heating off on every npn13G2 the direct op still ended in NaN, so the NaN notice of the npn13G2 thermal limiter is a symptom. A copy with XQ3 as four Nx = 1 instances converged by gmin stepping at every corner in the op deck, but benches/gain_cell.sp on ccccta_in alone with XQ3 as four instances still failed its first .dc point, with and without noopiter (section 4.4). A .nodeset of 80 cell nodes, from a converged op at fo code 10, was tried at one failing op and did not help; it is left for later.
+
 ## 5 Results on the schematic
 
-The figures below are from `signoff run signoff/biquad.toml` at commit 82aeaf5, on netlist/biquad.spice with the bench bias stand-in, unless a section names another run. The run ended in SIGNOFF OPEN. Every row that it measured is listed in signoff/pending, because there is no layout yet and the stand-in holds the bias pins.
+The figures below are from `signoff run signoff/biquad.toml` on the sizes of this release (run 6), on netlist/biquad.spice with the bench bias stand-in, unless a section names another run. Run 6 ended in SIGNOFF OPEN: every row that it measured stays open, because there is no layout yet and the stand-in holds the bias pins, and each is listed in signoff/pending. Run 5 of section 4 ran the same sizes and gave the same figures but two: the untrimmed fo, which it read at trim code 7, and the settle bench's, whose short list was then fo codes 1, 15, 16, 20 and 21 at the Q = 1 and Q = 4 codes.
 
 ### 5.1 fo, Q and the AP crossing at each corner
 
@@ -127,21 +192,22 @@ The ac bench's figures at each corner are given in the following table.
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| trim code | | 8 | 15 | 2 | 2 | 15 |
-| fo, MHz | 4.25 to 5.75 | 4.982 | 4.808 | 5.039 | 5.081 | 4.894 |
-| Q at the Q = 1 code | 0.8 to 1.2 | 0.980 | 1.052 | 0.987 | 0.993 | 1.034 |
-| Q at the Q = 4 code | 3.2 to 4.8 | 4.252 | 3.761 | 4.046 | 4.596 | 3.831 |
-| fo at the Q = 4 code, MHz | | 4.790 | 4.642 | 4.844 | 4.857 | 4.735 |
-| AP crossing against BP peak, % | at most 5 | 4.35 | 4.05 | 4.44 | 4.79 | 3.82 |
-| AP gain at fo over its gain at fo/10 | | 0.940 | 1.008 | 0.954 | 0.972 | 0.995 |
-| untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 4.840 | 3.894 | 5.914 | 5.973 | 3.964 |
-| Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 1.000 | 1.057 | 1.004 | 1.006 | 1.037 |
-| largest V(P) shift after the pulse, V | under 1e-3 | 1.7e-8 | 8.0e-8 | 1.5e-8 | 2.4e-8 | 1.1e-8 |
-| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 5.7e-8 | 4.7e-8 | 6.8e-8 | 6.9e-8 | 5.1e-8 |
+| trim code | | 7 | 14 | 2 | 2 | 14 |
+| fo, MHz | 4.25 to 5.75 | 4.961 | 4.951 | 5.018 | 5.056 | 5.037 |
+| Q at the Q = 1 code | 0.8 to 1.2 | 1.022 | 1.060 | 1.041 | 1.019 | 1.053 |
+| Q at the Q = 4 code | 3.2 to 4.8 | 3.930 | 3.980 | 3.967 | 4.118 | 3.862 |
+| fo at the Q = 4 code, MHz | | 4.819 | 4.815 | 4.878 | 4.882 | 4.916 |
+| AP crossing against BP peak, % | at most 5 | 4.10 | 3.97 | 4.17 | 4.64 | 3.69 |
+| AP gain at fo | | 1.074 | 1.111 | 1.104 | 1.095 | 1.102 |
+| AP gain at fo over its gain at fo/10 | | 0.968 | 1.017 | 1.010 | 0.976 | 1.020 |
+| untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 4.789 | 3.853 | 5.857 | 5.911 | 3.922 |
+| Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 0.987 | 1.043 | 0.989 | 0.994 | 1.024 |
+| largest V(P) shift after the pulse, V | under 1e-3 | 9.5e-8 | 8.8e-8 | 1.2e-7 | 1.3e-7 | 1.0e-7 |
+| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 2.9e-7 | 2.7e-7 | 3.4e-7 | 3.5e-7 | 2.8e-7 |
 
-The last row is the settle check as it now stands (benches/biquad_settle.ctl, section 5.11): the peak-to-peak swing of V(P) from 300 ns to 400 ns after the pulse, the worst of the Q = 1, 4 and 0.5 codes. It is from `signoff run signoff/biquad.toml` at commit 76165db (section 5.11), whose other ac figures equal the table's to the digits shown.
+The last two rows are the ac bench's settle check (section 5.11): a 400 ns record after the pulse at the Q = 1, 4 and 0.5 codes, the shift from start to end and the peak-to-peak swing from 300 ns to 400 ns, the worst of the three codes.
 
-fo_5mhz, q_1, q_4, fo_ap_bp and zin_rx1 are met on the schematic at every corner. The crossing's margin is least at slow_cold_rcmin, 0.21 % of fo. The trim reaches code 15, its top, at slow_hot and fast_hot_low_rcmax, and code 2 at the two corners with bcs passives; the search tries codes 1 to 15 and never returns code 0.
+fo_5mhz, q_1, q_4, fo_ap_bp and zin_rx1 are met on the schematic at every corner. The crossing's margin is least at slow_cold_rcmin, 0.36 % of fo. The trim keeps code 14 at slow_hot and fast_hot_low_rcmax, under its top code 15, and code 2 at the two corners with bcs passives. The untrimmed fo is read at the middle trim code 6, a factor of 0.991 under the trim law of this release.
 
 ### 5.2 Pass-band gains
 
@@ -149,13 +215,13 @@ The real part of each output at its pass band, Q = 1 code, is given in the follo
 
 | output | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| LP | 1.029 | 0.966 | 1.031 | 1.016 | 0.984 |
-| BP | 0.972 | 1.016 | 0.991 | 0.984 | 1.009 |
-| BR | 1.133 | 1.099 | 1.146 | 1.120 | 1.100 |
-| HP | 1.302 | 1.241 | 1.338 | 1.317 | 1.231 |
-| AP | 1.121 | 1.086 | 1.135 | 1.109 | 1.088 |
+| LP | 0.993 | 0.959 | 0.987 | 0.994 | 0.969 |
+| BP | 0.968 | 1.009 | 0.991 | 0.977 | 1.005 |
+| BR | 1.099 | 1.084 | 1.083 | 1.112 | 1.071 |
+| HP | 1.273 | 1.232 | 1.281 | 1.333 | 1.202 |
+| AP | 1.088 | 1.072 | 1.072 | 1.101 | 1.061 |
 
-Every gain is positive, as the model's transfer functions give. BR, HP and AP pass through the gain cell, whose gain runs 7 % above IS1/(4·IB1) (section 6.3). HP at 10·fo reads 12 % to 18 % above BR; its cause is not studied yet, and no row holds it.
+Every gain is positive, as the model's transfer functions give. BR, HP and AP pass through the gain cell. BR reads 10 % to 13 % above LP, and HP at 10·fo reads 12 % to 20 % above BR; the causes are not studied yet, and no row holds them (doc/design_review.rst, finding S6).
 
 ### 5.3 Mismatch
 
@@ -163,75 +229,99 @@ The ten seeded mismatch samples at tt are given in the following table.
 
 | sample | trim code | Q at Q = 1 | Q at Q = 4 | AP crossing, % | AP gain at fo |
 |---|---|---|---|---|---|
-| 1 | 8 | 0.700 | 2.669 | 6.02 | 0.591 |
-| 2 | 10 | 0.966 | 4.032 | 4.20 | 0.806 |
-| 3 | 7 | 0.975 | 4.179 | 4.31 | 0.882 |
-| 4 | 8 | 0.756 | 3.354 | 5.92 | 0.820 |
-| 5 | 9 | 0.971 | 4.115 | 4.54 | 1.009 |
-| 6 | 9 | 1.028 | 4.573 | 4.03 | 0.990 |
-| 7 | 9 | 0.748 | 3.102 | 5.61 | 0.787 |
-| 8 | 11 | 1.420 | 6.529 | 2.92 | 1.423 |
-| 9 | 8 | 0.874 | 3.924 | 4.75 | 1.119 |
-| 10 | 8 | 1.112 | 5.373 | 3.90 | 1.057 |
+| 1 | 7 | 0.726 | 2.596 | 5.79 | 0.869 |
+| 2 | 9 | 1.012 | 3.836 | 3.99 | 1.006 |
+| 3 | 6 | 0.990 | 4.061 | 4.20 | 1.063 |
+| 4 | 7 | 0.783 | 2.917 | 5.79 | 1.137 |
+| 5 | 8 | 0.935 | 3.227 | 4.68 | 1.081 |
+| 6 | 8 | 1.029 | 4.355 | 4.00 | 1.064 |
+| 7 | 7 | 0.775 | 2.642 | 5.47 | 0.975 |
+| 8 | 9 | 1.463 | 6.084 | 2.88 | 1.133 |
+| 9 | 7 | 0.939 | 3.325 | 4.42 | 1.265 |
+| 10 | 7 | 1.183 | 4.953 | 3.68 | 1.153 |
 
-q_4_mismatch is missed: 4 of the 10 samples lie outside 3.2 to 4.8 (section 6.1).
+q_4_mismatch is missed: 5 of the 10 samples lie outside 3.2 to 4.8 (section 6.1).
 
 ### 5.4 Tuning range and Q over the codes
 
-benches/tune.sp trims once, then reads fo and Q from the BP response at fo codes 1, 2, 5, 10, 15, 20 and 21 at the Q = 1 code. Its figures at each corner are given in the following table.
+benches/tune.sp trims once, then reads fo and Q from the BP response at fo codes 1, 2, 5, 10, 15, 20 and 21 at the Q = 1 code. fo at each code and corner is given in the following table, in MHz.
+
+| fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 1 | 0.507 | 0.509 | 0.516 | 0.514 | 0.520 |
+| 2 | 1.007 | 1.010 | 1.024 | 1.020 | 1.031 |
+| 5 | 2.496 | 2.501 | 2.532 | 2.536 | 2.547 |
+| 10 | 4.961 | 4.951 | 5.018 | 5.056 | 5.037 |
+| 15 | 7.453 | 7.395 | 7.520 | 7.618 | 7.525 |
+| 20 | 9.890 | 9.744 | 9.950 | 10.13 | 9.924 |
+| 21 | 10.37 | 10.20 | 10.43 | 10.63 | 10.40 |
+
+Q at each code and corner is given in the following table.
+
+| fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 1 | 0.989 | 1.021 | 0.996 | 0.993 | 1.014 |
+| 2 | 0.992 | 1.023 | 1.003 | 0.993 | 1.019 |
+| 5 | 1.003 | 1.035 | 1.019 | 1.001 | 1.031 |
+| 10 | 1.022 | 1.061 | 1.041 | 1.019 | 1.053 |
+| 15 | 1.034 | 1.084 | 1.057 | 1.029 | 1.072 |
+| 20 | 1.052 | 1.115 | 1.082 | 1.045 | 1.099 |
+| 21 | 1.056 | 1.122 | 1.087 | 1.048 | 1.105 |
+
+The figures that the rows read are given in the following table.
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| fo at code 1, MHz | at most 1.0 | 0.507 | 0.494 | 0.512 | 0.516 | 0.505 |
-| fo at code 21, MHz | at least 10.0 | 10.35 | 9.82 | 10.40 | 10.60 | 10.02 |
-| Q at code 1 | | 0.885 | 0.957 | 0.855 | 0.927 | 0.945 |
-| Q at code 21 | | 1.054 | 1.192 | 1.102 | 1.051 | 1.156 |
-| largest \|Q - 1\| over the codes, % | at most 15 | 11.5 | 19.2 | 14.5 | 7.3 | 15.6 |
+| fo at code 1, MHz | at most 1.0 | 0.507 | 0.509 | 0.516 | 0.514 | 0.520 |
+| fo at code 21, MHz | at least 10.0 | 10.37 | 10.20 | 10.43 | 10.63 | 10.40 |
+| largest \|Q - 1\| over the codes, % | at most 15 | 5.6 | 12.2 | 8.7 | 4.8 | 10.5 |
 
-At every corner Q rises with the code, from below 1 at code 1 to above 1 at code 21. fo_low is met everywhere; fo_high and q_tune miss at slow_hot, and q_tune at fast_hot_low_rcmax (sections 6.6 and 6.7).
+fo_low, fo_high and q_tune are met at every corner. fo at code 21 has the least margin at slow_hot, 2.0 %. Q rises with the code at every corner, and the largest deviation is at code 21 everywhere; it is largest at the hot corners with wcs passives, where the trim runs the currents highest.
 
 ### 5.5 Supply current
 
-benches/supply.sp trims once, then reads the VDD current in an op at fo code 20 and each Q code, stand-in currents included. The currents at each corner are given in the following table, in mA.
+benches/supply.sp trims once, then reads the VDD current in an op at fo code 20 and each Q code. The current includes the stand-in's pin currents and its budget load, which draws the bias cell's 140 uA at tt and scales with Iu (section 7). The currents at each corner are given in the following table, in mA.
 
 | Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 0.5 | 0.757 | 0.961 | 0.826 | 0.628 | 0.966 |
-| 1 | 0.843 | 1.077 | 0.919 | 0.701 | 1.081 |
-| 2 | 1.019 | 1.312 | 1.112 | 0.847 | 1.315 |
-| 4 | 1.328 | 1.765 | 1.466 | 1.100 | 1.749 |
-| run | void | | | void | |
+| 0.5 | 0.689 | 0.877 | 0.779 | 0.599 | 0.879 |
+| 1 | 0.750 | 0.959 | 0.846 | 0.650 | 0.962 |
+| 2 | 0.632 | 0.804 | 0.718 | 0.551 | 0.806 |
+| 4 | 0.585 | 0.742 | 0.667 | 0.512 | 0.744 |
 
-The deck then runs the settle .tran at the Q = 4 code. At tt and slow_cold_rcmin P ends 42 mV and 40 mV from its start and swings 0.107 V and 0.118 V peak to peak over the last quarter (section 5.11), so signoff voids those runs; the currents above are from their logs. The row misses at every corner (sections 6.4 and 6.5).
+The Q = 1 code now draws the most at every corner, as the map of section 3.2 intends: above Q = 1 the code lowers IS1 and IS3, below it IB1 and IB3. idd_10mhz is met at every corner, at most 0.962 mA at fast_hot_low_rcmax against 1 mA. The previous core read 0.843 mA at tt at the Q = 1 code and 1.328 mA at the Q = 4 code, without the budget load (section 4.3). The hot corners with wcs passives read 1.28 times tt, where the model gives 1.30 (doc/design.md, section 5.2), and tt reads 0.750 mA against the design target of 0.72 mA there. The deck then runs the settle .tran at fo code 20 and the Q = 4 code, and P settles at every corner (section 5.11).
 
 ### 5.6 Dynamic range
 
-benches/thd.sp trims once, then drives P with a sine at 625 kHz (fo/8) at the 5 MHz and Q = 1 codes, at 0.30, 0.45 and 0.65 of the class-A limit 2·IB1. Each record is 16 whole periods of the LP current after 4 periods of lead-in. benches/thd.py takes the THD from harmonics 2 to 5 by a DFT over the whole periods, with no window, and interpolates the 1 % point on log-log axes. The same deck integrates the LP output noise from 1 kHz to 2·fo. The figures at each corner are given in the following table.
+benches/thd.sp trims once, then drives P with a sine at 625 kHz (fo/8) at the 5 MHz and Q = 1 codes, at 0.45, 0.65 and 0.90 of the class-A limit 2·IB1 (section 4.6). Each record is 16 whole periods of the LP current after 4 periods of lead-in. benches/thd.py takes the THD from harmonics 2 to 5 by a DFT over the whole periods, with no window, and interpolates the 1 % point on log-log axes. The same deck integrates the LP output noise from 1 kHz to 2·fo. The figures at each corner are given in the following table.
 
 | figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| THD at 0.30 / 0.45 / 0.65 of 2·IB1, % | 0.32 / 0.67 / 1.49 | 0.74 / 1.19 / 2.03 | 0.44 / 0.79 / 1.55 | 0.30 / 0.64 / 1.46 | 0.56 / 0.93 / 1.66 |
-| input peak at 1 % THD, uA | 6.81 | 6.30 | 6.93 | 5.75 | 7.65 |
-| LP rms at 1 % THD, uA | 4.99 | 4.33 | 5.09 | 4.17 | 5.36 |
-| LP noise, 1 kHz to 10 MHz, nA rms | 42.0 | 45.4 | 45.2 | 36.9 | 46.2 |
-| dynamic range, dB (limit at least 40, stretch 50) | 41.5 | 39.6 | 41.0 | 41.0 | 41.3 |
+| IB1, uA | 4.17 | 5.59 | 4.51 | 3.49 | 5.59 |
+| THD at 0.45 / 0.65 / 0.90 of 2·IB1, % | 0.31 / 0.59 / 1.17 | 0.65 / 1.02 / 1.65 | 0.34 / 0.61 / 1.13 | 0.32 / 0.62 / 1.23 | 0.47 / 0.76 / 1.31 |
+| input peak at 1 % THD, uA | 6.98 | 7.16 | 7.60 | 5.69 | 8.54 |
+| LP rms at 1 % THD, uA | 4.94 | 4.89 | 5.34 | 4.03 | 5.88 |
+| LP noise, 1 kHz to 10 MHz, nA rms | 37.8 | 42.9 | 40.4 | 34.1 | 43.7 |
+| dynamic range, dB (limit at least 40, stretch 50) | 42.3 | 41.1 | 42.4 | 41.4 | 42.6 |
 
-The estimate of doc/design.md (section 5.4) is 44 dB at r2 = 4: an LP output of 2.9 uA rms at 1 % THD, set by an LP peak of about 0.25·IS2, over 18 nA rms of shot noise. At tt the LP output reaches 4.99 uA rms, a peak of 0.42·IS2, so the loop suppresses the pair's tanh law better than estimated (+4.7 dB). The noise is 42.0 nA, 2.3 times the estimate (-7.4 dB): the estimate counts the shot noise of about twelve sources, and the largest contributors (section 5.8) are the stand-in's PTAT resistor and MOS bias devices that it leaves out. At slow_hot THD rises faster with amplitude and the 1 % point falls to an LP peak of 0.28·IS2.
+dr_lp is met at every corner, with the least margin at slow_hot, 1.1 dB. The stretch of 50 dB is missed everywhere (section 6.4). The estimate of doc/design.md (section 5.4) is 44 dB at r2 = 4: an LP output of 2.9 uA rms at 1 % THD, set by an LP peak of about 0.25·IS2, over 18 nA rms of shot noise. At tt the LP output reaches 4.94 uA rms, a peak of 0.42·IS2, so the loop suppresses the pair's tanh law better than estimated (+4.6 dB). The noise is 37.8 nA, 2.1 times the estimate (-6.5 dB): the estimate counts the shot noise of about twelve sources, and the largest contributors (section 5.8) are the stand-in's PTAT resistor and MOS bias devices that it leaves out.
 
 ### 5.7 Swing
 
-The swing bench (benches/biquad_swing.sp) drives P at fo/8 at fo codes 1 and 21 and the Q = 1 code, at 0.1, 0.3 and 0.9 of 2·IB1, and reads the highest VCE over all nineteen npn13G2 devices of the core in each record. benches/biquad_swing.py finds the 1 % THD amplitude at each code with the functions of thd.py and interpolates the highest VCE there. The figures are given in the following table, in V.
+The swing bench (benches/biquad_swing.sp) drives P at fo/8 at fo codes 1 and 21 and the Q = 1 code, at 0.1, 0.3, 0.9 and 0.98 of 2·IB1 (section 4.6), and reads the highest VCE over all nineteen npn13G2 devices of the core in each record. benches/biquad_swing.py finds the 1 % THD amplitude at each code with the functions of thd.py and interpolates the highest VCE there. The figures are given in the following table.
 
 | figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| highest VCE at code 1 | 1.107 | 1.030 | 1.014 | 1.148 | 1.018 |
-| highest VCE at code 21 | 1.175 | 1.099 | 1.093 | 1.210 | 1.086 |
+| input peak at 1 % THD at code 1, uA | 0.736 | 0.979 | 0.792 | 0.608 | 1.031 |
+| input peak at 1 % THD at code 21, uA | 10.39 | 6.48 | 8.31 | 9.66 | 7.82 |
+| highest VCE at code 1, V | 1.132 | 1.053 | 1.049 | 1.165 | 1.047 |
+| highest VCE at code 21, V | 1.195 | 1.101 | 1.109 | 1.227 | 1.091 |
 
-vce_max is met at every corner, with 0.29 V to spare at slow_cold_rcmin.
+vce_max is met at every corner, with 0.27 V to spare at slow_cold_rcmin. The 1 % point lies between 0.9 and 0.98 of 2·IB1 at code 1 at fast_hot_low_rcmax (THD 0.94 % and 1.16 %), and between 0.1 and 0.3 at code 21 at slow_hot (0.36 % and 1.09 %).
 
 ### 5.8 Noise
 
-benches/noise.sp runs .noise of the LP output at the 5 MHz and Q = 1 codes, and benches/noise.py ranks the devices by their integrated contribution from 1 kHz to 2·fo. No row reads it, so `signoff run` does not run it; the figures below are from `signoff sim signoff/biquad.toml noise --schematic` at tt and slow_hot, on the netlist of commit 82aeaf5. The LP output noise density at tt is 21.4 pA/√Hz at 100 kHz, 10.7 pA/√Hz at 1 MHz and 15.1 pA/√Hz at 5 MHz. The five largest contributors, as shares of the output noise power, are given in the following table.
+benches/noise.sp runs .noise of the LP output at the 5 MHz and Q = 1 codes, and benches/noise.py ranks the devices by their integrated contribution from 1 kHz to 2·fo. No row reads it, so `signoff run` does not run it, and it was not run again on the sizes of this release. The figures below are from `signoff sim signoff/biquad.toml noise --schematic` at tt and slow_hot, on the netlist of commit 82aeaf5, the previous sizes. The LP noise that benches/thd.sp integrates in run 6 is in section 5.6. On the previous sizes the LP output noise density at tt is 21.4 pA/√Hz at 100 kHz, 10.7 pA/√Hz at 1 MHz and 15.1 pA/√Hz at 5 MHz. The five largest contributors, as shares of the output noise power, are given in the following table.
 
 | rank | device | role | tt | slow_hot |
 |---|---|---|---|---|
@@ -245,7 +335,7 @@ The first is part of the stand-in, which copies its resistor's noise into every 
 
 ### 5.9 Full forms against short forms
 
-The CI benches run short forms (doc/design.md, section 5.5). `.venv/bin/python benchmarks/full_forms.py` ran the full forms once at tt, on commit 82aeaf5: tune.sp over every fo code 1 to 21, and thd.sp with its three peaks narrowed round the 1 % point four times (each round halves the bracket in log scale). The two forms are compared in the following table.
+The CI benches run short forms (doc/design.md, section 5.5). `.venv/bin/python benchmarks/full_forms.py` ran the full forms once at tt, on commit 82aeaf5, the previous sizes: tune.sp over every fo code 1 to 21, and thd.sp with its three peaks narrowed round the 1 % point four times (each round halves the bracket in log scale). They were not run again on the sizes of this release; full_forms.py's short form now takes thd.sp's peaks, 0.45, 0.65 and 0.90 of 2·IB1 (section 4.6). The two forms on the previous sizes are compared in the following table.
 
 | figure | short form | full form |
 |---|---|---|
@@ -255,47 +345,201 @@ The CI benches run short forms (doc/design.md, section 5.5). `.venv/bin/python b
 | LP rms at 1 % THD, uA | 4.988 | 5.031 |
 | dynamic range, dB | 41.49 | 41.56 |
 
-Over every code Q rises steadily from 0.886 at code 1 to 1.054 at code 21, so the short list holds the extremes. The short form's log-log interpolation between 0.45 and 0.65 of 2·IB1 reads the 1 % point 0.8 % low and the dynamic range 0.07 dB low.
+On the previous sizes Q rose steadily over every code from 0.886 at code 1 to 1.054 at code 21, so the short list held the extremes; in run 6 it rises over the seven codes of the short list at every corner (section 5.4). The short form's log-log interpolation between 0.45 and 0.65 of 2·IB1, the bracket of the old list at tt, read the 1 % point 0.8 % low and the dynamic range 0.07 dB low.
 
 ### 5.10 Bode plots
 
-The two plots below are drawn by `make plots` (python -m gurnard_sizer.plots) from the raw files that benches/ac.sp writes in the run `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax SAMPLES=0` that `make plots` makes, at commit 02d8508; each names its run and commit in its footnote. They show the magnitude and phase of LP, BP, BR, HP and AP, in A per A of input, at the 5 MHz fo code after the trim search, from 100 kHz to 100 MHz at 50 points a decade. The dashed line marks 5 MHz.
+The two plots below are drawn by `make plots` (python -m gurnard_sizer.plots) from the raw files that benches/ac.sp writes in the run `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax SAMPLES=0` that `make plots` makes, at commit 02d8508; each names its run and commit in its footnote. They are from the previous sizes (k1 = 3, Q set through IB1 and IB3, one fixed snubber) and were not drawn again on the sizes of this release, so they do not match the tables of sections 5.1 and 5.2. They show the magnitude and phase of LP, BP, BR, HP and AP, in A per A of input, at the 5 MHz fo code after the trim search, from 100 kHz to 100 MHz at 50 points a decade. The dashed line marks 5 MHz.
 
 The first plot overlays the four Q codes at tt.
 
 ![Five responses at tt, each Q code](biquad-bode-q.svg)
 
-The pass-band gains fall as Q rises, as the gain K = IS1/(4·IB1) gives (model datasheet, section 3.3): LP at fo/10 is 1.94, 1.03, 0.53 and 0.31 at the Q = 0.5, 1, 2 and 4 codes. The BR notch falls on the 4.79 MHz point of the sweep at every code, 19 dB to 21 dB deep there; the sweep's steps of 4.7 % do not resolve its depth. HP has a floor below fo, 0.12 of the input at 100 kHz at the Q = 1 code, about the difference of the BR and LP pass-band gains (section 5.2), and a null near 1.5 MHz where that floor cancels the s² term. At the Q = 0.5 code BR and AP peak at 83 MHz, 8 dB and 10 dB above their pass band, and HP there reaches +15 dB; the cause is not studied.
+On those sizes the pass-band gains fall as Q rises, as the gain K = IS1/(4·IB1) gives (model datasheet, section 3.3): LP at fo/10 is 1.94, 1.03, 0.53 and 0.31 at the Q = 0.5, 1, 2 and 4 codes. The BR notch falls on the 4.79 MHz point of the sweep at every code, 19 dB to 21 dB deep there; the sweep's steps of 4.7 % do not resolve its depth. HP has a floor below fo, 0.12 of the input at 100 kHz at the Q = 1 code, about the difference of the BR and LP pass-band gains, and a null near 1.5 MHz where that floor cancels the s² term. At the Q = 0.5 code BR and AP peak at 83 MHz, 8 dB and 10 dB above their pass band, and HP there reaches +15 dB; the cause is not studied.
 
 The second plot overlays the five corners at the Q = 1 code.
 
 ![Five responses at the Q = 1 code, each corner](biquad-bode-corners.svg)
 
-The plotted data agree with sections 5.1 and 5.2. fo from the BP -3 dB points of these sweeps is 4.808 MHz to 5.080 MHz, and Q 0.980 to 1.052, within 0.002 of the table of section 5.1. LP, BR and AP at fo/10, HP at 10·fo and the BP peak lie within 0.002 of the table of section 5.2. The AP phase crosses -180 degrees at 4.61 MHz to 4.84 MHz.
+On those sizes fo from the BP -3 dB points of these sweeps is 4.808 MHz to 5.080 MHz, and Q 0.980 to 1.052, within 0.002 of that release's ac figures. The AP phase crosses -180 degrees at 4.61 MHz to 4.84 MHz.
 
 ### 5.11 Settling after the pulse
 
-Every biquad bench sources benches/biquad_settle.ctl last. At each of the bench's code pairs it runs a 400 ns .tran from the operating point with a 10 nA, 1 ns pulse into P at 10 ns, and reads two figures of V(P): the peak-to-peak swing over the last quarter, 300 ns to 400 ns, which shows a ring whatever value it ends at, and the shift from start to end, which shows a latch to another level. Either above 1 mV voids the run. The code pairs of each bench are given in the following table.
+Every biquad bench but noise.sp sources benches/biquad_settle.ctl last. At each of the bench's code pairs it runs a .tran from the operating point with a 10 nA, 1 ns pulse into P at 10 ns, and reads two figures of V(P): the peak-to-peak swing over the last quarter of the record, which shows a ring whatever value it ends at, and the shift from start to end, which shows a latch to another level. In ac, tune, supply, thd and swing either above 1 mV voids the run. The settle bench, benches/settle.sp, prints both for its own rows, settle_p and settle_shift, each at most 1 mV, and the swing at each pair. The code pairs and records of each bench are given in the following table.
 
-| bench | fo codes | Q codes |
-|---|---|---|
-| ac | 10 | 1, 4 and 0.5 (codes 1, 3 and 0) |
-| tune | 1 and 21 | 1 |
-| supply | 20 | 4 (code 3) |
-| thd | 10 | 1 |
-| swing | 1 and 21 | 1 |
+| bench | fo codes | Q codes | record |
+|---|---|---|---|
+| ac | 10 | 1, 4 and 0.5 (codes 1, 3 and 0) | 400 ns |
+| tune | 1 and 21 | 1 | 400 ns |
+| supply | 20 | 4 (code 3) | 400 ns |
+| thd | 10 | 1 | 400 ns |
+| swing | 1 and 21 | 1 | 400 ns |
+| settle | 1, 11 and 21 | 0.5, 1 and 4 (codes 0, 1 and 3) | 600 ns |
 
-The worst swing over each bench's pairs, in V, is given in the following table, from `signoff run signoff/biquad.toml` at commit 76165db on the schematic.
+The worst swing over each bench's pairs, in V, is given in the following table.
 
 | bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| ac | 5.7e-8 | 4.7e-8 | 6.8e-8 | 6.9e-8 | 5.1e-8 |
-| tune | 2.8e-7 | 2.6e-7 | 3.2e-7 | 3.1e-7 | 2.6e-7 |
-| supply | 0.107 | 3.3e-8 | 1.5e-8 | 0.118 | 7.1e-9 |
-| thd | 1.0e-8 | 1.2e-8 | 1.2e-8 | 1.3e-8 | 1.2e-8 |
-| swing | 2.8e-7 | 2.6e-7 | 3.2e-7 | 3.1e-7 | 2.6e-7 |
+| ac | 2.9e-7 | 2.7e-7 | 3.4e-7 | 3.5e-7 | 2.8e-7 |
+| tune | 8.8e-7 | 3.8e-7 | 3.1e-6 | 5.2e-6 | 4.3e-7 |
+| supply | 1.2e-7 | 1.1e-7 | 1.4e-7 | 1.5e-7 | 1.0e-7 |
+| thd | 1.9e-8 | 2.1e-8 | 2.4e-8 | 2.2e-8 | 2.2e-8 |
+| swing | 8.8e-7 | 3.8e-7 | 3.1e-6 | 5.2e-6 | 4.3e-7 |
+| settle (row settle_p) | 5.5e-6 | 2.0e-6 | 1.6e-5 | 1.8e-5 | 1.3e-6 |
 
-The worst shift in the same run is 8.0e-8 V in ac, 4.1e-8 V in tune and swing and 2.6e-9 V in thd. In supply it is 42 mV at tt and 40 mV at slow_cold_rcmin, where P oscillates (section 6.4), and at most 5.3e-6 V at the other corners. Only supply at tt and slow_cold_rcmin breaks the check; signoff voids those two runs, as it did under the end-point check before. The swing reads 0.107 V and 0.118 V there, against shifts of 42 mV and 40 mV: the end point alone read the oscillation at under half its size.
+The worst shift over each bench's pairs, in V, is given in the following table.
+
+| bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| ac | 9.5e-8 | 8.8e-8 | 1.2e-7 | 1.3e-7 | 1.0e-7 |
+| tune and swing | 4.3e-8 | 2.1e-8 | 4.9e-7 | 6.5e-7 | 7.0e-9 |
+| supply | 1.6e-8 | 2.5e-8 | 1.1e-8 | 9.3e-10 | 5.2e-9 |
+| thd | 7.5e-10 | 1.5e-10 | 3.3e-10 | 4.6e-10 | 1.2e-9 |
+| settle (row settle_shift) | 2.2e-6 | 1.4e-6 | 3.3e-6 | 4.3e-6 | 8.5e-7 |
+
+P settles in every bench at every corner; the largest figure, 1.8e-5 V, is under 2 % of the limit. settle_p and settle_shift are met at every corner. The supply bench, void at tt and slow_cold_rcmin on the previous sizes with 0.107 V and 0.118 V of swing at fo code 20 and the Q = 4 code, now reads 1.5e-7 V or less there. tune and swing, with the same pairs and the same op, read the same figures.
+
+The settle bench's swing at each pair, in V, is given in the following table.
+
+| fo code, Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 1, 0 | 5.5e-6 | 2.0e-6 | 1.6e-5 | 1.8e-5 | 1.3e-6 |
+| 1, 1 | 3.6e-7 | 3.1e-7 | 6.6e-7 | 7.0e-7 | 2.9e-7 |
+| 1, 3 | 2.4e-7 | 2.1e-7 | 5.1e-7 | 6.2e-7 | 2.1e-7 |
+| 11, 0 | 1.5e-10 | 2.3e-11 | 2.3e-10 | 5.5e-11 | 1.8e-10 |
+| 11, 1 | 1.3e-9 | 1.6e-9 | 1.3e-9 | 1.2e-9 | 1.0e-9 |
+| 11, 3 | 1.5e-7 | 1.4e-7 | 1.7e-7 | 1.8e-7 | 1.3e-7 |
+| 21, 0 | 1.6e-11 | 9.6e-11 | 3.1e-12 | 1.4e-11 | 1.1e-11 |
+| 21, 1 | 1.1e-11 | 1.4e-11 | 3.4e-12 | 8.9e-12 | 1.8e-11 |
+| 21, 3 | 4.1e-8 | 3.8e-8 | 4.8e-8 | 5.7e-8 | 3.4e-8 |
+
+The worst pair is fo code 1 at the Q = 0.5 code at every corner, as in the full grid (section 5.12). It is no oscillation: at that code the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us, so 450 ns after the pulse it has not yet died to the level of the other pairs.
+
+### 5.12 Settle grid
+
+benches/settle_grid.sp is benches/settle.sp over every fo code 1 to 21 and Q code 0 to 3, 84 pairs at each corner, with the same 600 ns record and the swing over its last quarter. No row reads it, so `signoff run` leaves it out. `make settle-grid` runs it at the five corners through `make sim`, into a build folder of its own (biquad.sim.settle_grid), then prints the swing of every pair, the worst pair at each corner and the pairs above 1 uV through python -m gurnard_sizer.settle_grid. It was run once on the sizes of this release, partly beside run 5, and took 24 minutes of wall time.
+
+That run is not whole. At tt ngspice ended with exit code -9 at fo code 21 and the Q = 2 code, after 82 of the 84 pairs. The table script then refused the run ("2 of 84 pairs missing") and printed no table, and `make settle-grid` failed. The tables below are read from the run log of each corner in that folder (figures p_settle_v_fF_qQ), and "not run" marks the two missing pairs: fo code 21 at the Q = 2 and Q = 4 codes at tt. The second of them read 4.1e-8 V at tt in the settle bench of run 5 (section 5.11); the first has no figure at tt. The grid is whole at the other four corners.
+
+The swing of V(P) at each pair, in V, is given in the following four tables, one for each Q code.
+
+At the Q = 0.5 code (Q code 0):
+
+| fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 1 | 5.5e-06 | 2.0e-06 | 1.6e-05 | 1.8e-05 | 1.3e-06 |
+| 2 | 3.4e-07 | 3.2e-07 | 1.9e-06 | 2.9e-06 | 3.4e-07 |
+| 3 | 2.3e-07 | 2.2e-07 | 3.4e-07 | 6.1e-07 | 2.1e-07 |
+| 4 | 1.1e-07 | 9.4e-08 | 1.4e-07 | 2.0e-07 | 8.8e-08 |
+| 5 | 4.4e-08 | 3.5e-08 | 4.1e-08 | 6.9e-08 | 3.2e-08 |
+| 6 | 1.7e-08 | 1.2e-08 | 1.6e-08 | 2.2e-08 | 1.1e-08 |
+| 7 | 6.7e-09 | 3.7e-09 | 5.9e-09 | 7.6e-09 | 3.1e-09 |
+| 8 | 2.4e-09 | 8.3e-10 | 1.5e-09 | 3.1e-09 | 8.9e-10 |
+| 9 | 9.8e-10 | 2.4e-10 | 6.4e-10 | 9.8e-10 | 2.7e-10 |
+| 10 | 2.0e-10 | 1.7e-10 | 4.1e-10 | 1.8e-10 | 2.4e-11 |
+| 11 | 1.5e-10 | 2.3e-11 | 2.3e-10 | 5.5e-11 | 1.8e-10 |
+| 12 | 3.2e-11 | 9.5e-12 | 2.5e-11 | 4.1e-11 | 9.8e-12 |
+| 13 | 1.4e-11 | 1.2e-11 | 2.5e-12 | 2.0e-11 | 1.5e-11 |
+| 14 | 7.9e-11 | 1.0e-11 | 5.0e-12 | 1.1e-11 | 1.7e-11 |
+| 15 | 1.3e-11 | 7.1e-12 | 2.9e-11 | 1.7e-11 | 1.1e-11 |
+| 16 | 1.3e-11 | 5.9e-11 | 1.5e-12 | 1.4e-11 | 1.5e-11 |
+| 17 | 1.5e-11 | 7.1e-12 | 1.9e-12 | 1.2e-11 | 8.0e-12 |
+| 18 | 1.7e-11 | 1.3e-11 | 1.4e-12 | 1.9e-11 | 1.2e-10 |
+| 19 | 8.4e-12 | 6.2e-12 | 1.3e-12 | 1.3e-11 | 8.6e-12 |
+| 20 | 1.2e-11 | 7.5e-12 | 6.5e-11 | 1.3e-10 | 8.7e-12 |
+| 21 | 1.6e-11 | 9.6e-11 | 3.1e-12 | 1.4e-11 | 1.1e-11 |
+
+At the Q = 1 code (Q code 1):
+
+| fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 1 | 3.6e-07 | 3.1e-07 | 6.6e-07 | 7.0e-07 | 2.9e-07 |
+| 2 | 2.5e-07 | 2.4e-07 | 2.9e-07 | 2.9e-07 | 2.6e-07 |
+| 3 | 2.6e-07 | 2.5e-07 | 2.8e-07 | 2.8e-07 | 2.3e-07 |
+| 4 | 4.8e-08 | 5.2e-08 | 6.4e-08 | 6.0e-08 | 5.9e-08 |
+| 5 | 9.1e-08 | 9.3e-08 | 1.0e-07 | 9.8e-08 | 8.5e-08 |
+| 6 | 2.6e-08 | 2.6e-08 | 2.5e-08 | 2.5e-08 | 1.9e-08 |
+| 7 | 2.0e-08 | 2.2e-08 | 2.4e-08 | 2.3e-08 | 2.2e-08 |
+| 8 | 1.2e-08 | 1.3e-08 | 1.3e-08 | 1.2e-08 | 1.1e-08 |
+| 9 | 3.5e-09 | 4.4e-09 | 4.6e-09 | 3.8e-09 | 4.3e-09 |
+| 10 | 3.7e-09 | 4.3e-09 | 4.4e-09 | 3.6e-09 | 3.8e-09 |
+| 11 | 1.3e-09 | 1.6e-09 | 1.3e-09 | 1.2e-09 | 1.0e-09 |
+| 12 | 5.6e-10 | 9.3e-10 | 8.3e-10 | 6.7e-10 | 8.0e-10 |
+| 13 | 6.6e-10 | 7.5e-10 | 3.9e-10 | 5.9e-10 | 6.1e-10 |
+| 14 | 9.9e-11 | 2.8e-10 | 2.8e-10 | 8.6e-11 | 2.4e-10 |
+| 15 | 1.9e-10 | 1.2e-10 | 2.6e-10 | 2.1e-10 | 1.6e-10 |
+| 16 | 8.1e-11 | 2.2e-10 | 1.8e-11 | 4.2e-11 | 1.1e-10 |
+| 17 | 2.0e-11 | 2.0e-11 | 3.1e-11 | 2.5e-11 | 4.2e-11 |
+| 18 | 2.4e-11 | 6.5e-11 | 9.1e-12 | 1.0e-10 | 2.2e-11 |
+| 19 | 1.3e-11 | 2.2e-11 | 4.2e-11 | 3.0e-11 | 2.6e-11 |
+| 20 | 1.3e-11 | 1.9e-11 | 3.8e-12 | 1.3e-11 | 2.9e-11 |
+| 21 | 1.1e-11 | 1.4e-11 | 3.4e-12 | 8.9e-12 | 1.8e-11 |
+
+At the Q = 2 code (Q code 2):
+
+| fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 1 | 3.2e-07 | 2.8e-07 | 6.1e-07 | 6.6e-07 | 2.7e-07 |
+| 2 | 1.6e-07 | 1.5e-07 | 2.0e-07 | 1.9e-07 | 1.8e-07 |
+| 3 | 4.0e-07 | 3.8e-07 | 4.4e-07 | 4.5e-07 | 3.6e-07 |
+| 4 | 1.3e-07 | 1.3e-07 | 1.7e-07 | 1.7e-07 | 1.5e-07 |
+| 5 | 3.0e-07 | 2.9e-07 | 3.3e-07 | 3.3e-07 | 2.6e-07 |
+| 6 | 9.3e-08 | 9.2e-08 | 1.2e-07 | 1.2e-07 | 1.1e-07 |
+| 7 | 1.7e-07 | 1.7e-07 | 1.9e-07 | 2.0e-07 | 1.6e-07 |
+| 8 | 8.8e-08 | 8.4e-08 | 8.7e-08 | 8.9e-08 | 6.5e-08 |
+| 9 | 8.5e-08 | 8.3e-08 | 9.8e-08 | 1.0e-07 | 8.0e-08 |
+| 10 | 6.7e-08 | 6.6e-08 | 7.0e-08 | 7.1e-08 | 5.3e-08 |
+| 11 | 4.2e-08 | 4.2e-08 | 4.9e-08 | 5.1e-08 | 3.9e-08 |
+| 12 | 4.2e-08 | 4.2e-08 | 4.6e-08 | 4.7e-08 | 3.5e-08 |
+| 13 | 2.2e-08 | 2.1e-08 | 2.5e-08 | 2.7e-08 | 2.0e-08 |
+| 14 | 2.2e-08 | 2.2e-08 | 2.6e-08 | 2.7e-08 | 2.0e-08 |
+| 15 | 1.5e-08 | 1.6e-08 | 1.6e-08 | 1.5e-08 | 1.1e-08 |
+| 16 | 1.1e-08 | 1.1e-08 | 1.3e-08 | 1.4e-08 | 1.0e-08 |
+| 17 | 1.1e-08 | 1.1e-08 | 1.2e-08 | 1.1e-08 | 8.5e-09 |
+| 18 | 5.6e-09 | 5.9e-09 | 6.8e-09 | 7.5e-09 | 5.2e-09 |
+| 19 | 6.1e-09 | 6.0e-09 | 6.9e-09 | 7.4e-09 | 5.3e-09 |
+| 20 | 3.8e-09 | 4.8e-09 | 4.0e-09 | 4.2e-09 | 2.8e-09 |
+| 21 | not run | 3.1e-09 | 3.6e-09 | 4.2e-09 | 2.8e-09 |
+
+At the Q = 4 code (Q code 3):
+
+| fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 1 | 2.4e-07 | 2.1e-07 | 5.1e-07 | 6.2e-07 | 2.1e-07 |
+| 2 | 8.4e-08 | 8.0e-08 | 1.1e-07 | 1.0e-07 | 1.0e-07 |
+| 3 | 4.1e-07 | 3.8e-07 | 4.5e-07 | 4.6e-07 | 3.7e-07 |
+| 4 | 1.3e-07 | 1.2e-07 | 1.7e-07 | 1.6e-07 | 1.6e-07 |
+| 5 | 4.0e-07 | 3.7e-07 | 4.4e-07 | 4.5e-07 | 3.6e-07 |
+| 6 | 1.5e-07 | 1.4e-07 | 1.9e-07 | 1.8e-07 | 1.7e-07 |
+| 7 | 3.0e-07 | 2.9e-07 | 3.4e-07 | 3.5e-07 | 2.8e-07 |
+| 8 | 1.8e-07 | 1.7e-07 | 1.8e-07 | 1.9e-07 | 1.5e-07 |
+| 9 | 2.1e-07 | 2.0e-07 | 2.4e-07 | 2.5e-07 | 1.9e-07 |
+| 10 | 1.8e-07 | 1.7e-07 | 1.9e-07 | 1.9e-07 | 1.4e-07 |
+| 11 | 1.5e-07 | 1.4e-07 | 1.7e-07 | 1.8e-07 | 1.3e-07 |
+| 12 | 1.5e-07 | 1.4e-07 | 1.6e-07 | 1.7e-07 | 1.2e-07 |
+| 13 | 1.0e-07 | 9.9e-08 | 1.2e-07 | 1.3e-07 | 9.2e-08 |
+| 14 | 1.1e-07 | 1.0e-07 | 1.2e-07 | 1.3e-07 | 9.4e-08 |
+| 15 | 8.0e-08 | 8.1e-08 | 8.6e-08 | 9.6e-08 | 6.5e-08 |
+| 16 | 7.6e-08 | 7.2e-08 | 8.8e-08 | 9.8e-08 | 6.6e-08 |
+| 17 | 7.4e-08 | 7.1e-08 | 8.0e-08 | 8.4e-08 | 5.7e-08 |
+| 18 | 5.5e-08 | 5.1e-08 | 6.4e-08 | 7.3e-08 | 4.7e-08 |
+| 19 | 5.7e-08 | 5.3e-08 | 6.5e-08 | 7.3e-08 | 4.7e-08 |
+| 20 | 4.0e-08 | 4.3e-08 | 4.6e-08 | 5.5e-08 | 3.3e-08 |
+| 21 | not run | 3.8e-08 | 4.8e-08 | 5.7e-08 | 3.4e-08 |
+
+The worst pair at each corner is given in the following table, with the largest shift over the corner's pairs.
+
+| corner | worst pair | swing, V | largest shift, V |
+|---|---|---|---|
+| tt | fo code 1, Q = 0.5 code | 5.5e-6 | not printed (run ended early) |
+| slow_hot | fo code 1, Q = 0.5 code | 2.0e-6 | 1.4e-6 |
+| fast_hot_high | fo code 1, Q = 0.5 code | 1.6e-5 | 3.3e-6 |
+| slow_cold_rcmin | fo code 1, Q = 0.5 code | 1.8e-5 | 4.3e-6 |
+| fast_hot_low_rcmax | fo code 1, Q = 0.5 code | 1.3e-6 | 8.5e-7 |
+
+P settles at every pair that ran: the largest swing, 1.8e-5 V at slow_cold_rcmin, is 55 times under the 1 mV of row settle_p. The swing is largest at the low fo codes and falls, not evenly, toward code 21; from fo code 6 up it stays under 3.6e-7 V at every corner. The pairs above 1 uV at any corner are fo code 1 at the Q = 0.5 code, at all five, and fo code 2 at the Q = 0.5 code, at fast_hot_high (1.9e-6 V) and slow_cold_rcmin (2.9e-6 V). At the Q = 1, 2 and 4 codes every pair reads 7.0e-7 V or less.
+
+CI runs the short list of benches/settle.sp as committed: fo codes 1, 15, 16, 20 and 21 at the Q = 1 and Q = 4 codes (its two lines `set settle_fo_codes = ( 1 15 16 20 21 )` and `set settle_q_codes = ( 1 3 )`). It holds neither pair above 1 uV, so it does not hold the grid's worst pair at any corner. Its own worst pair, fo code 1 at the Q = 1 code, reads 4.3 to 26 times under the grid's worst at each corner. At tt, slow_hot and fast_hot_low_rcmax, fo code 3 at the Q = 2 and Q = 4 codes and fo code 5 at the Q = 4 code also read above it, up to 4.1e-7 V.
 
 ## 6 Misses and their causes
 
@@ -303,73 +547,68 @@ The worst shift in the same run is 8.0e-8 V in ac, 4.1e-8 V in tune and swing an
 
 Q moves with the whole gain of the damping path. By the model's sensitivities (model datasheet, section 3.5), Q moves to the first power with gm1·Rx1, α1, β1 and the loop copy γ-1. In ccccta_in, gm1·Rx1 is the gain cell's IS1/(4·IB1), set by a translinear loop of npn13G2 devices, and the ratios are MOS mirrors of 0.5 um length.
 
-Both kinds of device mismatch were run alone, on a copy of signoff's tt sample deck with the other kind's .lib lines at their typical section, at seeds 1 to 4. npn13G2 mismatch alone gave q_q4 of 2.86, 5.71, 4.22 and 4.08; MOS, resistor and capacitor mismatch alone gave 4.31, 4.68, 5.22 and 4.54. The kit draws each npn13G2's area with 10 % sigma whatever its emitter count (the mismatch .lib of the hbt models), so larger devices do not help; only more independent devices in each position average it down. The MOS part falls with gate area, which the excess phase of section 4 holds small. Meeting the row needs both, and is the next sizing task. The row stays in signoff/pending with its figure.
+q_4_mismatch is missed: Q at the Q = 4 code spreads from 2.60 to 6.08 over the ten samples at tt, and 5 lie outside 3.2 to 4.8 (section 5.3). The same samples give Q at the Q = 1 code from 0.73 to 1.46.
 
-The same samples move the AP crossing from 2.9 % to 6.0 % and the AP gain at fo from 0.59 to 1.42, since the all-pass condition holds through the same ratios. No row measures the crossing under mismatch.
+Both kinds of device mismatch were run alone on the previous sizes, on a copy of signoff's tt sample deck with the other kind's .lib lines at their typical section, at seeds 1 to 4. npn13G2 mismatch alone gave q_q4 of 2.86, 5.71, 4.22 and 4.08; MOS, resistor and capacitor mismatch alone gave 4.31, 4.68, 5.22 and 4.54. The kit draws each npn13G2's area with 10 % sigma whatever its emitter count (the mismatch .lib of the hbt models), so larger devices do not help; only more independent devices in each position average it down. The MOS part falls with gate area, which the excess phase of section 4 holds small. Meeting the row needs both (doc/design_review.rst, finding S3), and is the next sizing task. The row stays in signoff/pending with its figure.
+
+The same samples move the AP crossing from 2.88 % to 5.79 %, past 5 % in three of them, and the AP gain at fo from 0.87 to 1.26, since the all-pass condition holds through the same ratios. No row measures the crossing under mismatch.
 
 ### 6.2 Untrimmed fo (stretch)
 
-The stretch row fo_untrimmed is missed at four corners: 3.89 MHz at slow_hot to 5.97 MHz at slow_cold_rcmin. This is the passives' spread that the trim takes out (doc/design.md, section 3.3); the trimmed fo meets its row everywhere.
+The stretch row fo_untrimmed is missed at four corners: 3.85 MHz at slow_hot to 5.91 MHz at slow_cold_rcmin, read at the middle trim code 6 (section 5.1). This is the passives' spread that the trim takes out (doc/design.md, section 3.3); the trimmed fo meets its row everywhere, with trim codes 2 to 14.
 
 ### 6.3 Gain-cell linearity
 
-tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-A limit 2·IB at the 5 MHz and Q = 1 codes. The output leaves its tangent at Ix = 0 by 1.40 % at -90 %, 1.15 % at -80 % and -0.86 % at +90 %, against 1 %. The pair law of finding 2 (doc/design_review.rst) leaves it by 81 % at -90 % over the same sweep. The small-signal gain is 1.070 against IS/(4·IB) = 1.001, and the output at Ix = 0 is 1.12 uA. The case stays in as a listed miss (tests:gain_cell_linearity).
+tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-A limit 2·IB at the 5 MHz and Q = 1 codes. On the sizes of this release the output leaves its tangent at Ix = 0 by 1.37 % at -90 %, 1.11 % at -80 % and -0.81 % at +90 %, against 1 % (on the previous sizes 1.40 %, 1.15 % and -0.86 %). The pair law of finding 2 (doc/design_review.rst) leaves it by 81 % at -90 % over the same sweep. The small-signal gain is 1.030 against IS/(4·IB) = 1.001, and the output at Ix = 0 is 0.95 uA (1.070 and 1.12 uA before the long pb mirror of section 4.5). These figures are from a run of the test's bench on the committed ccccta_in sizes. The case stays in as a listed miss (tests:gain_cell_linearity).
 
-### 6.4 P oscillates at fo code 20 and the Q = 4 code
+### 6.4 Dynamic range (stretch)
 
-At tt and slow_cold_rcmin, P oscillates after the settle pulse at fo code 20 and the Q = 4 code, about 110 mV peak to peak at tt. IB1 is 45 uA there, twice its value at the 5 MHz code, where P settles. A .tran at tt shows the largest swing on the loop through the inverted Z1 copy of ccccta_in: the copy's PMOS drain (zip, 0.51 V peak to peak), the X mirror diode (xdio) and the X follower's collector (xcol). The attempts of the following table were hand runs at tt on copies of the sizes, with the P swing over the last 100 ns of a 400 ns .tran after the pulse.
+The stretch row dr_lp_stretch is missed at every corner: 41.1 dB at slow_hot to 42.6 dB at fast_hot_low_rcmax against 50 dB (section 5.6). A class-A core at 10 pF is bounded near C·VT/q, and the stretch needs class-AB X stages and output copies (doc/design.md, section 5.4). Finding S5 (doc/design_review.rst) asks for larger bias devices and a filtered bias, about +1.8 dB by hand estimate; these are not built yet.
 
-| attempt | code 20, Q = 4 | code 10, Q = 4 |
-|---|---|---|
-| as built | 109 mV | 57 nV |
-| snubber resistor 0.3, 0.5 or 0.7 kohm in place of 1 kohm | oscillates | not run |
-| pmos.cascode 4 um in place of 2 um | 126 mV | 57 nV |
-| nmos.inverted 4 um in place of 2 um | 134 mV | 45 mV |
-| pmos.x 8 um in place of 4 um | 122 mV | 18 mV |
-| nmos.collector 4 um in place of 2 um | 125 mV | 57 nV |
-| snubber 0.5 kohm and 0.6 pF (20 um square) | 23 nV | 57 nV |
-| ccccta_in pmos.x 2 um in place of 4 um | 81 mV | 57 nV |
-| ccccta_in nmos.inverted 1 um in place of 2 um | 61 mV | 57 nV |
+### 6.5 Rows met in this release
 
-Wider mirror devices add capacitance inside the same loop and make the 5 MHz code oscillate too; narrower ones lower the swing but do not stop it. A larger snubber does stop it: with 0.5 kohm and 0.6 pF, or 0.5 kohm and 0.5 pF, P settles at code 20 at tt and slow_cold_rcmin in the supply bench. But the snubber lags the input path at the 5 MHz code, and the AP crossing at slow_cold_rcmin then reads 5.58 % and 5.15 % against 5 % (`signoff sim ... ac` on a copy with each snubber). The loop needs its own compensation, or Q = 4 set without raising IB1 (section 6.5). This is the most serious finding of these benches: the runs are void, and the rows that they serve stay listed.
+Four rows that the previous release missed on the schematic are met in run 6, and the supply bench, void at two corners before, runs whole. The changes that did it are listed below.
 
-### 6.5 Supply current
-
-The supply row misses at every corner, 1.10 to 1.76 mA at the Q = 4 code against 1 mA (section 5.5). The Q = 0.5 code stays under 1 mA everywhere, and the Q = 1 code everywhere but at slow_hot and fast_hot_low_rcmax. The codes set Q = 4 by raising IB1 and IB3 fourfold, and with k1 = 3 ccccta_in carries IB1 = IS1 of 45 uA at code 20. Q goes as IB1/IS1 (model datasheet, section 3.2), so lowering IS1 at the high Q codes gives the same Q and pass-band gain at a fraction of ccccta_in's current, but a slower input path (section 4.1). That is a change to the code map of doc/design.md (section 3.2, finding S1), and it is left to the sizing release.
-
-### 6.6 fo at code 21
-
-fo_high misses at slow_hot: 9.82 MHz against 10 MHz. The trim search ends at code 15, its top, and still leaves fo at the 5 MHz code 3.8 % low (4.81 MHz); at code 21 fo is 6.4 % under 10.5 MHz. The trim's range of 0.79 to 1.24 does not cover slow_hot with wcs passives here, where the untrimmed fo is 3.89 MHz (section 6.2). Finding 3 (doc/design_review.rst) expects the series resistance of the X2 path to compress fo further at the high codes; the two shares were not separated here.
-
-### 6.7 Q over the codes
-
-Q rises with the code at every corner (section 5.4). The rise matches excess phase that grows with fo; why Q falls under 1 at the low codes was not studied. q_tune misses at slow_hot (Q 1.19 at code 21) and at fast_hot_low_rcmax (1.16), both hot corners with wcs passives, where the trim runs the currents highest.
-
-### 6.8 Dynamic range at slow_hot
-
-dr_lp misses at slow_hot: 39.6 dB against 40 dB. THD there rises faster with amplitude than at tt (0.74 % at 0.30 of 2·IB1 against 0.32 %), so the 1 % point falls to a 4.33 uA rms output, while the noise is 8 % above tt. The stand-in's PTAT resistor gives 12 % of the noise power there (section 5.8); without it the figure would be about 40.1 dB, an estimate from that share, not a run.
+- idd_10mhz, through the code map (sections 3.2 and 4.3). The previous core read 1.100 mA to 1.765 mA at the Q = 4 code, which raised IB1 and IB3 fourfold. The map holds them at their Q = 1 values, and the Q = 1 code now draws the most, 0.650 mA to 0.962 mA with the bias cell's budget included (section 5.5).
+- fo_high, through the trim law of doc/design.md (section 3.3). The previous trim topped at 1.24, and at slow_hot, with the trim at its top code 15, fo at code 21 read 9.82 MHz. The law 0.775 + 0.036·code reaches 1.315; the search keeps code 14 at slow_hot, and fo at code 21 reads 10.20 MHz (section 5.4).
+- q_tune, through the long pb mirror of the gain cell (section 4.5). The previous sizes read 19.2 % at slow_hot and 15.6 % at fast_hot_low_rcmax; run 6 reads 4.8 % to 12.2 %.
+- P settles at fo code 20 and the Q = 4 code, through the map, which holds IB1 there at its Q = 1 value, and the two-branch snubber (section 4.2). The previous sizes oscillated there at about 110 mV peak to peak at tt and slow_cold_rcmin; run 6 reads 1.5e-7 V or less at every corner (section 5.11).
+- dr_lp at slow_hot: 41.1 dB, where the previous sizes read 39.6 dB. The thd bench's amplitudes moved with k1 = 2 (section 4.6); the change was not separated into its causes.
 
 ## 7 Bench bias stand-in
 
-benches/biquad_bias.inc stands for the bias cell in the benches only (doc/design.md, section 6.3). An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, which then follows the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code and trim ratios, and diode-connected replicas at 2·IB2 set the cascode gates. AGND is an ideal 1.1 V source. Every row measured with it stays in signoff/pending until the bias cell replaces it.
+benches/biquad_bias.inc stands for the bias cell in the benches only (doc/design.md, section 6.3). It is rendered from sizes/biquad.toml and templates/biquad_bias.inc.j2. An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, which then follows the corner's temperature and rppd as the bias cell's will. AGND is an ideal 1.1 V source. The parts of the stand-in are listed below.
 
-Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q = 1 codes, through the shared benches/biquad_trim.inc: a 4-step successive approximation over codes 1 to 15 keeps the code whose fo lies closest to 5 MHz. The bench then returns to the corner's temperature and supply for every figure. Every bench that a row reads (ac, tune, supply, thd and swing) also runs a 400 ns .tran from an operating point after a 10 nA, 1 ns pulse into P, and fails when P moves by more than 1 mV. noise.sp, which no row reads, has no such check: its contributors are only valid at a code where ac.sp shows P settled, as at the 5 MHz and Q = 1 codes that it runs.
+- Code map. Ideal sources copy Iu to each bias pin with the code map of section 3.2: each Q code runs at q_set, its Q times its factor; IS1 and IS3 divide by max(q_set, 1), IB1 multiplies by min(q_set, 1), and IB3 keeps the all-pass condition. Every pin current is times the trim, 0.775 + 0.036·code over codes 0 to 15.
+- Budget load. BBUDGET draws bias_budget = 140 uA × i(VUNIT)/Iu from VDD, 140 uA at res_typ and 27 C, sensed by VSBUDGET. It stands for the bias cell's own draw, so the supply bench reads what the block will draw.
+- VREP. Diode-connected replicas at 2·IB2 set the cascode gates VCASC, VCASN and VCASP. They draw from VREP, an ideal source outside the VDD current, since the budget load stands for them.
+- DAMP driver. VDAMP drives the DAMP pin to VDD at fo codes 11 and up and to 0 V below, as the bias cell's decode of the fo code will.
+
+Every row measured with the stand-in stays in signoff/pending until the bias cell replaces it.
+
+Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q = 1 codes, through the shared benches/biquad_trim.inc. Four steps of successive approximation over codes 1 to 15, and a fifth step that tries code 0 only when every step read fo above 5 MHz, keep the code whose fo lies closest to 5 MHz. The bench then returns to the corner's temperature and supply for every figure. Every bench that a row reads (ac, tune, supply, thd, swing and settle) also runs a .tran from an operating point after a 10 nA, 1 ns pulse into P at its own code pairs (section 5.11). In ac, tune, supply, thd and swing, P moving by more than 1 mV voids the run; the settle bench prints its figures for its own rows. noise.sp, which no row reads, has no such check: its contributors are only valid at a code where ac.sp shows P settled, as at the 5 MHz and Q = 1 codes that it runs.
 
 ## 8 Checks of the benches
 
-tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A ring forced on P of the stand-in at 2 mV peak to peak, ending at its start value, fails the settle check; rings of 1.02 mV and 0.98 mV fall just past and just inside it, a larger ring at the Q = 4 code or at the other codes is the one kept, in both orders, and a DC step into P that shifts P by 1.02 mV and 0.98 mV does the same for the shift. tests/test_settle.py holds that each biquad deck sources the one settle script and the one fo and Q script (benches/biquad_fo_q.ctl), and that the 2 mV ring fails ac.sp, tune.sp, supply.sp and thd.sp. It also holds Re V(P)/I(IIN) to +Rx1 (doc/design_review.rst, finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
+tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A ring forced on P of the stand-in at 2 mV peak to peak, ending at its start value, fails the settle check; rings of 1.02 mV and 0.98 mV fall just past and just inside it, a larger ring at the Q = 4 code or at the other codes is the one kept, in both orders, and a DC step into P that shifts P by 1.02 mV and 0.98 mV does the same for the shift. tests/test_settle.py holds that each biquad deck sources the one settle script at its own code pairs and the one fo and Q script (benches/biquad_fo_q.ctl), and that the 2 mV ring fails ac.sp, tune.sp, supply.sp and thd.sp. It also holds Re V(P)/I(IIN) to +Rx1 (doc/design_review.rst, finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
 
-tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to the hand value of section 3.2 within 20 %. The bench gave 4.840 MHz at tt in the run of section 5, against 5.002 MHz, 3.2 % low. The same test shows that a factor of 2 in C falls outside the window.
+tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to its hand value within 20 %. ac.sp reads that figure at the middle trim code 6, a factor of 0.991, where the law of section 3.2 gives 4.957 MHz by hand. The bench gave 4.789 MHz at tt in run 6, 3.4 % low. The same test shows that a factor of 2 in C falls outside the window.
 
 The other benches are held to the same stand-in (tests/cases/standin/biquad.spice), whose optional parameters make fo follow the code, add a VDD load, a square term in LP, a resistor's noise, the step into P and a ring on P. The tests are listed in the following table.
 
 | bench | test file | cases |
 |---|---|---|
-| tune | tests/test_tune_bench.py | fo and Q at each code within 1 %; the worst code in both orders; q_dev_pct, fo_low and fo_high just past and just inside their limits |
-| supply | tests/test_supply_bench.py | each Q code's current against the stand-in's load; the highest in both orders; just past and inside 1 mA |
+| tune | tests/test_tune_bench.py | fo and Q at each code within 1 %; the worst code in both orders; q_dev_pct, fo_low and fo_high just past and just inside their limits; the trim search returning code 0 and code 15 on stand-ins that need each end |
+| supply | tests/test_supply_bench.py | each Q code's current against the stand-in's load, the budget load included; the highest in both orders; just past and inside 1 mA |
 | thd | tests/test_thd_bench.py | THD of records of known HD2 and HD3 within 0.1 % absolute; the 1 % point with the amplitudes in both orders; broken periods, a missing file and a garbled line refused; the stand-in's square term against its hand HD2 |
 | noise | tests/test_noise_bench.py | integrated noise of a resistor against 4kT/R over the band within 10 %; the ranking; a missing or garbled input |
-| swing | tests/test_swing_bench.py | VCE at the 1 % point of synthetic records; the highest over codes in both orders; a missing record or figure, a garbled line, broken periods and no bracket refused |
+| swing | tests/test_swing_bench.py | VCE at the 1 % point of synthetic records, four a code as the deck writes them (0.1, 0.3, 0.9 and 0.98 of 2·IB1); the highest over codes in both orders; a missing record or figure, a garbled line, broken periods and no bracket refused |
+| settle | tests/test_settle.py | settle.sp's options set before the source line; settle_grid.sp equal to settle.sp but for its two list lines; the bench and row settle_p in signoff/biquad.toml; every pair of the short list read once on a stand-in without a ring; the peaks read within 450 ns to 600 ns; a 2 mV ring printed, not voided, and failing row settle_p; rings 2 % past and inside 1 mV; rings at two pairs of unequal size, the larger kept in both orders |
+| settle grid | tests/test_settle_grid.py | the grid's tables from synthetic logs; a missing pair, corner or log, a garbled value, a pair printed twice or outside the grid, a log with an ngspice error and an empty corner name refused with one line; the worst pair in both orders and on a tie; the short-list candidates just past and just inside 1 uV |
 | post scripts | tests/test_post.py | the run protocol that thd.py, noise.py and biquad_swing.py share in benches/post.py: two folders refused with exit 2; no folder, and an empty one, exit 1 with one line of reason |
 
-Each bench file also runs the bench once on netlist/biquad.spice at tt. The supply bench's run fails its settle check there (section 6.4), a listed miss (tests:supply_real_netlist).
+The tune, supply, thd and noise test files also run their bench once on netlist/biquad.spice at tt.
+
+tests/test_code_map.py holds the stand-in to the model's code map. Its pin currents equal model.code_currents within 1e-5 at fo codes 1, 10 and 21 and each Q code, and give the code's Q and the all-pass condition by the model's ideal law at the 5 MHz code. The budget load reads 140 uA at res_typ and 27 C at every code, and the model's pin currents at fo code 20 and the Q = 1 code, with the budget, sum to their hand value, 238.6 uA. DAMP is low at fo codes 1 and 10 and high at 11, 15 and 21; in an op of netlist/biquad.spice at tt the switch XMSW is off at fo code 10 (gate under 0.3 V, conductance under 1 nS) and on at code 11.
+
+tests/test_netlist.py holds the current cuts: the sink diodes of ccccta_in and ccccta_bp at half their copies' width and the same length, the PMOS IB diode at its copy's width, the reference cell's diodes equal to their copies, and the refusals of a sizes file with a sink ratio of 3 or 2.0, an unknown ratio, fingers that cannot take the ratio, a gain-cell follower of other emitters than the X follower, or no gain_follower.

@@ -48,41 +48,32 @@ The Q code (2 bits) selects Q of 0.5, 1, 2 or 4, and every code keeps the all-pa
 
 ### 3.2 Currents of a code
 
-The currents are set by the sizing variables r2 = IS2/IB2, k1 and k3. With C1 = C2, Q = (2·IB1/IS1)·sqrt(r2). The laws as built are given in the following table, each times the trim factor of section 3.3. fQ is 0.93 at the Q = 4 code and 1 at the others.
+The currents are set by the sizing variables r2 = IS2/IB2, k1 and k3. With C1 = C2, Q = (2·IB1/IS1)·sqrt(r2). Each Q code runs at qs = fQ·Q, its Q times a factor fQ given below. The laws as built are given in the following table, each times the trim factor of section 3.3.
 
 | current | law as built |
 |---|---|
 | IB2 | N·Iu/sqrt(r2) |
 | IS2 | N·Iu·sqrt(r2) |
-| IS1 | k1·N·Iu |
-| IB1 | fQ·Q·IS1/(2·sqrt(r2)) |
-| IS3 | k3·N·Iu |
+| IS1 | k1·N·Iu/max(qs, 1) |
+| IB1 | min(qs, 1)·k1·N·Iu/(2·sqrt(r2)) |
+| IS3 | k3·N·Iu/max(qs, 1) |
 | IB3 | IS3·IB1/(2·IS1) |
 
-The build runs r2 = 4, k1 = 3 and k3 = 1 (sizes/biquad.toml, section [codes]). The design takes k1 = 2: with k1 = 3 the core alone leaves no room in the supply budget for the bias cell (section 5.2). k1 = 3 was chosen on the core for its faster input path (biquad datasheet, doc/biquad.md, section 4.1).
+The build runs r2 = 4, k1 = 2 and k3 = 1 (sizes/biquad.toml, section [codes]). Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values, as the core review's finding S1 asks. Each branch lowers current as Q moves away from 1, so the Q = 1 code draws the most. IB3 keeps the all-pass condition at every code.
 
-The factor fQ = 0.93 holds Q = 4 down against the excess phase that lifts it at that code. The design keeps such a factor, set by the sizing at tt.
+This map replaces the first choice of review finding 4 above Q = 1. That map set Q through IB1 and IB3 at every code, so the Q = 4 code raised them fourfold, and at fo code 20 ccccta_in carried IB1 = 45 uA with k1 = 3. Both maps give the same Q and pass-band gain, since Q goes as IB1/IS1. The map as built gives a slower input path at the high Q codes, because Rx1 = VT/(2·IB1) no longer falls there. k1 = 2 in place of 3 runs ccccta_in at two thirds of the current and leaves the bias cell its share of the supply budget (section 5.2).
 
-The built map sets Q through IB1 and IB3 at every code, as review finding 4 first chose. So the Q = 4 code raises IB1 and IB3 fourfold, and at fo code 20 ccccta_in carries IB1 = 45 uA. The core review's finding S1 replaces this above Q = 1, as the following table gives. Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values. Each branch then lowers current as Q moves away from 1, and Q = 1 draws the most. This map is not built yet.
+The factor fQ is 1 at the Q = 0.5, 1 and 2 codes and 0.822 at the Q = 4 code (q_factors in sizes/biquad.toml). It holds Q = 4 down against the excess phase that lifts it at that code, and is fitted at tt (biquad datasheet, doc/biquad.md, section 4.3).
 
-| current | law of finding S1 (not built yet) |
-|---|---|
-| IS1 | k1·N·Iu/max(Q, 1) |
-| IB1 | min(Q, 1)·k1·N·Iu/(2·sqrt(r2)) |
-| IS3 | k3·N·Iu/max(Q, 1) |
-| IB3 | IS3·IB1/(2·IS1) |
-
-Both maps give the same Q and pass-band gain, since Q goes as IB1/IS1. The map of S1 gives a slower input path at the high Q codes, because Rx1 = VT/(2·IB1) no longer falls there.
+The model (model.code_currents) and the bench bias stand-in (templates/biquad_bias.inc.j2) take the same laws. tests/test_code_map.py holds the stand-in's pin currents to the model's within 1e-5 at fo codes 1, 10 and 21 and every Q code.
 
 ### 3.3 Trim
 
 With PTAT currents VT cancels, and fo then follows the product of the bias resistor and the capacitors. rppd spans 234 to 286 ohm/sq and cap_cmim ±10 % over the kit's corners, so an untrimmed fo moves from 0.826 to 1.235 times nominal where both passives move together (model datasheet, doc/model.md, section 5). The 15 % fo row cannot hold over that spread, so the bias cell carries a 4-bit trim of Iu, set once for each die at 27 C and 3.3 V (section 6.2).
 
-The core on the schematic needs more range than the passives alone. Its untrimmed fo spans 3.89 MHz at slow_hot to 5.97 MHz at slow_cold_rcmin and reads 3.2 % low at tt (doc/biquad.md, section 6.2), so the trim must reach 0.837 and 1.29.
+The core on the schematic needs more range than the passives alone. In `signoff run signoff/biquad.toml` on the sizes of this release (doc/biquad.md, section 5), its fo at the middle trim code 6 (factor 0.991) spans 3.85 MHz at slow_hot to 5.91 MHz at slow_cold_rcmin (doc/biquad.md, section 6.2), so the trim must reach about 0.84 and 1.29.
 
-The trim as built multiplies Iu by 0.79 + 0.03·code (sizes/biquad.toml, trim_low and trim_step). The model and the bench bias stand-in take codes 0 to 15, 0.79 to 1.24, and the benches' search tries codes 1 to 15, so it reaches 0.82 to 1.24. At slow_hot it stops at code 15, and fo at code 21 reads 9.82 MHz against 10 MHz (doc/biquad.md, section 6.6).
-
-The core review's finding S4 asks for 0.775 + 0.036·code over codes 0 to 15, 0.775 to 1.315 in steps of 3.6 %, with the search trying every code, 0 included. This law is not built yet. The untrimmed fo stays a stretch row.
+The trim as built multiplies Iu by 0.775 + 0.036·code over codes 0 to 15, 0.775 to 1.315 in steps of 3.6 % (sizes/biquad.toml, trim_low and trim_step), as the core review's finding S4 asks. The model (TRIM_LOW and TRIM_STEP) and the bench bias stand-in take the same law; code 6, 0.991, is the nearest to 1 (TRIM_MIDDLE). The benches' search, benches/biquad_trim.inc, takes four steps of successive approximation over codes 1 to 15, and a fifth that tries code 0 only when every step read fo above 5 MHz. tests/test_tune_bench.py holds a stand-in that needs code 0 and one that needs code 15. In the same run the search keeps codes 2 to 14 over the corners, and fo at code 21 reads 10.20 MHz at slow_hot, where the previous law stopped at its top code and read 9.82 MHz (doc/biquad.md, sections 5.1, 5.4 and 6.5). The untrimmed fo stays a stretch row.
 
 ## 4 Cells
 
@@ -103,7 +94,7 @@ In ccccta_in a translinear gain cell takes the pair's place. Its output devices 
 
 Every npn13G2 collector that is not diode-connected is held by an sg13_hv_nmos cascode with its gate referred to ground, so no VCE follows VDD. The X follower's cascode sits between its collector and the PMOS mirror diode, gate on VCASC = AGND + 0.45 V + VGS. The first design had an sg13_hv_pmos cascode there: its source is pinned by the mirror diode, so at 3.63 V it falls into triode and the collector follows VDD (second review, case C1, section 7.2). The integrator nodes A and B carry cascoded outputs, because their total conductance must stay under 4 uS (section 5.3).
 
-The kit draws the area of each npn13G2 instance with 10 % sigma, whatever its emitter count. The gain cell's gain is a product of four such draws (XQ3, XQF, XQD and XQO), and Q goes as its inverse, so only independent instances average the spread down. The design holds at least 16 independent instances at each of the four positions and grows the MOS devices of the damping path until their share of the Q spread is 4.5 % or less (core review finding S3). As built, the X follower and the gain cell of ccccta_in are one four-emitter device each: repeated devices failed the operating point through NaN in the kit's self-heating node (doc/biquad.md, section 4.4). The instances, and a simulator option that cures the NaN on the extracted netlist too, are not built yet.
+The kit draws the area of each npn13G2 instance with 10 % sigma, whatever its emitter count. The gain cell's gain is a product of four such draws (XQ3, XQF, XQD and XQO), and Q goes as its inverse, so only independent instances average the spread down. The design holds at least 16 independent instances at each of the four positions and grows the MOS devices of the damping path until their share of the Q spread is 4.5 % or less (core review finding S3). As built, the X follower and the gain cell of ccccta_in are one four-emitter device each: repeated devices failed the operating point through NaN in the kit's self-heating node (doc/biquad.md, section 4.4). The instances are not built yet. The study of simulator options in this release found no option that lets the operating point converge without gmin stepping (doc/biquad.md, section 4.7), so a cure for the NaN on the extracted netlist is still open.
 
 HP = +O1 + +O2 and BR = +O1 cancel the low-pass part only when the gains of the BR path (through the gain cell) and the LP path match. The design holds HP at fo/10 and BR at fo at least 30 dB under their pass-band gains by own rows (finding S6). These rows are not built yet.
 
@@ -125,15 +116,24 @@ AGND is about 1.1 V, from a flipped voltage follower in the bias cell. X1 and X2
 
 ### 4.5 P snubber
 
-The loop through P (the Y1 follower, the X loop and follower, the X mirror diode and the inverted Z1 copy back into P) crosses over near 1/(2π·Rx1·CP), which rises with IB1 faster than the mirror poles. A snubber from P to VSS, rppd in series with cap_cmim, damps it.
+The loop through P (the Y1 follower, the X loop and follower, the X mirror diode and the inverted Z1 copy back into P) crosses over near 1/(2π·Rx1·CP), which rises with IB1 faster than the mirror poles. A snubber from P to VSS, rppd in series with cap_cmim, damps it. The map of section 3.2 holds IB1 at its Q = 1 value above Q = 1, so the snubber serves the fo codes at the Q = 1 code's current.
 
-As built, the snubber is fixed: rppd of 2 um by 7.6 um (about 1 kohm) and cap_cmim of 16 um square (about 0.39 pF), chosen by the study of doc/biquad.md, section 4.2. P still oscillates at fo code 20 and the Q = 4 code (doc/biquad.md, section 6.4).
+No one branch both settles fo codes 1 to 21 and keeps the AP crossing at the 5 MHz code within 5 %: the high codes need more capacitance, the 5 MHz code less (doc/biquad.md, section 4.2). As built, the snubber has two branches from P to VSS (sizes/biquad.toml, section [snubber]), given in the following table.
 
-The resistor must sit near Rx1, which spans 21 to 1 over the fo codes. The design of finding S2 switches the resistor with the fo code, about 3 kohm up to code 15 and 1.5 kohm from code 16, with 0.2 to 0.22 pF, and relies on the map of section 3.2 to hold IB1 at its Q = 1 value. The switched snubber is not built yet.
+| branch | resistor | in series | capacitor |
+|---|---|---|---|
+| fixed | rppd 2 um by 30 um, about 3.9 kohm | | cap_cmim 11.8 um square, 0.21 pF |
+| switched | rppd 2 um by 21.6 um | sg13_hv_nmos XMSW, 10 um by 0.45 um in 2 fingers, gate DAMP; with its resistor 3.04 kohm at tt (source at 1.1 V) and 3.12 kohm at 85 C | cap_cmim 7.5 um square, 0.086 pF |
+
+The new top pin DAMP closes the switch at fo codes 11 and up. A CMOS inverter (XMINP and XMINN, 1 um by 0.45 um) drives a keeper, XMKP, which holds the switched capacitor's plate pss at VSS while the switch is open. With pss floating, the operating point at tt, trim code 8, fo code 10 and the Q = 1 code failed both gmin and source stepping; without the second branch, and with the keeper, it converged.
+
+The threshold is fo code 11. Finding S2 first put the switch at code 16. There, code 15 rang at fast_hot_low_rcmax (0.085 V and 0.090 V peak to peak at Q codes 1 and 3) and at slow_hot (2.5 mV), both at trim code 14, where IB1 at code 15 is 1.53 times its tt value (the trim's 1.279 times 358/300 K). The fixed branch alone held code 15 at tt and code 10 at every corner. Code 10 is the highest code that the fixed branch held at every corner, so the switch closes from the next code up and leaves the 5 MHz code, where the AP crossing is read, on the fixed branch alone.
+
+The switched branch adds capacitor, not only conductance. Finding S2 gave a resistor alone, about 3 kohm up to code 15 and 1.5 kohm from code 16, with 0.2 to 0.22 pF; with a resistor-only second branch, code 21 rang at slow_cold_rcmin (doc/biquad.md, section 4.2). Until the bias cell decodes DAMP from the fo code, the stand-in drives it (section 6.3).
 
 ### 4.6 Top cell
 
-The top cell holds the bias cell, the three variants and the capacitor array. Its ports in the design are listed in the following table. The top as built has no bias cell yet, so it carries the bias pins in place of the code inputs (doc/biquad.md, section 2).
+The top cell holds the bias cell, the three variants and the capacitor array. Its ports in the design are listed in the following table. The top as built has no bias cell yet, so it carries the bias pins and the snubber's DAMP pin in place of the code inputs (doc/biquad.md, section 2).
 
 | port | kind |
 |---|---|
@@ -156,11 +156,11 @@ VDD runs from 2.97 to 3.63 V. The tightest case is slow_cold_rcmin (ss, 2.97 V, 
 
 The hv PMOS mirrors must therefore hold VSG at or under 1.10 V at slow_cold_rcmin, which takes W/L of 10 or more at 10 uA. The pair and gain-cell devices use Nx of 4 or more to lower VBE, and the tails are sg13_hv_nmos devices in saturation at 0.30 V. AGND cannot rise above about 1.15 V without saturating the X follower, nor fall below about 1.05 V without saturating the tails.
 
-At 3.63 V every npn13G2 VCE is fixed by a ground-referred cascode or a diode connection, so the highest VCE is about 0.5 V plus the signal swing, against the 1.5 V limit. The reference cell reads 0.509 V on its X follower (ccccta datasheet, doc/ccccta.md, section 4), and the core 1.09 to 1.21 V over all its devices at the 1 % THD amplitude (doc/biquad.md, section 5.7).
+At 3.63 V every npn13G2 VCE is fixed by a ground-referred cascode or a diode connection, so the highest VCE is about 0.5 V plus the signal swing, against the 1.5 V limit. The reference cell reads 0.509 V on its X follower (ccccta datasheet, doc/ccccta.md, section 4), and the core 1.09 to 1.23 V over all its devices at the 1 % THD amplitude (doc/biquad.md, section 5.7).
 
 ### 5.2 Supply current
 
-After the 27 C trim the bias currents go as C·T/R(T). At slow_hot and fast_hot_low_rcmax (cap wcs, 85 C) the model gives 1.30 times the tt value (doc/model.md, section 5), and the core on the schematic reads 1.077 against 0.843 mA, 1.28 times (doc/biquad.md, section 5.5). The 1 mA row at every corner and Q code therefore allows about 0.77 mA at tt. The design target is 0.72 mA at tt at the worst Q code, bias cell included.
+After the 27 C trim the bias currents go as C·T/R(T). At slow_hot and fast_hot_low_rcmax (cap wcs, 85 C) the model gives 1.30 times the tt value (doc/model.md, section 5), and the core on the schematic reads 0.959 against 0.750 mA at the Q = 1 code, 1.28 times, in `signoff run signoff/biquad.toml` on the sizes of this release (doc/biquad.md, section 5.5). The 1 mA row at every corner and Q code therefore allows about 0.77 mA at tt. The design target is 0.72 mA at tt at the worst Q code, bias cell included.
 
 With the map of finding S1 the worst code is Q = 1. The design budget at fo code 20, Q = 1 and tt, with k1 = 2, r2 = 4 and k3 = 1, is given in the following table. The branch counts are those of the first core's netlist; the targets include three cuts that save about 64 uA: the na and nb sink diodes of ccccta_in and ccccta_bp at 1:4, the gain cell's follower XQF at a quarter of its current and area, and the PMOS bias diodes at 1:4.
 
@@ -172,13 +172,25 @@ With the map of finding S1 the worst code is Q = 1. The design budget at fo code
 | bias cell with AGND | | 140 uA or less |
 | total | | 700 uA |
 
-As built, with k1 = 3 and Q set through IB1 and IB3, the core draws 0.843 mA at the Q = 1 code and 1.328 mA at the Q = 4 code at tt, stand-in currents included, and the row misses at every corner (doc/biquad.md, sections 4.3, 5.5 and 6.5). k1 = 2, the map of S1 and the three cuts are not built yet. The design also has the stand-in draw the bias cell's 140 uA from VDD, so that the supply row reads what the block will draw; the stand-in does not draw it yet.
+As built, k1 = 2 and the map of S1 are in the codes (section 3.2), and the stand-in draws the bias cell's 140 uA from VDD (section 6.3). Of the three cuts one is built, at half its depth. The cuts are given in the following table, with the figure that decided each (biquad datasheet, doc/biquad.md, section 4.3).
+
+| cut | design | as built | figure |
+|---|---|---|---|
+| na and nb sink diodes of ccccta_in and ccccta_bp | 1:4 | 1:2 | AP crossing at slow_cold_rcmin in hand runs of benches/ac.sp: 5.03 % at 1:4, 4.88 % at 1:2 |
+| gain-cell follower XQF | a quarter of its current and area | full | gain of the gain cell in benches/gain_cell.sp: 1.242 at a quarter, 1.077 at full, against IS/(4·IB) = 1.001 |
+| PMOS IB diodes XMPIB | 1:4 | 1:1 | operating point: 2 of the first 4 ops at fo codes 1 to 3 failed at 1:4, and the ac deck of mismatch sample 6 at 1:2 |
+
+XQF carries the difference of the IS/2 currents at node f, so a cut of its current multiplies the mirror error of XMPG into the gain, and Q goes as the inverse of that gain. With these, the core draws 0.750 mA at tt at fo code 20 and the Q = 1 code, the highest of the Q codes, the bias cell's budget included, and at most 0.962 mA over the corners, at fast_hot_low_rcmax. The row is met at every corner (doc/biquad.md, section 5.5). tt reads 30 uA over the 0.72 mA target, with two of the three cuts not built.
 
 ### 5.3 Q accuracy
 
 Excess phase in the integrators raises Q to about Q/(1 - Q·φ), where φ is the excess phase summed over the loop (review finding 9). For Q = 4 within 20 % at 5 MHz, φ must stay under 0.04 rad, so each of the two mirror poles in the loop must sit above about 250 MHz. Short mirrors need cascodes against channel-length modulation. Loss at A and B lowers Q, and for Q = 4 at 5 MHz the conductance on each node must stay under 4 uS. The Q code ratios are sized at tt to cancel the systematic part (the factor fQ of section 3.2), and the rows hold its spread over the corners.
 
-The settle check judges whether P has settled after a 10 nA, 1 ns pulse into IIN. The design reads the peak-to-peak swing of V(P) over the end of the record, not its end point alone (finding S7), and adds a settle bench at every fo code and Q code at the five corners outside CI, with a fixed short list of the fastest and slowest codes in CI (finding S2). As built, every biquad bench sources one script, benches/biquad_settle.ctl, which runs a 400 ns record at each of the bench's code pairs and reads two figures of V(P) against 1 mV: the peak-to-peak swing over the last quarter of the record (p_settle_v), which shows a ring whatever value it ends at, and the shift from start to end (p_shift_v), which shows a latch to another level. Its tests are in tests/test_ac_bench.py::test_settle_ring* and tests/test_settle.py. The settle bench over every code is not built yet.
+The settle check judges whether P has settled after a 10 nA, 1 ns pulse into IIN. It reads the peak-to-peak swing of V(P) over the end of the record, not its end point alone (finding S7), at every fo code and Q code at the five corners outside CI, and at a fixed short list of the fastest and slowest codes in CI (finding S2). As built, every biquad bench sources one script, benches/biquad_settle.ctl, which runs a record at each of the bench's code pairs, 400 ns unless the deck sets settle_stop, and reads two figures of V(P): the peak-to-peak swing over the last quarter of the record (p_settle_v), which shows a ring whatever value it ends at, and the shift from start to end (p_shift_v), which shows a latch to another level. In a bench that a row reads for other figures, either above 1 mV voids the run.
+
+The settle bench, benches/settle.sp, runs 600 ns records at its short list, fo codes 1, 11 and 21 at the Q = 0.5, 1 and 4 codes, and prints both figures for its own rows settle_p and settle_shift, each at most 1 mV. benches/settle_grid.sp is the same deck over every fo code 1 to 21 and Q code 0 to 3; it runs outside CI through `make settle-grid` (doc/biquad.md, sections 5.11 and 5.12). The grid put the worst pair at fo code 1 and the Q = 0.5 code at every corner, at most 1.8e-5 V, so the short list holds that pair, code 11, where DAMP closes the second snubber branch, and code 21, the fastest loop through P. The tests are tests/test_ac_bench.py::test_settle_ring*, tests/test_settle.py and tests/test_settle_grid.py.
+
+Finding S7 also asked for a simulator option that lets each first operating point converge without gmin stepping, with the op time taken before and after. The study of doc/biquad.md, section 4.7 found none: noopiter, the one option that saved time, failed an operating point of the tune bench that converges without it. No option is set, and the op time stays as it was.
 
 ### 5.4 Noise and dynamic range
 
@@ -186,7 +198,7 @@ The LP dynamic range is the LP output amplitude (rms) at the input level that gi
 
 The design estimate puts 1 % THD at an LP peak of about 0.25·IS2. With r2 = 4, IS2 is 16 uA at the 5 MHz code, so the LP output reaches 2.9 uA rms. About twelve shot-noise sources near 10 uA, integrated to 2·fo, give about 18 nA rms. The estimate is 44 dB against the 40 dB row. At a fixed current the figure grows only as r2 to the power 1/4, so the stretch of 50 dB needs r2 near 64 or more current.
 
-The core on the schematic reads 41.5 dB at tt and 39.6 dB at slow_hot (doc/biquad.md, section 5.6). Its LP output at 1 % THD is better than the estimate, but its noise is 2.3 times the estimate, led by the stand-in's PTAT resistor and the flicker of small bias devices (doc/biquad.md, section 5.8). Finding S5 asks for sixteen times the gate area of those devices and a bias cell that filters its noise before copying it, about +1.8 dB by hand estimate (43.3 dB at tt, 41.3 dB at slow_hot). These are not built yet. A class-A core at 10 pF is bounded near C·VT/q, about 62 dB for one integrator, so the stretch needs class-AB X stages and output copies: a rival core with stretch rows, after the binding rows hold.
+The core on the schematic reads 42.3 dB at tt and 41.1 dB at slow_hot in `signoff run signoff/biquad.toml` on the sizes of this release (doc/biquad.md, section 5.6). Its LP output at 1 % THD is better than the estimate, but its noise is 2.1 times the estimate, led by the stand-in's PTAT resistor and the flicker of small bias devices (doc/biquad.md, section 5.8). Finding S5 asks for sixteen times the gate area of those devices and a bias cell that filters its noise before copying it, about +1.8 dB by hand estimate on the previous sizes. These are not built yet. A class-A core at 10 pF is bounded near C·VT/q, about 62 dB for one integrator, so the stretch needs class-AB X stages and output copies: a rival core with stretch rows, after the binding rows hold.
 
 ### 5.5 CI time
 
@@ -202,7 +214,7 @@ CI must end in 60 minutes on a 2-core machine. The budget is therefore 120 core-
 | signoff biquad: five faults | 15 |
 | total | 60 |
 
-The benches run short forms in CI, as built. The thd bench measures three fixed amplitudes and interpolates the 1 % point, the tune bench runs codes 1, 2, 5, 10, 15, 20 and 21, and the trim search takes four steps. The full forms run outside CI, and their figures are compared with the short forms once a release (doc/biquad.md, section 5.9, by benchmarks/full_forms.py).
+The benches run short forms in CI, as built. The thd bench measures three fixed amplitudes and interpolates the 1 % point, the tune bench runs codes 1, 2, 5, 10, 15, 20 and 21, and the trim search takes four steps. The full forms run outside CI, and their figures are compared with the short forms once a release (doc/biquad.md, section 5.9, by benchmarks/full_forms.py). The settle bench runs its short list of ten code pairs in CI and the full grid of 84 pairs outside it (section 5.3). With the host at a load of 10 to 15 on 8 cores, one run of benches/settle.sp on the netlist at tt took 153 s, and the grid at tt alone 1115 s.
 
 .ci/run prints the time of every step. On two cores the sign-off of the reference cell took 134 s and the whole of .ci/run 163 s (doc/ccccta.md, section 4). The report of a step that passes its share by half is not built yet.
 
@@ -222,7 +234,7 @@ Every bench is an ngspice deck with a title line and a .control section, and pri
 | noise | biquad | LP output noise to 2·fo, contributors | built, benches/noise.sp |
 | thd | biquad | THD, LP amplitude at 1 % THD, dynamic range | built, benches/thd.sp |
 | supply | biquad | VDD current at the 10 MHz code, each Q code | built, benches/supply.sp |
-| settle | biquad | peak-to-peak swing of P after a pulse at every fo and Q code | not built yet (finding S2) |
+| settle | biquad | peak-to-peak swing of P after a pulse at every fo and Q code | built, benches/settle.sp (short list, rows settle_p and settle_shift) and benches/settle_grid.sp (every code, `make settle-grid`) |
 | startup | bias cell | PTAT current after a VDD ramp | not built yet |
 | offset | biquad | LP output DC offset over seeded mismatch | not built yet |
 
@@ -234,9 +246,9 @@ Each biquad bench first sets 27 C and 3.3 V, searches the trim for the fo closes
 
 ### 6.3 Bench bias stand-in
 
-Until the bias cell is built, benches/biquad_bias.inc stands for it in the benches only. It is rendered from sizes/biquad.toml and templates/biquad_bias.inc.j2. An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, 2619.5 ohm at res_typ and 27 C, so the currents follow the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code laws of section 3.2 and the trim of section 3.3. Diode-connected replicas at 2·IB2 set VCASC, VCASN and VCASP, and an ideal source holds AGND at 1.1 V.
+Until the bias cell is built, benches/biquad_bias.inc stands for it in the benches only. It is rendered from sizes/biquad.toml and templates/biquad_bias.inc.j2. An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, 2619.5 ohm at res_typ and 27 C, so the currents follow the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code laws of section 3.2 and the trim of section 3.3. Diode-connected replicas at 2·IB2 set VCASC, VCASN and VCASP, and an ideal source holds AGND at 1.1 V. The replicas draw from VREP, an ideal source outside the VDD current, since the budget load stands for them: BBUDGET draws the bias cell's budget from VDD, 140 uA at res_typ and 27 C scaled with Iu and sensed by VSBUDGET, so that the supply row reads what the block will draw (section 5.2). VDAMP drives the DAMP pin to VDD at fo codes 11 and up (section 4.5).
 
-The stand-in leaves the benches when the bias cell joins the top cell. Until then every row measured with it stays in signoff/pending with the figure reached. The stand-in does not yet draw the bias cell's 140 uA budget (section 5.2).
+The stand-in leaves the benches when the bias cell joins the top cell. Until then every row measured with it stays in signoff/pending with the figure reached.
 
 ### 6.4 Faults
 
@@ -263,16 +275,16 @@ The findings of the first review are listed in the following table.
 | no. | finding | fix in the design | state in the project |
 |---|---|---|---|
 | 1 | A non-inverted Z1 gives P -Rx1, a right-half-plane pole with CP (+505 MHz for 0.2 pF), so .tran latches | -Z1 at P and -O1 into B | built; row zin_rx1 met on the schematic, model and macromodel tests |
-| 2 | A pair driven by the class-A X1 follower reaches 1 % THD at 0.65 uA peak, about 23 dB of range | translinear gain cell in ccccta_in | built; the gain cell leaves its tangent by 1.40 % at -90 % of its limit, a listed miss |
-| 3 | fo_low and fo_high at codes 2 and 20 cannot both pass with series resistance in the X2 path | range read at codes 1 and 21 | built; fo_high misses at slow_hot (9.82 MHz), see S4 |
-| 4 | After the trim the supply grows by 1.30 at the hot corners and passes 1 mA | 0.72 mA target at tt; Q set through IB1 and IB3 | built as first chosen; the row misses, see S1 |
+| 2 | A pair driven by the class-A X1 follower reaches 1 % THD at 0.65 uA peak, about 23 dB of range | translinear gain cell in ccccta_in | built; the gain cell leaves its tangent by 1.37 % at -90 % of its limit, a listed miss |
+| 3 | fo_low and fo_high at codes 2 and 20 cannot both pass with series resistance in the X2 path | range read at codes 1 and 21 | built; fo_high met, 10.20 to 10.63 MHz, with the trim of S4 |
+| 4 | After the trim the supply grows by 1.30 at the hot corners and passes 1 mA | 0.72 mA target at tt; Q set through IB1 and IB3 | replaced above Q = 1 by the map of S1; idd_10mhz met, 0.650 to 0.962 mA |
 | 5 | The X branch saturates the follower at slow_cold_rcmin, and an uncascoded follower reaches 1.6 V VCE | AGND at 1.1 V, ground-referred cascode on the X follower | built; vce_max and vce_x_follower met |
 | 6 | CI needs 200 core-minutes against 120 | 60 core-minutes, short-form benches | built in part; step times printed |
 | 7 | A failed analysis leaves the previous plot current, a silent pass | destroy all, markers, sets tagged and raised by name | built in the driver; the optimiser's count not built yet |
 | 8 | The sizing faults hide at tt behind the trim | catches at q_1 and at fo_5mhz at bcs corners | C1 halved built and caught; the others not built yet |
 | 9 | Excess phase was doubled, and a 1 GHz mirror pole is out of reach | Q/(1 - Q·φ), mirror poles above 250 MHz | row q_4 met on the schematic; .pz of ccccta_loop not built yet |
 | 10 | A 7 by 7 array holds 25 units where 40 are needed | 5 by 8 core in a 7 by 10 array | netlist built; layout not built yet |
-| 11 | The range row divided input amplitude by output noise | LP output amplitude over LP output noise | built; dr_lp 39.6 to 41.5 dB |
+| 11 | The range row divided input amplitude by output noise | LP output amplitude over LP output noise | built; dr_lp 41.1 to 42.6 dB |
 
 ### 7.2 Second review
 
@@ -290,13 +302,13 @@ The findings of the review of the core on the schematic are listed in the follow
 
 | no. | finding | fix in the design | state in the project |
 |---|---|---|---|
-| S1 | Q = 4 through a fourfold IB1 and IB3 draws 1.33 mA at tt at fo code 20; k1 = 3 leaves nothing for the bias cell | map of section 3.2 above Q = 1, k1 = 2, three cuts, stand-in draws 140 uA | not built yet; idd_10mhz misses |
-| S2 | P oscillates at fo code 20 and the Q = 4 code, and no fixed snubber both settles and holds the AP crossing | IB1 held at its Q = 1 value; snubber switched with the fo code; settle bench at every code | not built yet; the run is void at tt and slow_cold_rcmin |
-| S3 | Q at the Q = 4 code spreads from 2.67 to 6.53 over ten samples | 16 independent instances a gain-cell position, larger damping-path MOS, a simulator option against the NaN | not built yet; q_4_mismatch misses |
-| S4 | The trim tops at 1.24, and fo at code 21 reads 9.82 MHz at slow_hot | 0.775 + 0.036·code over codes 0 to 15 | not built yet; fo_high misses |
-| S5 | Dynamic range 39.6 dB at slow_hot, noise 2.3 times the estimate | larger bias devices and a filtered bias, about +1.8 dB | not built yet; dr_lp misses |
+| S1 | Q = 4 through a fourfold IB1 and IB3 draws 1.33 mA at tt at fo code 20; k1 = 3 leaves nothing for the bias cell | map of section 3.2 above Q = 1, k1 = 2, three cuts, stand-in draws 140 uA | built, with one cut of three (sink diodes at 1:2, section 5.2); idd_10mhz met, 0.650 to 0.962 mA |
+| S2 | P oscillates at fo code 20 and the Q = 4 code, and no fixed snubber both settles and holds the AP crossing | IB1 held at its Q = 1 value; snubber switched with the fo code; settle bench at every code | built: two-branch snubber switched by DAMP from fo code 11 (section 4.5), benches/settle.sp with rows settle_p and settle_shift, the grid by `make settle-grid` (section 5.3); P settles in every bench at every corner |
+| S3 | Q at the Q = 4 code spreads from 2.67 to 6.53 over ten samples | 16 independent instances a gain-cell position, larger damping-path MOS, a simulator option against the NaN | not built yet; q_4_mismatch misses, 2.60 to 6.08 |
+| S4 | The trim tops at 1.24, and fo at code 21 reads 9.82 MHz at slow_hot | 0.775 + 0.036·code over codes 0 to 15 | built (section 3.3); fo_high met, 10.20 MHz at slow_hot |
+| S5 | Dynamic range 39.6 dB at slow_hot, noise 2.3 times the estimate | larger bias devices and a filtered bias, about +1.8 dB | not built yet; dr_lp met, 41.1 dB at slow_hot; its stretch misses |
 | S6 | BR and LP path gains differ by 10 %, so HP keeps a low-pass floor and no row reads it | rows for HP at fo/10 and BR at fo, 30 dB under their pass bands | not built yet |
-| S7 | The settle check reads only the end point of the record; every first op needs gmin stepping | peak-to-peak of P over the end of the record; a simulator option, timed | settle part built (benches/biquad_settle.ctl); op-time part not built yet |
+| S7 | The settle check reads only the end point of the record; every first op needs gmin stepping | peak-to-peak of P over the end of the record; a simulator option, timed | built: the settle part in benches/biquad_settle.ctl; for the option part no option was found, since noopiter, the only one that saved time, failed a tune op that converges without it (doc/biquad.md, section 4.7) |
 | S8 | No row holds the all-pass condition, and the crossing barely moves when it is broken | row ap_flat and a fault IB3 × 1.5 | figure ap_flat printed by the ac bench; row and fault not built yet |
 
 ## 8 Build against design
@@ -305,11 +317,7 @@ The places where this release's build differs from the design are listed in the 
 
 | item | design | as built | section |
 |---|---|---|---|
-| k1 | 2 | 3 | 3.2 |
-| Q code above Q = 1 | lowers IS1 and IS3, holds IB1 and IB3 | raises IB1 and IB3, IS1 and IS3 fixed | 3.2 |
-| trim law | 0.775 + 0.036·code, codes 0 to 15 | 0.79 + 0.03·code, searched over codes 1 to 15 | 3.3 |
+| current cuts | sink diodes 1:4, XQF at a quarter, PMOS IB diodes 1:4 | sink diodes 1:2; XQF and the PMOS IB diodes at full current | 5.2 |
 | gain-cell positions | 16 or more independent instances each | one four-emitter device each | 4.1 |
-| P snubber | resistor switched with the fo code | fixed, about 1 kohm and 0.39 pF | 4.5 |
+| DAMP | decoded from the fo code in the bias cell | top pin, driven by the bench stand-in | 4.5 |
 | bias cell and AGND | transistor cell | bench stand-in, ideal AGND source | 6.3 |
-| stand-in supply | draws the bias cell's 140 uA | draws the pin and replica currents only | 5.2 |
-| settle check | peak-to-peak over the end of the record, every code | peak-to-peak over the last quarter and the end-point shift, at each bench's own codes | 5.3 |
