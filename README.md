@@ -72,7 +72,7 @@ For example, `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot` runs the biquad
 
 It prints one line saying what runs and where the results land, then signoff's lines, then a verdict line: `met`, `missed` with the rows named, or `no value` when a run failed. A missed row is a result, and `make sim` exits with 0; a run that failed, or a refusal, exits with a status above 0.
 
-`make settle-grid` runs outside CI: benches/settle_grid.sp, the settle bench over every fo code 1 to 21 and Q code 0 to 3, at the five corners through `make sim`, then prints the swing of P at every pair, the worst pair at each corner and the pairs above 1 uV as markdown, which lands in build/signoff/biquad.sim.settle_grid/settle_grid.md.
+`make settle-grid` runs outside CI: benches/settle_grid.sp, the settle bench over every fo code 1 to 21 and Q code 0 to 3, at the five corners through `make sim`, then prints the swing of P at every pair, the worst pair at each corner and the pairs above 1 uV as markdown, which lands in build/signoff/biquad.sim.settle_grid/settle_grid.md. It took 28 minutes on 8 cores (doc/biquad.md, section 5.12).
 
 ### 6.2 Rerunning a deck by hand
 

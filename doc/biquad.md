@@ -417,9 +417,9 @@ The worst pair is fo code 1 at the Q = 0.5 code at every corner, as in the full 
 
 ### 5.12 Settle grid
 
-benches/settle_grid.sp is benches/settle.sp over every fo code 1 to 21 and Q code 0 to 3, 84 pairs at each corner, with the same 600 ns record and the swing over its last quarter. No row reads it, so `signoff run` leaves it out. `make settle-grid` runs it at the five corners through `make sim`, into a build folder of its own (biquad.sim.settle_grid), then prints the swing of every pair, the worst pair at each corner and the pairs above 1 uV through python -m gurnard_sizer.settle_grid. It was run once on the sizes of this release, partly beside run 5, and took 24 minutes of wall time.
+benches/settle_grid.sp is benches/settle.sp over every fo code 1 to 21 and Q code 0 to 3, 84 pairs at each corner, with the same 600 ns record and the swing over its last quarter. No row reads it, so `signoff run` leaves it out. `make settle-grid` runs it at the five corners through `make sim`, into a build folder of its own (biquad.sim.settle_grid), then prints the swing of every pair, the worst pair at each corner and the pairs above 1 uV through python -m gurnard_sizer.settle_grid. The tables below are from one `make settle-grid` on the sizes of run 6, which took 28 minutes of wall time on 8 cores beside other runs.
 
-That run is not whole. At tt ngspice ended with exit code -9 at fo code 21 and the Q = 2 code, after 82 of the 84 pairs. The table script then refused the run ("2 of 84 pairs missing") and printed no table, and `make settle-grid` failed. The tables below are read from the run log of each corner in that folder (figures p_settle_v_fF_qQ), and "not run" marks the two missing pairs: fo code 21 at the Q = 2 and Q = 4 codes at tt. The second of them read 4.1e-8 V at tt in the settle bench of run 5 (section 5.11); the first has no figure at tt. The grid is whole at the other four corners.
+A first run of the grid lost its tt run after 82 of the 84 pairs: the kernel ended ngspice for want of memory, as the run held every record, 5 GB by then. benches/biquad_settle.ctl now drops each pair's record once its figures are read, and the run above is whole.
 
 The swing of V(P) at each pair, in V, is given in the following four tables, one for each Q code.
 
@@ -427,18 +427,18 @@ At the Q = 0.5 code (Q code 0):
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 5.5e-06 | 2.0e-06 | 1.6e-05 | 1.8e-05 | 1.3e-06 |
-| 2 | 3.4e-07 | 3.2e-07 | 1.9e-06 | 2.9e-06 | 3.4e-07 |
-| 3 | 2.3e-07 | 2.2e-07 | 3.4e-07 | 6.1e-07 | 2.1e-07 |
-| 4 | 1.1e-07 | 9.4e-08 | 1.4e-07 | 2.0e-07 | 8.8e-08 |
-| 5 | 4.4e-08 | 3.5e-08 | 4.1e-08 | 6.9e-08 | 3.2e-08 |
-| 6 | 1.7e-08 | 1.2e-08 | 1.6e-08 | 2.2e-08 | 1.1e-08 |
-| 7 | 6.7e-09 | 3.7e-09 | 5.9e-09 | 7.6e-09 | 3.1e-09 |
-| 8 | 2.4e-09 | 8.3e-10 | 1.5e-09 | 3.1e-09 | 8.9e-10 |
-| 9 | 9.8e-10 | 2.4e-10 | 6.4e-10 | 9.8e-10 | 2.7e-10 |
-| 10 | 2.0e-10 | 1.7e-10 | 4.1e-10 | 1.8e-10 | 2.4e-11 |
-| 11 | 1.5e-10 | 2.3e-11 | 2.3e-10 | 5.5e-11 | 1.8e-10 |
-| 12 | 3.2e-11 | 9.5e-12 | 2.5e-11 | 4.1e-11 | 9.8e-12 |
+| 1 | 5.5e-6 | 2.0e-6 | 1.6e-5 | 1.8e-5 | 1.3e-6 |
+| 2 | 3.4e-7 | 3.2e-7 | 1.9e-6 | 2.9e-6 | 3.4e-7 |
+| 3 | 2.3e-7 | 2.2e-7 | 3.4e-7 | 6.1e-7 | 2.1e-7 |
+| 4 | 1.1e-7 | 9.4e-8 | 1.4e-7 | 2.0e-7 | 8.8e-8 |
+| 5 | 4.4e-8 | 3.5e-8 | 4.1e-8 | 6.9e-8 | 3.2e-8 |
+| 6 | 1.7e-8 | 1.2e-8 | 1.6e-8 | 2.2e-8 | 1.1e-8 |
+| 7 | 6.8e-9 | 3.7e-9 | 5.9e-9 | 7.6e-9 | 3.1e-9 |
+| 8 | 2.4e-9 | 8.3e-10 | 1.5e-9 | 3.1e-9 | 8.9e-10 |
+| 9 | 9.8e-10 | 2.4e-10 | 6.4e-10 | 9.9e-10 | 2.7e-10 |
+| 10 | 2.0e-10 | 1.7e-10 | 4.1e-10 | 1.8e-10 | 2.3e-11 |
+| 11 | 1.5e-10 | 2.3e-11 | 2.3e-10 | 5.4e-11 | 1.8e-10 |
+| 12 | 3.2e-11 | 9.5e-12 | 2.4e-11 | 4.1e-11 | 9.8e-12 |
 | 13 | 1.4e-11 | 1.2e-11 | 2.5e-12 | 2.0e-11 | 1.5e-11 |
 | 14 | 7.9e-11 | 1.0e-11 | 5.0e-12 | 1.1e-11 | 1.7e-11 |
 | 15 | 1.3e-11 | 7.1e-12 | 2.9e-11 | 1.7e-11 | 1.1e-11 |
@@ -453,17 +453,17 @@ At the Q = 1 code (Q code 1):
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 3.6e-07 | 3.1e-07 | 6.6e-07 | 7.0e-07 | 2.9e-07 |
-| 2 | 2.5e-07 | 2.4e-07 | 2.9e-07 | 2.9e-07 | 2.6e-07 |
-| 3 | 2.6e-07 | 2.5e-07 | 2.8e-07 | 2.8e-07 | 2.3e-07 |
-| 4 | 4.8e-08 | 5.2e-08 | 6.4e-08 | 6.0e-08 | 5.9e-08 |
-| 5 | 9.1e-08 | 9.3e-08 | 1.0e-07 | 9.8e-08 | 8.5e-08 |
-| 6 | 2.6e-08 | 2.6e-08 | 2.5e-08 | 2.5e-08 | 1.9e-08 |
-| 7 | 2.0e-08 | 2.2e-08 | 2.4e-08 | 2.3e-08 | 2.2e-08 |
-| 8 | 1.2e-08 | 1.3e-08 | 1.3e-08 | 1.2e-08 | 1.1e-08 |
-| 9 | 3.5e-09 | 4.4e-09 | 4.6e-09 | 3.8e-09 | 4.3e-09 |
-| 10 | 3.7e-09 | 4.3e-09 | 4.4e-09 | 3.6e-09 | 3.8e-09 |
-| 11 | 1.3e-09 | 1.6e-09 | 1.3e-09 | 1.2e-09 | 1.0e-09 |
+| 1 | 3.6e-7 | 3.1e-7 | 6.6e-7 | 7.0e-7 | 2.9e-7 |
+| 2 | 2.5e-7 | 2.4e-7 | 2.9e-7 | 2.9e-7 | 2.6e-7 |
+| 3 | 2.6e-7 | 2.5e-7 | 2.8e-7 | 2.8e-7 | 2.3e-7 |
+| 4 | 4.8e-8 | 5.2e-8 | 6.4e-8 | 6.0e-8 | 5.9e-8 |
+| 5 | 9.1e-8 | 9.3e-8 | 1.0e-7 | 9.8e-8 | 8.5e-8 |
+| 6 | 2.6e-8 | 2.6e-8 | 2.5e-8 | 2.5e-8 | 1.9e-8 |
+| 7 | 2.0e-8 | 2.2e-8 | 2.4e-8 | 2.3e-8 | 2.2e-8 |
+| 8 | 1.2e-8 | 1.3e-8 | 1.3e-8 | 1.2e-8 | 1.1e-8 |
+| 9 | 3.5e-9 | 4.4e-9 | 4.6e-9 | 3.8e-9 | 4.3e-9 |
+| 10 | 3.7e-9 | 4.3e-9 | 4.4e-9 | 3.6e-9 | 3.8e-9 |
+| 11 | 1.3e-9 | 1.6e-9 | 1.3e-9 | 1.2e-9 | 1.1e-9 |
 | 12 | 5.6e-10 | 9.3e-10 | 8.3e-10 | 6.7e-10 | 8.0e-10 |
 | 13 | 6.6e-10 | 7.5e-10 | 3.9e-10 | 5.9e-10 | 6.1e-10 |
 | 14 | 9.9e-11 | 2.8e-10 | 2.8e-10 | 8.6e-11 | 2.4e-10 |
@@ -472,74 +472,79 @@ At the Q = 1 code (Q code 1):
 | 17 | 2.0e-11 | 2.0e-11 | 3.1e-11 | 2.5e-11 | 4.2e-11 |
 | 18 | 2.4e-11 | 6.5e-11 | 9.1e-12 | 1.0e-10 | 2.2e-11 |
 | 19 | 1.3e-11 | 2.2e-11 | 4.2e-11 | 3.0e-11 | 2.6e-11 |
-| 20 | 1.3e-11 | 1.9e-11 | 3.8e-12 | 1.3e-11 | 2.9e-11 |
+| 20 | 1.3e-11 | 1.9e-11 | 3.8e-12 | 1.3e-11 | 2.8e-11 |
 | 21 | 1.1e-11 | 1.4e-11 | 3.4e-12 | 8.9e-12 | 1.8e-11 |
 
 At the Q = 2 code (Q code 2):
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 3.2e-07 | 2.8e-07 | 6.1e-07 | 6.6e-07 | 2.7e-07 |
-| 2 | 1.6e-07 | 1.5e-07 | 2.0e-07 | 1.9e-07 | 1.8e-07 |
-| 3 | 4.0e-07 | 3.8e-07 | 4.4e-07 | 4.5e-07 | 3.6e-07 |
-| 4 | 1.3e-07 | 1.3e-07 | 1.7e-07 | 1.7e-07 | 1.5e-07 |
-| 5 | 3.0e-07 | 2.9e-07 | 3.3e-07 | 3.3e-07 | 2.6e-07 |
-| 6 | 9.3e-08 | 9.2e-08 | 1.2e-07 | 1.2e-07 | 1.1e-07 |
-| 7 | 1.7e-07 | 1.7e-07 | 1.9e-07 | 2.0e-07 | 1.6e-07 |
-| 8 | 8.8e-08 | 8.4e-08 | 8.7e-08 | 8.9e-08 | 6.5e-08 |
-| 9 | 8.5e-08 | 8.3e-08 | 9.8e-08 | 1.0e-07 | 8.0e-08 |
-| 10 | 6.7e-08 | 6.6e-08 | 7.0e-08 | 7.1e-08 | 5.3e-08 |
-| 11 | 4.2e-08 | 4.2e-08 | 4.9e-08 | 5.1e-08 | 3.9e-08 |
-| 12 | 4.2e-08 | 4.2e-08 | 4.6e-08 | 4.7e-08 | 3.5e-08 |
-| 13 | 2.2e-08 | 2.1e-08 | 2.5e-08 | 2.7e-08 | 2.0e-08 |
-| 14 | 2.2e-08 | 2.2e-08 | 2.6e-08 | 2.7e-08 | 2.0e-08 |
-| 15 | 1.5e-08 | 1.6e-08 | 1.6e-08 | 1.5e-08 | 1.1e-08 |
-| 16 | 1.1e-08 | 1.1e-08 | 1.3e-08 | 1.4e-08 | 1.0e-08 |
-| 17 | 1.1e-08 | 1.1e-08 | 1.2e-08 | 1.1e-08 | 8.5e-09 |
-| 18 | 5.6e-09 | 5.9e-09 | 6.8e-09 | 7.5e-09 | 5.2e-09 |
-| 19 | 6.1e-09 | 6.0e-09 | 6.9e-09 | 7.4e-09 | 5.3e-09 |
-| 20 | 3.8e-09 | 4.8e-09 | 4.0e-09 | 4.2e-09 | 2.8e-09 |
-| 21 | not run | 3.1e-09 | 3.6e-09 | 4.2e-09 | 2.8e-09 |
+| 1 | 3.2e-7 | 2.8e-7 | 6.1e-7 | 6.6e-7 | 2.7e-7 |
+| 2 | 1.6e-7 | 1.5e-7 | 2.0e-7 | 1.9e-7 | 1.8e-7 |
+| 3 | 4.0e-7 | 3.8e-7 | 4.4e-7 | 4.5e-7 | 3.6e-7 |
+| 4 | 1.3e-7 | 1.3e-7 | 1.7e-7 | 1.7e-7 | 1.5e-7 |
+| 5 | 3.0e-7 | 2.9e-7 | 3.3e-7 | 3.4e-7 | 2.6e-7 |
+| 6 | 9.3e-8 | 9.2e-8 | 1.2e-7 | 1.2e-7 | 1.1e-7 |
+| 7 | 1.7e-7 | 1.7e-7 | 1.9e-7 | 2.0e-7 | 1.5e-7 |
+| 8 | 8.8e-8 | 8.4e-8 | 8.7e-8 | 8.9e-8 | 6.5e-8 |
+| 9 | 8.5e-8 | 8.3e-8 | 9.8e-8 | 1.0e-7 | 8.0e-8 |
+| 10 | 6.7e-8 | 6.6e-8 | 7.0e-8 | 7.1e-8 | 5.3e-8 |
+| 11 | 4.2e-8 | 4.2e-8 | 4.9e-8 | 5.1e-8 | 4.0e-8 |
+| 12 | 4.2e-8 | 4.2e-8 | 4.6e-8 | 4.7e-8 | 3.6e-8 |
+| 13 | 2.2e-8 | 2.1e-8 | 2.5e-8 | 2.6e-8 | 2.0e-8 |
+| 14 | 2.2e-8 | 2.2e-8 | 2.6e-8 | 2.7e-8 | 2.0e-8 |
+| 15 | 1.5e-8 | 1.6e-8 | 1.6e-8 | 1.5e-8 | 1.1e-8 |
+| 16 | 1.1e-8 | 1.2e-8 | 1.3e-8 | 1.4e-8 | 1.0e-8 |
+| 17 | 1.1e-8 | 1.1e-8 | 1.2e-8 | 1.1e-8 | 8.5e-9 |
+| 18 | 5.6e-9 | 5.9e-9 | 6.8e-9 | 7.5e-9 | 5.2e-9 |
+| 19 | 6.1e-9 | 6.0e-9 | 6.9e-9 | 7.4e-9 | 5.3e-9 |
+| 20 | 3.8e-9 | 4.8e-9 | 4.0e-9 | 4.2e-9 | 2.8e-9 |
+| 21 | 3.2e-9 | 3.1e-9 | 3.6e-9 | 4.2e-9 | 2.8e-9 |
 
 At the Q = 4 code (Q code 3):
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 2.4e-07 | 2.1e-07 | 5.1e-07 | 6.2e-07 | 2.1e-07 |
-| 2 | 8.4e-08 | 8.0e-08 | 1.1e-07 | 1.0e-07 | 1.0e-07 |
-| 3 | 4.1e-07 | 3.8e-07 | 4.5e-07 | 4.6e-07 | 3.7e-07 |
-| 4 | 1.3e-07 | 1.2e-07 | 1.7e-07 | 1.6e-07 | 1.6e-07 |
-| 5 | 4.0e-07 | 3.7e-07 | 4.4e-07 | 4.5e-07 | 3.6e-07 |
-| 6 | 1.5e-07 | 1.4e-07 | 1.9e-07 | 1.8e-07 | 1.7e-07 |
-| 7 | 3.0e-07 | 2.9e-07 | 3.4e-07 | 3.5e-07 | 2.8e-07 |
-| 8 | 1.8e-07 | 1.7e-07 | 1.8e-07 | 1.9e-07 | 1.5e-07 |
-| 9 | 2.1e-07 | 2.0e-07 | 2.4e-07 | 2.5e-07 | 1.9e-07 |
-| 10 | 1.8e-07 | 1.7e-07 | 1.9e-07 | 1.9e-07 | 1.4e-07 |
-| 11 | 1.5e-07 | 1.4e-07 | 1.7e-07 | 1.8e-07 | 1.3e-07 |
-| 12 | 1.5e-07 | 1.4e-07 | 1.6e-07 | 1.7e-07 | 1.2e-07 |
-| 13 | 1.0e-07 | 9.9e-08 | 1.2e-07 | 1.3e-07 | 9.2e-08 |
-| 14 | 1.1e-07 | 1.0e-07 | 1.2e-07 | 1.3e-07 | 9.4e-08 |
-| 15 | 8.0e-08 | 8.1e-08 | 8.6e-08 | 9.6e-08 | 6.5e-08 |
-| 16 | 7.6e-08 | 7.2e-08 | 8.8e-08 | 9.8e-08 | 6.6e-08 |
-| 17 | 7.4e-08 | 7.1e-08 | 8.0e-08 | 8.4e-08 | 5.7e-08 |
-| 18 | 5.5e-08 | 5.1e-08 | 6.4e-08 | 7.3e-08 | 4.7e-08 |
-| 19 | 5.7e-08 | 5.3e-08 | 6.5e-08 | 7.3e-08 | 4.7e-08 |
-| 20 | 4.0e-08 | 4.3e-08 | 4.6e-08 | 5.5e-08 | 3.3e-08 |
-| 21 | not run | 3.8e-08 | 4.8e-08 | 5.7e-08 | 3.4e-08 |
+| 1 | 2.4e-7 | 2.1e-7 | 5.1e-7 | 6.2e-7 | 2.1e-7 |
+| 2 | 8.3e-8 | 8.0e-8 | 1.1e-7 | 1.0e-7 | 1.0e-7 |
+| 3 | 4.0e-7 | 3.8e-7 | 4.5e-7 | 4.6e-7 | 3.7e-7 |
+| 4 | 1.3e-7 | 1.2e-7 | 1.7e-7 | 1.6e-7 | 1.6e-7 |
+| 5 | 4.0e-7 | 3.7e-7 | 4.4e-7 | 4.5e-7 | 3.5e-7 |
+| 6 | 1.4e-7 | 1.4e-7 | 1.9e-7 | 1.8e-7 | 1.7e-7 |
+| 7 | 3.0e-7 | 2.9e-7 | 3.4e-7 | 3.5e-7 | 2.8e-7 |
+| 8 | 1.8e-7 | 1.7e-7 | 1.8e-7 | 1.9e-7 | 1.5e-7 |
+| 9 | 2.1e-7 | 2.0e-7 | 2.4e-7 | 2.5e-7 | 1.9e-7 |
+| 10 | 1.8e-7 | 1.7e-7 | 1.9e-7 | 1.9e-7 | 1.4e-7 |
+| 11 | 1.5e-7 | 1.4e-7 | 1.7e-7 | 1.8e-7 | 1.3e-7 |
+| 12 | 1.5e-7 | 1.4e-7 | 1.6e-7 | 1.7e-7 | 1.2e-7 |
+| 13 | 1.0e-7 | 9.9e-8 | 1.2e-7 | 1.3e-7 | 9.2e-8 |
+| 14 | 1.1e-7 | 1.0e-7 | 1.2e-7 | 1.3e-7 | 9.4e-8 |
+| 15 | 8.0e-8 | 8.1e-8 | 8.6e-8 | 9.6e-8 | 6.5e-8 |
+| 16 | 7.6e-8 | 7.2e-8 | 8.8e-8 | 9.8e-8 | 6.6e-8 |
+| 17 | 7.4e-8 | 7.1e-8 | 8.0e-8 | 8.4e-8 | 5.7e-8 |
+| 18 | 5.5e-8 | 5.1e-8 | 6.4e-8 | 7.3e-8 | 4.7e-8 |
+| 19 | 5.7e-8 | 5.3e-8 | 6.5e-8 | 7.3e-8 | 4.7e-8 |
+| 20 | 4.0e-8 | 4.3e-8 | 4.6e-8 | 5.5e-8 | 3.3e-8 |
+| 21 | 4.1e-8 | 3.8e-8 | 4.8e-8 | 5.7e-8 | 3.4e-8 |
 
-The worst pair at each corner is given in the following table, with the largest shift over the corner's pairs.
+The worst pair at each corner is given in the following table.
 
-| corner | worst pair | swing, V | largest shift, V |
+| corner | fo code | Q code | swing, V |
 |---|---|---|---|
-| tt | fo code 1, Q = 0.5 code | 5.5e-6 | not printed (run ended early) |
-| slow_hot | fo code 1, Q = 0.5 code | 2.0e-6 | 1.4e-6 |
-| fast_hot_high | fo code 1, Q = 0.5 code | 1.6e-5 | 3.3e-6 |
-| slow_cold_rcmin | fo code 1, Q = 0.5 code | 1.8e-5 | 4.3e-6 |
-| fast_hot_low_rcmax | fo code 1, Q = 0.5 code | 1.3e-6 | 8.5e-7 |
+| tt | 1 | 0 | 5.5e-6 |
+| slow_hot | 1 | 0 | 2.0e-6 |
+| fast_hot_high | 1 | 0 | 1.6e-5 |
+| slow_cold_rcmin | 1 | 0 | 1.8e-5 |
+| fast_hot_low_rcmax | 1 | 0 | 1.3e-6 |
 
-P settles at every pair that ran: the largest swing, 1.8e-5 V at slow_cold_rcmin, is 55 times under the 1 mV of row settle_p. The swing is largest at the low fo codes and falls, not evenly, toward code 21; from fo code 6 up it stays under 3.6e-7 V at every corner. The pairs above 1 uV at any corner are fo code 1 at the Q = 0.5 code, at all five, and fo code 2 at the Q = 0.5 code, at fast_hot_high (1.9e-6 V) and slow_cold_rcmin (2.9e-6 V). At the Q = 1, 2 and 4 codes every pair reads 7.0e-7 V or less.
+Two pairs read above 1 uV at any corner, as the following table gives; none comes near the 1 mV of row settle_p.
 
-CI runs the short list of benches/settle.sp as committed: fo codes 1, 15, 16, 20 and 21 at the Q = 1 and Q = 4 codes (its two lines `set settle_fo_codes = ( 1 15 16 20 21 )` and `set settle_q_codes = ( 1 3 )`). It holds neither pair above 1 uV, so it does not hold the grid's worst pair at any corner. Its own worst pair, fo code 1 at the Q = 1 code, reads 4.3 to 26 times under the grid's worst at each corner. At tt, slow_hot and fast_hot_low_rcmax, fo code 3 at the Q = 2 and Q = 4 codes and fo code 5 at the Q = 4 code also read above it, up to 4.1e-7 V.
+| fo code | Q code | largest swing, V | at |
+|---|---|---|---|
+| 1 | 0 | 1.8e-5 | slow_cold_rcmin |
+| 2 | 0 | 2.9e-6 | slow_cold_rcmin |
+
+The swing falls, broadly, as the fo code rises: the low codes are slowest, since the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at fo code 1 and the Q = 0.5 code. No pair rings: from fo code 11 up, on the switched snubber branch, where the loop through P is fastest, the largest swing is 1.8e-7 V, at the Q = 4 code. CI's short list in benches/settle.sp holds fo codes 1, 11 and 21 at the Q = 0.5, 1 and 4 codes: the grid's worst pair at every corner, the code where DAMP closes the second branch, and the fastest loop.
 
 ## 6 Misses and their causes
 
