@@ -10,11 +10,12 @@ settle bench: biquad P after a 10 nA pulse, short list of fo and Q codes
 * a 600 ns .tran (benches/biquad_settle.ctl). The swing of V(P) is read
 * over the last quarter, 450 to 600 ns.
 *
-* The code lists are the worst pairs of the full grid, every fo code 1 to
-* 21 at every Q code 0 to 3 (doc/biquad.md, section 5.12), which
-* benches/settle_grid.sp runs outside CI through `make settle-grid`. The
-* two decks differ only in their title, this banner and the two list
-* lines; tests/test_settle.py holds them so.
+* The code lists come from the full grid, every fo code 1 to 21 at every
+* Q code 0 to 3 (doc/biquad.md, section 5.12), which benches/settle_grid.sp
+* runs outside CI through `make settle-grid`: its worst pair, the code
+* where DAMP switches and the fastest code. The two decks differ only in
+* their title, this banner, the two list lines and the comment above them;
+* tests/test_settle.py holds them so.
 *
 * Figures:
 *   trim_code             trim code that the search kept

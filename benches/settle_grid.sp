@@ -14,8 +14,8 @@ settle grid bench: biquad P after a 10 nA pulse, every fo and Q code
 * A committed deck rather than a copy of settle.sp made by the make target:
 * signoff sim takes a bench of signoff/biquad.toml, whose deck must stand
 * beside biquad_bias.inc and biquad_trim.inc for its includes. The two
-* decks differ only in their title, this banner and the two list lines;
-* tests/test_settle.py holds them so.
+* decks differ only in their title, this banner, the two list lines and
+* the comment above them; tests/test_settle.py holds them so.
 *
 * Figures: those of settle.sp, trim_code, p_settle_v, p_shift_v and
 * p_settle_v_fF_qQ at each of the 84 pairs.

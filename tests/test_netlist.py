@@ -279,9 +279,14 @@ def refused(tmp_path, capsys, arguments, message):
     (in_table("npn", "loop", None),                           r"\[npn\] loop is missing"),
     (in_table("npn", "gain", None),                           r"\[npn\] gain is missing"),
     (in_table("cell", "z_inverted", None),                    r"\[cell\] z_inverted is missing"),
+    (in_table("ratios", "sink_diode", "sink_diode = 3"),      r"\[ratios\] sink_diode must be 1, 2 or 4"),
+    (in_table("ratios", "sink_diode", "sink_diode = 2.0"),    r"\[ratios\] sink_diode must be 1, 2 or 4"),
+    (in_table("ratios", "sink_diode", "sink_diode = 2\nbias_diode = 2"), r"\[ratios\] bias_diode is not a ratio"),
+    (in_table("nmos.mirror", "fingers", "fingers = 3"),       r"\[nmos\.mirror\] 3 fingers cannot take a ratio of 0.5"),
 ], ids=["unitless_width", "unitless_length", "number_width", "metres_width",
         "fingres", "widht", "table_biass", "table_follower", "cell_key", "npn_key",
-        "top_table", "no_length", "no_npn_loop", "no_npn_gain", "no_z_inverted"])
+        "top_table", "no_length", "no_npn_loop", "no_npn_gain", "no_z_inverted",
+        "ratio_three", "ratio_float", "ratio_unknown", "fingers_split"])
 def test_sizes_keys_and_units_refused(tmp_path, capsys, change, message):
     path = cell_copy(tmp_path, change)
     with pytest.raises(netlist.SizesError, match=message) as error:
@@ -348,20 +353,3 @@ def test_reference_cell_keeps_full_diodes():
     found = device_map(netlist.render(ROOT / "sizes/ccccta.toml"), "ccccta")
     for diode, copy in (("XMNDA", "XMNON1"), ("XMPIB", "XMPL"), ("XMNIBP", "XMNIB")):
         assert total_width(found[diode][2]) == pytest.approx(total_width(found[copy][2])), diode
-
-
-@pytest.mark.parametrize("change, message", [
-    (in_table("ratios", "sink_diode", "sink_diode = 3"),        r"\[ratios\] sink_diode must be 1, 2 or 4"),
-    (in_table("ratios", "sink_diode", "sink_diode = 2.0"),      r"\[ratios\] sink_diode must be 1, 2 or 4"),
-    (in_table("ratios", "sink_diode", "sink_diode = 2\nbias_diode = 2"), r"\[ratios\] bias_diode is not a ratio"),
-    (in_table("nmos.mirror", "fingers", "fingers = 3"),         r"\[nmos\.mirror\] 3 fingers cannot take a ratio of 0.5"),
-    (in_table("npn", "gain_follower", "gain_follower = 1"),     r"gain_follower of 1 emitters in all must equal follower's 4"),
-    (in_table("npn", "gain_follower", None),                    r"\[npn\] gain_follower is missing"),
-], ids=["ratio_three", "ratio_float", "ratio_unknown", "fingers_split", "follower_area",
-        "no_gain_follower"])
-def test_ratio_faults_refused(tmp_path, capsys, change, message):
-    path = cell_copy(tmp_path, change)
-    with pytest.raises(netlist.SizesError, match=message) as error:
-        netlist.render(path)
-    assert str(error.value).startswith(f"{path}: ")
-    refused(tmp_path, capsys, [str(path)], message)

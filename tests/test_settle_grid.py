@@ -89,22 +89,15 @@ def test_garbled_value_fails(tmp_path, capsys, value):
     assert "garbled swing" in fails(tmp_path, capsys)
 
 
-def test_pair_printed_twice_fails(tmp_path, capsys):
+@pytest.mark.parametrize("corner, line, message", [
+    ("tt",              "p_settle_v_f5_q1 = 2E-09",                        "printed twice"),
+    ("tt",              "p_settle_v_f22_q1 = 2E-09",                       "outside the grid"),
+    ("slow_cold_rcmin", "Error: Transient op failed, timestep too small",  "logged an error"),
+], ids=["pair_printed_twice", "pair_outside_the_grid", "ngspice_error"])
+def test_extra_log_line_fails(tmp_path, capsys, corner, line, message):
     write_grid(tmp_path)
-    write_run(tmp_path, "tt", lines=["p_settle_v_f5_q1 = 2E-09"])
-    assert "printed twice" in fails(tmp_path, capsys)
-
-
-def test_pair_outside_the_grid_fails(tmp_path, capsys):
-    write_grid(tmp_path)
-    write_run(tmp_path, "tt", lines=["p_settle_v_f22_q1 = 2E-09"])
-    assert "outside the grid" in fails(tmp_path, capsys)
-
-
-def test_run_with_an_ngspice_error_fails(tmp_path, capsys):
-    write_grid(tmp_path)
-    write_run(tmp_path, "slow_cold_rcmin", lines=["Error: Transient op failed, timestep too small"])
-    assert "logged an error" in fails(tmp_path, capsys)
+    write_run(tmp_path, corner, lines=[line])
+    assert message in fails(tmp_path, capsys)
 
 
 def test_empty_corner_name_fails(tmp_path, capsys):

@@ -30,8 +30,9 @@ TRIM     = 8
 # Stand-in: VDD current known per Q code
 # ============================================================================
 
-CODES  = netlist.load_top(SIZES)["codes"]
-BUDGET = netlist.load_top(SIZES)["stand_in"]["bias_budget"]
+TOP    = netlist.load_top(SIZES)
+CODES  = TOP["codes"]
+BUDGET = TOP["stand_in"]["bias_budget"]
 # IB2 at the 5 MHz code and the middle trim code, 27 C: fo of the stand-in follows
 # IB2 and Q takes q_above at code 20 (tests/test_tune_bench.py)
 IB2_FO = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],

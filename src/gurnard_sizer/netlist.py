@@ -29,7 +29,7 @@ PMOS_ROLES = ("x", "pair", "bias", "cascode")
 NPN_ROLES  = ("loop", "follower", "pair")
 TRANSCONDUCTORS = {             # extra roles that each transconductor needs
     "pair":      {"npn": (), "nmos": (), "pmos": ()},
-    "gain_cell": {"npn": ("gain", "gain_follower"), "nmos": ("half",), "pmos": ("reference",)},
+    "gain_cell": {"npn": ("gain",), "nmos": ("half",), "pmos": ("reference",)},
 }
 RATIOS    = ("sink_diode",)                  # current cuts, each a copy over its diode
 SUFFIX    = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
@@ -192,8 +192,6 @@ def load_sizes(path):
     for key, value in sizes.setdefault("ratios", {}).items():
         if not isinstance(value, int) or isinstance(value, bool) or value not in (1, 2, 4):
             raise SizesError(f"{path}: [ratios] {key} must be 1, 2 or 4")
-    if transconductor == "gain_cell":
-        follower_area(path, sizes)
     for kind, roles in (("nmos", NMOS_ROLES + extra["nmos"]), ("pmos", PMOS_ROLES + extra["pmos"])):
         for role in roles:
             unit = sizes[kind][role]
@@ -204,20 +202,6 @@ def load_sizes(path):
             if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
                 raise SizesError(f"{where} fingers must be a whole count of 1 or more")
     return sizes
-
-
-def follower_area(path, sizes):
-    """Refuse a gain-cell follower whose emitter area is not XQ3's.
-
-    XQF runs at XQ3's 2*IB; the gain IS*Ix/(4*IB) holds only at equal
-    current density.
-    """
-    npn, count = sizes["npn"], sizes["npn"]["instances"]
-    area = npn["follower"] * count.get("follower", 1)
-    follower = npn["gain_follower"] * count.get("gain_follower", 1)
-    if follower != area:
-        raise SizesError(f"{path}: [npn] gain_follower of {follower} emitters in all must equal "
-                         f"follower's {area}")
 
 
 def ports(cell):

@@ -616,4 +616,4 @@ The tune, supply, thd and noise test files also run their bench once on netlist/
 
 tests/test_code_map.py holds the stand-in to the model's code map. Its pin currents equal model.code_currents within 1e-5 at fo codes 1, 10 and 21 and each Q code, and give the code's Q and the all-pass condition by the model's ideal law at the 5 MHz code. The budget load reads 140 uA at res_typ and 27 C at every code, and the model's pin currents at fo code 20 and the Q = 1 code, with the budget, sum to their hand value, 238.6 uA. DAMP is low at fo codes 1 and 10 and high at 11, 15 and 21; in an op of netlist/biquad.spice at tt the switch XMSW is off at fo code 10 (gate under 0.3 V, conductance under 1 nS) and on at code 11.
 
-tests/test_netlist.py holds the current cuts: the sink diodes of ccccta_in and ccccta_bp at half their copies' width and the same length, the PMOS IB diode at its copy's width, the reference cell's diodes equal to their copies, and the refusals of a sizes file with a sink ratio of 3 or 2.0, an unknown ratio, fingers that cannot take the ratio, a gain-cell follower of other emitters than the X follower, or no gain_follower.
+tests/test_netlist.py holds the current cuts: the sink diodes of ccccta_in and ccccta_bp at half their copies' width and the same length, the PMOS IB diode at its copy's width, the reference cell's diodes equal to their copies, and the refusals of a sizes file with a sink ratio of 3 or 2.0, an unknown ratio, or fingers that cannot take the ratio.
