@@ -27,8 +27,11 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 *   lp_gain ...      each pass-band gain: LP, BR and AP at fo/10, HP at
 *                    10*fo, BP at its peak; real parts, so a sign shows
 *   fo_ap_bp_pct     AP -180 degree crossing against fo, in %
-*   ap_flat          AP gain at fo over its gain at fo/10; the crossing
-*                    does not move with the all-pass condition, this does
+*   ap_flat_db       |AP| at fo over |AP| at fo/10, dB; the crossing does
+*                    not move with the all-pass condition, this does
+*   hp_stop_db       |HP| at fo/10 over |HP| at 10*fo, dB: the floor that
+*                    a BR and LP gain mismatch leaves (review finding S6)
+*   br_notch_db      |BR| at fo over |BR| at fo/10, dB
 *   fo_untrimmed_hz  fo at the middle trim code 6, factor 0.991
 *   zin_ohm          Re V(P)/I(IIN) at 100 kHz; zin_rx1_ratio against
 *                    VT/(2*IB1), which must sit near +1 (review finding 1)
@@ -84,19 +87,28 @@ XDUT    iin ilp ibp ibr ihp iap damp ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vc
 * Corner: Q = 1 code, five responses
 * ----------------------------------------------------------------------------
 
+* from 200 kHz, so that fo/10 lies inside the sweep down to fo = 2 MHz
 alterparam q_code = 1
 reset
-ac dec 100 500k 50meg
+ac dec 100 200k 100meg
 source $ROOT/benches/biquad_fo_q.ctl
 echo "fo_hz = $&fo"
 echo "q_q1 = $&q"
+let fo_low = fo / 10
+let fo_high = fo * 10
+set fo_low = "$&fo_low"
+set fo_high = "$&fo_high"
+set fo_mid = "$&fo"
 
-* pass-band gains
-let last = length(frequency) - 1
-let lp_gain = real(i(vlp)[0])
-let br_gain = real(i(vbr)[0])
-let ap_gain = real(i(vap)[0])
-let hp_gain = real(i(vhp)[last])
+* pass-band gains: real parts at fo/10 and 10*fo
+let lp_real = real(i(vlp))
+let br_real = real(i(vbr))
+let ap_real = real(i(vap))
+let hp_real = real(i(vhp))
+meas ac lp_gain find lp_real at=$fo_low
+meas ac br_gain find br_real at=$fo_low
+meas ac ap_gain find ap_real at=$fo_low
+meas ac hp_gain find hp_real at=$fo_high
 let bp_gain = bp_peak
 echo "lp_gain = $&lp_gain"
 echo "bp_gain = $&bp_gain"
@@ -115,12 +127,35 @@ meas ac fo_ap_hz when ap_phase=-3.141592654 cross=1
 let fo_ap_bp = 100 * abs(fo_ap_hz / fo - 1)
 echo "fo_ap_hz = $&fo_ap_hz"
 echo "fo_ap_bp_pct = $&fo_ap_bp"
-* AP gain at fo over its gain at the sweep's start: 1 + the error of the
-* all-pass condition, which the crossing does not show
+* AP at fo over AP at fo/10: 1 + the error of the all-pass condition,
+* which the crossing does not show (review finding S8)
 let apmag = mag(i(vap))
-meas ac ap_at_fo find apmag at=$&fo
-let ap_flat = ap_at_fo / apmag[0]
-echo "ap_flat = $&ap_flat"
+meas ac ap_at_fo find apmag at=$fo_mid
+meas ac ap_at_low find apmag at=$fo_low
+let ap_flat_db = 20 * log10(ap_at_fo / ap_at_low)
+echo "ap_flat_db = $&ap_flat_db"
+
+* HP stop band: the floor below fo against the pass band above it
+let hpmag = mag(i(vhp))
+meas ac hp_at_low find hpmag at=$fo_low
+meas ac hp_at_high find hpmag at=$fo_high
+let hp_stop_db = 20 * log10(hp_at_low / hp_at_high)
+echo "hp_stop_db = $&hp_stop_db"
+
+* BR notch at fo, on a fine grid: the sweep's 2.3 % steps straddle a
+* notch, and an interpolation across it reads the notch shallow
+let brmag = mag(i(vbr))
+meas ac br_at_low find brmag at=$fo_low
+set br_low = "$&br_at_low"
+let notch_from = 0.98 * fo
+let notch_to = 1.02 * fo
+set notch_from = "$&notch_from"
+set notch_to = "$&notch_to"
+ac lin 81 $notch_from $notch_to
+let brmag = mag(i(vbr))
+meas ac br_at_fo find brmag at=$fo_mid
+let br_notch_db = 20 * log10(br_at_fo / $br_low)
+echo "br_notch_db = $&br_notch_db"
 
 * ----------------------------------------------------------------------------
 * Corner: Q = 4 code

@@ -212,3 +212,133 @@ def test_settle_shift_near_its_limit(tmp_path, nominal, side):
         # a step settles to its new level: the last quarter moves by a
         # few per cent of the bound (14 uV here), far from a ring
         assert found["p_settle_v"] < 0.05 * SETTLE
+
+
+# ============================================================================
+# HP stop band, BR notch and AP flatness (review findings S6 and S8)
+# ============================================================================
+
+OWN_ROWS = spice.ROOT / "signoff/biquad.toml"
+HP_STOP  = limits.limit("biquad", "hp_stop", OWN_ROWS)[1]     # dB, largest
+BR_NOTCH = limits.limit("biquad", "br_notch", OWN_ROWS)[1]    # dB, largest
+AP_FLAT  = limits.limit("biquad", "ap_flat", OWN_ROWS)        # dB, (least, largest)
+DB_STEP  = 0.3                  # dB past or inside a limit
+
+
+def decibels(ratio):
+    return 20 * math.log10(abs(ratio))
+
+
+def with_o1_plus(o1_plus, q=1.0):
+    """The model biquad with the +O1 copies at o1_plus of the -O1 copy into B."""
+    biquad = known(q=q)
+    ratios = (model.Ratios(gamma_plus=o1_plus), model.Ratios(), model.Ratios())
+    return model.Biquad(rx1=biquad.rx1, rx2=biquad.rx2, rx3=biquad.rx3, gm1=biquad.gm1,
+                        gm2=biquad.gm2, gm3=biquad.gm3, c1=biquad.c1, c2=biquad.c2,
+                        cp=biquad.cp, ratios=ratios)
+
+
+def model_ratio_db(biquad, output, fo, upper, lower):
+    """|output| at upper*fo over |output| at lower*fo, dB, from the model."""
+    return decibels(model.transfer(biquad, output, upper * fo) / model.transfer(biquad, output, lower * fo))
+
+
+def notch_hand_db(b_loss, fo=5e6):
+    """BR at fo over BR at fo/10 with a loss b_loss at B, by hand.
+
+    With C1 = C2 = C and gm2 = 1/Rx2 = w0*C, and x = b_loss*Rx2:
+    D(s)/gm2 = (s/w0)^2 + (x + K)*s/w0 + 1 and N_BR(s)/gm2 = (s/w0)^2 + x*s/w0 + 1,
+    so BR(w0)/K = x/(x + K); K = gm1*Rx1 = 1 at the Q = 1 code.
+    """
+    x, gain = b_loss / (2 * math.pi * fo * C_STANDIN), 1.0
+
+    def ratio(u):
+        s = 1j * u
+        return (s * s + x * s + 1) / (s * s + (x + gain) * s + 1)
+
+    return decibels(ratio(1.0) / ratio(0.1))
+
+
+def solve(function, target, low, high, steps=60):
+    """x in [low, high] with function(x) = target, by bisection; function monotonic."""
+    rising = function(high) > function(low)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if (function(middle) < target) == rising:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# BR above LP, and below it; delta is the HP floor over HP's pass band,
+# (o1_plus - 1)/o1_plus, which the reading follows to 20*log10(|delta|)
+STOP_SENSES = {"br_above_lp": 1.25, "br_below_lp": 0.8}
+
+
+@pytest.mark.parametrize("sense", STOP_SENSES)
+def test_hp_floor_reads_the_gain_mismatch(tmp_path, sense):
+    o1_plus = STOP_SENSES[sense]
+    delta = (o1_plus - 1) / o1_plus
+    found = run(tmp_path, o1_plus=o1_plus)
+    expected = model_ratio_db(with_o1_plus(o1_plus), "hp", found["fo_hz"], 0.1, 10)
+    assert found["hp_stop_db"] == pytest.approx(expected, abs=0.1)
+    assert found["hp_stop_db"] == pytest.approx(decibels(delta), abs=0.5)
+    # BR's pass band against LP's shows the sense
+    assert (found["br_gain"] > found["lp_gain"]) == (o1_plus > 1)
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
+def test_hp_stop_near_its_limit(tmp_path, side):
+    target = HP_STOP + side * DB_STEP
+
+    def floor(o1_plus):
+        return model_ratio_db(with_o1_plus(o1_plus), "hp", 5e6, 0.1, 10)
+
+    o1_plus = solve(floor, target, 1.02, 1.2)
+    found = run(tmp_path, o1_plus=o1_plus)
+    assert found["hp_stop_db"] == pytest.approx(target, abs=0.1)
+    assert limits.meets("biquad", "hp_stop", found["hp_stop_db"], OWN_ROWS) == (side < 0)
+
+
+def test_matched_paths_leave_no_hp_floor(nominal):
+    # an ideal HP at fo/10 is 40 dB under its pass band
+    assert nominal["hp_stop_db"] == pytest.approx(-40.0, abs=0.2)
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
+def test_br_notch_near_its_limit(tmp_path, side):
+    target = BR_NOTCH + side * DB_STEP
+    b_loss = solve(notch_hand_db, target, 1e-7, 1e-4)
+    found = run(tmp_path, b_loss=b_loss)
+    assert found["br_notch_db"] == pytest.approx(notch_hand_db(b_loss), abs=0.1)
+    assert limits.meets("biquad", "br_notch", found["br_notch_db"], OWN_ROWS) == (side < 0)
+
+
+def test_notch_of_a_lossless_stand_in_is_deep(nominal):
+    assert nominal["br_notch_db"] < BR_NOTCH - 30
+
+
+# IB3 off the all-pass condition, above and below: |AP| at fo is 1 + detune
+# of its low-frequency gain
+AP_DETUNES = {"ib3_low": 0.15, "ib3_high": -0.15}
+
+
+@pytest.mark.parametrize("case", AP_DETUNES)
+def test_ap_flat_reads_the_condition_error(tmp_path, case):
+    detune = AP_DETUNES[case]
+    found = run(tmp_path, ap_detune=detune)
+    expected = model_ratio_db(known(ap_detune=detune), "ap", found["fo_hz"], 1, 0.1)
+    assert found["ap_flat_db"] == pytest.approx(expected, abs=0.1)
+    assert found["ap_flat_db"] == pytest.approx(decibels(1 + detune), abs=0.1)
+
+
+@pytest.mark.parametrize("bound", [0, 1], ids=["low", "high"])
+@pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
+def test_ap_flat_near_its_limits(tmp_path, bound, side):
+    limit = AP_FLAT[bound]
+    target = limit + side * (1 if bound else -1) * DB_STEP
+    detune = 10 ** (target / 20) - 1
+    found = run(tmp_path, ap_detune=detune)
+    assert found["ap_flat_db"] == pytest.approx(target, abs=0.1)
+    assert limits.meets("biquad", "ap_flat", found["ap_flat_db"], OWN_ROWS) == (side < 0)

@@ -262,7 +262,9 @@ def unclosed(table):
 
 
 def instances(table):
-    return lambda text: text + f"\n[npn.instances]\n{table}\n"
+    # the committed table goes, up to the next table or section rule
+    return lambda text: re.sub(r"(?ms)^\[npn\.instances\]\n.*?(?=^\[|^# =|\Z)", "", text) \
+        + f"\n[npn.instances]\n{table}\n"
 
 
 @pytest.mark.parametrize("file, garble, message", [
@@ -480,3 +482,30 @@ def test_top_length_with_each_suffix_renders(tmp_path, suffix, scale):
     assert f'"{20 * scale:g}{suffix}"' in path.read_text()
     assert netlist.render_top(path) == netlist.render_top(base)
     assert netlist.render_bias(path) == netlist.render_bias(base)
+
+
+# ============================================================================
+# Gain cell: independent npn13G2 instances at each position
+# ============================================================================
+
+# The kit draws each instance's area with 10 % sigma whatever its Nx, so only
+# independent instances average it down (review finding S3)
+GAIN_CELL_POSITIONS = ("XQ3", "XQF", "XQD", "XQO")
+LEAST_INSTANCES     = 16
+
+
+@pytest.mark.parametrize("position", GAIN_CELL_POSITIONS)
+def test_gain_cell_instances_in_the_committed_netlist(position):
+    if not COMMITTED.is_file():
+        pytest.fail("no committed netlist/biquad.spice")
+    block = re.search(rf"(?ms)^\.subckt {INPUT} .*?^\.ends {INPUT}", COMMITTED.read_text())
+    assert block, f"no {INPUT} in netlist/biquad.spice"
+    lines = [line.split() for line in block[0].splitlines()
+             if re.match(rf"{position}(_\d+)?\s", line)]
+    assert len(lines) >= LEAST_INSTANCES, position
+    # repeated instances on the same nodes, never one with m=
+    assert len({tuple(words[1:5]) for words in lines}) == 1, position
+    assert all(words[5] == "npn13G2" for words in lines), position
+    assert not [words for words in lines if re.search(r"(?i)(^|\s)m\s*=", " ".join(words))], position
+    assert sorted(words[0] for words in lines) == sorted(
+        f"{position}_{index}" for index in range(1, len(lines) + 1))

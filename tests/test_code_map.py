@@ -119,7 +119,8 @@ def test_stand_in_pins_follow_the_model(stand_in, fo_code, q_code):
     assert unit == pytest.approx(CODES["unit_current"], rel=2e-3)
     currents = model.code_currents(fo_code, q_code, CODES["r2"], CODES["k1"], CODES["k3"],
                                    trim=model.trim_factor(TRIM),
-                                   q_factor=CODES["q_factors"][q_code])
+                                   q_factor=CODES["q_factors"][q_code],
+                                   ap_factor=CODES["ap_factor"])
     scale = unit / CODES["unit_current"]
     for pin in PINS:
         assert stand_in[f"{pin}_f{fo_code}_q{q_code}"] == pytest.approx(
@@ -134,17 +135,21 @@ def test_stand_in_pins_give_the_code_q_and_allpass(stand_in, q_code):
     b = model.Biquad.from_currents(currents, 10e-12, 10e-12)
     assert model.quality(b) == pytest.approx(
         model.Q_CODES[q_code] * CODES["q_factors"][q_code], rel=1e-3)
-    assert model.allpass_error(b) == pytest.approx(0.0, abs=1e-5)   # six digits of echo
+    # IB3 at ap_factor times the condition's value: gm3*Rx3 falls by it
+    assert model.allpass_error(b) == pytest.approx(1 / CODES["ap_factor"] - 1, abs=1e-5)
 
 
 def test_supply_currents_hand_value_at_code_20_q_1():
     # Iu 0.8126 uA, N 20, k1 2, r2 4, k3 1, trim 0.991: IS1 32.21 uA,
-    # IB1 8.052 uA, IS2 32.21 uA, IB2 8.052 uA, IS3 16.10 uA, IB3 2.013 uA;
-    # their sum with the 140 uA budget is 238.6 uA from VDD
+    # IB1 8.052 uA, IS2 32.21 uA, IB2 8.052 uA, IS3 16.10 uA, IB3 2.013 uA
+    # times ap_factor 1.13, 2.275 uA; their sum with the 140 uA budget is
+    # 238.9 uA from VDD
+    assert CODES["ap_factor"] == 1.13
     currents = model.code_currents(20, 1, CODES["r2"], CODES["k1"], CODES["k3"],
-                                   trim=model.trim_factor(TRIM), q_factor=CODES["q_factors"][1])
+                                   trim=model.trim_factor(TRIM), q_factor=CODES["q_factors"][1],
+                                   ap_factor=CODES["ap_factor"])
     total = sum(getattr(currents, pin) for pin in PINS) + TOP["stand_in"]["bias_budget"]
-    assert total == pytest.approx(238.6e-6, rel=2e-3)
+    assert total == pytest.approx(238.9e-6, rel=1e-3)
 
 
 # ============================================================================

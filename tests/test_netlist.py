@@ -59,9 +59,12 @@ def stem(instance):
 
 
 def with_instances(tmp_path, name, table):
-    """The sizes file of a variant with an [npn.instances] table appended."""
+    """The sizes file of a variant with its [npn.instances] table set to table."""
     path = tmp_path / f"{name}.toml"
-    path.write_text((ROOT / f"sizes/{name}.toml").read_text() + f"\n[npn.instances]\n{table}\n")
+    # drop the committed table, up to the next table or section rule
+    text = re.sub(r"(?ms)^\[npn\.instances\]\n.*?(?=^\[|^# =|\Z)", "",
+                  (ROOT / f"sizes/{name}.toml").read_text())
+    path.write_text(text + f"\n[npn.instances]\n{table}\n")
     return path
 
 
@@ -353,3 +356,33 @@ def test_reference_cell_keeps_full_diodes():
     found = device_map(netlist.render(ROOT / "sizes/ccccta.toml"), "ccccta")
     for diode, copy in (("XMNDA", "XMNON1"), ("XMPIB", "XMPL"), ("XMNIBP", "XMNIB")):
         assert total_width(found[diode][2]) == pytest.approx(total_width(found[copy][2])), diode
+
+
+# ============================================================================
+# Sink diodes under a cascode (doc/biquad.md, section 4.8)
+# ============================================================================
+
+def test_sink_diodes_under_their_cascode():
+    found = device_map(netlist.render(ROOT / "sizes/ccccta_in.toml"), "ccccta_in")
+    assert netlist.load_sizes(ROOT / "sizes/ccccta_in.toml")["cell"]["sink_cascode"] is True
+    for diode, cascode, top, bottom in (("XMNDA", "XMNCDA", "na", "nad"),
+                                        ("XMNDB", "XMNCDB", "nb", "nbd")):
+        # the diode's gate at the cascode's drain, its drain at the cascode's source
+        assert found[diode][0] == [bottom, top, "VSS", "VSS"], diode
+        assert found[cascode][0] == [top, "VCASN", bottom, "VSS"], cascode
+        # the cascode at the diode's width over the copies' cascodes, as the ratio
+        assert total_width(found[cascode][2]) * 2 == pytest.approx(total_width(found["XMNCON1"][2]))
+
+
+@pytest.mark.parametrize("name", ["ccccta", "ccccta_loop", "ccccta_bp"])
+def test_other_cells_keep_open_sink_diodes(name):
+    found = device_map(netlist.render(ROOT / f"sizes/{name}.toml"), name)
+    assert found["XMNDA"][0][:2] == ["na", "na"]
+    assert "XMNCDA" not in found and "XMNCDB" not in found
+
+
+@pytest.mark.parametrize("value", ["1", '"yes"', "0"])
+def test_sink_cascode_must_be_true_or_false(tmp_path, value):
+    path = cell_copy(tmp_path, in_table("cell", "sink_cascode", f"sink_cascode   = {value}"))
+    with pytest.raises(netlist.SizesError, match=r"\[cell\] sink_cascode must be true or false"):
+        netlist.render(path)

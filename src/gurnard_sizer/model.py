@@ -509,11 +509,13 @@ def q_value(q_code):
     return Q_CODES[whole("Q code", q_code, range(len(Q_CODES)))]
 
 
-def code_currents(fo_code, q_code, r2, k1, k3, temp_c=ROOM_CELSIUS, trim=1.0, q_factor=1.0):
+def code_currents(fo_code, q_code, r2, k1, k3, temp_c=ROOM_CELSIUS, trim=1.0, q_factor=1.0,
+                  ap_factor=1.0):
     """Bias currents of one fo code and Q code, the AP condition kept.
 
     Below Q = 1 the code lowers IB1 and IB3; above it, IS1 and IS3, with IB1
-    and IB3 held at their Q = 1 values. The code runs at q_factor times its Q.
+    and IB3 held at their Q = 1 values. The code runs at q_factor times its Q,
+    and IB3 at ap_factor times the value of the AP condition.
     """
     n = whole("fo code", fo_code, FO_CODES)
     q = q_value(q_code) * positive("Q factor", q_factor)
@@ -524,7 +526,7 @@ def code_currents(fo_code, q_code, r2, k1, k3, temp_c=ROOM_CELSIUS, trim=1.0, q_
     is3 = k3 * n * iu / max(q, 1.0)
     return Currents(ib1=ib1, is1=is1,
                     ib2=n * iu / math.sqrt(r2), is2=n * iu * math.sqrt(r2),
-                    ib3=is3 * ib1 / (2 * is1), is3=is3)
+                    ib3=positive("AP factor", ap_factor) * is3 * ib1 / (2 * is1), is3=is3)
 
 
 def code_biquad(fo_code, q_code, r2, k1, k3, c=10e-12, temp_c=ROOM_CELSIUS, trim=1.0,

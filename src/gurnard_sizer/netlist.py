@@ -130,7 +130,7 @@ def cell_keys(transconductor):
     npn_roles = NPN_ROLES + extra["npn"]
     npn_noun = "an npn role of this cell"
     return Table({
-        "cell": Table(values("name", *COUNTS), values("kit", "transconductor")),
+        "cell": Table(values("name", *COUNTS), values("kit", "transconductor", "sink_cascode")),
         "npn":  Table(values(*npn_roles),
                       {"instances": Table({}, values(*npn_roles), npn_noun)}, npn_noun),
         "nmos": Table({role: MOS_UNIT for role in NMOS_ROLES + extra["nmos"]},
@@ -178,6 +178,8 @@ def load_sizes(path):
         value = cell.get(key)
         if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= 4:
             raise SizesError(f"{path}: [cell] {key} must be a whole count of 0 to 4")
+    if not isinstance(cell.setdefault("sink_cascode", False), bool):
+        raise SizesError(f"{path}: [cell] sink_cascode must be true or false")
     if cell["z"] + cell["z_inverted"] == 0:
         raise SizesError(f"{path}: the cell needs at least one Z copy for gm to sense")
     # Values: check_keys has held every key and table to the cell's roles
@@ -284,6 +286,7 @@ def render(sizes_path, template_name=None):
         nmos=mos("nmos"),
         pmos=mos("pmos"),
         transconductor=cell["transconductor"],
+        sink_cascode=cell["sink_cascode"],
         **{key: cell[key] for key in COUNTS},
         **ports(cell),
     )
@@ -304,7 +307,7 @@ SNUBBER    = ("resistor_width", "resistor_length", "capacitor_width", "capacitor
               "switched_length", "switched_capacitor_width", "switched_capacitor_length",
               "switch_width", "switch_length", "keeper_width")
 SNUBBER_FINGERS = "switch_fingers"
-CODES      = ("unit_current", "r2", "k1", "k3", "trim_low", "trim_step")
+CODES      = ("unit_current", "r2", "k1", "k3", "ap_factor", "trim_low", "trim_step")
 CODE_LISTS = ("q_values", "q_factors")
 STAND_IN   = ("resistor_width", "resistor_length", "resistor_ohm", "bias_budget")
 TOP_KEYS   = Table({

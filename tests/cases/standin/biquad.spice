@@ -43,6 +43,8 @@
 *             and AP, and (1 + ap_detune) times it of BP
 *   AP -180   fo*sqrt(1 + ap_leak/(2 + ap_detune)); ap_detune alone
 *             moves the s-term of AP, never its -180 degree point
+*   AP flat   |AP| at fo over |AP| at low frequency is 1 + ap_detune
+*   HP floor  HP at low frequency is (o1_plus - 1)*gm1*Rx1 of the input
 * CP adds a pole near 1/(2*pi*Rx1*CP), past 50 GHz at 0.001 pF, so fo and
 * Q move by far less than 0.1 %.
 *
@@ -53,6 +55,11 @@
 *   ap_detune    relative error of the AP condition IS3*IB1 = 2*IS1*IB3
 *   ap_leak      part of LP added to AP, which moves the AP zeros off fo
 *   ap_sign      +1, or -1 for an AP output of the wrong sense
+*   o1_plus      gain of the +O1 copies (BR, HP and AP) over the -O1
+*                copy into B: the BR and LP path gains differ by it
+*   b_loss       conductance from B to AGND, S: the BR notch at fo then
+*                reads x/(x + gm1*Rx1) of BR's pass band, x = b_loss*Rx2
+*   lp_offset    DC current out of ILP, A, for benches/offset.sp
 *   ib2_fo       IB2 pin current at which fo holds; 0 keeps fo fixed
 *   fo_below     fo multiplier, IB2 under 0.75*ib2_fo
 *   fo_above     fo multiplier, IB2 over 1.25*ib2_fo
@@ -87,6 +94,9 @@
 .param ap_detune = 0
 .param ap_leak   = 0
 .param ap_sign   = 1
+.param o1_plus   = 1
+.param b_loss    = 0
+.param lp_offset = 0
 .param ib2_fo    = 0
 .param fo_below  = 1
 .param fo_above  = 1
@@ -162,10 +172,12 @@ BX1     AGND    x1      i = v(IIN, AGND) * 2 * max(i(VIB1), 1n) / (8.617333262e-
 VX1     x1      AGND    0
 FZ1     IIN     AGND    VX1     1
 * O copies: +O1 to BR, HP and AP, -O1 from B
-BO1BR   AGND    IBR     i = v(gain) * i(VX1)
-BO1HP   AGND    IHP     i = v(gain) * i(VX1)
-BO1AP   AGND    IAP     i = {ap_sign} * v(gain) * i(VX1)
+BO1BR   AGND    IBR     i = {o1_plus} * v(gain) * i(VX1)
+BO1HP   AGND    IHP     i = {o1_plus} * v(gain) * i(VX1)
+BO1AP   AGND    IAP     i = {ap_sign * o1_plus} * v(gain) * i(VX1)
 BN1B    b       AGND    i = v(gain) * i(VX1)
+* loss at B, which fills the BR notch
+BBLOSS  b       AGND    i = {b_loss} * v(b, AGND)
 
 * ============================================================================
 * CCCCTA2: Y at B, X at AGND, Z at A, Z2 copy at P, Z3 copy at N3
@@ -187,6 +199,8 @@ BLPSQ   ILP     AGND    i = {lp_square} * v(foscale) * v(foscale) * v(a, AGND) *
 VNOISE  rnoise  AGND    0
 RNOISE  rnoise  AGND    1k
 FNOISE  ILP     AGND    VNOISE  {lp_noise}
+* LP offset: a DC current out of ILP
+ILPOFF  AGND    ILP     dc {lp_offset}
 * LP leak into AP
 BLEAK   IAP     AGND    i = {ap_sign * ap_leak} * v(foscale) * v(a, AGND) / {rx2}
 
