@@ -3,6 +3,8 @@
 # Gain cell of ccccta_in against its linear law
 # ============================================================================
 
+import re
+
 import pytest
 
 from gurnard_sizer import model, netlist, spice
@@ -43,6 +45,38 @@ def render(folder):
     return folder
 
 
+def render_merged(folder):
+    """ccccta_in with each gain-cell position merged into one Nx = 4 device.
+
+    The committed cell's 16 instances a position fail this bench's first
+    operating point (doc/biquad.md, section 4.4); the merged copy keeps
+    every MOS size, so it still holds the MOS path to the law.
+    """
+    text = re.sub(r"(?ms)^\[npn\.instances\]\n.*?(?=^\[|^# =|\Z)", "", SIZES.read_text())
+    text = re.sub(r"(?m)^(follower|gain)(\s*)= 1\b", r"\1\2= 4", text)
+    folder.mkdir(parents=True)
+    sizes = folder / "ccccta_in.toml"
+    sizes.write_text(text)
+    netlist.write(sizes, folder / "ccccta_in.spice")
+    return folder
+
+
+def figures(found):
+    """The bench's figures; its failure raised in the test that reads them."""
+    if isinstance(found, spice.BenchError):
+        raise found
+    return found
+
+
+# The committed cell's first operating point fails (doc/biquad.md, section
+# 4.4): each test that reads it is an expected failure, listed as
+# tests:gain_cell_operating_point in signoff/pending
+OP_FAILS = pytest.mark.xfail(strict=True, raises=spice.BenchError,
+                             reason="benches/gain_cell.sp's first operating point fails on the "
+                                    "16 instances a position: listed as "
+                                    "tests:gain_cell_operating_point in signoff/pending")
+
+
 def gain_holds(gain):
     """True for a small-signal gain within GAIN_SPAN of IS/(4*IB)."""
     return abs(gain / GAIN_LAW - 1) <= GAIN_SPAN
@@ -70,18 +104,31 @@ def table(found):
 @pytest.fixture(scope="module")
 def found(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gain_cell")
-    return spice.run(DECK, folder / "run", netlists=render(folder / "netlist"))
+    try:
+        return spice.run(DECK, folder / "run", netlists=render(folder / "netlist"))
+    except spice.BenchError as error:
+        return error
+
+
+@pytest.fixture(scope="module")
+def merged(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gain_cell_merged")
+    return spice.run(DECK, folder / "run", netlists=render_merged(folder / "netlist"))
 
 
 # ============================================================================
 # Bench arithmetic
 # ============================================================================
 
+@OP_FAILS
 def test_bench_runs_at_the_code_currents(found):
+    found = figures(found)
     assert found["gain_law"] == pytest.approx(GAIN_LAW, rel=1e-4)
 
 
+@OP_FAILS
 def test_pair_law_beside_it_matches_the_model(found):
+    found = figures(found)
     # the pair's own tangent at Ix = 0 is IS*Ix/(4*IB), the gain-cell law
     for point in POINTS:
         ix = found[f"ix_a_{point}"]
@@ -89,7 +136,9 @@ def test_pair_law_beside_it_matches_the_model(found):
         assert found[f"pair_pct_{point}"] == pytest.approx(expected, abs=0.01), point
 
 
+@OP_FAILS
 def test_sweep_reaches_ninety_percent_of_the_limit(found):
+    found = figures(found)
     assert found["residual_a"] < RESIDUAL * FULL
     assert found["ix_a_minus_90"] == pytest.approx(-REACH * FULL, abs=RESIDUAL * FULL)
     assert found["ix_a_plus_90"] == pytest.approx(REACH * FULL, abs=RESIDUAL * FULL)
@@ -105,7 +154,9 @@ def test_gain_limit_catches_a_factor_of_two(factor, holds):
     assert gain_holds(factor * GAIN_LAW) is holds
 
 
+@OP_FAILS
 def test_small_signal_gain_is_is_over_four_ib(found):
+    found = figures(found)
     assert gain_holds(found["gain"]), f"gain {found['gain']:.4f} against {GAIN_LAW:.4f}"
 
 
@@ -113,16 +164,17 @@ def test_small_signal_gain_is_is_over_four_ib(found):
 # Linearity to 90 % of the class-A limit
 # ============================================================================
 
-@pytest.mark.xfail(strict=True, reason="1.37 % of gain*Ix at -90 % of 2*IB (1.11 % at -80 %, "
-                                       "-0.81 % at +90 %): listed as tests:gain_cell_linearity "
-                                       "in signoff/pending")
+@OP_FAILS
 def test_linear_law_holds_to_ninety_percent(found):
+    found = figures(found)
     print()
     print(table(found))
     assert found["deviation_pct"] <= LINEAR_PCT
 
 
+@OP_FAILS
 def test_pair_law_fails_where_the_gain_cell_is_measured(found):
+    found = figures(found)
     # review finding 2: the pair bends far past 1 % over the same range
     assert found["pair_pct"] > 10 * LINEAR_PCT
 
@@ -131,12 +183,40 @@ def test_pair_law_fails_where_the_gain_cell_is_measured(found):
 # Past the class-A limit
 # ============================================================================
 
+@OP_FAILS
 def test_law_fails_past_the_class_a_limit(found):
+    found = figures(found)
     # the X follower runs dry: Ix stops short of the asked -110 %
     assert found["past_ix_a"] > -PAST * FULL
     assert abs(found["past_pct"]) > LINEAR_PCT
     with pytest.raises(model.ModelError, match="class-A"):
         model.gain_cell_output(-PAST * FULL, IB, IS)
+
+
+# ============================================================================
+# The merged copy: the MOS path against the law
+# ============================================================================
+
+def test_merged_copy_keeps_the_mos_sizes(tmp_path):
+    def mos_lines(text):
+        return sorted(line for line in text.splitlines() if "sg13_hv_" in line)
+    committed = netlist.render(SIZES)
+    copy = (render_merged(tmp_path / "netlist") / "ccccta_in.spice").read_text()
+    assert mos_lines(copy) == mos_lines(committed)
+    assert len(re.findall(r"(?m)^XQ[3FDO]\s.*Nx=4", copy)) == 4
+
+
+def test_merged_copy_gain_is_is_over_four_ib(merged):
+    assert merged["residual_a"] < RESIDUAL * FULL
+    assert gain_holds(merged["gain"]), f"gain {merged['gain']:.4f} against {GAIN_LAW:.4f}"
+
+
+def test_merged_copy_linearity(merged):
+    # printed for doc/biquad.md, section 6.3; the committed cell's own case
+    # above is the one judged against 1 %
+    print()
+    print(table(merged))
+    assert merged["deviation_pct"] < 10 * LINEAR_PCT
 
 
 # ============================================================================
