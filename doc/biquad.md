@@ -75,7 +75,9 @@ By hand, fo = sqrt(IS2·IB2)/(2π·VT·C) = 8.053 uA/(2π × 25.865 mV × 9.996 
 
 ## 4 Design choices
 
-The studies below name their runs. Runs 1 to 4 are `signoff run signoff/biquad.toml` on successive interim sizes of this release. Runs 5 and 6 are on its final sizes; run 6, the run of section 5, differs from run 5 only in the settle bench's short list and the trim code of the untrimmed fo. Hand runs are copies of benches/ac.sp or benches/settle.sp on variant sizes at one corner, one thread a run, with the deck's .lib lines set to the corner and the trim code fixed to the corner's search result (settle) or searched (ac).
+The studies below name their runs. Runs 1 to 4 are `signoff run signoff/biquad.toml` on successive interim sizes of the previous release (the core within 1 mA). Runs 5 and 6 are on its final sizes; run 6 differs from run 5 only in the settle bench's short list and the trim code of the untrimmed fo. Run 7 is `signoff run signoff/biquad.toml` on the sizes of this release, the run of section 5. Hand runs are copies of benches/ac.sp or benches/settle.sp on variant sizes at one corner, one thread a run, with the deck's .lib lines set to the corner and the trim code fixed to the corner's search result (settle) or searched (ac).
+
+Study runs, in sections 4.2 and 4.8 to 4.10, are shorter hand runs of this release on variant netlists rendered from copies of the sizes: the Q = 1 sweep of benches/ac.sp at 200 points a decade with its readings of fo, Q, the gains, the AP crossing and, by single-frequency .ac points, ap_flat_db, hp_stop_db and br_notch_db; the Q = 4 sweep; and, where a column names it, benches/biquad_settle.ctl at fo code 10 and the Q = 1, 4 and 0.5 codes. The trim code is fixed to run 6's search result at each corner (7, 14, 2, 2 and 14 in the order of section 3.1), one thread a run. Mismatch samples are seeds 1 to 10 with the kit's mismatch sections at tt, as signoff draws them; only the trim differs, which signoff searches again at each sample.
 
 ### 4.1 Excess phase and the AP crossing
 
@@ -110,6 +112,22 @@ The snubber capacitor sets the settling. The resistor sets little of the AP cros
 
 The switch leaves the switched capacitor's plate pss floating while it is open. With pss floating, the operating point at tt, trim code 8, fo code 10 and the Q = 1 code failed both gmin and source stepping; without the second branch it converged. A keeper, XMKP (1 um by 0.45 um), driven from DAMP by a CMOS inverter (XMINP and XMINN, 1 um by 0.45 um), holds pss at VSS while the switch is open, and with it the same op converged. The switch XMSW is 10 um by 0.45 um in 2 fingers; with its resistor it makes 3.04 kohm at tt, with the source at 1.1 V, and 3.12 kohm at 85 C.
 
+The gain cell's 16 instances a position (section 4.4) load the X loop. The base capacitance on m2, the node that drives XQ3 and XQF, is about four times that of the single four-emitter devices, since the kit's npn13G2 capacitances scale with the emitter count. The ring of the loop through P fell from 80 MHz to 44 MHz at the Q = 0.5 code and from 176 MHz to 92 MHz at the Q = 1 code (BR's highest gain above 20 MHz at tt, study runs), and with the fixed branch of 0.21 pF P rang at the 5 MHz code. The fixed branch's capacitor was grown; its resistor stays. The largest swing of P over the Q = 1, 4 and 0.5 codes and the AP crossing are given in the following table, from study runs on two interim cores: the core with the 16 instances and the cascoded sink diodes of section 4.8 (A), and that core with the damping path grown as built (B, section 4.10).
+
+| core | fixed branch | swing of P, tt / fast_hot_high / slow_cold_rcmin | AP crossing, % |
+|---|---|---|---|
+| A | 3.9 kohm, 0.21 pF | 0.73 V / 1.75 V / 2.18 V | 6.17 / 6.15 / 7.29 |
+| A | 3.9 kohm, 0.40 pF | 0.96 uV / 13 uV / 0.27 mV | 7.43 / 7.41 / 8.70 |
+| A | 2.6 kohm, 0.40 pF | 27 uV / 0.21 mV / 3.3 mV | 7.47 / 7.43 / 8.72 |
+| A | 3.9 kohm, 0.60 pF | 0.30 uV / 0.35 uV / 3.4 uV | 8.70 / 8.70 / 10.15 |
+| A | 3.9 kohm, 1.0 pF | 0.30 uV / 0.36 uV / 0.37 uV | 10.79 / 10.95 / 12.71 |
+| B | 3.9 kohm, 0.40 pF | 46 uV / 0.67 mV / 8.3 mV | 8.83 / 9.13 / 9.92 |
+| B (built) | 3.9 kohm, 0.50 pF | 0.64 uV / 8.9 uV / 0.19 mV | 9.45 / 9.76 / 10.62 |
+| B | 3.1 kohm, 0.50 pF | 5.8 uV / 42 uV / 0.86 mV | 9.49 / 9.78 / 10.65 |
+| B | 3.9 kohm, 0.60 pF | 0.34 uV / 0.52 uV / 22 uV | 10.02 / 10.34 / 11.26 |
+
+Each 0.1 pF on the fixed branch moves the AP crossing by about 0.5 % of fo, and P settles only from 0.5 pF on core B. The fixed branch is 0.5 pF (18.3 um square); the AP crossing misses its row (section 6.2). The switched branch was not changed.
+
 The switch closes from fo code 11, not 16. Run 2 had it at code 16, and code 15 rang at fast_hot_low_rcmax (0.085 V and 0.090 V peak to peak at Q codes 1 and 3) and at slow_hot (2.5 mV), both at trim code 14. There IB1 at code 15 is 1.53 times its tt value: the trim's 1.279 times 358/300 K. The fixed branch alone held code 15 at tt and code 10 at every corner. Switching from code 11 leaves the 5 MHz code, code 10, on the fixed branch alone, where the AP crossing is read.
 
 ### 4.3 Supply current, the cuts and the Q = 4 factor
@@ -132,9 +150,13 @@ The stand-in now draws the bias cell's 140 uA budget from VDD (section 7). With 
 
 Excess phase lifts Q at the Q = 4 code, so that code runs at a factor of its Q (q_factors in sizes/biquad.toml), fitted at tt. The core review's factor, 0.865, gave q_q4 = 3.942 at tt in a `make sim` run of the ac bench on interim sizes with the sink diodes at 1:4. 0.878 gave 4.001 at tt in run 2. The long pb mirror of section 4.5 then raised Q by about 7 %: run 4 read 4.272 at tt with 0.878. The factor was fitted again to 0.822 = 0.878 × 4/4.272, and run 6 reads 3.930 at tt and 3.862 to 4.118 over the corners (section 5.1).
 
-### 4.4 One four-emitter device for the follower and the gain cell
+### 4.4 Sixteen instances at each gain-cell position
 
-The X follower and the gain cell of ccccta_in are one npn13G2 of four emitters each (Nx = 4). Four repeated single-emitter devices gave the same figures at tt: fo_ap_bp 4.358 % against 4.348 %, q_q4 4.253 against 4.252, in a hand run of signoff's tt deck on each netlist. But the operating point failed with them: in benches/gain_cell.sp at its first point, and in the first op of benches/ac.sp at tt. ngspice reported NaN in the self-heating node of the kit's npn13G2, and every node went to NaN. With self-heating off (selft=0) the gain-cell bench converged on the same netlist. The kit's device keeps its self-heating here, so the parallel devices were merged.
+The X follower XQ3 and the gain cell's XQF, XQD and XQO are 16 single-emitter npn13G2 instances each, repeated in the netlist and never m=. The kit draws each instance's emitter area with 10 % sigma whatever its emitter count (agauss(1, 0.1) in the mismatch section of its hbt library), and the gain cell's gain goes as A_O·A_F/(A_3·A_D). With one four-emitter device at each position, Q at the Q = 4 code spread from 2.60 to 6.08 over the ten samples of run 6. Sixteen independent instances give each position 2.5 % sigma and the four together 5 %; a study run with the npn13G2 mismatch alone gave 5.1 % sigma of Q at the Q = 4 code (section 4.10).
+
+The follower now runs at a quarter of the loop devices' current density (16 emitters at 2·IB against 2 at IB), so P sits VT·ln 4, about 36 mV, under AGND at Ix = 0. Rx1 is still VT/(2·IB1): zin_rx1 reads it (section 5.1). Loop devices of eight emitters remove the offset. In `make sim` runs of the ac bench at tt on the core with the 16 instances and the previous snubber, they gave Q of 1.008 and 3.947 and an AP crossing of 5.44 %, against 1.008, 3.947 and 5.36 % with two emitters; P rang in both, 0.04 V and 0.31 V peak to peak at the Q = 0.5 code. They were not taken: the offset moves no row, and the larger Y follower adds capacitance on P.
+
+The previous release merged the parallel devices because the operating point of benches/gain_cell.sp and of the first op of benches/ac.sp at tt went to NaN in the self-heating node. With the 16 instances every operating point of the biquad benches converged, through ngspice's gmin stepping as before, at the five corners and at every mismatch sample of run 7 (section 5); no simulator option was needed, so signoff/biquad.toml still sets none and nothing rests on an instance parameter. benches/gain_cell.sp, which holds ccccta_in alone with its input driven by a feedback source, still fails its first operating point ("Transient op failed, timestep too small", trouble with XQ4). These were tried on it and each failed the same way: the options noopiter, rshunt=1e12, itl1=1000 with gminsteps=100, srcsteps=100, gmin=1e-13, cshunt=1e-16, reltol and abstol relaxed to 1e-4 and 1e-12, 1e-6 and 1e-12, and 1e-5 and 1e-14, optran with and without its op steps, the sweep from +90 % down and an op at Ix = 0 alone. The same bench on a copy with each position merged into one four-emitter device and every MOS size as built converges. tests/test_gain_cell.py therefore keeps its cases on the committed cell as expected failures (tests:gain_cell_operating_point in signoff/pending) and runs the merged copy beside them (section 6.3).
 
 ### 4.5 Long pb mirror in the gain cell
 
@@ -181,6 +203,44 @@ The other options tried at tt gave nothing or worse:
 - At an op that fails (tt, fo code 2): itl6=100, gminsteps=20 and 100, srcsteps=50, gmin=1e-14, vntol=1e-5, abstol=1e-10, rshunt=1e15 and cshunt=1e-15 all failed. `optran 0 0 0 10n 100u 0`, an operating point by transient only, converged there but failed at fo code 10, where gmin stepping converges.
 
 The runs point to the cause. The kit's MOS model (PSP103, compiled Verilog-A) has no step limiting, so on the first Newton step the nodes seen only by off devices go to 1e6 to 1e10 V, where a lone sg13_hv device returns NaN. With self-heating off on every npn13G2 the direct op still ended in NaN, so the NaN notice of the npn13G2 thermal limiter is a symptom. A copy with XQ3 as four Nx = 1 instances converged by gmin stepping at every corner in the op deck, but benches/gain_cell.sp on ccccta_in alone with XQ3 as four instances still failed its first .dc point, with and without noopiter (section 4.4). A .nodeset of 80 cell nodes, from a converged op at fo code 10, was tried at one failing op and did not help; it is left for later.
+
+### 4.8 BR and LP path gains: cascoded sink diodes
+
+HP = +O1 + +O2 and BR = +O1 cancel the low-pass part only while the BR path (+O1) and the LP path (-O1 into B, which LP = -O2 follows at low frequency) have one gain (doc/design_review.rst, finding S6). In the gain cell the signal is carried by Ia alone; Ib is a standing IS/2. +O1 takes Ia through the pa mirror, -O1 through the pa mirror and then the na sink diode and its copy. The na diode's drain sat at its gate, 0.80 V at tt, and its copies' drains under their VCASN cascodes at 0.53 V: at 0.5 um length the copies carried about 10 % less, so BR read 1.099 against LP 0.993 at tt (run 6, section 5.2) and HP kept a floor of -21.7 dB at fo/10 (a study run on run 6's netlist). The pair cells carry the signal in both Ia and Ib, so their +O and -O copies share the error and need no change.
+
+Each sink diode of ccccta_in (na and nb) now sits under a cascode with its gate at VCASN, its gate taken from the cascode's drain (sizes/ccccta_in.toml, [cell] sink_cascode). Its drain then sits where its copies' drains sit. The cascode has the copies' cascode unit at the diode's ratio. On the core with the 16 instances and the 0.21 pF fixed branch, the cascoded diodes moved LP to 1.110 and BR to 1.096 at tt (a study run), and hp_stop_db to -41.0 to -42.6 dB at the five corners. LP now shows the gain cell's own gain error, so Q at the Q = 1 code fell from 1.008 (a `make sim` run of the ac bench without the cascodes) to 0.884 at tt; the MOS growth of section 4.10 brought it back to 0.95 to 0.98 (study runs, the five corners).
+
+### 4.9 AP at fo: the ap_factor
+
+With the all-pass condition IS3·IB1 = 2·IS1·IB3 held exactly, AP at fo read 0.84 to 1.20 dB above AP at fo/10 on the core as built (study runs, the five corners), past the ±1 dB of row ap_flat at four corners. Excess phase leaves a residue in BR at fo (section 5.2), which adds to the BP part of AP there. IB3 therefore runs at ap_factor = 1.13 times the value of the condition (sizes/biquad.toml, [codes]), which lowers Rx3 and the BP part by that factor. The study runs then read -0.05 dB at tt, 0.16 dB at slow_cold_rcmin, 0.31 dB at fast_hot_high, 0.22 dB at slow_hot and 0.18 dB at fast_hot_low_rcmax. The stand-in, the model's code_currents and the bias cell's IB3 legs take the factor from the sizes; the fault ib3_raised raises IB3 1.5 times over it.
+
+### 4.10 Q under mismatch
+
+Each group of devices was run alone under mismatch, at seeds 1 to 10 at tt (study runs), on the core with the 16 instances and the previous MOS sizes, no cascoded sink diodes and the 0.21 pF snubber: the kit's mismatch was switched off (mm_ok=0) on every device outside the group. The sigma of Q at the Q = 4 code over its mean, for each group, is given in the following table. The groups do not add exactly, since each draws its own sequence of random values.
+
+| group | devices | sigma of Q at Q = 4 |
+|---|---|---|
+| npn13G2 | every npn13G2, the 16 instances a position | 5.1 % |
+| ccccta_in na and nb mirrors | XMNDA, XMNDB and their copies, 0.5 um by 0.5 um fingers | 12.6 % |
+| ccccta_in pa and pb mirrors | XMPA, XMPB, XMPG and their copies | 5.1 % |
+| ccccta_in IS/2 sinks | XMNH1, XMNH2 | 3.6 % |
+| ccccta_in inverted Z | XMPX, XMPZI, XMNZI, XMNZN, XMPZN | 4.0 % |
+| ccccta_in bias | XMNIB, XMNIBP, XMPIB, XMPL, XMNX, XMNE, XMNF, XMNS | 2.9 % |
+| ccccta_in cascodes | every cascode | 0.2 % |
+| ccccta_loop MOS | every MOS device | 4.6 % |
+| ccccta_bp MOS | every MOS device | under 0.05 % |
+| rppd and cap_cmim | snubber, C1, C2 and the stand-in's resistor | under 0.05 % |
+
+Ten samples inside 3.2 to 4.8 need a total of about 6.7 % (doc/design.md, section 4.1), and these groups sum to about 16 % in root-sum-square. The damping path of ccccta_in was grown in steps. The DC references carry no signal, so they were made long: the IS diode and the IS/2 sinks from 2 um to 8 um (four times the gate area, and the diode keeps the sinks' length so that their ratio holds), and the pb mirror from 2 um by 1 um fingers to 4 um by 4 um (eight times). The signal mirrors (pa, na and nb, the inverted Z diode and its copies) cost excess phase with every step. Each step, with the cascoded sink diodes and the 0.4 pF fixed branch of section 4.2, is given in the following table: the spread of Q at the Q = 4 code over seeds 1 to 10 at tt, and Q and the AP crossing at tt, slow_cold_rcmin and fast_hot_high, from study runs.
+
+| step | Q at Q = 4, ten samples | sigma | Q at Q = 4, three corners | AP crossing, % |
+|---|---|---|---|---|
+| 0: 16 instances only | 2.71 to 4.23 | 12.9 % | 3.54 / 3.59 / 3.73 | 7.43 / 8.70 / 7.41 |
+| 1: DC references long | 3.03 to 4.48 | 11.7 % | 3.87 / 3.91 / 4.11 | 6.97 / 8.17 / 6.93 |
+| 2: and signal mirrors four times (built) | 3.34 to 4.56 | 8.0 % | 4.26 / 4.42 / 4.48 | 8.83 / 9.92 / 9.13 |
+| 3: and na, nb sixteen times | 3.37 to 4.95 | 10.3 % | 4.46 / 4.69 / 4.73 | 11.78 / 13.21 / 12.19 |
+
+Step 2 is built: 1 um by 1 um fingers for na and nb (four times), 2 um by 1 um for pa (four times) and 4 um by 1 um for the inverted Z (four times). Its ten samples lie inside 3.2 to 4.8 in the study runs. Step 3 added 3 % of fo to the AP crossing and lifted Q at every corner, and its spread did not fall: the na and nb mirrors were no longer the largest part, and the larger Q, lifted by excess phase, spreads further. The ccccta_loop mirrors (4.6 %) were not grown. The excess phase of step 2 lifts Q at the Q = 4 code to 4.26 at tt; the Q = 4 factor of 0.822 was kept, since the samples sit under the nominal (mean 4.04 against 4.26), and a lower factor would move the lowest sample under 3.2.
 
 ## 5 Results on the schematic
 
