@@ -267,11 +267,18 @@ the cases of the second review and the findings of the core review.
        of the Q spread is 4.5 % or less, and a simulator option in the
        configuration that cures the NaN on the extracted netlist too
        (doc/design.md, section 4.1).
-     - Row q_4_mismatch of signoff/biquad.toml over its ten samples,
-       which shows the failing case now (doc/biquad.md, sections 5.3 and
-       6.1). Not built yet: the instances and the MOS sizes
-       (sizes/ccccta_in.toml, templates/ccccta.spice.j2) and the
-       simulator option (signoff/biquad.toml), at the sizing release.
+     - Built: 16 single-emitter instances at each of XQ3, XQF, XQD and
+       XQO, repeated in netlist/biquad.spice
+       (tests/test_biquad_netlist.py::test_gain_cell_instances_in_the_committed_netlist),
+       and the damping path grown (doc/biquad.md, sections 4.4 and 4.10).
+       Row q_4_mismatch of ``signoff run signoff/biquad.toml`` (run 7)
+       over its ten samples is met on the schematic (doc/biquad.md,
+       section 5.3). Option part: every operating point of the biquad
+       benches converged in run 7 without an option, so none is set;
+       benches/gain_cell.sp on ccccta_in alone still fails its first
+       operating point with every option tried, kept as the expected
+       failures of tests/test_gain_cell.py (tests:gain_cell_operating_point
+       in signoff/pending).
    * - S4
      - The trim 0.79 + 0.03·code, searched over codes 1 to 15, tops at
        1.24. At slow_hot the untrimmed fo is 3.89 MHz and needs 1.29, so
@@ -299,10 +306,12 @@ the cases of the second review and the findings of the core review.
        estimate. The stretch of 50 dB needs class-AB X stages and output
        copies, a rival core after the binding rows hold (doc/design.md,
        section 5.4).
-     - The thd and noise benches at slow_hot (row dr_lp) with the
-       contributor table of doc/biquad.md, section 5.8, which show the
-       failing case now. Not built yet: the larger devices
-       (sizes/ccccta_loop.toml, sizes/ccccta_in.toml) and the bias cell.
+     - Built in part: XMNIBP, XMPIB and XMPL of ccccta_loop four times
+       longer, and the gain cell's pb mirror with XMPG twice the gate
+       area (sizes/ccccta_loop.toml, sizes/ccccta_in.toml). The thd bench
+       of run 7 (row dr_lp) and the noise bench's contributor table at tt
+       and slow_hot (doc/biquad.md, sections 5.6 and 5.8). Not built yet:
+       the bias cell and its filtered reference.
    * - S6
      - HP = +O1 + +O2 and BR = +O1 cancel the low-pass part only when the
        BR and LP path gains match. They differ by 10 % at tt (BR 1.133
@@ -311,9 +320,16 @@ the cases of the second review and the findings of the core review.
      - major
      - Own rows: HP at fo/10 and BR at fo at least 30 dB under their
        pass-band gains at every corner (doc/design.md, section 4.1).
-     - Not built yet: the two figures in benches/ac.sp and their rows in
-       signoff/biquad.toml, and a Bode plot of the five responses in
-       doc/biquad.md.
+     - Built: the sink diodes of ccccta_in under cascodes at VCASN, which
+       match the BR and LP path gains (doc/biquad.md, section 4.8); the
+       figures hp_stop_db and br_notch_db in benches/ac.sp and rows
+       hp_stop and br_notch in signoff/biquad.toml. Tests:
+       tests/test_ac_bench.py::test_hp_floor_reads_the_gain_mismatch
+       (BR above and below LP against the model's HP),
+       test_hp_stop_near_its_limit and test_br_notch_near_its_limit (0.3 dB
+       past and inside -30 dB). Run 7 meets hp_stop and misses br_notch
+       (doc/biquad.md, sections 5.2 and 6.2). Not built yet: the Bode
+       plots drawn again on this release's sizes.
    * - S7
      - The settle check reads only the end point of the record,
        abs(V(P)[last] - V(P)[0]), so an oscillation that ends near its
@@ -349,12 +365,14 @@ the cases of the second review and the findings of the core review.
      - Own row ap_flat: AP at fo within ±1 dB of AP at fo/10 at every
        corner, with a planted fault IB3 × 1.5 that must fail it
        (doc/design.md, sections 6.1 and 6.4).
-     - tests/test_ac_bench.py::test_ap_condition_off_keeps_the_crossing_at_fo
-       shows the failing case: with the condition missed by 20 % on the
-       stand-in the crossing stays under 0.1 %. benches/ac.sp prints the
-       figure ap_flat, 0.968 to 1.020 at the five corners (doc/biquad.md,
-       section 5.1). Not built yet: the row in signoff/biquad.toml and the
-       fault in tests/faults/.
+     - Built: figure ap_flat_db of benches/ac.sp, row ap_flat in
+       signoff/biquad.toml and the fault tests/faults/ib3_raised.patch,
+       which run 7 caught (doc/biquad.md, section 5.1). Tests:
+       tests/test_ac_bench.py::test_ap_condition_off_keeps_the_crossing_at_fo
+       (the failing case: the crossing stays under 0.1 % with the
+       condition missed by 20 %), test_ap_flat_reads_the_condition_error
+       (IB3 off by 15 % both ways, against the model) and
+       test_ap_flat_near_its_limits (0.3 dB past and inside each bound).
 
 3 Case C1 in simulation
 =======================

@@ -9,7 +9,7 @@ from gurnard_sizer import spice
 
 import stand_in
 
-DECKS   = ["ac.sp", "tune.sp", "supply.sp", "thd.sp", "noise.sp", "biquad_swing.sp"]
+DECKS   = ["ac.sp", "tune.sp", "supply.sp", "thd.sp", "noise.sp", "biquad_swing.sp", "offset.sp"]
 
 
 @pytest.mark.parametrize("deck", DECKS)

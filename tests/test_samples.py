@@ -116,8 +116,3 @@ def test_offset_bench_reads_a_known_offset(tmp_path, offset):
                       netlists=stand_in.netlist_folder(tmp_path / "standin", lp_offset=offset))
     assert found["lp_offset_a"] == pytest.approx(offset, rel=0.01)
 
-
-def test_offset_bench_fails_on_a_missing_netlist(tmp_path):
-    (tmp_path / "empty").mkdir()
-    with pytest.raises(spice.BenchError):
-        spice.run("offset.sp", tmp_path / "run", netlists=tmp_path / "empty")

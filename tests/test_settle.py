@@ -25,6 +25,7 @@ DECKS = {
     "supply.sp":       ("20", "3"),
     "thd.sp":          ("10", "1"),
     "biquad_swing.sp": ("1 21", "1"),
+    "offset.sp":       ("10", "1"),
     "settle.sp":       ("1 11 21", "0 1 3"),
     "settle_grid.sp":  (" ".join(str(code) for code in range(1, 22)), "0 1 2 3"),
 }
@@ -40,6 +41,7 @@ STAND_IN = {
     "tune.sp":   {"ib2_fo": IB2_FO},
     "supply.sp": {"ib2_fo": IB2_FO},
     "thd.sp":    {},
+    "offset.sp": {},
 }
 
 

@@ -4,7 +4,7 @@
 
 gurnard-sizer sizes bipolar translinear analog blocks on the IHP SG13G2 kit. It models a block from its design equations, sizes it by batch ngspice runs, draws it with klayout.db and the kit's SG13_dev PCells, and signs it off after extraction. A block counts as done only when it meets its specification over corners and mismatch, is clean in DRC and LVS, and still works after extraction.
 
-The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md), the MO-CCCCTA reference cell (doc/ccccta.md), the batch ngspice driver and the cell's characterisation against bias (doc/characterisation-0.1.md). Release 0.2 is under way: the biquad core stands on the schematic, with its three CCCCTA variants, its capacitors, a bench bias stand-in and the ac, tune, supply, thd, noise and swing benches (doc/biquad.md). Its bias cell and layout are not built yet.
+The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md), the MO-CCCCTA reference cell (doc/ccccta.md), the batch ngspice driver and the cell's characterisation against bias (doc/characterisation-0.1.md). Release 0.2 is under way: the biquad core stands on the schematic, with its three CCCCTA variants, its capacitors, a bench bias stand-in and the ac, tune, supply, thd, noise, swing, settle and offset benches (doc/biquad.md). Its bias cell and layout are not built yet.
 
 ## 2 Set-up on a fresh machine
 
@@ -97,3 +97,4 @@ The batch driver (src/gurnard_sizer/driver.py) runs many parameter sets of one b
 | `make characterise` | Rx and gm of the ccccta against bias at every corner, on the schematic and the extracted netlist; writes doc/characterisation-0.1.md and its plot |
 | `make benchmark` | times a 100-set batch through the driver against one ngspice process a set |
 | `.venv/bin/python benchmarks/full_forms.py` | runs the full forms of the biquad's tune and THD benches once at tt, beside their short forms |
+| `.venv/bin/python -m gurnard_sizer.samples FOLDER BENCH FIGURE --samples N` | one figure at each mismatch sample of a run's spec folder, with its mean, sigma and 3-sigma bounds, as markdown |

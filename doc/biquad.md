@@ -12,13 +12,13 @@ The three cells are rendered from one template, templates/ccccta.spice.j2, with 
 | XLOOP | ccccta_loop | B | AGND | Z at A (sensed); Z copies at P and N3; +O to HP; -O to B and LP | integrator loop |
 | XBP | ccccta_bp | AGND | N3 | Z at N3 (sensed); +O to AP; -O to BP | band-pass and all-pass |
 
-ccccta_in has no transconductor pair. In its place a translinear gain cell reads the X1 junction, so O1 = IS1/(4·IB1)·Ix1, linear up to the class-A limit of the X stage (doc/design_review.rst, finding 2). Its Z copy is inverted, so P sees +Rx1 and the loop through P stays stable (doc/design_review.rst, finding 1).
+ccccta_in has no transconductor pair. In its place a translinear gain cell reads the X1 junction, so O1 = IS1/(4·IB1)·Ix1, linear up to the class-A limit of the X stage (doc/design_review.rst, finding 2). Each of its four npn13G2 positions, the X follower XQ3 with XQF, XQD and XQO, is 16 independent single-emitter instances (section 4.4), and its sink diodes sit under cascodes, so that the BR and LP path gains match (section 4.8). Its Z copy is inverted, so P sees +Rx1 and the loop through P stays stable (doc/design_review.rst, finding 1).
 
 C1 (node B) and C2 (node A) are 20 cap_cmim units each, 18.2 um square and 0.4998 pF a unit at cap_typ, in the subcircuit capacitors. The 30 dummy units of the 7 by 10 array have both plates on VSS, as the layout will tie them (doc/design.md, section 4.3).
 
-A snubber of two branches runs from P to VSS and damps the loop through P, whose crossover 1/(2π·Rx1·CP) rises with IB1 (section 4.2). The fixed branch is rppd of 2 um by 30 um (about 3.9 kohm) in series with cap_cmim of 11.8 um square (0.21 pF). The switched branch is rppd of 2 um by 21.6 um and the sg13_hv_nmos switch XMSW in series with cap_cmim of 7.5 um square (0.086 pF). The top pin DAMP closes the switch at fo codes 11 and up. While it is open, a keeper, XMKP, driven by a CMOS inverter from DAMP, holds the switched capacitor's plate at VSS.
+A snubber of two branches runs from P to VSS and damps the loop through P, whose crossover 1/(2π·Rx1·CP) rises with IB1 (section 4.2). The fixed branch is rppd of 2 um by 30 um (about 3.9 kohm) in series with cap_cmim of 18.3 um square (0.5 pF). The switched branch is rppd of 2 um by 21.6 um and the sg13_hv_nmos switch XMSW in series with cap_cmim of 7.5 um square (0.086 pF). The top pin DAMP closes the switch at fo codes 11 and up. While it is open, a keeper, XMKP, driven by a CMOS inverter from DAMP, holds the switched capacitor's plate at VSS.
 
-The codes run k1 = 2, and above Q = 1 they lower IS1 and IS3 in place of raising IB1 and IB3 (section 3.2). Of the three current cuts of doc/design.md (section 5.2), one is built: the na and nb sink diodes of ccccta_in and ccccta_bp carry half the current of their copies. The gain cell's follower XQF and the PMOS IB diodes keep their full current (section 4.3). The gain cell's pb mirror in ccccta_in is 1 um long (section 4.5).
+The codes run k1 = 2, and above Q = 1 they lower IS1 and IS3 in place of raising IB1 and IB3 (section 3.2). Of the three current cuts of doc/design.md (section 5.2), one is built: the na and nb sink diodes of ccccta_in and ccccta_bp carry half the current of their copies. The gain cell's follower XQF and the PMOS IB diodes keep their full current (section 4.3). The gain cell's pb mirror in ccccta_in is 2 um long, and the damping path's DC references and signal mirrors are grown for Q under mismatch (sections 4.5 and 4.10). IB3 runs at 1.13 times the all-pass condition (section 4.9).
 
 The sizes are in sizes/biquad.toml and in sizes/ccccta_in.toml, ccccta_loop.toml and ccccta_bp.toml. `make update-netlists` renders netlist/biquad.spice from them, and benches/biquad_bias.inc from the codes. No project cell carries m=.
 
@@ -156,7 +156,7 @@ The X follower XQ3 and the gain cell's XQF, XQD and XQO are 16 single-emitter np
 
 The follower now runs at a quarter of the loop devices' current density (16 emitters at 2·IB against 2 at IB), so P sits VT·ln 4, about 36 mV, under AGND at Ix = 0. Rx1 is still VT/(2·IB1): zin_rx1 reads it (section 5.1). Loop devices of eight emitters remove the offset. In `make sim` runs of the ac bench at tt on the core with the 16 instances and the previous snubber, they gave Q of 1.008 and 3.947 and an AP crossing of 5.44 %, against 1.008, 3.947 and 5.36 % with two emitters; P rang in both, 0.04 V and 0.31 V peak to peak at the Q = 0.5 code. They were not taken: the offset moves no row, and the larger Y follower adds capacitance on P.
 
-The previous release merged the parallel devices because the operating point of benches/gain_cell.sp and of the first op of benches/ac.sp at tt went to NaN in the self-heating node. With the 16 instances every operating point of the biquad benches converged, through ngspice's gmin stepping as before, at the five corners and at every mismatch sample of run 7 (section 5); no simulator option was needed, so signoff/biquad.toml still sets none and nothing rests on an instance parameter. benches/gain_cell.sp, which holds ccccta_in alone with its input driven by a feedback source, still fails its first operating point ("Transient op failed, timestep too small", trouble with XQ4). These were tried on it and each failed the same way: the options noopiter, rshunt=1e12, itl1=1000 with gminsteps=100, srcsteps=100, gmin=1e-13, cshunt=1e-16, reltol and abstol relaxed to 1e-4 and 1e-12, 1e-6 and 1e-12, and 1e-5 and 1e-14, optran with and without its op steps, the sweep from +90 % down and an op at Ix = 0 alone. The same bench on a copy with each position merged into one four-emitter device and every MOS size as built converges. tests/test_gain_cell.py therefore keeps its cases on the committed cell as expected failures (tests:gain_cell_operating_point in signoff/pending) and runs the merged copy beside them (section 6.3).
+The previous release merged the parallel devices because the operating point of benches/gain_cell.sp and of the first op of benches/ac.sp at tt went to NaN in the self-heating node. With the 16 instances every operating point of the biquad benches on the design converged, through ngspice's gmin stepping as before, at the five corners and at every mismatch sample. Under the fault ib3_raised one trim trial's operating point at fast_hot_high failed gmin and source stepping; signoff/biquad.toml therefore sets the simulator option rshunt=1e12 (section 4.7), which reaches the extracted netlist too, and nothing rests on an instance parameter. benches/gain_cell.sp, which holds ccccta_in alone with its input driven by a feedback source, still fails its first operating point ("Transient op failed, timestep too small", trouble with XQ4). These were tried on it and each failed the same way: the options noopiter, rshunt=1e12, itl1=1000 with gminsteps=100, srcsteps=100, gmin=1e-13, cshunt=1e-16, reltol and abstol relaxed to 1e-4 and 1e-12, 1e-6 and 1e-12, and 1e-5 and 1e-14, optran with and without its op steps, the sweep from +90 % down and an op at Ix = 0 alone. The same bench on a copy with each position merged into one four-emitter device and every MOS size as built converges. tests/test_gain_cell.py therefore keeps its cases on the committed cell as expected failures (tests:gain_cell_operating_point in signoff/pending) and runs the merged copy beside them (section 6.3).
 
 ### 4.5 Long pb mirror in the gain cell
 
@@ -204,6 +204,8 @@ The other options tried at tt gave nothing or worse:
 
 The runs point to the cause. The kit's MOS model (PSP103, compiled Verilog-A) has no step limiting, so on the first Newton step the nodes seen only by off devices go to 1e6 to 1e10 V, where a lone sg13_hv device returns NaN. With self-heating off on every npn13G2 the direct op still ended in NaN, so the NaN notice of the npn13G2 thermal limiter is a symptom. A copy with XQ3 as four Nx = 1 instances converged by gmin stepping at every corner in the op deck, but benches/gain_cell.sp on ccccta_in alone with XQ3 as four instances still failed its first .dc point, with and without noopiter (section 4.4). A .nodeset of 80 cell nodes, from a converged op at fo code 10, was tried at one failing op and did not help; it is left for later.
 
+The option rshunt=1e12, 1 Tohm from every node to ground, was adopted in this release. In run 2 of this release's interim runs, the fault ib3_raised (IB3 raised 1.5 times) failed one trim trial's operating point at fast_hot_high ("Transient op failed, timestep too small" after gmin and source stepping), so its ac run gave no value there and signoff could not count the fault as caught. Copies of that run's deck were run with one option each: noopiter and rshunt=1e12 converged and read ap_flat_db of -2.570 dB and -2.569 dB; srcsteps=50 and itl1=500 failed as before; gminsteps=50 failed at more points. noopiter stays out, since it failed a tune op at fo code 1 (above). rshunt=1e12 draws at most 3.6 pA from a node, under 1e-4 of the smallest bias current of the core (IB3 at fo code 1 and the Q = 0.5 code, about 57 nA), and its noise power lies some ten orders of magnitude under the core's. Run 7 carries it at every bench and fault.
+
 ### 4.8 BR and LP path gains: cascoded sink diodes
 
 HP = +O1 + +O2 and BR = +O1 cancel the low-pass part only while the BR path (+O1) and the LP path (-O1 into B, which LP = -O2 follows at low frequency) have one gain (doc/design_review.rst, finding S6). In the gain cell the signal is carried by Ia alone; Ib is a standing IS/2. +O1 takes Ia through the pa mirror, -O1 through the pa mirror and then the na sink diode and its copy. The na diode's drain sat at its gate, 0.80 V at tt, and its copies' drains under their VCASN cascodes at 0.53 V: at 0.5 um length the copies carried about 10 % less, so BR read 1.099 against LP 0.993 at tt (run 6, section 5.2) and HP kept a floor of -21.7 dB at fo/10 (a study run on run 6's netlist). The pair cells carry the signal in both Ia and Ib, so their +O and -O copies share the error and need no change.
@@ -244,7 +246,7 @@ Step 2 is built: 1 um by 1 um fingers for na and nb (four times), 2 um by 1 um f
 
 ## 5 Results on the schematic
 
-The figures below are from `signoff run signoff/biquad.toml` on the sizes of this release (run 6), on netlist/biquad.spice with the bench bias stand-in, unless a section names another run. Run 6 ended in SIGNOFF OPEN: every row that it measured stays open, because there is no layout yet and the stand-in holds the bias pins, and each is listed in signoff/pending. Run 5 of section 4 ran the same sizes and gave the same figures but two: the untrimmed fo, which it read at trim code 7, and the settle bench's, whose short list was then fo codes 1, 15, 16, 20 and 21 at the Q = 1 and Q = 4 codes.
+The figures below are from run 7, `signoff run signoff/biquad.toml` on the sizes of this release, on netlist/biquad.spice with the bench bias stand-in and the simulator option rshunt=1e12 (section 4.7), unless a section names another run. Run 7 ended in SIGNOFF OPEN: every row that it measured stays open, because there is no layout yet and the stand-in holds the bias pins, and each is listed in signoff/pending with its figure. Every run of every bench converged, at the five corners and at each mismatch sample.
 
 ### 5.1 fo, Q and the AP crossing at each corner
 
@@ -252,55 +254,61 @@ The ac bench's figures at each corner are given in the following table.
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| trim code | | 7 | 14 | 2 | 2 | 14 |
-| fo, MHz | 4.25 to 5.75 | 4.961 | 4.951 | 5.018 | 5.056 | 5.037 |
-| Q at the Q = 1 code | 0.8 to 1.2 | 1.022 | 1.060 | 1.041 | 1.019 | 1.053 |
-| Q at the Q = 4 code | 3.2 to 4.8 | 3.930 | 3.980 | 3.967 | 4.118 | 3.862 |
-| fo at the Q = 4 code, MHz | | 4.819 | 4.815 | 4.878 | 4.882 | 4.916 |
-| AP crossing against BP peak, % | at most 5 | 4.10 | 3.97 | 4.17 | 4.64 | 3.69 |
-| AP gain at fo | | 1.074 | 1.111 | 1.104 | 1.095 | 1.102 |
-| AP gain at fo over its gain at fo/10 | | 0.968 | 1.017 | 1.010 | 0.976 | 1.020 |
-| untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 4.789 | 3.853 | 5.857 | 5.911 | 3.922 |
-| Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 0.987 | 1.043 | 0.989 | 0.994 | 1.024 |
-| largest V(P) shift after the pulse, V | under 1e-3 | 9.5e-8 | 8.8e-8 | 1.2e-7 | 1.3e-7 | 1.0e-7 |
-| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 2.9e-7 | 2.7e-7 | 3.4e-7 | 3.5e-7 | 2.8e-7 |
+| trim code | | 5 | 12 | 0 | 0 | 12 |
+| fo, MHz | 4.25 to 5.75 | 4.916 | 5.004 | 4.891 | 4.976 | 5.045 |
+| Q at the Q = 1 code | 0.8 to 1.2 | 0.958 | 0.957 | 0.980 | 0.945 | 0.976 |
+| Q at the Q = 4 code | 3.2 to 4.8 | 4.201 | 4.148 | 4.426 | 4.331 | 4.193 |
+| fo at the Q = 4 code, MHz | | 4.633 | 4.704 | 4.609 | 4.644 | 4.781 |
+| AP crossing against BP peak, % | at most 5 | 9.38 | 9.60 | 9.58 | 10.51 | 8.78 |
+| AP at fo over AP at fo/10, dB | -1 to 1 | -0.10 | 0.19 | 0.25 | 0.10 | 0.16 |
+| untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 5.105 | 4.103 | 6.270 | 6.394 | 4.139 |
+| Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 0.967 | 1.025 | 0.964 | 0.979 | 1.001 |
+| largest V(P) shift after the pulse, V | under 1e-3 | 9.8e-8 | 4.8e-8 | 4.0e-6 | 1.4e-4 | 7.0e-8 |
+| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 1.6e-6 | 2.5e-7 | 1.4e-5 | 2.7e-4 | 2.7e-7 |
 
-The last two rows are the ac bench's settle check (section 5.11): a 400 ns record after the pulse at the Q = 1, 4 and 0.5 codes, the shift from start to end and the peak-to-peak swing from 300 ns to 400 ns, the worst of the three codes.
+fo_5mhz, q_1, q_4, ap_flat and zin_rx1 are met on the schematic at every corner. fo_ap_bp is missed at every corner, 8.78 % to 10.51 % against 5 % (section 6.2); run 6 read 3.69 % to 4.64 % on the single four-emitter devices. The trim keeps lower codes than in run 6 (5 in place of 7 at tt, 0 in place of 2 at the bcs corners): the untrimmed fo rose by about 7 % at tt, and code 0 is now the lowest at two corners, with fo at 4.89 MHz and 4.98 MHz there. The largest swing of P in the ac bench, 0.27 mV at slow_cold_rcmin, is at the Q = 0.5 code, 27 % of the 1 mV at which the bench voids its run.
 
-fo_5mhz, q_1, q_4, fo_ap_bp and zin_rx1 are met on the schematic at every corner. The crossing's margin is least at slow_cold_rcmin, 0.36 % of fo. The trim keeps code 14 at slow_hot and fast_hot_low_rcmax, under its top code 15, and code 2 at the two corners with bcs passives. The untrimmed fo is read at the middle trim code 6, a factor of 0.991 under the trim law of this release.
-
-### 5.2 Pass-band gains
+### 5.2 Pass-band gains, HP stop band and BR notch
 
 The real part of each output at its pass band, Q = 1 code, is given in the following table. LP, BR and AP are read at fo/10, HP at 10·fo and BP at its peak.
 
 | output | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| LP | 0.993 | 0.959 | 0.987 | 0.994 | 0.969 |
-| BP | 0.968 | 1.009 | 0.991 | 0.977 | 1.005 |
-| BR | 1.099 | 1.084 | 1.083 | 1.112 | 1.071 |
-| HP | 1.273 | 1.232 | 1.281 | 1.333 | 1.202 |
-| AP | 1.088 | 1.072 | 1.072 | 1.101 | 1.061 |
+| LP | 1.004 | 1.002 | 0.996 | 1.006 | 0.996 |
+| BP | 0.868 | 0.904 | 0.890 | 0.877 | 0.901 |
+| BR | 0.991 | 0.990 | 0.983 | 0.992 | 0.983 |
+| HP | 0.480 | 0.393 | 0.453 | -0.534 | 0.578 |
+| AP | 0.979 | 0.976 | 0.971 | 0.980 | 0.972 |
 
-Every gain is positive, as the model's transfer functions give. BR, HP and AP pass through the gain cell. BR reads 10 % to 13 % above LP, and HP at 10·fo reads 12 % to 20 % above BR; the causes are not studied yet, and no row holds them (doc/design_review.rst, finding S6).
+BR now reads within 1.4 % of LP at every corner, where run 6 read it 10 % to 13 % above (section 4.8). BP sits under the others by the ap_factor of 1.13 (section 4.9). The real part of HP at 10·fo is no pass-band gain on this core: its phase there has turned by the excess phase of the loop through P, whose ring sits at 40 to 90 MHz (section 4.2), and its real part is negative at slow_cold_rcmin. Its magnitude at 10·fo, which row hp_stop reads, is 1.28 to 3.00 of the input, lifted by that ring: the loop through P is no longer damped at 50 MHz on this core.
+
+The stop band of HP and the notch of BR are given in the following table, in dB.
+
+| figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|---|
+| HP at fo/10 over HP at 10·fo | at most -30 | -42.1 | -40.6 | -43.9 | -46.6 | -39.6 |
+| BR at fo over BR at fo/10 | at most -30 | -12.4 | -12.2 | -12.0 | -11.2 | -13.0 |
+
+hp_stop is met at every corner, with 9.6 dB to spare at fast_hot_low_rcmax; run 6's sizes gave -21.7 dB at tt (a study run). The lifted HP at 10·fo deepens the reading by 2 to 9.5 dB; against the input, HP at fo/10 is -37.1 to -37.5 dB at the five corners, so the row holds on that reading too. br_notch is missed at every corner (section 6.2).
 
 ### 5.3 Mismatch
 
-The ten seeded mismatch samples at tt are given in the following table.
+The ten seeded mismatch samples at tt are given in the following table. No row reads the last three columns under mismatch.
 
-| sample | trim code | Q at Q = 1 | Q at Q = 4 | AP crossing, % | AP gain at fo |
-|---|---|---|---|---|---|
-| 1 | 7 | 0.726 | 2.596 | 5.79 | 0.869 |
-| 2 | 9 | 1.012 | 3.836 | 3.99 | 1.006 |
-| 3 | 6 | 0.990 | 4.061 | 4.20 | 1.063 |
-| 4 | 7 | 0.783 | 2.917 | 5.79 | 1.137 |
-| 5 | 8 | 0.935 | 3.227 | 4.68 | 1.081 |
-| 6 | 8 | 1.029 | 4.355 | 4.00 | 1.064 |
-| 7 | 7 | 0.775 | 2.642 | 5.47 | 0.975 |
-| 8 | 9 | 1.463 | 6.084 | 2.88 | 1.133 |
-| 9 | 7 | 0.939 | 3.325 | 4.42 | 1.265 |
-| 10 | 7 | 1.183 | 4.953 | 3.68 | 1.153 |
+| sample | trim code | Q at Q = 1 | Q at Q = 4 | AP crossing, % | AP at fo over fo/10, dB | HP at fo/10 over 10·fo, dB |
+|---|---|---|---|---|---|---|
+| 1 | 5 | 1.031 | 4.591 | 8.71 | -1.29 | -32.2 |
+| 2 | 5 | 0.958 | 4.211 | 9.18 | 0.87 | -29.9 |
+| 3 | 5 | 0.995 | 4.289 | 9.16 | 1.70 | -30.9 |
+| 4 | 5 | 0.767 | 3.282 | 11.43 | -2.15 | -38.3 |
+| 5 | 5 | 0.955 | 4.220 | 9.65 | -0.66 | -28.0 |
+| 6 | 5 | 0.879 | 3.779 | 10.11 | -1.75 | -38.7 |
+| 7 | 6 | 0.898 | 4.003 | 9.41 | -0.65 | -32.1 |
+| 8 | 5 | 0.925 | 4.229 | 9.80 | -1.91 | -29.1 |
+| 9 | 5 | 0.869 | 3.638 | 10.57 | -1.54 | -28.6 |
+| 10 | 6 | 0.954 | 4.050 | 9.20 | -0.09 | -26.0 |
 
-q_4_mismatch is missed: 5 of the 10 samples lie outside 3.2 to 4.8 (section 6.1).
+q_4_mismatch is met on the schematic: every sample lies inside 3.2 to 4.8, from 3.282 (sample 4) to 4.591 (sample 1). `python -m gurnard_sizer.samples build/signoff/biquad/spec ac q_q4 --samples 10` gives a mean of 4.029 and a sigma of 0.375 (9.3 %); run 6 spread from 2.60 to 6.08. The margin is thin at sample 4, 2.6 % over 3.2. Under mismatch the AP flatness leaves ±1 dB in six samples and HP at fo/10 rises above -30 dB in five; their rows hold the corners only, and section 6.1 names the cause.
 
 ### 5.4 Tuning range and Q over the codes
 
@@ -308,35 +316,35 @@ benches/tune.sp trims once, then reads fo and Q from the BP response at fo codes
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 0.507 | 0.509 | 0.516 | 0.514 | 0.520 |
-| 2 | 1.007 | 1.010 | 1.024 | 1.020 | 1.031 |
-| 5 | 2.496 | 2.501 | 2.532 | 2.536 | 2.547 |
-| 10 | 4.961 | 4.951 | 5.018 | 5.056 | 5.037 |
-| 15 | 7.453 | 7.395 | 7.520 | 7.618 | 7.525 |
-| 20 | 9.890 | 9.744 | 9.950 | 10.13 | 9.924 |
-| 21 | 10.37 | 10.20 | 10.43 | 10.63 | 10.40 |
+| 1 | 0.489 | 0.498 | 0.488 | 0.490 | 0.506 |
+| 2 | 0.974 | 0.994 | 0.973 | 0.979 | 1.008 |
+| 5 | 2.442 | 2.491 | 2.433 | 2.462 | 2.517 |
+| 10 | 4.916 | 5.004 | 4.891 | 4.976 | 5.045 |
+| 15 | 7.481 | 7.588 | 7.439 | 7.604 | 7.639 |
+| 20 | 10.02 | 10.12 | 9.96 | 10.21 | 10.18 |
+| 21 | 10.53 | 10.62 | 10.46 | 10.73 | 10.69 |
 
 Q at each code and corner is given in the following table.
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 0.989 | 1.021 | 0.996 | 0.993 | 1.014 |
-| 2 | 0.992 | 1.023 | 1.003 | 0.993 | 1.019 |
-| 5 | 1.003 | 1.035 | 1.019 | 1.001 | 1.031 |
-| 10 | 1.022 | 1.061 | 1.041 | 1.019 | 1.053 |
-| 15 | 1.034 | 1.084 | 1.057 | 1.029 | 1.072 |
-| 20 | 1.052 | 1.115 | 1.082 | 1.045 | 1.099 |
-| 21 | 1.056 | 1.122 | 1.087 | 1.048 | 1.105 |
+| 1 | 1.020 | 1.020 | 1.060 | 0.994 | 1.058 |
+| 2 | 0.999 | 0.999 | 1.036 | 0.975 | 1.033 |
+| 5 | 0.973 | 0.974 | 1.003 | 0.955 | 0.998 |
+| 10 | 0.958 | 0.957 | 0.980 | 0.945 | 0.976 |
+| 15 | 0.945 | 0.941 | 0.961 | 0.934 | 0.958 |
+| 20 | 0.942 | 0.936 | 0.953 | 0.934 | 0.950 |
+| 21 | 0.942 | 0.935 | 0.952 | 0.935 | 0.948 |
 
 The figures that the rows read are given in the following table.
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| fo at code 1, MHz | at most 1.0 | 0.507 | 0.509 | 0.516 | 0.514 | 0.520 |
-| fo at code 21, MHz | at least 10.0 | 10.37 | 10.20 | 10.43 | 10.63 | 10.40 |
-| largest \|Q - 1\| over the codes, % | at most 15 | 5.6 | 12.2 | 8.7 | 4.8 | 10.5 |
+| fo at code 1, MHz | at most 1.0 | 0.489 | 0.498 | 0.488 | 0.490 | 0.506 |
+| fo at code 21, MHz | at least 10.0 | 10.53 | 10.62 | 10.46 | 10.73 | 10.69 |
+| largest \|Q - 1\| over the codes, % | at most 15 | 5.8 | 6.5 | 6.0 | 6.6 | 5.8 |
 
-fo_low, fo_high and q_tune are met at every corner. fo at code 21 has the least margin at slow_hot, 2.0 %. Q rises with the code at every corner, and the largest deviation is at code 21 everywhere; it is largest at the hot corners with wcs passives, where the trim runs the currents highest.
+fo_low, fo_high and q_tune are met at every corner. fo at code 21 has the least margin at fast_hot_high, 4.6 %. Q now falls as the code rises at every corner, where in run 6 it rose: the long IS/2 sinks and the longer pb mirror of section 4.10 remove most of the gain cell's weak-inversion error at the low codes (section 4.5).
 
 ### 5.5 Supply current
 
@@ -344,12 +352,12 @@ benches/supply.sp trims once, then reads the VDD current in an op at fo code 20 
 
 | Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 0.5 | 0.689 | 0.877 | 0.779 | 0.599 | 0.879 |
-| 1 | 0.750 | 0.959 | 0.846 | 0.650 | 0.962 |
-| 2 | 0.632 | 0.804 | 0.718 | 0.551 | 0.806 |
-| 4 | 0.585 | 0.742 | 0.667 | 0.512 | 0.744 |
+| 0.5 | 0.644 | 0.829 | 0.722 | 0.554 | 0.832 |
+| 1 | 0.701 | 0.908 | 0.784 | 0.601 | 0.911 |
+| 2 | 0.594 | 0.763 | 0.670 | 0.513 | 0.766 |
+| 4 | 0.552 | 0.707 | 0.624 | 0.479 | 0.709 |
 
-The Q = 1 code now draws the most at every corner, as the map of section 3.2 intends: above Q = 1 the code lowers IS1 and IS3, below it IB1 and IB3. idd_10mhz is met at every corner, at most 0.962 mA at fast_hot_low_rcmax against 1 mA. The previous core read 0.843 mA at tt at the Q = 1 code and 1.328 mA at the Q = 4 code, without the budget load (section 4.3). The hot corners with wcs passives read 1.28 times tt, where the model gives 1.30 (doc/design.md, section 5.2), and tt reads 0.750 mA against the design target of 0.72 mA there. The deck then runs the settle .tran at fo code 20 and the Q = 4 code, and P settles at every corner (section 5.11).
+The Q = 1 code draws the most at every corner, as the map of section 3.2 intends. idd_10mhz is met at every corner, at most 0.911 mA at fast_hot_low_rcmax against 1 mA. Run 6 read 0.650 to 0.962 mA: the lower trim codes of this release (section 5.1) scale every pin current down, while the cascoded sink diodes and the ap_factor add about 1 uA. The hot corners with wcs passives read 1.30 times tt, where the model gives 1.30 (doc/design.md, section 5.2). The deck then runs the settle .tran at fo code 20 and the Q = 4 code, and P settles at every corner (section 5.11).
 
 ### 5.6 Dynamic range
 
@@ -357,41 +365,42 @@ benches/thd.sp trims once, then drives P with a sine at 625 kHz (fo/8) at the 5 
 
 | figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| IB1, uA | 4.17 | 5.59 | 4.51 | 3.49 | 5.59 |
-| THD at 0.45 / 0.65 / 0.90 of 2·IB1, % | 0.31 / 0.59 / 1.17 | 0.65 / 1.02 / 1.65 | 0.34 / 0.61 / 1.13 | 0.32 / 0.62 / 1.23 | 0.47 / 0.76 / 1.31 |
-| input peak at 1 % THD, uA | 6.98 | 7.16 | 7.60 | 5.69 | 8.54 |
-| LP rms at 1 % THD, uA | 4.94 | 4.89 | 5.34 | 4.03 | 5.88 |
-| LP noise, 1 kHz to 10 MHz, nA rms | 37.8 | 42.9 | 40.4 | 34.1 | 43.7 |
-| dynamic range, dB (limit at least 40, stretch 50) | 42.3 | 41.1 | 42.4 | 41.4 | 42.6 |
+| IB1, uA | 3.88 | 5.27 | 4.13 | 3.19 | 5.27 |
+| THD at 0.45 / 0.65 / 0.90 of 2·IB1, % | 0.38 / 0.73 / 1.48 | 0.42 / 0.79 / 1.59 | 0.42 / 0.76 / 1.47 | 0.39 / 0.76 / 1.55 | 0.45 / 0.81 / 1.55 |
+| input peak at 1 % THD, uA | 5.82 | 7.64 | 6.13 | 4.71 | 7.62 |
+| LP rms at 1 % THD, uA | 4.17 | 5.46 | 4.36 | 3.38 | 5.41 |
+| LP noise, 1 kHz to 10 MHz, nA rms | 32.1 | 36.6 | 34.0 | 28.5 | 37.3 |
+| dynamic range, dB (limit at least 40, stretch 50) | 42.3 | 43.5 | 42.1 | 41.5 | 43.2 |
 
-dr_lp is met at every corner, with the least margin at slow_hot, 1.1 dB. The stretch of 50 dB is missed everywhere (section 6.4). The estimate of doc/design.md (section 5.4) is 44 dB at r2 = 4: an LP output of 2.9 uA rms at 1 % THD, set by an LP peak of about 0.25·IS2, over 18 nA rms of shot noise. At tt the LP output reaches 4.94 uA rms, a peak of 0.42·IS2, so the loop suppresses the pair's tanh law better than estimated (+4.6 dB). The noise is 37.8 nA, 2.1 times the estimate (-6.5 dB): the estimate counts the shot noise of about twelve sources, and the largest contributors (section 5.8) are the stand-in's PTAT resistor and MOS bias devices that it leaves out.
+dr_lp is met at every corner, with the least margin at slow_cold_rcmin, 1.5 dB; slow_hot, the least in run 6 (41.1 dB), now reads 43.5 dB. The LP noise fell by 15 % at tt and slow_hot against run 6 (37.8 and 42.9 nA), through the longer bias devices of ccccta_loop (section 5.8). The LP output at 1 % THD fell by 16 % at tt (4.94 uA in run 6): the 1 % point moved down to 0.75 of 2·IB1 (0.84 in run 6), and IB1 itself is 7 % lower at trim code 5. The stretch of 50 dB is missed everywhere (section 6.4).
 
 ### 5.7 Swing
 
-The swing bench (benches/biquad_swing.sp) drives P at fo/8 at fo codes 1 and 21 and the Q = 1 code, at 0.1, 0.3, 0.9 and 0.98 of 2·IB1 (section 4.6), and reads the highest VCE over all nineteen npn13G2 devices of the core in each record. benches/biquad_swing.py finds the 1 % THD amplitude at each code with the functions of thd.py and interpolates the highest VCE there. The figures are given in the following table.
+The swing bench (benches/biquad_swing.sp) drives P at fo/8 at fo codes 1 and 21 and the Q = 1 code, at 0.1, 0.3, 0.9 and 0.98 of 2·IB1 (section 4.6), and reads the highest VCE over every npn13G2 device of the core in each record. benches/biquad_swing.py finds the 1 % THD amplitude at each code with the functions of thd.py and interpolates the highest VCE there. The figures are given in the following table.
 
 | figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| input peak at 1 % THD at code 1, uA | 0.736 | 0.979 | 0.792 | 0.608 | 1.031 |
-| input peak at 1 % THD at code 21, uA | 10.39 | 6.48 | 8.31 | 9.66 | 7.82 |
-| highest VCE at code 1, V | 1.132 | 1.053 | 1.049 | 1.165 | 1.047 |
-| highest VCE at code 21, V | 1.195 | 1.101 | 1.109 | 1.227 | 1.091 |
+| input peak at 1 % THD at code 1, uA | 0.648 | 0.872 | 0.745 | 0.511 | 0.919 |
+| input peak at 1 % THD at code 21, uA | 10.57 | 12.92 | 10.76 | 8.65 | 12.86 |
+| highest VCE at code 1, V | 1.165 | 1.093 | 1.090 | 1.194 | 1.083 |
+| highest VCE at code 21, V | 1.233 | 1.164 | 1.165 | 1.258 | 1.153 |
 
-vce_max is met at every corner, with 0.27 V to spare at slow_cold_rcmin. The 1 % point lies between 0.9 and 0.98 of 2·IB1 at code 1 at fast_hot_low_rcmax (THD 0.94 % and 1.16 %), and between 0.1 and 0.3 at code 21 at slow_hot (0.36 % and 1.09 %).
+vce_max is met at every corner, with 0.24 V to spare at slow_cold_rcmin.
 
 ### 5.8 Noise
 
-benches/noise.sp runs .noise of the LP output at the 5 MHz and Q = 1 codes, and benches/noise.py ranks the devices by their integrated contribution from 1 kHz to 2·fo. No row reads it, so `signoff run` does not run it, and it was not run again on the sizes of this release. The figures below are from `signoff sim signoff/biquad.toml noise --schematic` at tt and slow_hot, on the netlist of commit 82aeaf5, the previous sizes. The LP noise that benches/thd.sp integrates in run 6 is in section 5.6. On the previous sizes the LP output noise density at tt is 21.4 pA/√Hz at 100 kHz, 10.7 pA/√Hz at 1 MHz and 15.1 pA/√Hz at 5 MHz. The five largest contributors, as shares of the output noise power, are given in the following table.
+benches/noise.sp runs .noise of the LP output at the 5 MHz and Q = 1 codes, and benches/noise.py ranks the devices by their integrated contribution from 1 kHz to 2·fo. No row reads it, so `signoff run` does not run it. The figures below are from `make sim BLOCK=biquad BENCH=noise CORNER=tt,slow_hot` on three netlists: the previous release's (commit 50802d4), this release's as built, and an interim one with the gain cell's pb mirror at 4 um by 4 um fingers. The runs on the two netlists of this release were made without the option rshunt=1e12 of run 7. The integrated LP noise and the five largest contributors, as shares of the output noise power, are given in the following table.
 
-| rank | device | role | tt | slow_hot |
-|---|---|---|---|---|
-| 1 | XRUNIT (stand-in) | rppd of the PTAT unit current | 15.5 % | 12.0 % |
-| 2 | XLOOP.XMNIBP | IB2 mirror to the bias of the loop source | 8.9 % | 9.9 % |
-| 3 | XLOOP.XMPL | PMOS source of the X loop, at IB2 | 5.5 % | 6.1 % |
-| 4 | XLOOP.XMPIB | PMOS diode of that bias | 5.5 % | 6.0 % |
-| 5 | XIN.XMPG | PMOS source of the gain cell | 4.6 % | 4.6 % |
+| figure | previous, tt | previous, slow_hot | built, tt | built, slow_hot | pb 4 um by 4 um, tt |
+|---|---|---|---|---|---|
+| LP noise, 1 kHz to 10 MHz, nA rms | 37.8 | 42.9 | 32.1 | 36.6 | 42.6 |
+| XRUNIT (stand-in's PTAT resistor) | 8.6 % | | 15.0 % | 14.9 % | 51.9 % |
+| XLOOP.XMNIBP | 11.5 % | | 8.4 % | 8.3 % | 4.8 % |
+| XLOOP.XMPL | 7.2 % | | 4.9 % | 4.7 % | 2.8 % |
+| XLOOP.XMPIB | 7.1 % | | 4.6 % | 4.4 % | 2.6 % |
+| XLOOP.XMNON2 | | | 3.5 % | 3.5 % | |
 
-The first is part of the stand-in, which copies its resistor's noise into every bias pin without loss; the bias cell will set that term. The next three are the small bias devices of ccccta_loop (5 um by 1 um and 20 um by 2 um in four fingers), whose noise moves IB2 and so Rx2.
+The previous release's contributor ranks were read at tt only; its slow_hot column gives the total. The bias devices of ccccta_loop, four times longer, fell from 26 % of the noise power to 18 % at tt, and the total by 15 %. The larger pb mirror of the interim netlist put its pole into the band: the IS1 pin's noise reaches the gain cell through XMNH2 directly and through XMPG only below that pole, so it no longer cancels, and the stand-in resistor's share rose to 52 %. The built pb mirror, 2 um by 2 um fingers, keeps it at 15 %. The bias cell's reference filter will take the stand-in resistor's term away; its DAC legs will add their own, which enter the pins in the same way.
 
 ### 5.9 Full forms against short forms
 
@@ -436,48 +445,48 @@ Every biquad bench but noise.sp sources benches/biquad_settle.ctl last. At each 
 | swing | 1 and 21 | 1 | 400 ns |
 | settle | 1, 11 and 21 | 0.5, 1 and 4 (codes 0, 1 and 3) | 600 ns |
 
-The worst swing over each bench's pairs, in V, is given in the following table.
+The worst swing over each bench's pairs in run 7, in V, is given in the following table.
 
 | bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| ac | 2.9e-7 | 2.7e-7 | 3.4e-7 | 3.5e-7 | 2.8e-7 |
-| tune | 8.8e-7 | 3.8e-7 | 3.1e-6 | 5.2e-6 | 4.3e-7 |
-| supply | 1.2e-7 | 1.1e-7 | 1.4e-7 | 1.5e-7 | 1.0e-7 |
-| thd | 1.9e-8 | 2.1e-8 | 2.4e-8 | 2.2e-8 | 2.2e-8 |
-| swing | 8.8e-7 | 3.8e-7 | 3.1e-6 | 5.2e-6 | 4.3e-7 |
-| settle (row settle_p) | 5.5e-6 | 2.0e-6 | 1.6e-5 | 1.8e-5 | 1.3e-6 |
+| ac | 1.6e-6 | 2.5e-7 | 1.4e-5 | 2.7e-4 | 2.7e-7 |
+| tune | 1.0e-5 | 6.4e-6 | 1.4e-5 | 2.7e-5 | 4.3e-6 |
+| supply | 1.6e-7 | 1.3e-7 | 2.1e-7 | 1.9e-7 | 1.3e-7 |
+| thd | 1.3e-8 | 1.3e-8 | 1.6e-8 | 1.5e-8 | 1.5e-8 |
+| swing | 1.0e-5 | 6.4e-6 | 1.4e-5 | 2.7e-5 | 4.3e-6 |
+| settle (row settle_p) | 2.9e-5 | 2.3e-5 | 3.3e-5 | 3.0e-4 | 2.7e-5 |
 
 The worst shift over each bench's pairs, in V, is given in the following table.
 
 | bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| ac | 9.5e-8 | 8.8e-8 | 1.2e-7 | 1.3e-7 | 1.0e-7 |
-| tune and swing | 4.3e-8 | 2.1e-8 | 4.9e-7 | 6.5e-7 | 7.0e-9 |
-| supply | 1.6e-8 | 2.5e-8 | 1.1e-8 | 9.3e-10 | 5.2e-9 |
-| thd | 7.5e-10 | 1.5e-10 | 3.3e-10 | 4.6e-10 | 1.2e-9 |
-| settle (row settle_shift) | 2.2e-6 | 1.4e-6 | 3.3e-6 | 4.3e-6 | 8.5e-7 |
+| ac | 9.8e-8 | 4.8e-8 | 4.0e-6 | 1.4e-4 | 7.0e-8 |
+| tune and swing | 4.0e-6 | 2.5e-6 | 5.3e-6 | 7.2e-6 | 1.9e-7 |
+| supply | 6.0e-8 | 5.1e-8 | 7.7e-8 | 7.2e-8 | 3.5e-8 |
+| thd | 7.0e-9 | 5.6e-9 | 5.9e-9 | 7.0e-9 | 4.4e-9 |
+| settle (row settle_shift) | 2.5e-7 | 1.3e-6 | 5.4e-6 | 1.5e-4 | 1.2e-5 |
 
-P settles in every bench at every corner; the largest figure, 1.8e-5 V, is under 2 % of the limit. settle_p and settle_shift are met at every corner. The supply bench, void at tt and slow_cold_rcmin on the previous sizes with 0.107 V and 0.118 V of swing at fo code 20 and the Q = 4 code, now reads 1.5e-7 V or less there. tune and swing, with the same pairs and the same op, read the same figures.
+P settles in every bench at every corner, and settle_p and settle_shift are met at every corner. The largest figure, 0.30 mV, is at slow_cold_rcmin, 30 % of the limit; run 6 read 1.8e-5 V at most. The offset bench's settle check, at fo code 10 and the Q = 1 code, passed at each of its 30 samples.
 
-The settle bench's swing at each pair, in V, is given in the following table.
+The settle bench's swing at each pair in run 7, in V, is given in the following table.
 
 | fo code, Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1, 0 | 5.5e-6 | 2.0e-6 | 1.6e-5 | 1.8e-5 | 1.3e-6 |
-| 1, 1 | 3.6e-7 | 3.1e-7 | 6.6e-7 | 7.0e-7 | 2.9e-7 |
-| 1, 3 | 2.4e-7 | 2.1e-7 | 5.1e-7 | 6.2e-7 | 2.1e-7 |
-| 11, 0 | 1.5e-10 | 2.3e-11 | 2.3e-10 | 5.5e-11 | 1.8e-10 |
-| 11, 1 | 1.3e-9 | 1.6e-9 | 1.3e-9 | 1.2e-9 | 1.0e-9 |
-| 11, 3 | 1.5e-7 | 1.4e-7 | 1.7e-7 | 1.8e-7 | 1.3e-7 |
-| 21, 0 | 1.6e-11 | 9.6e-11 | 3.1e-12 | 1.4e-11 | 1.1e-11 |
-| 21, 1 | 1.1e-11 | 1.4e-11 | 3.4e-12 | 8.9e-12 | 1.8e-11 |
-| 21, 3 | 4.1e-8 | 3.8e-8 | 4.8e-8 | 5.7e-8 | 3.4e-8 |
+| 1, 0 | 2.9e-5 | 2.3e-5 | 3.3e-5 | 8.6e-5 | 2.7e-5 |
+| 1, 1 | 4.3e-6 | 2.2e-6 | 7.3e-6 | 1.6e-5 | 9.9e-7 |
+| 1, 3 | 3.0e-6 | 1.5e-6 | 5.2e-6 | 1.1e-5 | 6.1e-7 |
+| 11, 0 | 1.4e-7 | 3.5e-9 | 2.2e-6 | 3.0e-4 | 2.9e-10 |
+| 11, 1 | 1.3e-9 | 9.6e-10 | 1.7e-9 | 1.2e-9 | 7.8e-10 |
+| 11, 3 | 1.7e-7 | 1.6e-7 | 2.0e-7 | 2.1e-7 | 1.6e-7 |
+| 21, 0 | 1.1e-10 | 2.8e-11 | 4.3e-9 | 1.0e-4 | 2.1e-11 |
+| 21, 1 | 4.7e-11 | 5.3e-11 | 9.9e-12 | 1.1e-10 | 6.1e-11 |
+| 21, 3 | 5.6e-8 | 4.9e-8 | 7.0e-8 | 7.6e-8 | 4.7e-8 |
 
-The worst pair is fo code 1 at the Q = 0.5 code at every corner, as in the full grid (section 5.12). It is no oscillation: at that code the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us, so 450 ns after the pulse it has not yet died to the level of the other pairs.
+Two kinds of pair lead. At fo code 1 the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at the Q = 0.5 code, so 450 ns after the pulse it has not yet died away; it rose about fivefold against run 6 at every corner. At slow_cold_rcmin the Q = 0.5 code at fo codes 11 and 21 reads 0.30 mV and 0.10 mV: the loop through P, least damped at the Q = 0.5 code, rings on the switched branch there (section 4.2), and the switched branch was not changed in this release. The damping of every Q code is the next issue's.
 
 ### 5.12 Settle grid
 
-benches/settle_grid.sp is benches/settle.sp over every fo code 1 to 21 and Q code 0 to 3, 84 pairs at each corner, with the same 600 ns record and the swing over its last quarter. No row reads it, so `signoff run` leaves it out. `make settle-grid` runs it at the five corners through `make sim`, into a build folder of its own (biquad.sim.settle_grid), then prints the swing of every pair, the worst pair at each corner and the pairs above 1 uV through python -m gurnard_sizer.settle_grid. The tables below are from one `make settle-grid` on the sizes of run 6, which took 28 minutes of wall time on 8 cores beside other runs.
+benches/settle_grid.sp is benches/settle.sp over every fo code 1 to 21 and Q code 0 to 3, 84 pairs at each corner, with the same 600 ns record and the swing over its last quarter. No row reads it, so `signoff run` leaves it out. `make settle-grid` runs it at the five corners through `make sim`, into a build folder of its own (biquad.sim.settle_grid), then prints the swing of every pair, the worst pair at each corner and the pairs above 1 uV through python -m gurnard_sizer.settle_grid. The tables below are from one `make settle-grid` on the sizes of run 6, which took 28 minutes of wall time on 8 cores beside other runs. The grid was not run again on the sizes of this release; the short list of settle.sp at run 7 is in section 5.11, and it shows the Q = 0.5 code on the switched branch ringing at slow_cold_rcmin, which the grid of run 6 did not.
 
 A first run of the grid lost its tt run after 82 of the 84 pairs: the kernel ended ngspice for want of memory, as the run held every record, 5 GB by then. benches/biquad_settle.ctl now drops each pair's record once its figures are read, and the run above is whole.
 
@@ -606,45 +615,61 @@ Two pairs read above 1 uV at any corner, as the following table gives; none come
 
 The swing falls, broadly, as the fo code rises: the low codes are slowest, since the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at fo code 1 and the Q = 0.5 code. No pair rings: from fo code 11 up, on the switched snubber branch, where the loop through P is fastest, the largest swing is 1.8e-7 V, at the Q = 4 code. CI's short list in benches/settle.sp holds fo codes 1, 11 and 21 at the Q = 0.5, 1 and 4 codes: the grid's worst pair at every corner, the code where DAMP closes the second branch, and the fastest loop.
 
+### 5.13 LP output offset
+
+benches/offset.sp trims once, then reads the DC current out of ILP in an op with no input, at the 5 MHz and Q = 1 codes, and runs the settle .tran at the same codes. Signoff runs it at the 30 seeded mismatch samples at tt of the stretch row offset_3sigma. The figures below are from run 7, read by `python -m gurnard_sizer.samples build/signoff/biquad/spec offset lp_offset_a --samples 30`, which gives the same two 3-sigma bounds as signoff's table to five digits. The spread is given in the following table, in uA.
+
+| figure | value |
+|---|---|
+| least sample | -2.189 |
+| greatest sample | 4.330 |
+| mean | 0.670 |
+| sigma (n - 1) | 1.513 |
+| mean - 3 sigma | -3.869 |
+| mean + 3 sigma | 5.210 |
+| 3-sigma reading | 5.210 |
+
+offset_3sigma is missed: 5.21 uA against 0.5 uA, more than ten times (section 6.6). The trim kept code 5 at 17 samples, 6 at 12 and 7 at one. An op of the nominal core at tt and trim code 7, with no mismatch (a study run), read 0.74 uA out of ILP, against 0.52 uA on run 6's sizes.
+
 ## 6 Misses and their causes
 
 ### 6.1 Q under mismatch
 
-Q moves with the whole gain of the damping path. By the model's sensitivities (model datasheet, section 3.5), Q moves to the first power with gm1·Rx1, α1, β1 and the loop copy γ-1. In ccccta_in, gm1·Rx1 is the gain cell's IS1/(4·IB1), set by a translinear loop of npn13G2 devices, and the ratios are MOS mirrors of 0.5 um length.
+q_4_mismatch is met on the schematic in run 7, 3.28 to 4.59 over the ten samples (section 5.3), where run 6 spread from 2.60 to 6.08. Section 4.10 gives the groups of devices that set the spread and the steps that brought it in. The margin is thin: sample 4 reads 3.28, 2.6 % over the bound, and the sigma of 9.3 % over the ten samples is above the 6.7 % that the design budgets (doc/design.md, section 4.1). The ccccta_loop mirrors (4.6 % alone) and the npn13G2 devices (5.1 % alone) are the largest parts left. The bias cell's share (doc/design.md, section 4.2) adds to it once the cell joins the top.
 
-q_4_mismatch is missed: Q at the Q = 4 code spreads from 2.60 to 6.08 over the ten samples at tt, and 5 lie outside 3.2 to 4.8 (section 5.3). The same samples give Q at the Q = 1 code from 0.73 to 1.46.
+The same samples move the AP flatness from -2.15 dB to +1.70 dB and HP at fo/10 from -38.7 dB to -26.0 dB, since the all-pass condition and the match of the BR and LP paths hold through the same ratios. Rows ap_flat and hp_stop hold the corners only, and no row reads them under mismatch.
 
-Both kinds of device mismatch were run alone on the previous sizes, on a copy of signoff's tt sample deck with the other kind's .lib lines at their typical section, at seeds 1 to 4. npn13G2 mismatch alone gave q_q4 of 2.86, 5.71, 4.22 and 4.08; MOS, resistor and capacitor mismatch alone gave 4.31, 4.68, 5.22 and 4.54. The kit draws each npn13G2's area with 10 % sigma whatever its emitter count (the mismatch .lib of the hbt models), so larger devices do not help; only more independent devices in each position average it down. The MOS part falls with gate area, which the excess phase of section 4 holds small. Meeting the row needs both (doc/design_review.rst, finding S3), and is the next sizing task. The row stays in signoff/pending with its figure.
+### 6.2 AP crossing and BR notch
 
-The same samples move the AP crossing from 2.88 % to 5.79 %, past 5 % in three of them, and the AP gain at fo from 0.87 to 1.26, since the all-pass condition holds through the same ratios. No row measures the crossing under mismatch.
+fo_ap_bp and br_notch are missed at every corner: the AP crossing lies 8.78 % to 10.51 % under fo, against 5 %, and BR at fo is 11.2 dB to 13.0 dB under its pass band, against 30 dB (sections 5.1 and 5.2). Both are the same excess phase. A lag in the input path leaves the BR notch at the true pole frequency but lifts the fo that the BP band reads, so BR at that fo sits on the notch's flank, and the AP phase crosses -180 degrees at the true pole frequency too (section 4.1). On run 6's netlist a study run at tt put BR's deepest point at 4.72 MHz and the AP crossing at 4.76 MHz, against a BP fo of 4.96 MHz; run 7 does not read BR's deepest point.
 
-### 6.2 Untrimmed fo (stretch)
-
-The stretch row fo_untrimmed is missed at four corners: 3.85 MHz at slow_hot to 5.91 MHz at slow_cold_rcmin, read at the middle trim code 6 (section 5.1). This is the passives' spread that the trim takes out (doc/design.md, section 3.3); the trimmed fo meets its row everywhere, with trim codes 2 to 14.
+Three attempts are recorded in section 4, each a study run at tt, fast_hot_high and slow_cold_rcmin. The 16 instances with the 0.21 pF snubber gave an AP crossing of 6.15 % to 7.29 % and BR at fo of -14.8 dB to -17.2 dB, but P rang (section 4.2). The DC references grown and the signal mirrors kept small, with 0.4 pF, gave 6.93 % to 8.17 %, with q_4_mismatch missed (step 1 of section 4.10). The built core gives 8.78 % to 10.51 % in run 7. Each 0.1 pF on the snubber moves the crossing by about 0.5 % of fo, and each growth step of the signal mirrors by 1 % to 3 %. Analysis: with the loop through P ringing at 40 to 90 MHz on the 16 instances, any snubber that settles it loads P at 5 MHz, and q_4_mismatch needs mirrors whose poles sit near 200 MHz. Holding 5 % needs the input path's lag cut to under half, which on this topology means more current in the X loop of ccccta_in, beyond the supply budget, or a faster gain cell. Both rows stay listed in signoff/pending with their figures.
 
 ### 6.3 Gain-cell linearity
 
-tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-A limit 2·IB at the 5 MHz and Q = 1 codes. On the sizes of this release the output leaves its tangent at Ix = 0 by 1.37 % at -90 %, 1.11 % at -80 % and -0.81 % at +90 %, against 1 % (on the previous sizes 1.40 %, 1.15 % and -0.86 %). The pair law of finding 2 (doc/design_review.rst) leaves it by 81 % at -90 % over the same sweep. The small-signal gain is 1.030 against IS/(4·IB) = 1.001, and the output at Ix = 0 is 0.95 uA (1.070 and 1.12 uA before the long pb mirror of section 4.5). These figures are from a run of the test's bench on the committed ccccta_in sizes. The case stays in as a listed miss (tests:gain_cell_linearity).
+tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-A limit 2·IB at the 5 MHz and Q = 1 codes. On the cell as built the bench's first operating point fails (section 4.4), so the linearity case and the six other cases that read the bench are expected failures, listed as tests:gain_cell_operating_point. On a copy with each gain-cell position merged into one four-emitter device and every MOS size as built, the output leaves its tangent at Ix = 0 by 0.60 % at -90 %, 0.50 % at -80 % and -0.42 % at +90 %, against 1 %; the small-signal gain is 0.971 against IS/(4·IB) = 1.001. On run 6's sizes it left it by 1.37 %. These figures are from a run of the test's bench on the merged copy (tests/test_gain_cell.py::test_merged_copy_linearity).
 
 ### 6.4 Dynamic range (stretch)
 
-The stretch row dr_lp_stretch is missed at every corner: 41.1 dB at slow_hot to 42.6 dB at fast_hot_low_rcmax against 50 dB (section 5.6). A class-A core at 10 pF is bounded near C·VT/q, and the stretch needs class-AB X stages and output copies (doc/design.md, section 5.4). Finding S5 (doc/design_review.rst) asks for larger bias devices and a filtered bias, about +1.8 dB by hand estimate; these are not built yet.
+The stretch row dr_lp_stretch is missed at every corner: 41.5 dB at slow_cold_rcmin to 43.5 dB at slow_hot against 50 dB (section 5.6). A class-A core at 10 pF is bounded near C·VT/q, and the stretch needs class-AB X stages and output copies (doc/design.md, section 5.4).
 
-### 6.5 Rows met in this release
+### 6.5 Fault C1 halved
 
-Four rows that the previous release missed on the schematic are met in run 6, and the supply bench, void at two corners before, runs whole. The changes that did it are listed below.
+The fault c1_halved (C1 drawn with 10 of its 20 units) is not caught in run 7. Under it, Q at the Q = 1 code reads 0.595 at tt, past its row, but P rings at the Q = 0.5 code, 44 mV peak to peak at the end of the ac bench's record, and the bench voids the run before any row judges it, at all five corners. The settle guard stays: a run with a ringing P must not pass. The fault is listed as biquad:faults:c1_halved in signoff/pending. The same fault was caught on run 6's sizes, where the loop through P was damped further from its edge.
 
-- idd_10mhz, through the code map (sections 3.2 and 4.3). The previous core read 1.100 mA to 1.765 mA at the Q = 4 code, which raised IB1 and IB3 fourfold. The map holds them at their Q = 1 values, and the Q = 1 code now draws the most, 0.650 mA to 0.962 mA with the bias cell's budget included (section 5.5).
-- fo_high, through the trim law of doc/design.md (section 3.3). The previous trim topped at 1.24, and at slow_hot, with the trim at its top code 15, fo at code 21 read 9.82 MHz. The law 0.775 + 0.036·code reaches 1.315; the search keeps code 14 at slow_hot, and fo at code 21 reads 10.20 MHz (section 5.4).
-- q_tune, through the long pb mirror of the gain cell (section 4.5). The previous sizes read 19.2 % at slow_hot and 15.6 % at fast_hot_low_rcmax; run 6 reads 4.8 % to 12.2 %.
-- P settles at fo code 20 and the Q = 4 code, through the map, which holds IB1 there at its Q = 1 value, and the two-branch snubber (section 4.2). The previous sizes oscillated there at about 110 mV peak to peak at tt and slow_cold_rcmin; run 6 reads 1.5e-7 V or less at every corner (section 5.11).
-- dr_lp at slow_hot: 41.1 dB, where the previous sizes read 39.6 dB. The thd bench's amplitudes moved with k1 = 2 (section 4.6); the change was not separated into its causes.
+### 6.6 LP output offset (stretch)
+
+The stretch row offset_3sigma is missed: 5.21 uA against 0.5 uA over the 30 samples (section 5.13). LP carries every DC imbalance that meets at B, and the largest are the standing IS/2 currents of the gain cell (8 uA at this code), whose +O and -O copies cancel only through two mirrors each; the sigma of 1.5 uA is 19 % of one IS/2. No part of this release was sized for the offset.
+
+### 6.7 Rows met in this release
+
+Three rows that run 6 missed or that are new are met in run 7: q_4_mismatch (section 6.1), hp_stop and ap_flat (sections 4.8, 4.9 and 5.2). dr_lp holds with 1.5 dB to spare at its least corner, slow_cold_rcmin, where run 6 had 1.1 dB at slow_hot. Every row that run 6 met is met again but fo_ap_bp (section 6.2).
 
 ## 7 Bench bias stand-in
 
 benches/biquad_bias.inc stands for the bias cell in the benches only (doc/design.md, section 6.3). It is rendered from sizes/biquad.toml and templates/biquad_bias.inc.j2. An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, which then follows the corner's temperature and rppd as the bias cell's will. AGND is an ideal 1.1 V source. The parts of the stand-in are listed below.
 
-- Code map. Ideal sources copy Iu to each bias pin with the code map of section 3.2: each Q code runs at q_set, its Q times its factor; IS1 and IS3 divide by max(q_set, 1), IB1 multiplies by min(q_set, 1), and IB3 keeps the all-pass condition. Every pin current is times the trim, 0.775 + 0.036·code over codes 0 to 15.
+- Code map. Ideal sources copy Iu to each bias pin with the code map of section 3.2: each Q code runs at q_set, its Q times its factor; IS1 and IS3 divide by max(q_set, 1), IB1 multiplies by min(q_set, 1), and IB3 keeps the all-pass condition times ap_factor (section 4.9). Every pin current is times the trim, 0.775 + 0.036·code over codes 0 to 15.
 - Budget load. BBUDGET draws bias_budget = 140 uA × i(VUNIT)/Iu from VDD, 140 uA at res_typ and 27 C, sensed by VSBUDGET. It stands for the bias cell's own draw, so the supply bench reads what the block will draw.
 - VREP. Diode-connected replicas at 2·IB2 set the cascode gates VCASC, VCASN and VCASP. They draw from VREP, an ideal source outside the VDD current, since the budget load stands for them.
 - DAMP driver. VDAMP drives the DAMP pin to VDD at fo codes 11 and up and to 0 V below, as the bias cell's decode of the fo code will.
@@ -657,7 +682,11 @@ Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q 
 
 tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled-source macromodel of known fo and Q: fo and Q read within 1 %, two stand-ins of unequal Q in both orders, a stand-in just past each limit, and an AP output of the wrong sense. A ring forced on P of the stand-in at 2 mV peak to peak, ending at its start value, fails the settle check; rings of 1.02 mV and 0.98 mV fall just past and just inside it, a larger ring at the Q = 4 code or at the other codes is the one kept, in both orders, and a DC step into P that shifts P by 1.02 mV and 0.98 mV does the same for the shift. tests/test_settle.py holds that each biquad deck sources the one settle script at its own code pairs and the one fo and Q script (benches/biquad_fo_q.ctl), and that the 2 mV ring fails ac.sp, tune.sp, supply.sp and thd.sp. It also holds Re V(P)/I(IIN) to +Rx1 (doc/design_review.rst, finding 1). tests/test_biquad_bench_inputs.py holds that every biquad bench fails on a missing or truncated netlist.
 
-tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to its hand value within 20 %. ac.sp reads that figure at the middle trim code 6, a factor of 0.991, where the law of section 3.2 gives 4.957 MHz by hand. The bench gave 4.789 MHz at tt in run 6, 3.4 % low. The same test shows that a factor of 2 in C falls outside the window.
+The same file holds the three figures of this release on the stand-in. With the +O1 copies (BR, HP and AP) at 1.25 and at 0.8 of the -O1 copy into B, BR above and below LP, hp_stop_db reads the model's HP within 0.1 dB and 20·log10 of the relative HP floor within 0.5 dB; a mismatch that puts the model 0.3 dB past and 0.3 dB inside -30 dB fails and passes the row. A loss at B fills the BR notch to x/(x + gm1·Rx1) of its pass band by hand, x the loss times Rx2: br_notch_db reads that within 0.1 dB, 0.3 dB past and inside -30 dB. With IB3 off the all-pass condition by 15 % each way, ap_flat_db reads the model's AP within 0.1 dB, and 0.3 dB past and inside each of ±1 dB. A stand-in without loss reads hp_stop_db at -40 dB, the ideal HP at fo/10, and a notch deeper than -60 dB.
+
+tests/test_samples.py holds the samples reader of section 5.13 and the offset bench. Five known offsets give their mean, sample sigma and 3-sigma bounds exactly; the reading is the bound of larger magnitude, for a positive and a negative mean; the least and greatest at the two ends, in both orders, give the same figures. A missing sample, a sample without the figure, a garbled value, a logged error and a single sample each fail with one line. offset.sp on the stand-in reads a known LP offset out of and into the core within 1 %.
+
+tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to its hand value within 20 %. ac.sp reads that figure at the middle trim code 6, a factor of 0.991, where the law of section 3.2 gives 4.957 MHz by hand. The bench gave 5.105 MHz at tt in run 7, 3.0 % high (4.789 MHz in run 6). The same test shows that a factor of 2 in C falls outside the window.
 
 The other benches are held to the same stand-in (tests/cases/standin/biquad.spice), whose optional parameters make fo follow the code, add a VDD load, a square term in LP, a resistor's noise, the step into P and a ring on P. The tests are listed in the following table.
 

@@ -57,9 +57,9 @@ The currents are set by the sizing variables r2 = IS2/IB2, k1 and k3. With C1 = 
 | IS1 | k1·N·Iu/max(qs, 1) |
 | IB1 | min(qs, 1)·k1·N·Iu/(2·sqrt(r2)) |
 | IS3 | k3·N·Iu/max(qs, 1) |
-| IB3 | IS3·IB1/(2·IS1) |
+| IB3 | fAP·IS3·IB1/(2·IS1) |
 
-The build runs r2 = 4, k1 = 2 and k3 = 1 (sizes/biquad.toml, section [codes]). Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values, as the core review's finding S1 asks. Each branch lowers current as Q moves away from 1, so the Q = 1 code draws the most. IB3 keeps the all-pass condition at every code.
+The build runs r2 = 4, k1 = 2 and k3 = 1 (sizes/biquad.toml, section [codes]). Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values, as the core review's finding S1 asks. Each branch lowers current as Q moves away from 1, so the Q = 1 code draws the most. IB3 keeps the all-pass condition at every code, times the factor fAP = 1.13 (ap_factor in sizes/biquad.toml), which takes out the lift of AP at fo that excess phase gives (doc/biquad.md, section 4.9).
 
 This map replaces the first choice of review finding 4 above Q = 1. That map set Q through IB1 and IB3 at every code, so the Q = 4 code raised them fourfold, and at fo code 20 ccccta_in carried IB1 = 45 uA with k1 = 3. Both maps give the same Q and pass-band gain, since Q goes as IB1/IS1. The map as built gives a slower input path at the high Q codes, because Rx1 = VT/(2·IB1) no longer falls there. k1 = 2 in place of 3 runs ccccta_in at two thirds of the current and leaves the bias cell its share of the supply budget (section 5.2).
 
@@ -94,9 +94,9 @@ In ccccta_in a translinear gain cell takes the pair's place. Its output devices 
 
 Every npn13G2 collector that is not diode-connected is held by an sg13_hv_nmos cascode with its gate referred to ground, so no VCE follows VDD. The X follower's cascode sits between its collector and the PMOS mirror diode, gate on VCASC = AGND + 0.45 V + VGS. The first design had an sg13_hv_pmos cascode there: its source is pinned by the mirror diode, so at 3.63 V it falls into triode and the collector follows VDD (second review, case C1, section 7.2). The integrator nodes A and B carry cascoded outputs, because their total conductance must stay under 4 uS (section 5.3).
 
-The kit draws the area of each npn13G2 instance with 10 % sigma, whatever its emitter count. The gain cell's gain is a product of four such draws (XQ3, XQF, XQD and XQO), and Q goes as its inverse, so only independent instances average the spread down. The design holds at least 16 independent instances at each of the four positions and grows the MOS devices of the damping path until their share of the Q spread is 4.5 % or less (core review finding S3). As built, the X follower and the gain cell of ccccta_in are one four-emitter device each: repeated devices failed the operating point through NaN in the kit's self-heating node (doc/biquad.md, section 4.4). The instances are not built yet. The study of simulator options in this release found no option that lets the operating point converge without gmin stepping (doc/biquad.md, section 4.7), so a cure for the NaN on the extracted netlist is still open.
+The kit draws the area of each npn13G2 instance with 10 % sigma, whatever its emitter count. The gain cell's gain is a product of four such draws (XQ3, XQF, XQD and XQO), and Q goes as its inverse, so only independent instances average the spread down. The design holds at least 16 independent instances at each of the four positions and grows the MOS devices of the damping path until their share of the Q spread is 4.5 % or less (core review finding S3). As built, each position holds 16 single-emitter instances, and the damping path of ccccta_in is grown: the DC references long, the signal mirrors four times in gate area (doc/biquad.md, sections 4.4 and 4.10). The operating points of the biquad benches converge without a simulator option, as before through gmin stepping; the gain-cell bench on ccccta_in alone does not (doc/biquad.md, section 4.4).
 
-HP = +O1 + +O2 and BR = +O1 cancel the low-pass part only when the gains of the BR path (through the gain cell) and the LP path match. The design holds HP at fo/10 and BR at fo at least 30 dB under their pass-band gains by own rows (finding S6). These rows are not built yet.
+HP = +O1 + +O2 and BR = +O1 cancel the low-pass part only when the gains of the BR path (through the gain cell) and the LP path match. The design holds HP at fo/10 and BR at fo at least 30 dB under their pass-band gains by own rows (finding S6). In ccccta_in the signal rides in Ia alone, so the sink diodes na and nb sit under cascodes at VCASN, whose drains then match their copies' (doc/biquad.md, section 4.8).
 
 ### 4.2 Bias cell
 
@@ -122,7 +122,7 @@ No one branch both settles fo codes 1 to 21 and keeps the AP crossing at the 5 M
 
 | branch | resistor | in series | capacitor |
 |---|---|---|---|
-| fixed | rppd 2 um by 30 um, about 3.9 kohm | | cap_cmim 11.8 um square, 0.21 pF |
+| fixed | rppd 2 um by 30 um, about 3.9 kohm | | cap_cmim 18.3 um square, 0.5 pF |
 | switched | rppd 2 um by 21.6 um | sg13_hv_nmos XMSW, 10 um by 0.45 um in 2 fingers, gate DAMP; with its resistor 3.04 kohm at tt (source at 1.1 V) and 3.12 kohm at 85 C | cap_cmim 7.5 um square, 0.086 pF |
 
 The new top pin DAMP closes the switch at fo codes 11 and up. A CMOS inverter (XMINP and XMINN, 1 um by 0.45 um) drives a keeper, XMKP, which holds the switched capacitor's plate pss at VSS while the switch is open. With pss floating, the operating point at tt, trim code 8, fo code 10 and the Q = 1 code failed both gmin and source stepping; without the second branch, and with the keeper, it converged.
@@ -229,14 +229,14 @@ Every bench is an ngspice deck with a title line and a .control section, and pri
 | rx | ccccta | Rx against VT/(2·IB) at 2 to 40 uA | built, benches/rx.sp |
 | gm | ccccta | gm against IS/(2·VT) at the same currents | built, benches/gm.sp |
 | swing | ccccta, biquad | lowest and highest npn13G2 VCE over the swing | built, benches/swing.sp and benches/biquad_swing.sp |
-| ac | biquad | five responses, fo, Q at each Q code, AP crossing, AP flatness, input resistance | built, benches/ac.sp; HP at fo/10 and BR at fo not built yet (finding S6) |
+| ac | biquad | five responses, fo, Q at each Q code, AP crossing, AP flatness, HP stop band, BR notch, input resistance | built, benches/ac.sp |
 | tune | biquad | fo and Q at fo codes 1 to 21 (a short list in CI) | built, benches/tune.sp |
 | noise | biquad | LP output noise to 2·fo, contributors | built, benches/noise.sp |
 | thd | biquad | THD, LP amplitude at 1 % THD, dynamic range | built, benches/thd.sp |
 | supply | biquad | VDD current at the 10 MHz code, each Q code | built, benches/supply.sp |
 | settle | biquad | peak-to-peak swing of P after a pulse at every fo and Q code | built, benches/settle.sp (short list, rows settle_p and settle_shift) and benches/settle_grid.sp (every code, `make settle-grid`) |
 | startup | bias cell | PTAT current after a VDD ramp | not built yet |
-| offset | biquad | LP output DC offset over seeded mismatch | not built yet |
+| offset | biquad | LP output DC offset over seeded mismatch | built, benches/offset.sp (stretch row offset_3sigma) |
 
 The thd bench drives fo/8 with 16 whole periods in the record. The fo of the AP 180-degree crossing is held against the BP peak.
 
@@ -256,13 +256,13 @@ Each fault is a patch applied to a copy, whose first lines say that it is a deli
 
 | fault | expected catch | state |
 |---|---|---|
-| C1 halved in sizes | q_1 | built, tests/faults/c1_halved.patch, caught |
+| C1 halved in sizes | q_1 | built, tests/faults/c1_halved.patch; not caught in run 7: P rings at the Q = 0.5 code, which voids the ac run before q_1 is judged (doc/biquad.md, section 6.5) |
 | IS2 mirror ratio doubled in sizes | q_1 | not built yet |
 | noise-over-amplitude sign flipped in the objective | dr_lp | not built yet (optimiser) |
 | an output net shorted in the layout | lvs | not built yet (layout) |
 | a cut spacing in the layout | drc | not built yet (layout) |
 | PMOS cascode on the X follower (ccccta) | vce_x_follower | built, tests/faults/pmos_follower_cascode.patch, caught |
-| IB3 × 1.5, the all-pass condition broken | ap_flat | not built yet (finding S8) |
+| IB3 × 1.5, the all-pass condition broken | ap_flat | built, tests/faults/ib3_raised.patch, caught |
 
 ## 7 Review findings
 
@@ -275,7 +275,7 @@ The findings of the first review are listed in the following table.
 | no. | finding | fix in the design | state in the project |
 |---|---|---|---|
 | 1 | A non-inverted Z1 gives P -Rx1, a right-half-plane pole with CP (+505 MHz for 0.2 pF), so .tran latches | -Z1 at P and -O1 into B | built; row zin_rx1 met on the schematic, model and macromodel tests |
-| 2 | A pair driven by the class-A X1 follower reaches 1 % THD at 0.65 uA peak, about 23 dB of range | translinear gain cell in ccccta_in | built; the gain cell leaves its tangent by 1.37 % at -90 % of its limit, a listed miss |
+| 2 | A pair driven by the class-A X1 follower reaches 1 % THD at 0.65 uA peak, about 23 dB of range | translinear gain cell in ccccta_in | built; the gain-cell bench fails its operating point on the 16 instances, a listed miss; a merged copy leaves its tangent by 0.60 % at -90 % of its limit |
 | 3 | fo_low and fo_high at codes 2 and 20 cannot both pass with series resistance in the X2 path | range read at codes 1 and 21 | built; fo_high met, 10.20 to 10.63 MHz, with the trim of S4 |
 | 4 | After the trim the supply grows by 1.30 at the hot corners and passes 1 mA | 0.72 mA target at tt; Q set through IB1 and IB3 | replaced above Q = 1 by the map of S1; idd_10mhz met, 0.650 to 0.962 mA |
 | 5 | The X branch saturates the follower at slow_cold_rcmin, and an uncascoded follower reaches 1.6 V VCE | AGND at 1.1 V, ground-referred cascode on the X follower | built; vce_max and vce_x_follower met |
@@ -304,12 +304,12 @@ The findings of the review of the core on the schematic are listed in the follow
 |---|---|---|---|
 | S1 | Q = 4 through a fourfold IB1 and IB3 draws 1.33 mA at tt at fo code 20; k1 = 3 leaves nothing for the bias cell | map of section 3.2 above Q = 1, k1 = 2, three cuts, stand-in draws 140 uA | built, with one cut of three (sink diodes at 1:2, section 5.2); idd_10mhz met, 0.650 to 0.962 mA |
 | S2 | P oscillates at fo code 20 and the Q = 4 code, and no fixed snubber both settles and holds the AP crossing | IB1 held at its Q = 1 value; snubber switched with the fo code; settle bench at every code | built: two-branch snubber switched by DAMP from fo code 11 (section 4.5), benches/settle.sp with rows settle_p and settle_shift, the grid by `make settle-grid` (section 5.3); P settles in every bench at every corner |
-| S3 | Q at the Q = 4 code spreads from 2.67 to 6.53 over ten samples | 16 independent instances a gain-cell position, larger damping-path MOS, a simulator option against the NaN | not built yet; q_4_mismatch misses, 2.60 to 6.08 |
+| S3 | Q at the Q = 4 code spreads from 2.67 to 6.53 over ten samples | 16 independent instances a gain-cell position, larger damping-path MOS, a simulator option against the NaN | built; q_4_mismatch met on the schematic (run 7); no option needed for the biquad benches |
 | S4 | The trim tops at 1.24, and fo at code 21 reads 9.82 MHz at slow_hot | 0.775 + 0.036·code over codes 0 to 15 | built (section 3.3); fo_high met, 10.20 MHz at slow_hot |
-| S5 | Dynamic range 39.6 dB at slow_hot, noise 2.3 times the estimate | larger bias devices and a filtered bias, about +1.8 dB | not built yet; dr_lp met, 41.1 dB at slow_hot; its stretch misses |
-| S6 | BR and LP path gains differ by 10 %, so HP keeps a low-pass floor and no row reads it | rows for HP at fo/10 and BR at fo, 30 dB under their pass bands | not built yet |
+| S5 | Dynamic range 39.6 dB at slow_hot, noise 2.3 times the estimate | larger bias devices and a filtered bias, about +1.8 dB | larger bias devices built; the filtered bias waits for the bias cell; dr_lp in run 7 (doc/biquad.md, section 5.6) |
+| S6 | BR and LP path gains differ by 10 %, so HP keeps a low-pass floor and no row reads it | rows for HP at fo/10 and BR at fo, 30 dB under their pass bands | built: cascoded sink diodes, rows hp_stop (met) and br_notch (missed, doc/biquad.md, section 6.2) |
 | S7 | The settle check reads only the end point of the record; every first op needs gmin stepping | peak-to-peak of P over the end of the record; a simulator option, timed | built: the settle part in benches/biquad_settle.ctl; for the option part no option was found, since noopiter, the only one that saved time, failed a tune op that converges without it (doc/biquad.md, section 4.7) |
-| S8 | No row holds the all-pass condition, and the crossing barely moves when it is broken | row ap_flat and a fault IB3 × 1.5 | figure ap_flat printed by the ac bench; row and fault not built yet |
+| S8 | No row holds the all-pass condition, and the crossing barely moves when it is broken | row ap_flat and a fault IB3 × 1.5 | built: row ap_flat met, fault ib3_raised caught (run 7) |
 
 ## 8 Build against design
 
@@ -318,6 +318,5 @@ The places where this release's build differs from the design are listed in the 
 | item | design | as built | section |
 |---|---|---|---|
 | current cuts | sink diodes 1:4, XQF at a quarter, PMOS IB diodes 1:4 | sink diodes 1:2; XQF and the PMOS IB diodes at full current | 5.2 |
-| gain-cell positions | 16 or more independent instances each | one four-emitter device each | 4.1 |
 | DAMP | decoded from the fo code in the bias cell | top pin, driven by the bench stand-in | 4.5 |
 | bias cell and AGND | transistor cell | bench stand-in, ideal AGND source | 6.3 |
