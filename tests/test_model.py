@@ -238,6 +238,20 @@ def test_q_factor_scales_q_and_keeps_allpass(q_code):
     assert model.allpass_error(b) == pytest.approx(0.0, abs=1e-12)
 
 
+@pytest.mark.parametrize("ap_factor", [0.9, 1.13])
+def test_ap_factor_scales_ib3_alone(ap_factor):
+    # IB3 at ap_factor times the condition's value: gm3*Rx3 and the AP
+    # s-term fall by it, every other current and Q stay
+    plain = model.code_currents(10, 1, r2=4, k1=2, k3=1)
+    scaled = model.code_currents(10, 1, r2=4, k1=2, k3=1, ap_factor=ap_factor)
+    assert scaled.ib3 == pytest.approx(ap_factor * plain.ib3, rel=1e-12)
+    assert (scaled.ib1, scaled.is1, scaled.ib2, scaled.is2, scaled.is3) == (
+        plain.ib1, plain.is1, plain.ib2, plain.is2, plain.is3)
+    b = model.Biquad.from_currents(scaled, 10e-12, 10e-12)
+    assert model.allpass_error(b) == pytest.approx(1 / ap_factor - 1, rel=1e-9)
+    assert model.quality(b) == pytest.approx(1.0, rel=1e-3)
+
+
 def test_q_map_lowers_currents_away_from_q_1():
     # below Q = 1 IB1 and IB3 fall, above it IS1 and IS3; IS1 and IB1 never rise
     table = [model.code_currents(20, q_code, r2=4, k1=2, k3=1) for q_code in range(4)]
@@ -279,6 +293,8 @@ def test_trim_codes():
     lambda: model.code_currents(True, 1, 4, 2, 1),
     lambda: model.code_currents(10, 1, -4, 2, 1),
     lambda: model.code_currents(10, 1, 4, 2, 1, q_factor=0),
+    lambda: model.code_currents(10, 1, 4, 2, 1, ap_factor=0),
+    lambda: model.code_currents(10, 1, 4, 2, 1, ap_factor=-1.13),
     lambda: model.trim_factor(16),
     lambda: model.trim_factor(-1),
 ])

@@ -110,8 +110,9 @@ def test_no_samples_runs_one_sample(project):
     assert "results in build/signoff/biquad.sim.ac/spec" in first[0]
     runs = sorted(path.name for path in (project / "build/signoff/biquad.sim.ac/spec/ac").iterdir())
     assert runs == ["tt"]
-    # every ac row meets at tt on the schematic (doc/biquad.md, section 5.1)
-    assert first[-1].startswith("make sim: met: every row of the bench")
+    # at tt on the schematic the ac rows meet but fo_ap_bp and br_notch
+    # (doc/biquad.md, sections 5.1, 5.2 and 6.2), and every run gives its values
+    assert first[-1] == "make sim: missed: row fo_ap_bp, br_notch; every run gave its values"
 
 
 # ============================================================================

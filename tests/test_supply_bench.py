@@ -43,7 +43,8 @@ def bias_currents(q_code, trim_code=TRIM):
     """Pin currents of benches/biquad_bias.inc at fo code 20, trimmed, 27 C."""
     currents = model.code_currents(FO_CODE, q_code, CODES["r2"], CODES["k1"], CODES["k3"],
                                    trim=model.trim_factor(trim_code),
-                                   q_factor=CODES["q_factors"][q_code])
+                                   q_factor=CODES["q_factors"][q_code],
+                                   ap_factor=CODES["ap_factor"])
     return (currents.ib1, currents.is1, currents.ib2, currents.is2, currents.ib3, currents.is3)
 
 

@@ -308,7 +308,7 @@ The ten seeded mismatch samples at tt are given in the following table. No row r
 | 9 | 5 | 0.869 | 3.638 | 10.57 | -1.54 | -28.6 |
 | 10 | 6 | 0.954 | 4.050 | 9.20 | -0.09 | -26.0 |
 
-q_4_mismatch is met on the schematic: every sample lies inside 3.2 to 4.8, from 3.282 (sample 4) to 4.591 (sample 1). `python -m gurnard_sizer.samples build/signoff/biquad/spec ac q_q4 --samples 10` gives a mean of 4.029 and a sigma of 0.375 (9.3 %); run 6 spread from 2.60 to 6.08. The margin is thin at sample 4, 2.6 % over 3.2. Under mismatch the AP flatness leaves ±1 dB in six samples and HP at fo/10 rises above -30 dB in five; their rows hold the corners only, and section 6.1 names the cause.
+q_4_mismatch is met on the schematic: every sample lies inside 3.2 to 4.8, from 3.282 (sample 4) to 4.591 (sample 1). `python -m gurnard_sizer.samples` on run 7's spec folder (bench ac, figure q_q4, 10 samples) gives a mean of 4.029 and a sigma of 0.375 (9.3 %); run 6 spread from 2.60 to 6.08. The margin is thin at sample 4, 2.6 % over 3.2. Under mismatch the AP flatness leaves ±1 dB in six samples and HP at fo/10 rises above -30 dB in five; their rows hold the corners only, and section 6.1 names the cause.
 
 ### 5.4 Tuning range and Q over the codes
 
@@ -617,7 +617,7 @@ The swing falls, broadly, as the fo code rises: the low codes are slowest, since
 
 ### 5.13 LP output offset
 
-benches/offset.sp trims once, then reads the DC current out of ILP in an op with no input, at the 5 MHz and Q = 1 codes, and runs the settle .tran at the same codes. Signoff runs it at the 30 seeded mismatch samples at tt of the stretch row offset_3sigma. The figures below are from run 7, read by `python -m gurnard_sizer.samples build/signoff/biquad/spec offset lp_offset_a --samples 30`, which gives the same two 3-sigma bounds as signoff's table to five digits. The spread is given in the following table, in uA.
+benches/offset.sp trims once, then reads the DC current out of ILP in an op with no input, at the 5 MHz and Q = 1 codes, and runs the settle .tran at the same codes. Signoff runs it at the 30 seeded mismatch samples at tt of the stretch row offset_3sigma. The figures below are from run 7, read by `python -m gurnard_sizer.samples` on run 7's spec folder (bench offset, figure lp_offset_a, 30 samples), which gives the same two 3-sigma bounds as signoff's table to five digits. The spread is given in the following table, in uA.
 
 | figure | value |
 |---|---|
