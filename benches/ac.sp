@@ -105,10 +105,14 @@ let lp_real = real(i(vlp))
 let br_real = real(i(vbr))
 let ap_real = real(i(vap))
 let hp_real = real(i(vhp))
-meas ac lp_gain find lp_real at=$fo_low
-meas ac br_gain find br_real at=$fo_low
-meas ac ap_gain find ap_real at=$fo_low
-meas ac hp_gain find hp_real at=$fo_high
+meas ac lp_real_low find lp_real at=$fo_low
+meas ac br_real_low find br_real at=$fo_low
+meas ac ap_real_low find ap_real at=$fo_low
+meas ac hp_real_high find hp_real at=$fo_high
+let lp_gain = lp_real_low
+let br_gain = br_real_low
+let ap_gain = ap_real_low
+let hp_gain = hp_real_high
 let bp_gain = bp_peak
 echo "lp_gain = $&lp_gain"
 echo "bp_gain = $&bp_gain"

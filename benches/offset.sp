@@ -9,9 +9,8 @@ offset bench: biquad LP output DC offset at the 5 MHz and Q = 1 codes
 * no input, and the DC current out of ILP into its 0 V load at AGND. The
 * loop B to A to B takes up any DC imbalance at B through V(A), so LP
 * carries the offset of every copy that meets at B. Signoff runs the deck
-* once at each corner and at 30 seeded mismatch samples at tt for the
-* stretch row offset_3sigma; the figure is signed, so that the samples'
-* mean keeps its sense.
+* at the 30 seeded mismatch samples at tt of the stretch row offset_3sigma;
+* the figure is signed, so that the samples' mean keeps its sense.
 *
 * Figures:
 *   trim_code      trim code that the search kept

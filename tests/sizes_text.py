@@ -29,6 +29,14 @@ def without_table(table):
     return change
 
 
+def with_table(table, body):
+    """Set [table] to body: the file's own [table], if it has one, goes."""
+    def change(text):
+        text = re.sub(rf"(?ms)^\[{re.escape(table)}\][^\n]*\n.*?(?=^\[|\Z)", "", text)
+        return text + f"\n[{table}]\n{body}\n"
+    return change
+
+
 def renamed(old, new):
     """Rename the table header [old] to [new]."""
     def change(text):

@@ -3,6 +3,7 @@
 # The biquad ac bench against a controlled-source stand-in
 # ============================================================================
 
+import dataclasses
 import math
 
 import pytest
@@ -231,11 +232,8 @@ def decibels(ratio):
 
 def with_o1_plus(o1_plus, q=1.0):
     """The model biquad with the +O1 copies at o1_plus of the -O1 copy into B."""
-    biquad = known(q=q)
     ratios = (model.Ratios(gamma_plus=o1_plus), model.Ratios(), model.Ratios())
-    return model.Biquad(rx1=biquad.rx1, rx2=biquad.rx2, rx3=biquad.rx3, gm1=biquad.gm1,
-                        gm2=biquad.gm2, gm3=biquad.gm3, c1=biquad.c1, c2=biquad.c2,
-                        cp=biquad.cp, ratios=ratios)
+    return dataclasses.replace(known(q=q), ratios=ratios)
 
 
 def model_ratio_db(biquad, output, fo, upper, lower):

@@ -13,7 +13,7 @@ import pytest
 
 from gurnard_sizer import netlist
 
-from sizes_text import in_table, without_table
+from sizes_text import in_table, with_table, without_table
 
 ROOT          = netlist.ROOT
 SIZES         = ROOT / "sizes/biquad.toml"
@@ -262,9 +262,7 @@ def unclosed(table):
 
 
 def instances(table):
-    # the committed table goes, up to the next table or section rule
-    return lambda text: re.sub(r"(?ms)^\[npn\.instances\]\n.*?(?=^\[|^# =|\Z)", "", text) \
-        + f"\n[npn.instances]\n{table}\n"
+    return with_table("npn.instances", table)
 
 
 @pytest.mark.parametrize("file, garble, message", [

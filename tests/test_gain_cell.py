@@ -9,6 +9,8 @@ import pytest
 
 from gurnard_sizer import model, netlist, spice
 
+from sizes_text import without_table
+
 ROOT  = spice.ROOT
 SIZES = ROOT / "sizes/ccccta_in.toml"
 DECK  = "gain_cell.sp"
@@ -52,7 +54,7 @@ def render_merged(folder):
     operating point (doc/biquad.md, section 4.4); the merged copy keeps
     every MOS size, so it still holds the MOS path to the law.
     """
-    text = re.sub(r"(?ms)^\[npn\.instances\]\n.*?(?=^\[|^# =|\Z)", "", SIZES.read_text())
+    text = without_table("npn.instances")(SIZES.read_text())
     text = re.sub(r"(?m)^(follower|gain)(\s*)= 1\b", r"\1\2= 4", text)
     folder.mkdir(parents=True)
     sizes = folder / "ccccta_in.toml"

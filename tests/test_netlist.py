@@ -9,7 +9,7 @@ import pytest
 
 from gurnard_sizer import netlist
 
-from sizes_text import in_table, renamed, appended
+from sizes_text import in_table, renamed, appended, with_table
 
 ROOT = netlist.ROOT
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "npn13G2"}
@@ -61,10 +61,7 @@ def stem(instance):
 def with_instances(tmp_path, name, table):
     """The sizes file of a variant with its [npn.instances] table set to table."""
     path = tmp_path / f"{name}.toml"
-    # drop the committed table, up to the next table or section rule
-    text = re.sub(r"(?ms)^\[npn\.instances\]\n.*?(?=^\[|^# =|\Z)", "",
-                  (ROOT / f"sizes/{name}.toml").read_text())
-    path.write_text(text + f"\n[npn.instances]\n{table}\n")
+    path.write_text(with_table("npn.instances", table)((ROOT / f"sizes/{name}.toml").read_text()))
     return path
 
 
