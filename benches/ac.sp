@@ -16,14 +16,26 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 * counted positive out of the core.
 *
 * Bode records: at the 5 MHz code, trimmed, each Q code 0 to 3 (Q of 0.5,
-* 1, 2 and 4) runs an .ac sweep of 50 points a decade from 100 kHz to
-* 100 MHz and writes the five output currents to bode_qK.raw in the run
-* folder (K the Q code). `make plots` draws them.
+* 1, 2 and 4) runs an .ac sweep of 100 points a decade from 250 kHz (fo/20)
+* to 300 MHz and writes the five output currents to bode_qK.raw in the run
+* folder (K the Q code). `make plots` draws them. The same sweep gives fo
+* and Q of the Q = 0.5 and Q = 2 codes from the BP band, and at every Q
+* code the out-of-band peak through benches/biquad_hf_peak.ctl.
 *
 * Figures:
 *   trim_code        trim code that the search kept
 *   fo_hz, q_q1      fo and Q at the Q = 1 code
 *   q_q4, fo_q4_hz   Q and fo at the Q = 4 code
+*   fo_q05_hz        fo at the Q = 0.5 code, from its Bode sweep
+*   q_q05            Q at the Q = 0.5 code, from the same
+*   fo_q2_hz, q_q2   fo and Q at the Q = 2 code, from its Bode sweep
+*   fo_q_dev_pct     largest 100*|fo/5 MHz - 1| over the Q = 0.5, 2 and 4
+*                    codes (review finding S13)
+*   hf_peak_qK_db    highest |HP|, |BR| and |AP| from 4*fo to 300 MHz over
+*                    |BR| at fo/10, dB, K = 05, 1, 2 and 4 for the Q = 0.5,
+*                    1, 2 and 4 codes; fo = 5 MHz, the code's nominal
+*                    (review finding S9)
+*   hf_peak_db       largest of the four
 *   lp_gain ...      each pass-band gain: LP, BR and AP at fo/10, HP at
 *                    10*fo, BP at its peak; real parts, so a sign shows
 *   fo_ap_bp_pct     AP -180 degree crossing against fo, in %
@@ -45,7 +57,9 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 * measure that another line uses. They are an AP output whose
 * low-frequency phase is not near 0 (ap_sense), whose -180 degree crossing
 * would be read at the wrong place, and a P that rings (p_unsettled) or
-* latches (p_shifted) by more than 1 mV after the pulse.
+* latches (p_shifted) by more than 1 mV after the pulse. A sweep without
+* both -3 dB points of BP, or without fo/10, 4*fo or 300 MHz for hf_peak,
+* fails the run in the same way.
 
 * models for the project's own runs through gurnard_sizer.spice, which puts
 * the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
@@ -172,6 +186,9 @@ ac dec 1000 2meg 12meg
 source $ROOT/benches/biquad_fo_q.ctl
 echo "fo_q4_hz = $&fo"
 echo "q_q4 = $&q"
+* kept for fo_q_dev_pct
+let fo_dev = 100 * abs(fo / 5e6 - 1)
+set fo_dev_worst = "$&fo_dev"
 
 * ----------------------------------------------------------------------------
 * Corner: untrimmed fo at the middle trim code
@@ -202,15 +219,42 @@ echo "rx1_ohm = $&rx1"
 echo "zin_rx1_ratio = $&ratio"
 
 * ----------------------------------------------------------------------------
-* Corner, trimmed, 5 MHz code: Bode records at each Q code
+* Corner, trimmed, 5 MHz code: each Q code to 300 MHz
 * ----------------------------------------------------------------------------
 
+* Bode record, fo and Q from the BP band, and hf_peak at each Q code; fo
+* and Q printed at the Q = 0.5 and 2 codes, which have no sweep of their own.
+* A BP peak past 4*fo higher than the band's own takes the reading: fo and
+* Q then read that peak, and fo_q_codes fails with hf_peak.
+* Q codes 0 to 3 are named q05, q1, q2 and q4 in the figures
+set q_names = ( q05 q1 q2 q4 )
+set hf_fo = 5e6
+* largest hf_peak kept, whatever the order of the codes
+set hf_worst = -1e99
 foreach code 0 1 2 3
   alterparam q_code = $code
   reset
-  ac dec 50 100k 100meg
+  ac dec 100 250k 300meg
   write bode_q{$code}.raw i(vlp) i(vbp) i(vbr) i(vhp) i(vap)
+  let position = $code + 1
+  set q_name = $q_names[$&position]
+  source $ROOT/benches/biquad_fo_q.ctl
+  if $code = 0 | $code = 2
+    echo "fo_{$q_name}_hz = $&fo"
+    echo "q_{$q_name} = $&q"
+    let fo_dev = 100 * abs(fo / 5e6 - 1)
+    if fo_dev > $fo_dev_worst
+      set fo_dev_worst = "$&fo_dev"
+    end
+  end
+  source $ROOT/benches/biquad_hf_peak.ctl
+  echo "hf_peak_{$q_name}_db = $&hf_peak"
+  if hf_peak > $hf_worst
+    set hf_worst = "$&hf_peak"
+  end
 end
+echo "fo_q_dev_pct = $fo_dev_worst"
+echo "hf_peak_db = $hf_worst"
 
 * ----------------------------------------------------------------------------
 * Corner, trimmed, 5 MHz code: settling at the Q = 1, 4 and 0.5 codes

@@ -46,6 +46,8 @@ gain cell bench: ccccta_in output O against its linear law in Ix
 * the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
+* the damper's capacitors in ccccta_in
+.lib cornerCAP.lib cap_typ
 .include ../netlist/ccccta_in.spice
 
 * 5 MHz and Q = 1 codes at trim code 7; the code currents are those of 27 C
@@ -98,7 +100,8 @@ VOP1    op1     agnd    0
 VOP2    op2     agnd    0
 VOP3    op3     agnd    0
 VON1    on1     agnd    0
-XDUT    p x p op1 op2 op3 on1 ib is vcasn vcasp vcasc agnd vdd 0 ccccta_in
+* DAMP at VSS: the damper's second snubber off, as at the 5 MHz code
+XDUT    p x p op1 op2 op3 on1 ib is 0 vcasn vcasp vcasc agnd vdd 0 ccccta_in
 
 * ============================================================================
 * Measurement

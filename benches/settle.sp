@@ -73,8 +73,8 @@ set settle_stop = 600e-9
 set settle_each
 set settle_judged
 * code lists: fo code 1 at the Q = 0.5 code swung most at every corner of
-* the full grid (doc/biquad.md, section 5.12); 11, where DAMP closes the
-* snubber's second branch; 21, the fastest loop through P
+* the full grid (doc/biquad.md, section 5.12); 11, where DAMP biases the
+* damper's second snubber; 21, the fastest loop through P
 set settle_fo_codes = ( 1 11 21 )
 set settle_q_codes = ( 0 1 3 )
 source $ROOT/benches/biquad_settle.ctl

@@ -65,7 +65,7 @@ set settle_each
 set settle_judged
 * code lists: the full grid, every fo code 1 to 21 at every Q code; its
 * worst pairs give settle.sp's short list (doc/biquad.md, section 5.12)
-* and the pairs where the snubber switches
+* and the pairs where DAMP switches the damper's second snubber
 set settle_fo_codes = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 )
 set settle_q_codes = ( 0 1 2 3 )
 source $ROOT/benches/biquad_settle.ctl

@@ -14,6 +14,13 @@ tune bench: biquad fo and Q over the fo codes, Q = 1 code
 * in ac.sp: its peak, the two -3 dB points f1 and f2 around it,
 * fo = sqrt(f1*f2) and Q = fo/(f2 - f1).
 *
+* Then fo codes 1, 11 and 21, each at the Q = 0.5 and Q = 1 codes, run an
+* .ac sweep of 100 points a decade from fo/20 to 300 MHz (fo = N*0.5 MHz,
+* the code's nominal) for the out-of-band peak of HP, BR and AP through
+* benches/biquad_hf_peak.ctl, as in ac.sp. Code 11 damped the least on the
+* previous core, where DAMP had just closed the snubber's second branch
+* (review finding B6); DAMP now biases the damper's second snubber there.
+*
 * Figures:
 *   trim_code      trim code that the search kept
 *   fo_nN_hz       fo at fo code N (fo_n1_hz ... fo_n21_hz)
@@ -21,6 +28,11 @@ tune bench: biquad fo and Q over the fo codes, Q = 1 code
 *   fo_low_hz      fo at fo code 1
 *   fo_high_hz     fo at fo code 21
 *   q_dev_pct      largest 100*|Q/1 - 1| over the codes
+*   hf_peak_nN_qK_db
+*                  highest |HP|, |BR| and |AP| from 4*fo to 300 MHz over
+*                  |BR| at fo/10, dB, at fo code N (1, 11, 21); K = 05
+*                  and 1 for the Q = 0.5 and 1 codes (review finding S9)
+*   hf_peak_db     largest of the six
 *   p_settle_v     largest peak-to-peak of V(P) over the last quarter of
 *                  a 400 ns .tran after a 10 nA, 1 ns pulse, at fo codes
 *                  1 and 21 (benches/biquad_settle.ctl)
@@ -28,7 +40,8 @@ tune bench: biquad fo and Q over the fo codes, Q = 1 code
 *
 * A P that rings or latches by more than 1 mV after the pulse fails the
 * run, as in ac.sp. A code whose BP response has no -3 dB point inside its
-* sweep fails the run too: fo and Q use both.
+* sweep fails the run too: fo and Q use both. So does an hf_peak sweep
+* without fo/10, 4*fo or 300 MHz.
 
 * models for the project's own runs through gurnard_sizer.spice, which puts
 * the kit's .spiceinit and ROOT beside the deck; signoff supplies its own
@@ -91,6 +104,37 @@ end
 echo "fo_low_hz = $fo_n1"
 echo "fo_high_hz = $fo_n21"
 echo "q_dev_pct = $q_dev_worst"
+
+* ----------------------------------------------------------------------------
+* Corner, trimmed: hf_peak at fo codes 1, 11 and 21, Q = 0.5 and 1 codes
+* ----------------------------------------------------------------------------
+
+* Q codes 0 and 1 are named q05 and q1 in the figures
+set q_names = ( q05 q1 )
+* largest hf_peak kept, whatever the order of the codes
+set hf_worst = -1e99
+foreach code 1 11 21
+  alterparam fo_code = $code
+  foreach hf_q 0 1
+    alterparam q_code = $hf_q
+    reset
+    let fo_nominal = $code * 0.5e6
+    let f_start = fo_nominal / 20
+    set hf_fo = "$&fo_nominal"
+    ac dec 100 $&f_start 300meg
+    source $ROOT/benches/biquad_hf_peak.ctl
+    let position = $hf_q + 1
+    set q_name = $q_names[$&position]
+    echo "hf_peak_n{$code}_{$q_name}_db = $&hf_peak"
+    if hf_peak > $hf_worst
+      set hf_worst = "$&hf_peak"
+    end
+  end
+end
+echo "hf_peak_db = $hf_worst"
+* back to the Q = 1 code and fo code 21, as the fo and Q loop left them
+alterparam q_code = 1
+alterparam fo_code = 21
 
 * ----------------------------------------------------------------------------
 * Corner, trimmed, Q = 1 code: settling at fo codes 1 and 21

@@ -14,7 +14,7 @@ import re
 import shutil
 import subprocess
 
-from gurnard_sizer import spice
+from gurnard_sizer import model, spice
 
 ROOT    = spice.ROOT
 STANDIN = ROOT / "tests/cases/standin/biquad.spice"
@@ -25,6 +25,20 @@ KELVIN    = 300.15              # 27 C
 R_NOISE   = 1e3                 # ohm, RNOISE of the stand-in
 BAND      = (1e3, 10e6)         # Hz, the benches' integral, 1 kHz to 2*fo
 NOISE_REL = 0.10                # hand value against .noise
+
+
+# Element values of the stand-in; Rx1 moves no figure that the model
+# gives here, with CP left out
+C_STANDIN   = 10e-12            # C1 and C2
+RX1_STANDIN = 3.09e3
+RX3_STANDIN = 1e3
+
+# Stand-in resonances on BR, HP and AP, and the window of hf_peak
+PEAK_HZ    = 100e6              # Hz, each resonance's default frequency
+PEAK_Q     = 2.0                # peak_q, the width of every resonance
+HF_TOP_HZ  = 300e6              # Hz, top of the hf_peak window
+HF_OUTPUTS = ("hp", "br", "ap")
+HF_POINTS  = 2000               # hand grid from 4*fo to HF_TOP_HZ
 
 
 def noise_density():
@@ -70,3 +84,46 @@ def run_post_arguments(name, arguments, environment=None):
                           capture_output=True, text=True, cwd=ROOT,
                           env=dict(os.environ, **(environment or {})))
     return done.returncode, done.stdout, done.stderr
+
+
+# ============================================================================
+# Out-of-band peak by hand
+# ============================================================================
+
+def biquad(fo, q):
+    """The model biquad of the stand-in at fo and Q: C1 = C2 = 10 pF,
+    gm2 = 1/Rx2 and gm1*Rx1 = 1/Q, CP left out."""
+    rx2 = 1 / (2 * math.pi * fo * C_STANDIN)
+    gain = 1 / q
+    return model.Biquad(rx1=RX1_STANDIN, rx2=rx2, rx3=RX3_STANDIN,
+                        gm1=gain / RX1_STANDIN, gm2=1 / rx2, gm3=2 * gain / RX3_STANDIN,
+                        c1=C_STANDIN, c2=C_STANDIN)
+
+
+def resonance(frequency, height_db, peak_hz=PEAK_HZ, peak_q=PEAK_Q):
+    """Factor of one stand-in resonance: 1 + (h - 1)*B(f), B the band-pass of
+    unit peak at peak_hz, so that its magnitude is h at peak_hz."""
+    ratio = 10 ** (height_db / 20)
+    u = frequency / peak_hz
+    band = (1j * u / peak_q) / (1 - u * u + 1j * u / peak_q)
+    return 1 + (ratio - 1) * band
+
+
+def hf_peak_db(biquad, fo, peaks=None):
+    """hf_peak of the stand-in at one code by hand, dB.
+
+    The highest |HP|, |BR| and |AP| of the model biquad, each times its
+    resonance, from 4*fo to 300 MHz over |BR| at fo/10; fo the code's nominal.
+    peaks maps an output to (height in dB, frequency in Hz).
+    """
+    peaks = peaks or {}
+    reference = abs(model.transfer(biquad, "br", fo / 10))
+    start = 4 * fo
+    grid = [start * (HF_TOP_HZ / start) ** (index / HF_POINTS) for index in range(HF_POINTS + 1)]
+    top = 0.0
+    for output in HF_OUTPUTS:
+        height, frequency = peaks.get(output, (0.0, PEAK_HZ))
+        for point in grid:
+            top = max(top, abs(resonance(point, height, frequency) * model.transfer(biquad, output, point)))
+    return 20 * math.log10(top / reference)
+

@@ -5,6 +5,7 @@
 
 import dataclasses
 import math
+import shutil
 
 import pytest
 
@@ -340,3 +341,176 @@ def test_ap_flat_near_its_limits(tmp_path, bound, side):
     found = run(tmp_path, ap_detune=detune)
     assert found["ap_flat_db"] == pytest.approx(target, abs=0.1)
     assert limits.meets("biquad", "ap_flat", found["ap_flat_db"], OWN_ROWS) == (side < 0)
+
+
+# ============================================================================
+# Out-of-band peak of HP, BR and AP (review finding S9)
+# ============================================================================
+
+HF_PEAK      = limits.limit("biquad", "hf_peak", OWN_ROWS)[1]     # dB, largest
+HF_TOLERANCE = 0.2              # dB, reading against the hand value
+FO_NOMINAL   = 5e6              # Hz, the 5 MHz code's nominal fo
+# Q code name: Q of the stand-in there, q1 below the Q = 4 code
+HF_CODES     = {"q05": 1.0, "q1": 1.0, "q2": 1.0, "q4": 4.0}
+
+
+def hf_hand(peaks=None, q1=1.0, q4=4.0):
+    """hf_peak_qK_db of each Q code name K and hf_peak_db, by hand."""
+    q_of = {"q05": q1, "q1": q1, "q2": q1, "q4": q4}
+    codes = {name: stand_in.hf_peak_db(known(q=q), FO_NOMINAL, peaks) for name, q in q_of.items()}
+    return codes, max(codes.values())
+
+
+def own_gain_db(output, q=1.0, frequency=stand_in.PEAK_HZ):
+    """The ideal output's |gain| at frequency over |BR| at fo/10, dB."""
+    biquad = known(q=q)
+    return decibels(model.transfer(biquad, output, frequency)
+                    / model.transfer(biquad, "br", FO_NOMINAL / 10))
+
+
+def assert_hf_readings(found, peaks=None, q1=1.0, q4=4.0):
+    codes, worst = hf_hand(peaks, q1, q4)
+    for name, value in codes.items():
+        assert found[f"hf_peak_{name}_db"] == pytest.approx(value, abs=HF_TOLERANCE), name
+    assert found["hf_peak_db"] == pytest.approx(worst, abs=HF_TOLERANCE)
+    assert found["hf_peak_db"] == max(found[f"hf_peak_{name}_db"] for name in HF_CODES)
+
+
+def test_hf_peak_of_the_ideal_stand_in(nominal):
+    # HP at 4*fo at the Q = 4 code, +0.54 dB, is the highest
+    assert_hf_readings(nominal)
+    assert nominal["hf_peak_db"] == nominal["hf_peak_q4_db"]
+
+
+def test_hf_peak_reads_a_resonance_on_br(tmp_path):
+    # 6 dB at 100 MHz: the height plus BR's own gain there over BR at fo/10
+    found = run(tmp_path, br_peak_db=6)
+    assert_hf_readings(found, {"br": (6.0, stand_in.PEAK_HZ)})
+    assert found["hf_peak_q1_db"] == pytest.approx(6.0 + own_gain_db("br"), abs=HF_TOLERANCE)
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
+def test_hf_peak_near_its_limit(tmp_path, side):
+    target = HF_PEAK + side * DB_STEP
+    height = target - own_gain_db("br")
+    found = run(tmp_path, br_peak_db=height)
+    assert found["hf_peak_db"] == pytest.approx(target, abs=HF_TOLERANCE)
+    assert_hf_readings(found, {"br": (height, stand_in.PEAK_HZ)})
+    assert limits.meets("biquad", "hf_peak", found["hf_peak_db"], OWN_ROWS) == (side < 0)
+
+
+@pytest.mark.parametrize("output", ["hp", "ap"])
+def test_hf_peak_finds_a_resonance_on_one_output(tmp_path, output):
+    found = run(tmp_path, **{f"{output}_peak_db": 6})
+    assert_hf_readings(found, {output: (6.0, stand_in.PEAK_HZ)})
+    assert found["hf_peak_db"] == pytest.approx(6.0 + own_gain_db(output), abs=HF_TOLERANCE)
+
+
+# heights in dB on HP, AP and BR: each output the highest once
+HF_ORDERS = {
+    #               hp   ap   br
+    "hp_highest": (5.0, 2.0, 1.0),
+    "ap_highest": (2.0, 5.0, 1.0),
+    "br_highest": (1.0, 2.0, 5.0),
+}
+
+
+@pytest.mark.parametrize("case", HF_ORDERS)
+def test_hf_peak_keeps_the_highest_output(tmp_path, case):
+    heights = dict(zip(("hp", "ap", "br"), HF_ORDERS[case]))
+    peaks = {output: (height, stand_in.PEAK_HZ) for output, height in heights.items()}
+    found = run(tmp_path, **{f"{output}_peak_db": height for output, height in heights.items()})
+    assert_hf_readings(found, peaks)
+    highest = max(heights, key=heights.get)
+    assert found["hf_peak_db"] == pytest.approx(5.0 + own_gain_db(highest), abs=HF_TOLERANCE)
+
+
+# the highest Q code last (Q = 4 code, nominal) or first (Q = 0.5 code)
+@pytest.mark.parametrize("q1, q4", [(1.0, 4.0), (3.5, 1.0)], ids=["last_code", "first_code"])
+def test_hf_peak_keeps_the_highest_code(tmp_path, q1, q4):
+    found = run(tmp_path, q1=q1, q4=q4)
+    assert_hf_readings(found, q1=q1, q4=q4)
+    highest = "q4" if q4 > q1 else "q05"
+    assert found["hf_peak_db"] == found[f"hf_peak_{highest}_db"]
+
+
+def test_hf_peak_without_its_window_fails(tmp_path):
+    # the sweep stopped at 100 MHz: the end of the window is missing
+    benches = tmp_path / "benches"
+    shutil.copytree(spice.ROOT / "benches", benches)
+    deck = benches / "ac.sp"
+    text = deck.read_text()
+    assert text.count("ac dec 100 250k 300meg") == 1
+    deck.write_text(text.replace("ac dec 100 250k 300meg", "ac dec 100 250k 100meg"))
+    with pytest.raises(spice.BenchError, match="hf_short"):
+        spice.run("ac.sp", tmp_path / "run", benches=benches,
+                  netlists=stand_in.netlist_folder(tmp_path / "standin"))
+
+
+# ============================================================================
+# fo and Q at the Q = 0.5, 2 and 4 codes (review finding S13)
+# ============================================================================
+
+FO_Q_CODES = limits.limit("biquad", "fo_q_codes", OWN_ROWS)[1]   # %, largest
+Q_05       = limits.limit("biquad", "q_05", OWN_ROWS)
+Q_2        = limits.limit("biquad", "q_2", OWN_ROWS)
+# Q code of each fo figure
+FO_FIGURES = {0: "fo_q05_hz", 2: "fo_q2_hz", 3: "fo_q4_hz"}
+
+
+# fo off at one Q code only, just past or just inside the limit (side +1 or
+# -1), high or low (sense +1 or -1)
+FO_ONE_CODE = {
+    #                 code  side  sense
+    "q05_past_high":  (0,   +1,   +1),
+    "q05_inside_low": (0,   -1,   -1),
+    "q2_past_low":    (2,   +1,   -1),
+    "q2_inside_high": (2,   -1,   +1),
+    "q4_past_low":    (3,   +1,   -1),
+    "q4_inside_high": (3,   -1,   +1),
+}
+
+
+@pytest.mark.parametrize("case", FO_ONE_CODE)
+def test_fo_q_codes_near_its_limit(tmp_path, case):
+    code, side, sense = FO_ONE_CODE[case]
+    deviation = FO_Q_CODES * (1 + side * PAST)                  # %
+    factor = 1 + sense * deviation / 100
+    found = run(tmp_path, factor_code=code, fo_factor=factor)
+    assert found[FO_FIGURES[code]] == pytest.approx(FO_NOMINAL * factor, rel=0.001)
+    assert found["fo_q_dev_pct"] == pytest.approx(deviation, abs=0.05)
+    assert limits.meets("biquad", "fo_q_codes", found["fo_q_dev_pct"], OWN_ROWS) == (side < 0)
+    # the other codes keep 5 MHz
+    for other, figure in FO_FIGURES.items():
+        if other != code:
+            assert found[figure] == pytest.approx(FO_NOMINAL, rel=0.001), figure
+    assert found["fo_hz"] == pytest.approx(FO_NOMINAL, rel=0.001)
+
+
+# Q off at one Q code only, just past or just inside a bound (side +1 or
+# -1): the stand-in gives q1 = 1 at the Q = 0.5 and 2 codes, so q_factor
+# sets Q there
+Q_ONE_CODE = {
+    #                  code  row     figure   Q set there           side
+    "q_05_low_past":    (0,  "q_05", "q_q05", Q_05[0] * (1 - PAST), +1),
+    "q_05_low_inside":  (0,  "q_05", "q_q05", Q_05[0] * (1 + PAST), -1),
+    "q_05_high_past":   (0,  "q_05", "q_q05", Q_05[1] * (1 + PAST), +1),
+    "q_05_high_inside": (0,  "q_05", "q_q05", Q_05[1] * (1 - PAST), -1),
+    "q_2_low_past":     (2,  "q_2",  "q_q2",  Q_2[0] * (1 - PAST),  +1),
+    "q_2_low_inside":   (2,  "q_2",  "q_q2",  Q_2[0] * (1 + PAST),  -1),
+    "q_2_high_past":    (2,  "q_2",  "q_q2",  Q_2[1] * (1 + PAST),  +1),
+    "q_2_high_inside":  (2,  "q_2",  "q_q2",  Q_2[1] * (1 - PAST),  -1),
+}
+
+
+@pytest.mark.parametrize("case", Q_ONE_CODE)
+def test_q_at_one_code_near_its_limit(tmp_path, case):
+    code, row, figure, q, side = Q_ONE_CODE[case]
+    found = run(tmp_path, factor_code=code, q_factor=q)
+    assert found[figure] == pytest.approx(q, rel=0.002)
+    assert limits.meets("biquad", row, found[figure], OWN_ROWS) == (side < 0)
+    # the other codes keep their Q
+    other = "q_q2" if figure == "q_q05" else "q_q05"
+    assert found[other] == pytest.approx(1.0, rel=0.002)
+    assert found["q_q1"] == pytest.approx(1.0, rel=0.002)
+    assert found["q_q4"] == pytest.approx(4.0, rel=0.002)

@@ -4,6 +4,7 @@
 # ============================================================================
 
 import re
+import tomllib
 
 import pytest
 
@@ -144,3 +145,17 @@ def test_nokit_fails(tmp_path):
 def test_garbled_figure_fails(line):
     with pytest.raises(spice.BenchError, match="not a number"):
         spice.figures(f"rx_ohm_2u = 6466\n{line}\n")
+
+
+# ============================================================================
+# Simulator options
+# ============================================================================
+
+def test_runner_options_are_the_signoff_options():
+    options = tomllib.loads((spice.ROOT / "signoff/biquad.toml").read_text())["spice"]["options"]
+    assert spice.OPTIONS == options
+
+
+def test_runner_writes_its_options_beside_the_deck(tmp_path):
+    decks = spice.prepare(tmp_path)
+    assert f"option {spice.OPTIONS}" in (decks / ".spiceinit").read_text().splitlines()

@@ -54,6 +54,7 @@ NODE_MAP = {
     "IS2":   [(LOOP, "IS")],
     "IB3":   [(BAND_PASS, "IB")],
     "IS3":   [(BAND_PASS, "IS")],
+    "DAMP":  [(INPUT, "DAMP")],
     "VCASN": [(INPUT, "VCASN"), (LOOP, "VCASN"), (BAND_PASS, "VCASN")],
     "VCASP": [(INPUT, "VCASP"), (LOOP, "VCASP"), (BAND_PASS, "VCASP")],
     "VCASC": [(INPUT, "VCASC"), (LOOP, "VCASC"), (BAND_PASS, "VCASC")],
@@ -137,9 +138,6 @@ def node_map(text):
     held = collections.defaultdict(list)
     for words in elements:
         name, nodes, model, parameters = instance(words)
-        # Skip the P snubber: its own tests below hold its nodes
-        if model in KIT_DEVICES and name in SNUBBER_DEVICES:
-            continue
         assert model in found, name
         cell_ports, cell_elements = found[model]
         assert len(nodes) == len(cell_ports), name
@@ -292,123 +290,78 @@ def test_faulty_sizes_fail(tmp_path, capsys, file, garble, message):
 
 
 # ============================================================================
-# Optional P snubber
+# P damper in the input cell
 # ============================================================================
 
-SNUBBER = {
-    "resistor_width":            "1u",
-    "resistor_length":           "4u",
-    "capacitor_width":           "6u",
-    "capacitor_length":          "6u",
-    "switched_length":           "3u",
-    "switched_capacitor_width":  "5u",
-    "switched_capacitor_length": "4u",
-    "switch_width":              "2u",
-    "switch_length":             "0.5u",
-    "switch_fingers":            3,
-    "keeper_width":              "1.5u",
-}
-SNUBBER_DEVICES = {"XRSN", "XCSN", "XRSW", "XMSW", "XCSW", "XMINP", "XMINN", "XMKP"}
+DAMPER_DEVICES = {"XCFF", "XCDA", "XQDA", "XMPDA", "XCDB", "XQDB", "XMPDB", "XMSDB",
+                  "XMIDP", "XMIDN"}
 
 
-def without_snubber(text):
-    """Sizes text with any [snubber] table dropped."""
-    text = re.sub(r"(?ms)^\[snubber\][^\n]*\n.*?(?=^\[|\Z)", "", text)
-    assert "snubber" not in tomllib.loads(text)
-    return text
+def cell_elements(text, cell):
+    """Instances of one cell, by name."""
+    found, outside = subcircuits(text)
+    return {words[0]: instance(words) for words in found[cell][1]}
 
 
-def snubber_sizes(tmp_path, table):
-    """A biquad sizes copy with this [snubber] table, or none, and its cells beside it."""
-    folder = tmp_path / "sizes"
-    folder.mkdir()
-    cell = tomllib.loads(SIZES.read_text())["cell"]
-    for key in netlist.TOP_CELLS:
-        shutil.copy(ROOT / "sizes" / f"{cell[key]}.toml", folder)
-    # Set the table here: the committed sizes may hold one while it is tuned
-    text = without_snubber(SIZES.read_text())
-    if table is not None:
-        text += "\n[snubber]\n" + "".join(
-            f"{key} = {value}\n" if isinstance(value, int) else f'{key} = "{value}"\n'
-            for key, value in table.items())
-    path = folder / "biquad.toml"
-    path.write_text(text)
-    return path
+def test_damper_wiring():
+    elements = cell_elements(fresh(), INPUT)
+    assert DAMPER_DEVICES <= set(elements)
+    # Feed-forward capacitor from Y to the follower bases on m2
+    assert elements["XCFF"][1:3] == (["Y", "m2"], "cap_cmim")
+    assert "m2" in elements["XQ3_1"][1] and "m2" in elements["XQF_1"][1]
+    # Each snubber: cap_cmim from Y into a diode fed from the IB mirror
+    for capacitor, diode, leg, node in (("XCDA", "XQDA", "XMPDA", "da"),
+                                        ("XCDB", "XQDB", "XMPDB", "db")):
+        assert elements[capacitor][1:3] == (["Y", node], "cap_cmim")
+        assert elements[diode][1:3] == ([node, node, "VSS", "VSS"], "npn13G2")
+        assert elements[leg][2] == "sg13_hv_pmos"
+        assert elements[leg][1][:2] == [node, "pbias"]
+    # First leg from VDD; second leg through the switch, gated by DAMP inverted
+    assert elements["XMPDA"][1][2] == "VDD"
+    assert elements["XMPDB"][1][2] == "dbs"
+    assert elements["XMSDB"][1][:3] == ["dbs", "dampn", "VDD"]
+    assert elements["XMIDP"][1][:3] == ["dampn", "DAMP", "VDD"]
+    assert elements["XMIDN"][1][:3] == ["dampn", "DAMP", "VSS"]
+    # the inner nodes touch the damper only
+    for node in ("da", "db", "dbs", "dampn"):
+        users = {name for name, (_, nodes, _, _) in elements.items() if node in nodes}
+        assert users <= DAMPER_DEVICES, node
+
+
+def test_damper_port_reaches_damp():
+    found, outside = subcircuits(fresh())
+    assert "DAMP" in found[INPUT][0]
+    assert "DAMP" not in found[LOOP][0] and "DAMP" not in found[BAND_PASS][0]
+
+
+def test_no_damper_without_its_table(tmp_path):
+    path = top_copy(tmp_path)
+    cell = path.parent / f"{INPUT}.toml"
+    cell.write_text(without_table("damper")(cell.read_text()))
+    text = netlist.render_top(path)
+    found, outside = subcircuits(text)
+    assert "DAMP" not in found[INPUT][0]
+    assert not DAMPER_DEVICES & set(cell_elements(text, INPUT))
+    assert "DAMP" not in top_elements(text)["XIN"][1]
+
+
+@pytest.mark.parametrize("change, message", [
+    (in_table("damper", "switch_length", None),                         r"\[damper\] switch_length is missing"),
+    (in_table("damper", "switch_length", 'switch_length = "0.45u"\nfingers = 2'), r"\[damper\] fingers is not a known key"),
+    (in_table("damper", "capacitor_width", 'capacitor_width = "23"'),   r"\[damper\] capacitor_width: '23' is not a length"),
+], ids=["missing_key", "extra_key", "unitless_capacitor"])
+def test_faulty_damper_fails(tmp_path, change, message):
+    path = top_copy(tmp_path)
+    cell = path.parent / f"{INPUT}.toml"
+    cell.write_text(change(cell.read_text()))
+    with pytest.raises(netlist.SizesError, match=message):
+        netlist.render_top(path)
 
 
 def top_elements(text):
     """Instances of the top, by name."""
     found, outside = subcircuits(text)
     return {words[0]: instance(words) for words in found["biquad"][1]}
-
-
-def test_snubber_renders_rppd_and_cap_cmim(tmp_path):
-    elements = top_elements(netlist.render_top(snubber_sizes(tmp_path, SNUBBER)))
-    name, resistor_nodes, model, parameters = elements["XRSN"]
-    assert model == "rppd"
-    assert resistor_nodes[0] == "IIN" and resistor_nodes[2] == "VSS"
-    assert netlist.length(parameters["w"], name) == pytest.approx(1e-6)
-    assert netlist.length(parameters["l"], name) == pytest.approx(4e-6)
-    name, capacitor_nodes, model, parameters = elements["XCSN"]
-    assert model == "cap_cmim"
-    # Expect the resistor's far end on the top plate (PLUS), the bottom on VSS
-    assert capacitor_nodes == [resistor_nodes[1], "VSS"]
-    assert netlist.length(parameters["w"], name) == pytest.approx(6e-6)
-    assert netlist.length(parameters["l"], name) == pytest.approx(6e-6)
-    # The inner node touches the snubber only
-    inner = [element for element in elements.values() if resistor_nodes[1] in element[1]]
-    assert sorted(element[0] for element in inner) == ["XCSN", "XRSN"]
-
-
-def test_switched_branch_and_keeper(tmp_path):
-    elements = top_elements(netlist.render_top(snubber_sizes(tmp_path, SNUBBER)))
-    # IIN, rppd, the DAMP switch, cap_cmim to VSS
-    name, (near, far, body), model, parameters = elements["XRSW"]
-    assert (model, near, body) == ("rppd", "IIN", "VSS")
-    assert netlist.length(parameters["l"], name) == pytest.approx(3e-6)
-    name, (drain, gate, source, bulk), model, parameters = elements["XMSW"]
-    assert (model, drain, gate, bulk) == ("sg13_hv_nmos", far, "DAMP", "VSS")
-    assert netlist.length(parameters["w"], name) == pytest.approx(6e-6)   # 3 fingers of 2u
-    assert parameters["ng"] == "3"
-    name, plates, model, parameters = elements["XCSW"]
-    assert (model, plates) == ("cap_cmim", [source, "VSS"])
-    assert netlist.length(parameters["l"], name) == pytest.approx(4e-6)
-    # DAMP inverted, and the keeper holds the switched plate at VSS
-    inverted = elements["XMINN"][1][0]
-    assert elements["XMINP"][1][:3] == [inverted, "DAMP", "VDD"]
-    assert elements["XMINN"][1][:3] == [inverted, "DAMP", "VSS"]
-    assert elements["XMKP"][1] == [source, inverted, "VSS", "VSS"]
-    for device in ("XMINP", "XMINN", "XMKP"):
-        assert netlist.length(elements[device][3]["w"], device) == pytest.approx(1.5e-6)
-    # the inner nodes touch the snubber only
-    for node in (far, source, inverted):
-        touching = {element[0] for element in elements.values() if node in element[1]}
-        assert touching <= SNUBBER_DEVICES, node
-
-
-def test_no_snubber_without_its_table(tmp_path):
-    elements = top_elements(netlist.render_top(snubber_sizes(tmp_path, None)))
-    assert not SNUBBER_DEVICES & set(elements)
-    assert not {"rppd", "cap_cmim"} & {model for name, nodes, model, parameters
-                                       in elements.values()}
-
-
-@pytest.mark.parametrize("table, message", [
-    ({key: SNUBBER[key] for key in list(SNUBBER)[:3]},   "must hold exactly"),
-    (dict(SNUBBER, resistor_fingers="2u"),               "must hold exactly"),
-    (dict(SNUBBER, resistor_length="4 um"),              "resistor_length.*not a length"),
-    (dict(SNUBBER, capacitor_width="0u"),                "capacitor_width.*above zero"),
-    (dict(SNUBBER, switch_fingers=0),                    "switch_fingers must be a whole count"),
-    (dict(SNUBBER, keeper_width="1"),                    "keeper_width.*not a length"),
-], ids=["missing_key", "extra_key", "garbled_length", "zero_length", "no_fingers", "unitless_keeper"])
-def test_faulty_snubber_fails(tmp_path, capsys, table, message):
-    path = snubber_sizes(tmp_path, table)
-    with pytest.raises(netlist.SizesError, match=message):
-        netlist.render_top(path)
-    out = tmp_path / "out.spice"
-    assert netlist.main([str(path), str(out)]) == 1
-    assert re.search(message, capsys.readouterr().err)
-    assert not out.exists()
 
 
 # ============================================================================
@@ -433,22 +386,20 @@ def top_copy(tmp_path, change=None):
 
 @pytest.mark.parametrize("change, message", [
     (in_table("capacitor", "width", 'width    = "18.2"'),         r"\[capacitor\] width: '18\.2' is not a length"),
-    (in_table("snubber", "resistor_length", 'resistor_length = "7.6"'), r"\[snubber\] resistor_length: '7\.6' is not a length"),
     (in_table("stand_in", "resistor_width", "resistor_width = 2"), r"\[stand_in\] resistor_width: '2' is not a length"),
     (in_table("cell", "band_pass", 'band_pass = "ccccta_bp"\nfingres = 1'), r"\[cell\] fingres is not a known key"),
     (in_table("capacitor", "columns", "colums   = 10"),           r"\[capacitor\] columns is missing.*\[capacitor\] colums is not"),
-    (in_table("snubber", "capacitor_length", 'capacitor_length = "16u"\nfingres = 2'), r"\[snubber\] fingres is not a known key"),
+    (lambda text: text + '\n[snubber]\nresistor_length = "30u"\n',   r"\[snubber\] is not a known table"),
     (in_table("codes", "k3", "k3 = 1.0\nk2 = 1.0"),               r"\[codes\] k2 is not a known key"),
     (in_table("stand_in", "resistor_ohm", "resistor_ohms = 2619.5"), r"\[stand_in\] resistor_ohm is missing.*\[stand_in\] resistor_ohms is not"),
     (lambda text: text + "\n[bias]\nunit_current = 1e-6\n",        r"\[bias\] is not a known table"),
     (in_table("cell", "loop", None),                               r"\[cell\] loop is missing"),
     (in_table("capacitor", "rows", None),                          r"\[capacitor\] rows is missing"),
-    (in_table("snubber", "capacitor_length", None),                r"\[snubber\] capacitor_length is missing"),
     (in_table("codes", "k3", None),                                r"\[codes\] k3 is missing"),
     (without_table("stand_in"),                                    r"no \[stand_in\] table"),
-], ids=["unitless_capacitor", "unitless_snubber", "number_stand_in", "cell_key",
-        "capacitor_colums", "snubber_key", "codes_key", "stand_in_ohms", "top_table",
-        "no_loop", "no_rows", "no_snubber_length", "no_k3", "no_stand_in"])
+], ids=["unitless_capacitor", "number_stand_in", "cell_key", "capacitor_colums",
+        "old_snubber_table", "codes_key", "stand_in_ohms", "top_table", "no_loop",
+        "no_rows", "no_k3", "no_stand_in"])
 def test_top_keys_and_units_refused(tmp_path, capsys, change, message):
     path = top_copy(tmp_path, change)
     assert path.read_text() != SIZES.read_text()

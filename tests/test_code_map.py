@@ -5,7 +5,7 @@
 
 """benches/biquad_bias.inc at fo codes 1 to 21 and each Q code, against
 model.code_currents; the bias cell's budget load against its hand value;
-the DAMP pin and the P snubber's switch from the netlist's operating point."""
+the DAMP pin and the damper's second snubber from the netlist's operating point."""
 
 import math
 import shutil
@@ -56,7 +56,7 @@ end
 .end
 """
 
-SWITCH_DECK = """snubber switch bench: DAMP and the switch at fo codes 10 and 11
+SWITCH_DECK = """damper switch bench: DAMP and the second snubber at fo codes 10 and 11
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -77,10 +77,12 @@ foreach fo 10 11
   alterparam fo_code = $fo
   reset
   op
-  let gate = v(damp) - v(xdut.pss)
-  let conductance = @n.xdut.xmsw.nsg13_hv_nmos[gds]
-  echo "switch_vgs_f{{$fo}} = $&gate"
-  echo "switch_gds_f{{$fo}} = $&conductance"
+  let inverted = v(xdut.xin.dampn)
+  let first = v(xdut.xin.da)
+  let second = v(xdut.xin.db)
+  echo "damp_inverted_f{{$fo}} = $&inverted"
+  echo "first_diode_f{{$fo}} = $&first"
+  echo "second_diode_f{{$fo}} = $&second"
 end
 .endc
 .end
@@ -167,7 +169,7 @@ def test_budget_load_hand_value(stand_in):
 
 
 # ============================================================================
-# DAMP and the P snubber's switch
+# DAMP and the damper's second snubber
 # ============================================================================
 
 @pytest.mark.parametrize("fo_code, high", [(1, False), (10, False), (11, True),
@@ -182,11 +184,12 @@ def switch(tmp_path_factory):
     return run_deck(tmp_path_factory.mktemp("switch"), "switch.sp", SWITCH_DECK.format(trim=TRIM))
 
 
-def test_switch_is_off_at_code_10_and_on_at_code_11(switch):
-    # off: gate at VSS, under its threshold; on: about 2 V over its source,
-    # and a conductance that swamps the 1.5 kohm of its branch
-    assert switch["switch_vgs_f10"] < 0.3
-    assert switch["switch_gds_f10"] < 1e-9
-    assert switch["switch_vgs_f11"] > 1.5
-    assert switch["switch_gds_f11"] > 1 / 500
-    assert math.isfinite(switch["switch_gds_f11"])
+def test_second_snubber_is_off_at_code_10_and_on_at_code_11(switch):
+    # DAMP inverted drives the leg switch; the diodes sit near one VBE when
+    # their leg carries IB1 and near VSS without it
+    assert switch["damp_inverted_f10"] > 3.0
+    assert switch["damp_inverted_f11"] < 0.3
+    assert switch["second_diode_f10"] < 0.3
+    assert 0.5 < switch["second_diode_f11"] < 0.9
+    for code in (10, 11):
+        assert 0.5 < switch[f"first_diode_f{code}"] < 0.9

@@ -188,3 +188,70 @@ def test_real_netlist_figures(real):
     # Q printed to 6 digits: 1e-3 of a percentage point
     assert real["q_dev_pct"] == pytest.approx(max(100 * abs(value - 1) for value in q), abs=1e-3)
     assert 0 <= real["p_settle_v"] <= 1e-3
+
+
+# ============================================================================
+# Out-of-band peak at fo codes 1, 11 and 21 (review findings S9 and B6)
+# ============================================================================
+
+OWN_ROWS     = ROOT / "signoff/biquad.toml"
+HF_PEAK      = limits.limit("biquad", "hf_peak_codes", OWN_ROWS)[1]    # dB, largest
+HF_TOLERANCE = 0.2              # dB, reading against the hand value
+HF_CODES     = (1, 11, 21)
+HF_Q_NAMES   = ("q05", "q1")    # Q = 0.5 and Q = 1 codes; the stand-in gives q1 at both
+DB_STEP      = 0.3              # dB past or inside the limit
+# HP resonance at 6*fo of code 1: inside code 1's window from 2 MHz, under
+# code 11's from 22 MHz
+HP_PEAK_HZ   = 3e6
+
+
+def hf_hand(code, peaks=None):
+    """hf_peak at one fo code by hand, dB; fo the code's nominal."""
+    fo, q = known(code)
+    return stand_in.hf_peak_db(stand_in.biquad(fo, q), fo, peaks)
+
+
+def own_gain_db(code, output, frequency):
+    """The ideal output's |gain| at frequency over |BR| at fo/10, dB."""
+    fo, q = known(code)
+    biquad = stand_in.biquad(fo, q)
+    return 20 * math.log10(abs(model.transfer(biquad, output, frequency)
+                               / model.transfer(biquad, "br", fo / 10)))
+
+
+def assert_hf_readings(found, peaks=None):
+    for code in HF_CODES:
+        hand = hf_hand(code, peaks)
+        for name in HF_Q_NAMES:
+            assert found[f"hf_peak_n{code}_{name}_db"] == pytest.approx(hand, abs=HF_TOLERANCE), (code, name)
+    figures = [found[f"hf_peak_n{code}_{name}_db"] for code in HF_CODES for name in HF_Q_NAMES]
+    assert found["hf_peak_db"] == max(figures)
+
+
+def test_hf_peak_at_each_code(nominal):
+    # HP at 4*fo at the Q = 1 code, +0.31 dB over BR at fo/10, at every code
+    assert_hf_readings(nominal)
+    assert limits.meets("biquad", "hf_peak_codes", nominal["hf_peak_db"], OWN_ROWS)
+
+
+def test_hf_peak_found_at_one_code(tmp_path):
+    # 6 dB on HP at 3 MHz shows at fo code 1 alone, the first of the codes
+    peaks = {"hp": (6.0, HP_PEAK_HZ)}
+    found = run(tmp_path, hp_peak_db=6, hp_peak_hz=HP_PEAK_HZ)
+    assert_hf_readings(found, peaks)
+    assert found["hf_peak_db"] == pytest.approx(6.0 + own_gain_db(1, "hp", HP_PEAK_HZ),
+                                                abs=HF_TOLERANCE)
+    assert found["hf_peak_db"] in (found["hf_peak_n1_q05_db"], found["hf_peak_n1_q1_db"])
+    for code in HF_CODES[1:]:
+        for name in HF_Q_NAMES:
+            assert found[f"hf_peak_n{code}_{name}_db"] < 1.0, (code, name)
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
+def test_hf_peak_codes_near_its_limit(tmp_path, side):
+    target = HF_PEAK + side * DB_STEP
+    height = target - own_gain_db(1, "hp", HP_PEAK_HZ)
+    found = run(tmp_path, hp_peak_db=height, hp_peak_hz=HP_PEAK_HZ)
+    assert found["hf_peak_db"] == pytest.approx(target, abs=HF_TOLERANCE)
+    assert_hf_readings(found, {"hp": (height, HP_PEAK_HZ)})
+    assert limits.meets("biquad", "hf_peak_codes", found["hf_peak_db"], OWN_ROWS) == (side < 0)

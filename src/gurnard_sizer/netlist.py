@@ -32,6 +32,9 @@ TRANSCONDUCTORS = {             # extra roles that each transconductor needs
     "gain_cell": {"npn": ("gain",), "nmos": ("half",), "pmos": ("reference",)},
 }
 RATIOS    = ("sink_diode",)                  # current cuts, each a copy over its diode
+DAMPER    = ("feedforward_width", "feedforward_length", "capacitor_width", "capacitor_length",
+             "switched_capacitor_width", "switched_capacitor_length", "switch_width",
+             "switch_length")
 SUFFIX    = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
@@ -137,7 +140,8 @@ def cell_keys(transconductor):
                       noun="an nmos role of this cell"),
         "pmos": Table({role: MOS_UNIT for role in PMOS_ROLES + extra["pmos"]},
                       noun="a pmos role of this cell"),
-    }, {"ratios": Table({}, values(*RATIOS), "a ratio of this cell")})
+    }, {"ratios": Table({}, values(*RATIOS), "a ratio of this cell"),
+        "damper": Table(values(*DAMPER))})
 
 
 # ============================================================================
@@ -203,11 +207,22 @@ def load_sizes(path):
             fingers = unit.get("fingers", 1)
             if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
                 raise SizesError(f"{where} fingers must be a whole count of 1 or more")
+    if "damper" in sizes:
+        for key in DAMPER:
+            length(sizes["damper"][key], f"{path}: [damper] {key}")
     return sizes
 
 
-def ports(cell):
-    """Port names of a variant, in subcircuit order."""
+def damper(sizes):
+    """Sizes of the optional P damper, as rendered lengths; None without one."""
+    table = sizes.get("damper")
+    if table is None:
+        return None
+    return {key: micron(length(table[key], f"[damper] {key}")) for key in DAMPER}
+
+
+def ports(cell, damped=False):
+    """Port names of a variant, in subcircuit order; DAMP with a damper."""
     z_ports = ["Z" if index == 1 else f"Z{index}" for index in range(1, cell["z"] + 1)]
     z_inverted_ports = ["ZN" if index == 1 else f"ZN{index}"
                         for index in range(1, cell["z_inverted"] + 1)]
@@ -219,7 +234,8 @@ def ports(cell):
         "o_plus_ports": o_plus_ports,
         "o_minus_ports": o_minus_ports,
         "ports": ["Y", "X", *z_ports, *z_inverted_ports, *o_plus_ports, *o_minus_ports,
-                  "IB", "IS", "VCASN", "VCASP", "VCASC", "AGND", "VDD", "VSS"],
+                  "IB", "IS", *(["DAMP"] if damped else []),
+                  "VCASN", "VCASP", "VCASC", "AGND", "VDD", "VSS"],
         # gm senses the first Z copy, inverted or not
         "sense": (z_ports or z_inverted_ports)[0],
     }
@@ -287,8 +303,9 @@ def render(sizes_path, template_name=None):
         pmos=mos("pmos"),
         transconductor=cell["transconductor"],
         sink_cascode=cell["sink_cascode"],
+        damper=damper(sizes),
         **{key: cell[key] for key in COUNTS},
-        **ports(cell),
+        **ports(cell, damped="damper" in sizes),
     )
     return align(text)
 
@@ -303,10 +320,6 @@ TOP_PORTS  = ["IIN", "ILP", "IBP", "IBR", "IHP", "IAP", "DAMP", "IB1", "IS1", "I
 CMIM_F_UM2 = 1.5e-15            # cap_cmim area capacitance at cap_typ
 CMIM_F_UM  = 40e-18             # and its perimeter capacitance
 CAPACITOR  = ("width", "length", "c1_units", "c2_units", "dummies", "rows", "columns")
-SNUBBER    = ("resistor_width", "resistor_length", "capacitor_width", "capacitor_length",
-              "switched_length", "switched_capacitor_width", "switched_capacitor_length",
-              "switch_width", "switch_length", "keeper_width")
-SNUBBER_FINGERS = "switch_fingers"
 CODES      = ("unit_current", "r2", "k1", "k3", "ap_factor", "trim_low", "trim_step")
 CODE_LISTS = ("q_values", "q_factors")
 STAND_IN   = ("resistor_width", "resistor_length", "resistor_ohm", "bias_budget")
@@ -315,7 +328,7 @@ TOP_KEYS   = Table({
     "capacitor": Table(values(*CAPACITOR)),
     "codes":     Table(values(*CODES, *CODE_LISTS)),
     "stand_in":  Table(values(*STAND_IN)),
-}, {"snubber": Table(values(*SNUBBER, SNUBBER_FINGERS))})
+})
 
 
 def number(value):
@@ -341,7 +354,6 @@ def load_top(path):
     used = capacitor["c1_units"] + capacitor["c2_units"] + capacitor["dummies"]
     if used != capacitor["rows"] * capacitor["columns"]:
         raise SizesError(f"{path}: [capacitor] c1_units + c2_units + dummies must fill rows by columns")
-    snubber(sizes, path)
     codes, stand_in = sizes["codes"], sizes["stand_in"]
     for key in CODES:
         if not number(codes[key]):
@@ -370,27 +382,13 @@ def render_capacitors(capacitor):
         unit_pf=f"{unit * 1e12:.3f}", ground="VSS")
 
 
-def snubber(sizes, sizes_path):
-    """Sizes of the optional P snubber, as rendered lengths; None without one."""
-    table = sizes.get("snubber")
-    if table is None:
-        return None
-    found = {key: micron(length(table[key], f"{sizes_path}: [snubber] {key}")) for key in SNUBBER}
-    fingers = table[SNUBBER_FINGERS]
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-        raise SizesError(f"{sizes_path}: [snubber] {SNUBBER_FINGERS} must be a whole count of 1 or more")
-    # w is the total width, as the cells' units
-    found["switch_width"] = micron(length(table["switch_width"], "switch_width") * fingers)
-    found[SNUBBER_FINGERS] = fingers
-    return found
-
-
 def render_top(sizes_path):
     """Netlist text of the biquad: each cell, the capacitors and the top."""
     sizes = load_top(sizes_path)
     cell = sizes["cell"]
     folder = pathlib.Path(sizes_path).resolve().parent
     cells = []
+    input_damped = "damper" in load_sizes(folder / f"{cell['input']}.toml")
     for key in TOP_CELLS:
         text = render(folder / f"{cell[key]}.toml")
         header = re.search(rf"(?m)^\.subckt (\S+)", text)
@@ -407,7 +405,8 @@ def render_top(sizes_path):
     text = environment.get_template("biquad.spice.j2").render(
         name=cell.get("name", "biquad"), generator="python -m gurnard_sizer.netlist",
         sizes=sizes_name, cells="\n".join(cells), capacitors=render_capacitors(sizes["capacitor"]),
-        ports=TOP_PORTS, snubber=snubber(sizes, sizes_path), **{key: cell[key] for key in TOP_CELLS})
+        ports=TOP_PORTS, input_damped=input_damped,
+        **{key: cell[key] for key in TOP_CELLS})
     return align(text)
 
 

@@ -64,7 +64,7 @@ BODE_Q        = "biquad-bode-q.svg"
 BODE_CORNERS  = "biquad-bode-corners.svg"
 LAYOUT        = "ccccta-layout.png"
 
-MAGNITUDE_DB  = (-60, 20)            # plotted range; deeper notches are clipped
+MAGNITUDE_DB  = (-60, 30)            # plotted range; deeper notches are clipped
 LAYOUT_WIDTH  = 720                  # layout picture width, pixels
 LAYOUT_DPI    = 100
 FOOTNOTE_IN   = 0.75                 # footnote strip under the layout, inches

@@ -7,8 +7,9 @@
 
 The folder holds copies of benches/ and netlist/ in the same layout, so the
 deck's relative includes hold, and a copy of the kit's .spiceinit beside the
-deck, which also sets the variable ROOT to the folder for the decks' scripts.
-Figures are the lines 'name = number' that the deck prints.
+deck, which also sets the variable ROOT to the folder for the decks' scripts
+and the simulator options of the sign-off configuration. Figures are the
+lines 'name = number' that the deck prints.
 """
 
 import math
@@ -26,6 +27,11 @@ ROOT     = pathlib.Path(__file__).resolve().parents[2]
 KIT      = "ihp-sg13g2"
 NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE   = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# The [spice] options of signoff/biquad.toml, so that the project's own runs
+# solve the operating points that sign-off solves: without rshunt the first
+# op at fo codes 1 and 2 failed gmin and source stepping (doc/biquad.md,
+# section 4.7)
+OPTIONS  = "rshunt=1e12"
 ERRORS   = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                       r"timestep too small|could not find include file|unable to open|no such vector|"
                       r"undefined parameter|is not available")
@@ -71,7 +77,7 @@ def prepare(folder, benches=None, netlists=None, kit=KIT):
     # does, so 'source $ROOT/benches/NAME.ctl' finds the copied scripts
     init = (folder / "benches/.spiceinit")
     init.write_text(spiceinit(kit).read_text() + "\nset num_threads=1\n"
-                    + f'setcs ROOT = "{folder.resolve()}"\n')
+                    + f"option {OPTIONS}\n" + f'setcs ROOT = "{folder.resolve()}"\n')
     return folder / "benches"
 
 

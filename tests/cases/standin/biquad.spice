@@ -37,6 +37,21 @@
 * Q = 4 code of benches/biquad_bias.inc; above 2.8 the stand-in takes q4,
 * below it q1. Every O copy of CCCCTA1 is gm1*Rx1*Ix1 = gm1*V(P).
 *
+* For the out-of-band peak of ac.sp and tune.sp (hf_peak), BR, HP and AP
+* each carry a resonance of their own, a factor on that output's current:
+*   H(s) = 1 + (h - 1)*B(s),  B(s) = (s*w/Qr)/(s^2 + s*w/Qr + w^2)
+* B is the band-pass of unit peak at w, so |H| is exactly h at the
+* resonance frequency and falls to 1 far from it: h = 10^(height/20) is
+* the peak over the low-frequency value. B is the voltage on the 1 ohm
+* resistor of a series RLC, L = Qr/w and C = 1/(Qr*w), driven by the
+* output current through 1 ohm (subcircuit standin_resonance below). A
+* height of 0 dB leaves the output as it was and the RLC undriven.
+*
+* For fo_q_codes, q_05 and q_2 of ac.sp, fo_factor and q_factor multiply
+* fo and Q at the Q code factor_code alone, against the deck's own
+* parameter q_code. Below 2.8 the stand-in takes q1 at every Q code, so
+* at the Q = 0.5 and Q = 2 codes Q reads q1*q_factor.
+*
 * Known answers, ideal ratios, gm2 = 1/Rx2 and Rx2 = 1/(2*pi*fo*sqrt(C1*C2)):
 *   fo, Q     fo, and Q = sqrt(C1/C2)/(gm1*Rx1): q1 or q4
 *   gains     pass-band gains gm1*Rx1 = sqrt(C1/C2)/Q of LP, HP, BR
@@ -45,6 +60,8 @@
 *             moves the s-term of AP, never its -180 degree point
 *   AP flat   |AP| at fo over |AP| at low frequency is 1 + ap_detune
 *   HP floor  HP at low frequency is (o1_plus - 1)*gm1*Rx1 of the input
+*   peak      BR, HP or AP at its resonance frequency is h times its
+*             value without the resonance
 * CP adds a pole near 1/(2*pi*Rx1*CP), past 50 GHz at 0.001 pF, so fo and
 * Q move by far less than 0.1 %.
 *
@@ -78,9 +95,20 @@
 *                periods later, P is back at its start value
 *   p_ring_fo    fo code at which p_ring applies; 0, every code
 *   p_ring_q4_fo fo code at which p_ring_q4 applies; p_ring_fo by default
+*   br_peak_db   height of the resonance on BR, dB; 0, none
+*   br_peak_hz   frequency of the resonance on BR
+*   hp_peak_db   height of the resonance on HP, dB; 0, none
+*   hp_peak_hz   frequency of the resonance on HP
+*   ap_peak_db   height of the resonance on AP, dB; 0, none
+*   ap_peak_hz   frequency of the resonance on AP
+*   peak_q       Qr of every resonance's band-pass, which sets its width
+*   factor_code  Q code at which fo_factor and q_factor apply; -1, none
+*   fo_factor    fo multiplier at Q code factor_code
+*   q_factor     Q multiplier at Q code factor_code
 *
 * The pins carry no whole fo code, so p_ring_fo and p_ring_q4_fo compare
-* the deck's own parameter fo_code, which every biquad bench defines.
+* the deck's own parameter fo_code, which every biquad bench defines;
+* factor_code compares its q_code in the same way.
 
 .subckt biquad IIN ILP IBP IBR IHP IAP DAMP IB1 IS1 IB2 IS2 IB3 IS3 AGND VCASN VCASP VCASC VDD VSS
 
@@ -111,6 +139,16 @@
 .param p_ring_q4 = {p_ring}
 .param p_ring_fo = 0
 .param p_ring_q4_fo = {p_ring_fo}
+.param br_peak_db = 0
+.param br_peak_hz = 100e6
+.param hp_peak_db = 0
+.param hp_peak_hz = 100e6
+.param ap_peak_db = 0
+.param ap_peak_hz = 100e6
+.param peak_q    = 2
+.param factor_code = -1
+.param fo_factor = 1
+.param q_factor  = 1
 .param rx2       = {1 / (2 * 3.141592653589793 * fo * sqrt(c1 * c2))}
 .param ib2_on    = {ib2_fo > 0 ? 1 : 0}
 .param ib2_ref   = {ib2_fo > 0 ? ib2_fo : 1}
@@ -118,6 +156,9 @@
 * each ring at its fo code, or at every code
 .param ring_here = {p_ring_fo == 0 ? 1 : fo_code == p_ring_fo ? 1 : 0}
 .param ring_q4_here = {p_ring_q4_fo == 0 ? 1 : fo_code == p_ring_q4_fo ? 1 : 0}
+* fo and Q factors at one Q code
+.param fo_at_code = {q_code == factor_code ? fo_factor : 1}
+.param q_at_code  = {q_code == factor_code ? q_factor : 1}
 
 * ============================================================================
 * Bias pins
@@ -133,7 +174,7 @@ VIS3    IS3     VSS     0
 
 * gm1*Rx1 = sqrt(C1/C2)/Q as a voltage; compare the code's Q squared,
 * since a pin current may still be zero in the first iterations
-BGAIN   gain    0       v = {sqrt(c1 / c2)} / v(qscale) / (4 * i(VIB1) * i(VIB1) * i(VIS2) > 7.84 * i(VIS1) * i(VIS1) * i(VIB2) ? {q4} : {q1})
+BGAIN   gain    0       v = {sqrt(c1 / c2) / q_at_code} / v(qscale) / (4 * i(VIB1) * i(VIB1) * i(VIS2) > 7.84 * i(VIS1) * i(VIS1) * i(VIB2) ? {q4} : {q1})
 
 * ============================================================================
 * Tune and supply options
@@ -143,7 +184,7 @@ BGAIN   gain    0       v = {sqrt(c1 / c2)} / v(qscale) / (4 * i(VIB1) * i(VIB1)
 * ternaries out of braces here: a B line takes them as text, unbracketed
 BIB2FO  ib2fo   0       v = {ib2_on} * max(i(VIB2), 1n) / {ib2_ref} + 1 - {ib2_on}
 * fo and Q multipliers
-BFOSC   foscale 0       v = v(ib2fo) * (v(ib2fo) < 0.75 ? {fo_below} : v(ib2fo) > 1.25 ? {fo_above} : 1)
+BFOSC   foscale 0       v = {fo_at_code} * v(ib2fo) * (v(ib2fo) < 0.75 ? {fo_below} : v(ib2fo) > 1.25 ? {fo_above} : 1)
 BQSC    qscale  0       v = v(ib2fo) < 0.75 ? {q_below} : v(ib2fo) > 1.25 ? {q_above} : 1
 * VDD load
 BIDD    VDD     VSS     i = {idd_ib1} * i(VIB1) + {idd_is1} * i(VIS1)
@@ -172,9 +213,9 @@ BX1     AGND    x1      i = v(IIN, AGND) * 2 * max(i(VIB1), 1n) / (8.617333262e-
 VX1     x1      AGND    0
 FZ1     IIN     AGND    VX1     1
 * O copies: +O1 to BR, HP and AP, -O1 from B
-BO1BR   AGND    IBR     i = {o1_plus} * v(gain) * i(VX1)
-BO1HP   AGND    IHP     i = {o1_plus} * v(gain) * i(VX1)
-BO1AP   AGND    IAP     i = {ap_sign * o1_plus} * v(gain) * i(VX1)
+BO1BR   AGND    br      i = {o1_plus} * v(gain) * i(VX1)
+BO1HP   AGND    hp      i = {o1_plus} * v(gain) * i(VX1)
+BO1AP   AGND    ap      i = {ap_sign * o1_plus} * v(gain) * i(VX1)
 BN1B    b       AGND    i = v(gain) * i(VX1)
 * loss at B, which fills the BR notch
 BBLOSS  b       AGND    i = {b_loss} * v(b, AGND)
@@ -190,7 +231,7 @@ FZ2     AGND    a       VX2     1
 FZ2P    AGND    IIN     VX2     1
 FZ2N3   AGND    n3      VX2     1
 * O copies, gm2 = 1/Rx2: +O2 to HP, -O2 from B and LP
-BO2HP   AGND    IHP     i = v(foscale) * v(a, AGND) / {rx2}
+BO2HP   AGND    hp      i = v(foscale) * v(a, AGND) / {rx2}
 BN2B    b       AGND    i = v(foscale) * v(a, AGND) / {rx2}
 BN2LP   ILP     AGND    i = v(foscale) * v(a, AGND) / {rx2}
 * LP square term, on the same linear current as BN2LP
@@ -202,7 +243,7 @@ FNOISE  ILP     AGND    VNOISE  {lp_noise}
 * LP offset: a DC current out of ILP
 ILPOFF  AGND    ILP     dc {lp_offset}
 * LP leak into AP
-BLEAK   IAP     AGND    i = {ap_sign * ap_leak} * v(foscale) * v(a, AGND) / {rx2}
+BLEAK   ap      AGND    i = {ap_sign * ap_leak} * v(foscale) * v(a, AGND) / {rx2}
 
 * ============================================================================
 * CCCCTA3: Y at AGND, X and Z at N3
@@ -212,7 +253,39 @@ BLEAK   IAP     AGND    i = {ap_sign * ap_leak} * v(foscale) * v(a, AGND) / {rx2
 * 1 + ap_detune
 RX3     n3      AGND    {rx3 * (1 + ap_detune) / 2}
 * O copies, gm3 = 2*gm1*Rx1/Rx3: +O3 to AP, -O3 from BP
-BO3AP   AGND    IAP     i = {ap_sign * 2 / rx3} * v(gain) * v(n3, AGND)
+BO3AP   AGND    ap      i = {ap_sign * 2 / rx3} * v(gain) * v(n3, AGND)
 BN3BP   IBP     AGND    i = {2 / rx3} * v(gain) * v(n3, AGND)
 
+* ============================================================================
+* Outputs: BR, HP and AP through their resonances
+* ============================================================================
+
+XRESBR  br      IBR     AGND    standin_resonance height={br_peak_db} frequency={br_peak_hz} quality={peak_q}
+XRESHP  hp      IHP     AGND    standin_resonance height={hp_peak_db} frequency={hp_peak_hz} quality={peak_q}
+XRESAP  ap      IAP     AGND    standin_resonance height={ap_peak_db} frequency={ap_peak_hz} quality={peak_q}
+
 .ends biquad
+
+* ============================================================================
+* standin_resonance: one output's current times H(s)
+* ============================================================================
+
+* Current into CORE leaves at PORT times 1 + (h - 1)*B(s), h the height as
+* a ratio and B(s) the band-pass of unit peak at the frequency, read on the
+* 1 ohm resistor of a series RLC with L = Qr/w and C = 1/(Qr*w).
+
+.subckt standin_resonance CORE PORT AGND height=0 frequency=100e6 quality=2
+
+.param ratio  = {pow(10, height / 20)}
+.param omega  = {2 * 3.141592653589793 * frequency}
+* the RLC idle at 0 dB: no state for .tran's step control to follow
+.param drive  = {height == 0 ? 0 : 1}
+
+VSENSE  CORE    PORT    0
+HDRIVE  rin     AGND    VSENSE  {drive}
+LRES    rin     rl      {quality / omega}
+CRES    rl      rr      {1 / (quality * omega)}
+RRES    rr      AGND    1
+GPEAK   AGND    PORT    rr      AGND    {ratio - 1}
+
+.ends standin_resonance
