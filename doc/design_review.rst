@@ -14,7 +14,8 @@ gurnard-sizer design review
 This table carries one row for each finding of the first review of the
 design (findings 1 to 11), each case of the second review
 (C1 to C3) and each finding of the review of the core on the schematic
-(S1 to S8). The design they judge is given in doc/design.md, and its
+(S1 to S9, S12 and S13; S10 and S11 concern the bias cell, which is not
+built yet). The design they judge is given in doc/design.md, and its
 section 7 lists the same rows in short with their state. Each row here
 gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Where that test does not exist yet, the
@@ -24,7 +25,7 @@ keeps that part open.
 Case C1 was simulated here (section 3). Cases C2 and C3 concern parts that
 are not built yet; they were worked by hand from the scaling laws of
 doc/design.md (sections 4.2 and 5.4), and their rules stand in the pending
-rows of those parts. Findings S1 to S8 rest on the runs of the core named
+rows of those parts. Findings S1 to S13 rest on the runs of the core named
 in each row, mostly those of doc/biquad.md.
 
 2 Findings
@@ -231,28 +232,28 @@ the cases of the second review and the findings of the core review.
        1/(2π·Rx1·CP), which rises with IB1. No fixed snubber both settles
        every code and holds the AP crossing within 5 %.
      - blocker
-     - Built. IB1 held at its Q = 1 value by the map of S1. The snubber
-       has two branches: a fixed one of about 3.9 kohm and 0.21 pF, and
-       one of about 3 kohm and 0.086 pF that the new top pin DAMP
-       switches in at fo codes 11 and up, with a keeper that holds its
-       capacitor at VSS while it is open. The threshold is 11, not 16:
-       at 16, code 15 rang at fast_hot_low_rcmax (doc/design.md,
-       section 4.5; doc/biquad.md, section 4.2). The settle bench
+     - Built. IB1 held at its Q = 1 value by the map of S1. The loop is
+       damped by the damper of ccccta_in (finding S9), whose second
+       snubber the top pin DAMP switches on at fo codes 11 and up; it
+       replaced a two-branch rppd snubber switched by DAMP. The
+       threshold is 11, not 16: at 16, code 15 rang at
+       fast_hot_low_rcmax on that snubber (doc/design.md, section 4.5;
+       doc/biquad.md, sections 4.2 and 4.12). The settle bench
        benches/settle.sp, with its own rows settle_p and settle_shift,
        runs a short list in CI, fo codes 1, 11 and 21 at the Q = 0.5,
        1 and 4 codes; benches/settle_grid.sp runs every fo code and Q
        code at the five corners outside CI (``make settle-grid``).
      - Rows settle_p and settle_shift of
-       ``signoff run signoff/biquad.toml`` on the sizes of this release:
-       at most 1.8e-5 V and 4.3e-6 V at the five corners; the supply
-       bench settles at fo code 20 and the Q = 4 code at every corner
-       (doc/biquad.md, section 5.11). The grid of ``make settle-grid``:
-       at most 1.8e-5 V, at fo code 1 and the Q = 0.5 code at every
-       corner, the first pair of the short list (doc/biquad.md,
-       section 5.12).
+       ``signoff run signoff/biquad.toml`` in run 8: at most 1.3e-6 V and
+       1.6e-6 V at the five corners; the supply bench settles at fo code
+       20 and the Q = 4 code at every corner (doc/biquad.md, section
+       5.11). The grid of ``make settle-grid`` on the same sizes:
+       at most 1.3e-6 V, at fo code 1 and the Q = 0.5 code at every
+       corner, the first pair of the short list (doc/biquad.md, section
+       5.12).
        tests/test_settle.py (settle.sp's
        cases) and tests/test_settle_grid.py. tests/test_code_map.py:
-       DAMP and the switch off at fo code 10 and on at code 11.
+       DAMP and the second snubber off at fo code 10 and on at code 11.
        tests/test_supply_bench.py::test_real_netlist_figures runs the
        supply bench on the netlist at tt, its settle check included.
    * - S3
@@ -271,10 +272,14 @@ the cases of the second review and the findings of the core review.
        XQO, repeated in netlist/biquad.spice
        (tests/test_biquad_netlist.py::test_gain_cell_instances_in_the_committed_netlist),
        and the damping path grown (doc/biquad.md, sections 4.4 and 4.10).
-       Row q_4_mismatch of ``signoff run signoff/biquad.toml`` (run 7)
-       over its ten samples is met on the schematic (doc/biquad.md,
-       section 5.3). Option part: every operating point of the biquad
-       benches converged in run 7 without an option, so none is set;
+       Row q_4_mismatch of ``signoff run signoff/biquad.toml`` over its
+       ten samples was met on the schematic in run 7 and is missed in
+       run 8, 3.29 to 5.44: the damper's devices change the draw, and
+       study runs give the same sizes about 14 % sigma on the new draw
+       against 9.2 % on run 7's (doc/biquad.md, sections 5.3 and 6.1);
+       listed in signoff/pending. Option part: every operating point of
+       the biquad benches converged in run 7 without an option for this
+       cause; rshunt=1e12 is set for another (finding S7);
        benches/gain_cell.sp on ccccta_in alone still fails its first
        operating point with every option tried, kept as the expected
        failures of tests/test_gain_cell.py (tests:gain_cell_operating_point
@@ -355,8 +360,12 @@ the cases of the second review and the findings of the core review.
        thd.sp, and settle.sp prints it for row settle_p). Rows settle_p
        and settle_shift of ``signoff run signoff/biquad.toml``
        (doc/biquad.md, section 5.11). Option part: the hand runs of the
-       study, with their table in doc/biquad.md, section 4.7;
-       signoff/biquad.toml sets no simulator option.
+       study, with their table in doc/biquad.md, section 4.7.
+       signoff/biquad.toml sets rshunt=1e12 for another cause, the op of
+       a fault run (doc/biquad.md, section 4.7), and the project's runner
+       writes the same option beside each deck;
+       tests/test_benches.py::test_runner_options_are_the_signoff_options
+       holds the two equal.
    * - S8
      - No row holds the all-pass condition IS3·IB1 = 2·IS1·IB3. When it
        is broken the AP crossing stays near fo and only the AP gain at fo
@@ -373,6 +382,79 @@ the cases of the second review and the findings of the core review.
        condition missed by 20 %), test_ap_flat_reads_the_condition_error
        (IB3 off by 15 % both ways, against the model) and
        test_ap_flat_near_its_limits (0.3 dB past and inside each bound).
+   * - S9
+     - At the 5 MHz code BR, HP and AP peak above their pass band between
+       70 and 180 MHz at every Q code: +13.3 dB at 81 MHz at the Q = 0.5
+       code at tt, +18.3 dB at 72 MHz at slow_cold_rcmin, +14.2, +12.4
+       and +10.3 dB at 179 MHz at the Q = 1, 2 and 4 codes at tt. The
+       peak follows 1/Rx1: the loop through P settles but is
+       underdamped. No row read it. Finding B6 of the bias cell's review
+       adds that fo code 11 damped the least, where DAMP had just closed
+       the snubber's second branch.
+     - major
+     - Own rows hf_peak (the 5 MHz code, every Q code) and hf_peak_codes
+       (fo codes 1, 11 and 21 at the Q = 0.5 and Q = 1 codes), each at
+       most 3 dB from 4·fo to 300 MHz over BR at fo/10; the loop damped
+       at every code, with a planted fault that weakens the damping and
+       must fail hf_peak without voiding the run.
+     - Built: the damper of ccccta_in (doc/biquad.md, section 4.2), a
+       feed-forward capacitor from Y to the follower bases and two
+       snubbers whose diodes run at IB, so their resistance follows Rx1
+       over the codes; the second is biased from fo code 11 by DAMP. It
+       replaces the rppd snubber. benches/biquad_hf_peak.ctl reads the
+       peak for benches/ac.sp and benches/tune.sp; rows hf_peak and
+       hf_peak_codes and the fault tests/faults/feedforward_small.patch
+       are in signoff/biquad.toml. Run 8 of ``signoff run
+       signoff/biquad.toml``: hf_peak 1.48 to 2.19 dB and hf_peak_codes
+       0.37 to 0.77 dB at the five corners; the fault caught
+       (doc/biquad.md, sections 5.14 and 6.5). Tests:
+       tests/test_ac_bench.py::test_hf_peak* (a second-order resonance
+       at 100 MHz in BR against the model within 0.2 dB, 0.3 dB past
+       and inside 3 dB, a resonance in HP alone and in AP alone, the
+       worst taken in both orders) and
+       tests/test_tune_bench.py::test_hf_peak* (a resonance seen at one
+       code only).
+   * - S12
+     - C2 drawn as 24 units (12 pF) in place of 20 passes every row of
+       the ac bench at tt: q_1 0.923, q_4 3.44, fo trimmed to 5.00 MHz,
+       AP crossing 4.24 %. The trim takes out fo, and Q moves only as
+       the square root of C1/C2. The rows are stated for C1 = C2 = 10 pF
+       of cap_cmim, and nothing held it.
+     - minor
+     - Own row caps: C1 and C2 each within 2 % of 10 pF at tt, read from
+       the admittance of the capacitor subcircuit, with a planted fault
+       that draws C2 as 24 units and must fail it (doc/design.md,
+       section 4.3). The row is read at tt alone: the cap corners move
+       C1 and C2 together by design.
+     - Built: benches/caps.sp, which reads C1 and C2 in turn from the
+       subcircuit capacitors alone at 1 MHz, the cell capacitors, the
+       row caps and the fault tests/faults/c2_24_units.patch in
+       signoff/biquad.toml; on the patched netlist the deck reads C2 as
+       11.99 pF, 19.9 %. Tests:
+       tests/test_caps_bench.py::test_real_netlist_against_hand_value
+       (9.995 pF, 20 units of 18.2 um square at 1.5 fF/um2 and
+       40 aF/um, within 0.5 %), test_missing_capacitor_subcircuit_fails,
+       test_larger_deviation_in_both_orders and test_caps_near_its_limit
+       (1 % past and inside 2 %).
+   * - S13
+     - At the Q = 0.5 code fo read from the BP band is 1.16 to 1.23 times
+       its code and Q 0.84 to 0.87 times 0.5 (a draw of eight codes at tt
+       and fast_hot_high), because the peak of S9 lifts the upper edge
+       of the band. No row held fo or Q at the Q = 0.5 and Q = 2 codes.
+     - minor
+     - Own rows fo_q_codes (fo within 15 % of 5 MHz at the Q = 0.5, 2
+       and 4 codes, as fo_5mhz holds it at the Q = 1 code), q_05 and q_2
+       (Q within 20 %), read by the ac bench at the 5 MHz code at every
+       corner.
+     - Built: figures fo_q05_hz, q_q05, fo_q2_hz, q_q2 and fo_q_dev_pct
+       of benches/ac.sp, read from the BP band of each Q code's sweep to
+       300 MHz, and rows fo_q_codes, q_05 and q_2 in
+       signoff/biquad.toml. Tests:
+       tests/test_ac_bench.py::test_fo_q_codes_near_its_limit (fo off at
+       the Q = 0.5, 2 or 4 code alone, 1 % past and inside 15 %, the
+       other codes held at 5 MHz) and test_q_at_one_code_near_its_limit
+       (Q off at the Q = 0.5 or 2 code alone, 1 % past and inside each
+       bound).
 
 3 Case C1 in simulation
 =======================

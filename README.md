@@ -4,7 +4,7 @@
 
 gurnard-sizer sizes bipolar translinear analog blocks on the IHP SG13G2 kit. It models a block from its design equations, sizes it by batch ngspice runs, draws it with klayout.db and the kit's SG13_dev PCells, and signs it off after extraction. A block counts as done only when it meets its specification over corners and mismatch, is clean in DRC and LVS, and still works after extraction.
 
-The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md), the MO-CCCCTA reference cell (doc/ccccta.md), the batch ngspice driver and the cell's characterisation against bias (doc/characterisation-0.1.md). Release 0.2 is under way: the biquad core stands on the schematic, with its three CCCCTA variants, its capacitors, a bench bias stand-in and the ac, tune, supply, thd, noise, swing, settle and offset benches (doc/biquad.md). Its bias cell and layout are not built yet.
+The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md), the MO-CCCCTA reference cell (doc/ccccta.md), the batch ngspice driver and the cell's characterisation against bias (doc/characterisation-0.1.md). Release 0.2 is under way: the biquad core stands on the schematic, with its three CCCCTA variants, the damper of its input cell, its capacitors, a bench bias stand-in and the ac, tune, supply, thd, noise, swing, settle, offset and caps benches (doc/biquad.md). Its bias cell and layout are not built yet.
 
 ## 2 Set-up on a fresh machine
 
@@ -72,7 +72,7 @@ For example, `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot` runs the biquad
 
 It prints one line saying what runs and where the results land, then signoff's lines, then a verdict line: `met`, `missed` with the rows named, or `no value` when a run failed. A missed row is a result, and `make sim` exits with 0; a run that failed, or a refusal, exits with a status above 0.
 
-`make settle-grid` runs outside CI: benches/settle_grid.sp, the settle bench over every fo code 1 to 21 and Q code 0 to 3, at the five corners through `make sim`, then prints the swing of P at every pair, the worst pair at each corner and the pairs above 1 uV as markdown, which lands in build/signoff/biquad.sim.settle_grid/settle_grid.md. It took 28 minutes on 8 cores (doc/biquad.md, section 5.12).
+`make settle-grid` runs outside CI: benches/settle_grid.sp, the settle bench over every fo code 1 to 21 and Q code 0 to 3, at the five corners through `make sim`, then prints the swing of P at every pair, the worst pair at each corner and the pairs above 1 uV as markdown, which lands in build/signoff/biquad.sim.settle_grid/settle_grid.md. Its last run took 38 minutes with three jobs, beside other runs on 8 cores (doc/biquad.md, section 5.12).
 
 ### 6.2 Rerunning a deck by hand
 
@@ -82,7 +82,7 @@ Each run of `signoff sim` leaves its deck in its own folder, build/signoff/BLOCK
     cp ../../../spice/.spiceinit .
     PDK=ihp-sg13g2 ngspice -b run.sp
 
-The decks in benches/ do not run by hand as they stand. Their .lib and .include lines serve the project's own runs through gurnard_sizer.spice (the tests), which copy benches/ and netlist/ into a run folder with the kit's .spiceinit and set ROOT there. The biquad decks source two shared ngspice scripts from $ROOT/benches: biquad_fo_q.ctl (fo and Q from the BP -3 dB points) and biquad_settle.ctl (the settle check).
+The decks in benches/ do not run by hand as they stand. Their .lib and .include lines serve the project's own runs through gurnard_sizer.spice (the tests), which copy benches/ and netlist/ into a run folder with the kit's .spiceinit and set ROOT there. The runner also writes the simulator options of signoff/biquad.toml there. The biquad decks source three shared ngspice scripts from $ROOT/benches: biquad_fo_q.ctl (fo and Q from the BP -3 dB points), biquad_hf_peak.ctl (the out-of-band peak) and biquad_settle.ctl (the settle check).
 
 ### 6.3 Pictures: make plots
 

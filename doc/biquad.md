@@ -16,7 +16,7 @@ ccccta_in has no transconductor pair. In its place a translinear gain cell reads
 
 C1 (node B) and C2 (node A) are 20 cap_cmim units each, 18.2 um square and 0.4998 pF a unit at cap_typ, in the subcircuit capacitors. The 30 dummy units of the 7 by 10 array have both plates on VSS, as the layout will tie them (doc/design.md, section 4.3).
 
-A snubber of two branches runs from P to VSS and damps the loop through P, whose crossover 1/(2π·Rx1·CP) rises with IB1 (section 4.2). The fixed branch is rppd of 2 um by 30 um (about 3.9 kohm) in series with cap_cmim of 18.3 um square (0.5 pF). The switched branch is rppd of 2 um by 21.6 um and the sg13_hv_nmos switch XMSW in series with cap_cmim of 7.5 um square (0.086 pF). The top pin DAMP closes the switch at fo codes 11 and up. While it is open, a keeper, XMKP, driven by a CMOS inverter from DAMP, holds the switched capacitor's plate at VSS.
+A damper in ccccta_in damps the loop through P at every fo and Q code (section 4.2). A feed-forward capacitor, cap_cmim of 21.6 um square (0.70 pF), runs from Y to m2, the node of the follower bases. Two snubbers run from Y, each cap_cmim into an npn13G2 diode fed from the cell's IB mirror, so their resistance VT/IB follows Rx1 over the codes: the first, 23 um square (0.80 pF), at every code; the second, 18.2 um square (0.50 pF), whose diode's PMOS leg the top pin DAMP switches on at fo codes 11 and up. The damper replaces the two-branch rppd snubber of the previous release (section 4.12).
 
 The codes run k1 = 2, and above Q = 1 they lower IS1 and IS3 in place of raising IB1 and IB3 (section 3.2). Of the three current cuts of doc/design.md (section 5.2), one is built: the na and nb sink diodes of ccccta_in and ccccta_bp carry half the current of their copies. The gain cell's follower XQF and the PMOS IB diodes keep their full current (section 4.3). The gain cell's pb mirror in ccccta_in is 2 um long, and the damping path's DC references and signal mirrors are grown for Q under mismatch (sections 4.5 and 4.10). IB3 runs at 1.13 times the all-pass condition (section 4.9).
 
@@ -34,7 +34,7 @@ The ports of the top cell are listed in the following table, in subcircuit order
 | IBR | current output | BR = +O1 |
 | IHP | current output | HP = +O1 + +O2 |
 | IAP | current output | AP = +O1 + +O3 |
-| DAMP | code input | closes the P snubber's second branch: high (VDD) at fo codes 11 and up, from the bias cell's decode of the fo code; until then the bench stand-in drives it (section 7) |
+| DAMP | code input | biases the damper's second snubber in ccccta_in: high (VDD) at fo codes 11 and up, from the bias cell's decode of the fo code; until then the bench stand-in drives it (section 7) |
 | IB1, IS1 | bias current in | IB and IS of XIN, each sunk by an sg13_hv_nmos diode |
 | IB2, IS2 | bias current in | IB and IS of XLOOP |
 | IB3, IS3 | bias current in | IB and IS of XBP |
@@ -75,7 +75,7 @@ By hand, fo = sqrt(IS2·IB2)/(2π·VT·C) = 8.053 uA/(2π × 25.865 mV × 9.996 
 
 ## 4 Design choices
 
-The studies below name their runs. Runs 1 to 4 are `signoff run signoff/biquad.toml` on successive interim sizes of the previous release (the core within 1 mA). Runs 5 and 6 are on its final sizes; run 6 differs from run 5 only in the settle bench's short list and the trim code of the untrimmed fo. Run 7 is `signoff run signoff/biquad.toml` on the sizes of this release, the run of section 5. Hand runs are copies of benches/ac.sp or benches/settle.sp on variant sizes at one corner, one thread a run, with the deck's .lib lines set to the corner and the trim code fixed to the corner's search result (settle) or searched (ac).
+The studies below name their runs. Runs 1 to 4 are `signoff run signoff/biquad.toml` on successive interim sizes of the previous release (the core within 1 mA). Runs 5 and 6 are on its final sizes; run 6 differs from run 5 only in the settle bench's short list and the trim code of the untrimmed fo. Run 7 is `signoff run signoff/biquad.toml` on the core before its damper, with 16 instances at each gain-cell position; sections 4.3 to 4.10 were run on that core. Run 8 is the same command on the sizes of this release, with the damper, the run of section 5. Hand runs are copies of benches/ac.sp or benches/settle.sp on variant sizes at one corner, one thread a run, with the deck's .lib lines set to the corner and the trim code fixed to the corner's search result (settle) or searched (ac).
 
 Study runs, in sections 4.2 and 4.8 to 4.10, are shorter hand runs of this release on variant netlists rendered from copies of the sizes: the Q = 1 sweep of benches/ac.sp at 200 points a decade with its readings of fo, Q, the gains, the AP crossing and, by single-frequency .ac points, ap_flat_db, hp_stop_db and br_notch_db; the Q = 4 sweep; and, where a column names it, benches/biquad_settle.ctl at fo code 10 and the Q = 1, 4 and 0.5 codes. The trim code is fixed to run 6's search result at each corner (7, 14, 2, 2 and 14 in the order of section 3.1), one thread a run. Mismatch samples are seeds 1 to 10 with the kit's mismatch sections at tt, as signoff draws them; only the trim differs, which signoff searches again at each sample.
 
@@ -88,47 +88,27 @@ The largest lag is the input path. The current into P reaches X1 through 1/(1 + 
 - Small MOS devices. The mirrors and cascodes are 0.5 um long and 0.5 um to 4 um wide a finger (sizes/ccccta_*.toml), against 0.5 um to 1 um long and 10 um to 40 um wide in the first sizes. The first sizes gave q_q4 = 13.3 at tt, and P latched at the Q = 4 code. The gain cell's pb mirror is the exception: it carries DC only and is 1 um long (section 4.5).
 - k1 = 2, as the design gives (doc/design.md, section 3.2). The previous release ran k1 = 3, for an input path 1.5 times faster, and with it the core alone left the bias cell no room in the supply budget (doc/design.md, section 5.2). Above Q = 1 the code now holds IB1 at its Q = 1 value, so Rx1 no longer falls at the high Q codes.
 - The na and nb sink diodes at 1:2, not the design's 1:4, whose poles moved the AP crossing past 5 % (section 4.3).
-- The snubber of section 4.2, whose fixed branch alone damps P at the 5 MHz code, where the AP crossing is read.
+- The damper of section 4.2, whose capacitors cost about 2 % of fo on the AP crossing at the 5 MHz code (section 4.11); DAMP leaves its second snubber off there.
 
-### 4.2 P snubber
+### 4.2 P damper
 
-The previous release had one fixed snubber, about 1 kohm and 0.39 pF. P oscillated at fo code 20 and the Q = 4 code, and a larger snubber moved the AP crossing past 5 %. The snubber as built has two branches (section 1), the second closed by DAMP from fo code 11 (doc/design.md, section 4.5).
+The loop through P (the Y1 follower XQ1, the loop diodes XQ2 and XQ4, the X follower XQ3, the X mirror diode and the inverted Z1 copy back into P) must settle after a pulse and must not peak above the pass band. Run 7's core settled at every code of the short list, but BR, HP and AP peaked far above their pass band: at the 5 MHz code, 19.2 dB at 30 MHz at the Q = 0.5 code at tt and 33.7 dB at slow_cold_rcmin, and 6.9 dB at the Q = 1 code at tt (section 4.11). The core as built damps the loop with a damper in ccccta_in, in place of the two-branch rppd snubber of run 7. Its parts are listed in the following table.
 
-The variants were compared in hand runs. The settle figure is the peak-to-peak swing of V(P) over 450 ns to 600 ns after the pulse, the worst of the listed code pairs; the AP crossing is from benches/ac.sp at slow_cold_rcmin unless the table names another corner. In these runs the switched branch closed from fo code 16. Crossings marked "sinks 1:4" were read with the interim sink diodes at 1:4 (section 4.3). The results are given in the following table.
-
-| variant | fixed branch | switched branch | settle | AP crossing |
-|---|---|---|---|---|
-| V0 | 3 kohm, 0.21 pF | resistor only, 1.5 kohm in all | 41 mV at code 21, slow_cold_rcmin; 0.12 mV at fast_hot_high | 5.06 % (sinks 1:4) |
-| V2 | 3 kohm, 0.26 pF (one capacitor) | resistor only | settles (under 0.11 uV) | not run |
-| V5 | 3 kohm, 0.15 pF | 3 kohm, 0.15 pF | code 15: 0.28 V at slow_cold_rcmin, 0.36 V at fast_hot_high; ac void at code 10 | void |
-| V6 | 3 kohm, 0.21 pF | 3 kohm, 0.086 pF | settles (under 0.46 uV) | 5.03 % |
-| V7 | 3 kohm, 0.12 pF | 3 kohm, 0.18 pF | ac void at code 10 (P unsettled) | void |
-| A | 3 kohm, 0.20 pF | 3 kohm, 0.086 pF | code 15: 31 mV at slow_cold_rcmin, 63 mV at fast_hot_high | 4.97 % |
-| B (built, switched from code 11) | 3.9 kohm, 0.21 pF | 3 kohm, 0.086 pF | code 15 settles (5.6 nV and 0.89 uV) | 5.03 % (sinks 1:4) |
-| T1 | 3.9 kohm, 0.21 pF | resistor only, 1.85 kohm | 84 mV at code 21, slow_cold_rcmin | 4.91 % |
-| T2 | 3.9 kohm, 0.21 pF | resistor only, 1.4 kohm | 119 mV | 4.90 % |
-
-The snubber capacitor sets the settling. The resistor sets little of the AP crossing, since at 5 MHz the branch is nearly its capacitor. Higher currents need more capacitance, and the 5 MHz code's AP crossing needs less, so the second branch adds capacitor, not only conductance. V0, T1 and T2, whose second branch is a resistor alone, ring at code 21; V2 settles with one larger capacitor of 0.26 pF, but its crossing was not run.
-
-The switch leaves the switched capacitor's plate pss floating while it is open. With pss floating, the operating point at tt, trim code 8, fo code 10 and the Q = 1 code failed both gmin and source stepping; without the second branch it converged. A keeper, XMKP (1 um by 0.45 um), driven from DAMP by a CMOS inverter (XMINP and XMINN, 1 um by 0.45 um), holds pss at VSS while the switch is open, and with it the same op converged. The switch XMSW is 10 um by 0.45 um in 2 fingers; with its resistor it makes 3.04 kohm at tt, with the source at 1.1 V, and 3.12 kohm at 85 C.
-
-The gain cell's 16 instances a position (section 4.4) load the X loop. The base capacitance on m2, the node that drives XQ3 and XQF, is about four times that of the single four-emitter devices, since the kit's npn13G2 capacitances scale with the emitter count. The ring of the loop through P fell from 80 MHz to 44 MHz at the Q = 0.5 code and from 176 MHz to 92 MHz at the Q = 1 code (BR's highest gain above 20 MHz at tt, study runs), and with the fixed branch of 0.21 pF P rang at the 5 MHz code. The fixed branch's capacitor was grown; its resistor stays. The largest swing of P over the Q = 1, 4 and 0.5 codes and the AP crossing are given in the following table, from study runs on two interim cores: the core with the 16 instances and the cascoded sink diodes of section 4.8 (A), and that core with the damping path grown as built (B, section 4.10).
-
-| core | fixed branch | swing of P, tt / fast_hot_high / slow_cold_rcmin | AP crossing, % |
+| part | devices | value | role |
 |---|---|---|---|
-| A | 3.9 kohm, 0.21 pF | 0.73 V / 1.75 V / 2.18 V | 6.17 / 6.15 / 7.29 |
-| A | 3.9 kohm, 0.40 pF | 0.96 uV / 13 uV / 0.27 mV | 7.43 / 7.41 / 8.70 |
-| A | 2.6 kohm, 0.40 pF | 27 uV / 0.21 mV / 3.3 mV | 7.47 / 7.43 / 8.72 |
-| A | 3.9 kohm, 0.60 pF | 0.30 uV / 0.35 uV / 3.4 uV | 8.70 / 8.70 / 10.15 |
-| A | 3.9 kohm, 1.0 pF | 0.30 uV / 0.36 uV / 0.37 uV | 10.79 / 10.95 / 12.71 |
-| B | 3.9 kohm, 0.40 pF | 46 uV / 0.67 mV / 8.3 mV | 8.83 / 9.13 / 9.92 |
-| B (built) | 3.9 kohm, 0.50 pF | 0.64 uV / 8.9 uV / 0.19 mV | 9.45 / 9.76 / 10.62 |
-| B | 3.1 kohm, 0.50 pF | 5.8 uV / 42 uV / 0.86 mV | 9.49 / 9.78 / 10.65 |
-| B | 3.9 kohm, 0.60 pF | 0.34 uV / 0.52 uV / 22 uV | 10.02 / 10.34 / 11.26 |
+| feed-forward capacitor | XCFF, cap_cmim from Y to m2 | 21.6 um square, 0.70 pF | carries the fast part of V(Y) onto the follower bases |
+| first snubber | XCDA, cap_cmim from Y to da; XQDA, npn13G2 diode at da; XMPDA, PMOS leg from pbias | 23 um square, 0.80 pF; diode at IB | damps every code |
+| second snubber | XCDB from Y to db; XQDB; XMPDB in series with the switch XMSDB | 18.2 um square, 0.50 pF; diode at IB | damps fo codes 11 and up |
+| DAMP inverter | XMIDP, XMIDN, 1 um by 0.45 um | | drives XMSDB from DAMP |
 
-Each 0.1 pF on the fixed branch moves the AP crossing by about 0.5 % of fo, and P settles only from 0.5 pF on core B. The fixed branch is 0.5 pF (18.3 um square); the AP crossing misses its row (section 6.2). The switched branch was not changed.
+Two causes set the peak, and the damper takes out each.
 
-The switch closes from fo code 11, not 16. Run 2 had it at code 16, and code 15 rang at fast_hot_low_rcmax (0.085 V and 0.090 V peak to peak at Q codes 1 and 3) and at slow_hot (2.5 mV), both at trim code 14. There IB1 at code 15 is 1.53 times its tt value: the trim's 1.279 times 358/300 K. The fixed branch alone held code 15 at tt and code 10 at every corner. Switching from code 11 leaves the 5 MHz code, code 10, on the fixed branch alone, where the AP crossing is read.
+- The follower bases. XQ3 and XQF, 32 single-emitter instances on m2 (section 4.4), are charged through the loop diodes, whose resistance is about 3·VT/IB1 in series (the Y follower's and the two diodes'). At the Q = 0.5 code IB1 is 2 uA, and m2 followed Y with a pole near 26 MHz; V(m2)/V(P) was 0.60 at 33 MHz at tt (study run). The feed-forward capacitor bypasses the diodes at high frequency: with 1 pF alone the peak at the Q = 0.5 code fell from 19.2 dB to 4.9 dB at tt.
+- A snubber resistor that does not follow Rx1. The loop's own poles scale with IB1, as Rx1 = VT/(2·IB1) does, but the rppd snubber's resistor is fixed: it damped one code and left the others, above all the Q = 0.5 code, where Rx1 doubles. The snubbers' resistance is the diode's VT/IB, twice Rx1 at every fo and Q code, so one capacitor damps every code.
+
+The second snubber is biased from fo code 11, when DAMP goes high. Its switch sits in the DC leg, out of the signal path; with the leg off the diode holds db near VSS and the branch loads P with little more than the diode's junction capacitance. At fo code 21 the first snubber alone left a peak of 2.8 dB to 3.8 dB at the Q = 0.5 code over the five corners (study runs, section 4.11); with the second it is 1.1 dB to 1.6 dB.
+
+Each snubber capacitor costs excess phase at the 5 MHz code: the larger the capacitors, the lower the peak and the further the AP crossing from fo (section 4.11). The built sizes keep the peak at the Q = 0.5 code 0.3 dB inside its row at slow_cold_rcmin, the corner that peaks most, in the study runs of section 4.11, whose trim codes sit above run 8's; run 8 reads 2.2 dB there (section 5.14). The rppd snubber of the previous release and its variants are recorded in section 4.12.
 
 ### 4.3 Supply current, the cuts and the Q = 4 factor
 
@@ -204,7 +184,7 @@ The other options tried at tt gave nothing or worse:
 
 The runs point to the cause. The kit's MOS model (PSP103, compiled Verilog-A) has no step limiting, so on the first Newton step the nodes seen only by off devices go to 1e6 to 1e10 V, where a lone sg13_hv device returns NaN. With self-heating off on every npn13G2 the direct op still ended in NaN, so the NaN notice of the npn13G2 thermal limiter is a symptom. A copy with XQ3 as four Nx = 1 instances converged by gmin stepping at every corner in the op deck, but benches/gain_cell.sp on ccccta_in alone with XQ3 as four instances still failed its first .dc point, with and without noopiter (section 4.4). A .nodeset of 80 cell nodes, from a converged op at fo code 10, was tried at one failing op and did not help; it is left for later.
 
-The option rshunt=1e12, 1 Tohm from every node to ground, was adopted in this release. In run 2 of this release's interim runs, the fault ib3_raised (IB3 raised 1.5 times) failed one trim trial's operating point at fast_hot_high ("Transient op failed, timestep too small" after gmin and source stepping), so its ac run gave no value there and signoff could not count the fault as caught. Copies of that run's deck were run with one option each: noopiter and rshunt=1e12 converged and read ap_flat_db of -2.570 dB and -2.569 dB; srcsteps=50 and itl1=500 failed as before; gminsteps=50 failed at more points. noopiter stays out, since it failed a tune op at fo code 1 (above). rshunt=1e12 draws at most 3.6 pA from a node, under 1e-4 of the smallest bias current of the core (IB3 at fo code 1 and the Q = 0.5 code, about 57 nA), and its noise power lies some ten orders of magnitude under the core's. Run 7 carries it at every bench and fault.
+The option rshunt=1e12, 1 Tohm from every node to ground, was adopted in this release. In run 2 of this release's interim runs, the fault ib3_raised (IB3 raised 1.5 times) failed one trim trial's operating point at fast_hot_high ("Transient op failed, timestep too small" after gmin and source stepping), so its ac run gave no value there and signoff could not count the fault as caught. Copies of that run's deck were run with one option each: noopiter and rshunt=1e12 converged and read ap_flat_db of -2.570 dB and -2.569 dB; srcsteps=50 and itl1=500 failed as before; gminsteps=50 failed at more points. noopiter stays out, since it failed a tune op at fo code 1 (above). rshunt=1e12 draws at most 3.6 pA from a node, under 1e-4 of the smallest bias current of the core (IB3 at fo code 1 and the Q = 0.5 code, about 57 nA), and its noise power lies some ten orders of magnitude under the core's. Runs 7 and 8 carry it at every bench and fault. With the damper, the project's own runs through gurnard_sizer.spice, which the tests use, failed the first op of benches/tune.sp at fo codes 1 and 2 at tt without it (gmin and source stepping, trouble at XQ4), and converged with it; the runner now writes the same option into the .spiceinit beside each deck (src/gurnard_sizer/spice.py, OPTIONS), and a test holds it equal to the [spice] options of signoff/biquad.toml.
 
 ### 4.8 BR and LP path gains: cascoded sink diodes
 
@@ -244,9 +224,94 @@ Ten samples inside 3.2 to 4.8 need a total of about 6.7 % (doc/design.md, sectio
 
 Step 2 is built: 1 um by 1 um fingers for na and nb (four times), 2 um by 1 um for pa (four times) and 4 um by 1 um for the inverted Z (four times). Its ten samples lie inside 3.2 to 4.8 in the study runs. Step 3 added 3 % of fo to the AP crossing and lifted Q at every corner, and its spread did not fall: the na and nb mirrors were no longer the largest part, and the larger Q, lifted by excess phase, spreads further. The ccccta_loop mirrors (4.6 %) were not grown. The excess phase of step 2 lifts Q at the Q = 4 code to 4.26 at tt; the Q = 4 factor of 0.822 was kept, since the samples sit under the nominal (mean 4.04 against 4.26), and a lower factor would move the lowest sample under 3.2.
 
+### 4.11 Damping at every Q code
+
+The variants below were compared in study runs of an hf deck: at fo code 10 and at each Q code, an .ac sweep of 100 points a decade from fo/20 to 300 MHz, with fo and Q read from the BP band as benches/biquad_fo_q.ctl reads them, the peak read as hf_peak reads it (the highest of HP, BR and AP from 4·fo to 300 MHz over BR at fo/10, section 5.14), and the AP crossing from the same Q = 1 sweep. The trim code is fixed at each corner as in the other study runs (section 4). Rows that name no snubber keep run 7's rppd branches. Variants marked "netlist" are edits of the rendered netlist, not of the sizes: the loop stack current, the buffer and the first diode snubbers. The peak at the Q = 0.5 and Q = 1 codes at tt and slow_cold_rcmin and the AP crossing at tt are given in the following table; run 7's core is the first row.
+
+| variant | peak, Q = 0.5, tt / slow_cold_rcmin, dB | peak, Q = 1, tt / slow_cold_rcmin, dB | AP crossing at tt, % |
+|---|---|---|---|
+| run 7's core, 3.9 kohm and 0.5 pF fixed branch | 19.2 / 33.7 | 6.9 / 10.8 | 9.55 |
+| fixed branch 0.3 pF | 20.0 / 14.8 | 33.9 / 17.2 | 93.9: the BP band read a 79 MHz peak |
+| fixed branch 0.8 pF | 11.5 / 19.5 | 2.4 / 4.2 | 11.17 |
+| fixed branch 2 kohm | 38.2 / 19.5 | 13.1 / 20.9 | 9.64 |
+| fixed branch 7.8 kohm | 10.4 / 17.3 | 7.7 / 6.6 | 9.33 |
+| XQ3 and XQF 4 instances each | 5.4 / 7.0 | 1.8 / 2.1 | 9.75 |
+| XQ3 and XQF 8 instances each | 8.7 / 12.9 | 3.7 / 5.7 | 9.67 |
+| loop diodes and Y follower at 4·IB (netlist) | 5.7 / 8.6 | 3.9 / 4.6 | 9.30 |
+| loop diodes and Y follower at 8·IB (netlist) | 4.8 / 5.9 | 2.4 / 2.0 | 9.37 |
+| feed-forward Y to m2, 0.1 pF | 10.0 / 14.4 | 2.8 / 4.1 | 9.68 |
+| feed-forward 0.25 pF | 7.1 / 9.3 | 2.5 / 3.1 | 9.88 |
+| feed-forward 0.5 pF | 5.6 / 7.0 | 2.3 / 2.8 | 10.15 |
+| feed-forward 1 pF | 4.9 / 6.0 | 2.0 / 2.4 | 10.36 |
+| feed-forward 1 pF, fixed branch 7.8 kohm | 3.8 / 4.9 | 1.6 / 2.0 | 10.06 |
+| feed-forward 1 pF, fixed branch 1 pF | 2.2 / 2.9 | 1.0 / 1.5 | 12.69 |
+| buffer follower on m2 at 4·IB (netlist) | 4.9 / 7.4 | 9.5 / 8.2 | 9.18 |
+| buffer, fixed branch off, 0.8 pF from P to VSS (netlist) | 8.6 / 10.3 | 4.2 / 5.8 | 11.18 |
+| diode snubber at 2·IB, 0.5 pF, no feed-forward (netlist) | 14.6 / 20.9 | 9.9 / 12.7 | 9.52 |
+| diode snubber at IB, 0.5 pF, no feed-forward (netlist) | 8.5 / 10.9 | 6.2 / 7.4 | 9.35 |
+| diode snubber at IB, 1 pF, no feed-forward (netlist) | 4.3 / 5.8 | 1.6 / 2.1 | 11.48 |
+| diode snubber at IB 0.5 pF, feed-forward 1 pF (netlist) | 3.3 / 4.0 | 1.8 / 2.1 | 10.13 |
+| diode snubber at IB 0.7 pF, feed-forward 1 pF (netlist) | 2.4 / 3.0 | 1.4 / 1.6 | 11.04 |
+| diode snubber 0.8 pF, feed-forward 0.7 pF (built, DAMP low at code 10) | 2.1 / 2.7 | 1.3 / 1.6 | 11.37 |
+
+The rppd snubber alone does not reach 3 dB at the Q = 0.5 code at any size, and its resistor damps one Q code at the cost of the other. The two causes of section 4.2 each take part of the peak: the feed-forward capacitor or fewer follower instances take the m2 pole, and the diode snubber takes the rest at every code. The buffer follower removed the m2 pole too, but the faster loop then rang at 150 MHz at the Q = 1 code with the same snubber, and a plain capacitor on P does not damp it.
+
+The trade between the peak and the AP crossing was run on the built damper, at tt, fast_hot_high and slow_cold_rcmin, each row a pair of feed-forward and first-snubber capacitors. The worst of the three corners is given in the following table.
+
+| feed-forward, first snubber, pF | peak, Q = 0.5, dB | peak, Q = 1, dB | AP crossing, % |
+|---|---|---|---|
+| 1.4, 0.5 | 3.90 | 1.95 | 11.47 |
+| 2.0, 0.38 | 4.35 | 2.02 | 10.84 |
+| 1.0, 0.6 | 3.47 | 1.86 | 12.00 |
+| 1.4, 0.7 | 2.93 | 1.52 | 12.38 |
+| 0.7, 0.8 (built) | 2.68 | 1.57 | 12.81 |
+| 0.5, 1.0 | 2.05 | 1.24 | 13.43 |
+
+The AP crossing moves about 1.1 % of fo for each dB taken off the peak. The built pair keeps 0.3 dB of margin on hf_peak at slow_cold_rcmin; fo_ap_bp is missed with or without it (section 6.2).
+
+### 4.12 rppd snubber of the previous releases
+
+Before the damper of section 4.2 the core had an rppd snubber from P to VSS. The release before it had one fixed snubber, about 1 kohm and 0.39 pF. P oscillated at fo code 20 and the Q = 4 code, and a larger snubber moved the AP crossing past 5 %. Run 7's core had two branches, the second closed by DAMP from fo code 11: a fixed branch of rppd, 2 um by 30 um (about 3.9 kohm), in series with cap_cmim of 18.3 um square (0.5 pF), and a switched branch of rppd, 2 um by 21.6 um, and the sg13_hv_nmos switch XMSW in series with cap_cmim of 7.5 um square (0.086 pF).
+
+The variants were compared in hand runs. The settle figure is the peak-to-peak swing of V(P) over 450 ns to 600 ns after the pulse, the worst of the listed code pairs; the AP crossing is from benches/ac.sp at slow_cold_rcmin unless the table names another corner. In these runs the switched branch closed from fo code 16. Crossings marked "sinks 1:4" were read with the interim sink diodes at 1:4 (section 4.3). The results are given in the following table.
+
+| variant | fixed branch | switched branch | settle | AP crossing |
+|---|---|---|---|---|
+| V0 | 3 kohm, 0.21 pF | resistor only, 1.5 kohm in all | 41 mV at code 21, slow_cold_rcmin; 0.12 mV at fast_hot_high | 5.06 % (sinks 1:4) |
+| V2 | 3 kohm, 0.26 pF (one capacitor) | resistor only | settles (under 0.11 uV) | not run |
+| V5 | 3 kohm, 0.15 pF | 3 kohm, 0.15 pF | code 15: 0.28 V at slow_cold_rcmin, 0.36 V at fast_hot_high; ac void at code 10 | void |
+| V6 | 3 kohm, 0.21 pF | 3 kohm, 0.086 pF | settles (under 0.46 uV) | 5.03 % |
+| V7 | 3 kohm, 0.12 pF | 3 kohm, 0.18 pF | ac void at code 10 (P unsettled) | void |
+| A | 3 kohm, 0.20 pF | 3 kohm, 0.086 pF | code 15: 31 mV at slow_cold_rcmin, 63 mV at fast_hot_high | 4.97 % |
+| B (run 7, switched from code 11) | 3.9 kohm, 0.21 pF | 3 kohm, 0.086 pF | code 15 settles (5.6 nV and 0.89 uV) | 5.03 % (sinks 1:4) |
+| T1 | 3.9 kohm, 0.21 pF | resistor only, 1.85 kohm | 84 mV at code 21, slow_cold_rcmin | 4.91 % |
+| T2 | 3.9 kohm, 0.21 pF | resistor only, 1.4 kohm | 119 mV | 4.90 % |
+
+The snubber capacitor sets the settling. The resistor sets little of the AP crossing, since at 5 MHz the branch is nearly its capacitor. Higher currents need more capacitance, and the 5 MHz code's AP crossing needs less, so the second branch adds capacitor, not only conductance. V0, T1 and T2, whose second branch is a resistor alone, ring at code 21; V2 settles with one larger capacitor of 0.26 pF, but its crossing was not run.
+
+The switch leaves the switched capacitor's plate pss floating while it is open. With pss floating, the operating point at tt, trim code 8, fo code 10 and the Q = 1 code failed both gmin and source stepping; without the second branch it converged. A keeper, XMKP (1 um by 0.45 um), driven from DAMP by a CMOS inverter (XMINP and XMINN, 1 um by 0.45 um), holds pss at VSS while the switch is open, and with it the same op converged. The switch XMSW is 10 um by 0.45 um in 2 fingers; with its resistor it makes 3.04 kohm at tt, with the source at 1.1 V, and 3.12 kohm at 85 C.
+
+The gain cell's 16 instances a position (section 4.4) load the X loop. The base capacitance on m2, the node that drives XQ3 and XQF, is about four times that of the single four-emitter devices, since the kit's npn13G2 capacitances scale with the emitter count. The ring of the loop through P fell from 80 MHz to 44 MHz at the Q = 0.5 code and from 176 MHz to 92 MHz at the Q = 1 code (BR's highest gain above 20 MHz at tt, study runs), and with the fixed branch of 0.21 pF P rang at the 5 MHz code. The fixed branch's capacitor was grown; its resistor stays. The largest swing of P over the Q = 1, 4 and 0.5 codes and the AP crossing are given in the following table, from study runs on two interim cores: the core with the 16 instances and the cascoded sink diodes of section 4.8 (A), and that core with the damping path grown as built (B, section 4.10).
+
+| core | fixed branch | swing of P, tt / fast_hot_high / slow_cold_rcmin | AP crossing, % |
+|---|---|---|---|
+| A | 3.9 kohm, 0.21 pF | 0.73 V / 1.75 V / 2.18 V | 6.17 / 6.15 / 7.29 |
+| A | 3.9 kohm, 0.40 pF | 0.96 uV / 13 uV / 0.27 mV | 7.43 / 7.41 / 8.70 |
+| A | 2.6 kohm, 0.40 pF | 27 uV / 0.21 mV / 3.3 mV | 7.47 / 7.43 / 8.72 |
+| A | 3.9 kohm, 0.60 pF | 0.30 uV / 0.35 uV / 3.4 uV | 8.70 / 8.70 / 10.15 |
+| A | 3.9 kohm, 1.0 pF | 0.30 uV / 0.36 uV / 0.37 uV | 10.79 / 10.95 / 12.71 |
+| B | 3.9 kohm, 0.40 pF | 46 uV / 0.67 mV / 8.3 mV | 8.83 / 9.13 / 9.92 |
+| B (run 7) | 3.9 kohm, 0.50 pF | 0.64 uV / 8.9 uV / 0.19 mV | 9.45 / 9.76 / 10.62 |
+| B | 3.1 kohm, 0.50 pF | 5.8 uV / 42 uV / 0.86 mV | 9.49 / 9.78 / 10.65 |
+| B | 3.9 kohm, 0.60 pF | 0.34 uV / 0.52 uV / 22 uV | 10.02 / 10.34 / 11.26 |
+
+Each 0.1 pF on the fixed branch moves the AP crossing by about 0.5 % of fo, and P settles only from 0.5 pF on core B. Run 7's fixed branch was 0.5 pF (18.3 um square). The variants of section 4.11 show that no size of this snubber holds hf_peak.
+
+The switch closed from fo code 11, not 16. Run 2 had it at code 16, and code 15 rang at fast_hot_low_rcmax (0.085 V and 0.090 V peak to peak at Q codes 1 and 3) and at slow_hot (2.5 mV), both at trim code 14. There IB1 at code 15 is 1.53 times its tt value: the trim's 1.279 times 358/300 K. The fixed branch alone held code 15 at tt and code 10 at every corner. Switching from code 11 leaves the 5 MHz code, code 10, on the fixed branch alone, where the AP crossing is read.
+
 ## 5 Results on the schematic
 
-The figures below are from run 7, `signoff run signoff/biquad.toml` on the sizes of this release, on netlist/biquad.spice with the bench bias stand-in and the simulator option rshunt=1e12 (section 4.7), unless a section names another run. Run 7 ended in SIGNOFF OPEN: every row that it measured stays open, because there is no layout yet and the stand-in holds the bias pins, and each is listed in signoff/pending with its figure. Every run of every bench converged, at the five corners and at each mismatch sample.
+The figures below are from run 8, `signoff run signoff/biquad.toml` on the sizes of this release, on netlist/biquad.spice with the bench bias stand-in and the simulator option rshunt=1e12 (section 4.7), unless a section names another run. Run 8 ended in SIGNOFF FAIL only because signoff/pending still listed the fault c1_halved, which run 8 caught (section 6.6); with that row removed every failed item is on the list. Every row that it measured stays open, because there is no layout yet and the stand-in holds the bias pins, and each is listed in signoff/pending with its figure. Every run of every bench converged, at the five corners and at each mismatch sample. The columns of every table run tt, slow_hot, fast_hot_high, slow_cold_rcmin and fast_hot_low_rcmax.
 
 ### 5.1 fo, Q and the AP crossing at each corner
 
@@ -254,19 +319,19 @@ The ac bench's figures at each corner are given in the following table.
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| trim code | | 5 | 12 | 0 | 0 | 12 |
-| fo, MHz | 4.25 to 5.75 | 4.916 | 5.004 | 4.891 | 4.976 | 5.045 |
-| Q at the Q = 1 code | 0.8 to 1.2 | 0.958 | 0.957 | 0.980 | 0.945 | 0.976 |
-| Q at the Q = 4 code | 3.2 to 4.8 | 4.201 | 4.148 | 4.426 | 4.331 | 4.193 |
-| fo at the Q = 4 code, MHz | | 4.633 | 4.704 | 4.609 | 4.644 | 4.781 |
-| AP crossing against BP peak, % | at most 5 | 9.38 | 9.60 | 9.58 | 10.51 | 8.78 |
-| AP at fo over AP at fo/10, dB | -1 to 1 | -0.10 | 0.19 | 0.25 | 0.10 | 0.16 |
-| untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 5.105 | 4.103 | 6.270 | 6.394 | 4.139 |
-| Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 0.967 | 1.025 | 0.964 | 0.979 | 1.001 |
-| largest V(P) shift after the pulse, V | under 1e-3 | 9.8e-8 | 4.8e-8 | 4.0e-6 | 1.4e-4 | 7.0e-8 |
-| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 1.6e-6 | 2.5e-7 | 1.4e-5 | 2.7e-4 | 2.7e-7 |
+| trim code | | 5 | 11 | 0 | 0 | 11 |
+| fo, MHz | 4.25 to 5.75 | 5.018 | 4.958 | 4.989 | 5.094 | 4.986 |
+| Q at the Q = 1 code | 0.8 to 1.2 | 0.950 | 0.951 | 0.973 | 0.935 | 0.971 |
+| Q at the Q = 4 code | 3.2 to 4.8 | 4.250 | 4.191 | 4.485 | 4.388 | 4.236 |
+| fo at the Q = 4 code, MHz | | 4.658 | 4.590 | 4.631 | 4.670 | 4.663 |
+| AP crossing against BP peak, % | at most 5 | 11.16 | 11.38 | 11.31 | 12.53 | 10.35 |
+| AP at fo over AP at fo/10, dB | -1 to 1 | 0.09 | 0.39 | 0.44 | 0.34 | 0.32 |
+| untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 5.211 | 4.187 | 6.409 | 6.560 | 4.213 |
+| Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 0.967 | 1.024 | 0.964 | 0.979 | 1.000 |
+| largest V(P) shift after the pulse, V | under 1e-3 | 2.8e-8 | 4.6e-9 | 1.7e-8 | 3.2e-8 | 2.7e-8 |
+| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 2.5e-7 | 2.0e-7 | 2.7e-7 | 3.0e-7 | 2.3e-7 |
 
-fo_5mhz, q_1, q_4, ap_flat and zin_rx1 are met on the schematic at every corner. fo_ap_bp is missed at every corner, 8.78 % to 10.51 % against 5 % (section 6.2); run 6 read 3.69 % to 4.64 % on the single four-emitter devices. The trim keeps lower codes than in run 6 (5 in place of 7 at tt, 0 in place of 2 at the bcs corners): the untrimmed fo rose by about 7 % at tt, and code 0 is now the lowest at two corners, with fo at 4.89 MHz and 4.98 MHz there. The largest swing of P in the ac bench, 0.27 mV at slow_cold_rcmin, is at the Q = 0.5 code, 27 % of the 1 mV at which the bench voids its run.
+fo_5mhz, q_1, q_4, ap_flat and zin_rx1 are met on the schematic at every corner. fo_ap_bp is missed at every corner, 10.35 % to 12.53 % against 5 % (section 6.2); run 7 read 8.78 % to 10.51 % before the damper. The trim kept code 11 in place of 12 at the two hot corners with wcs passives, and code 0 still at the two bcs corners. The largest swing of P in the ac bench is 0.30 uV, where run 7 read 0.27 mV at slow_cold_rcmin.
 
 ### 5.2 Pass-band gains, HP stop band and BR notch
 
@@ -274,22 +339,22 @@ The real part of each output at its pass band, Q = 1 code, is given in the follo
 
 | output | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| LP | 1.004 | 1.002 | 0.996 | 1.006 | 0.996 |
-| BP | 0.868 | 0.904 | 0.890 | 0.877 | 0.901 |
-| BR | 0.991 | 0.990 | 0.983 | 0.992 | 0.983 |
-| HP | 0.480 | 0.393 | 0.453 | -0.534 | 0.578 |
-| AP | 0.979 | 0.976 | 0.971 | 0.980 | 0.972 |
+| LP | 1.003 | 1.001 | 0.995 | 1.005 | 0.995 |
+| BP | 0.876 | 0.912 | 0.898 | 0.886 | 0.908 |
+| BR | 0.989 | 0.987 | 0.981 | 0.991 | 0.981 |
+| HP | 0.322 | 0.303 | 0.298 | 0.218 | 0.382 |
+| AP | 0.977 | 0.974 | 0.969 | 0.977 | 0.969 |
 
-BR now reads within 1.4 % of LP at every corner, where run 6 read it 10 % to 13 % above (section 4.8). BP sits under the others by the ap_factor of 1.13 (section 4.9). The real part of HP at 10·fo is no pass-band gain on this core: its phase there has turned by the excess phase of the loop through P, whose ring sits at 40 to 90 MHz (section 4.2), and its real part is negative at slow_cold_rcmin. Its magnitude at 10·fo, which row hp_stop reads, is 1.28 to 3.00 of the input, lifted by that ring: the loop through P is no longer damped at 50 MHz on this core.
+BR reads within 1.4 % of LP at every corner (section 4.8), and BP sits under the others by the ap_factor of 1.13 (section 4.9). The real part of HP at 10·fo, 50 MHz, is no pass-band gain: its phase there has turned by the excess phase of the damped loop through P. Its magnitude, which row hp_stop reads, is no longer lifted by a ring (1.28 to 3.00 of the input in run 7).
 
 The stop band of HP and the notch of BR are given in the following table, in dB.
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| HP at fo/10 over HP at 10·fo | at most -30 | -42.1 | -40.6 | -43.9 | -46.6 | -39.6 |
-| BR at fo over BR at fo/10 | at most -30 | -12.4 | -12.2 | -12.0 | -11.2 | -13.0 |
+| HP at fo/10 over HP at 10·fo | at most -30 | -34.1 | -33.7 | -34.3 | -33.4 | -34.1 |
+| BR at fo over BR at fo/10 | at most -30 | -10.9 | -10.7 | -10.5 | -9.7 | -11.6 |
 
-hp_stop is met at every corner, with 9.6 dB to spare at fast_hot_low_rcmax; run 6's sizes gave -21.7 dB at tt (a study run). The lifted HP at 10·fo deepens the reading by 2 to 9.5 dB; against the input, HP at fo/10 is -37.1 to -37.5 dB at the five corners, so the row holds on that reading too. br_notch is missed at every corner (section 6.2).
+hp_stop is met at every corner, with 3.4 dB to spare at slow_cold_rcmin; run 7's -39.6 dB to -46.6 dB were deepened by the ring that lifted HP at 10·fo. br_notch is missed at every corner, 1 dB to 1.5 dB shallower than in run 7 (section 6.2).
 
 ### 5.3 Mismatch
 
@@ -297,18 +362,18 @@ The ten seeded mismatch samples at tt are given in the following table. No row r
 
 | sample | trim code | Q at Q = 1 | Q at Q = 4 | AP crossing, % | AP at fo over fo/10, dB | HP at fo/10 over 10·fo, dB |
 |---|---|---|---|---|---|---|
-| 1 | 5 | 1.031 | 4.591 | 8.71 | -1.29 | -32.2 |
-| 2 | 5 | 0.958 | 4.211 | 9.18 | 0.87 | -29.9 |
-| 3 | 5 | 0.995 | 4.289 | 9.16 | 1.70 | -30.9 |
-| 4 | 5 | 0.767 | 3.282 | 11.43 | -2.15 | -38.3 |
-| 5 | 5 | 0.955 | 4.220 | 9.65 | -0.66 | -28.0 |
-| 6 | 5 | 0.879 | 3.779 | 10.11 | -1.75 | -38.7 |
-| 7 | 6 | 0.898 | 4.003 | 9.41 | -0.65 | -32.1 |
-| 8 | 5 | 0.925 | 4.229 | 9.80 | -1.91 | -29.1 |
-| 9 | 5 | 0.869 | 3.638 | 10.57 | -1.54 | -28.6 |
-| 10 | 6 | 0.954 | 4.050 | 9.20 | -0.09 | -26.0 |
+| 1 | 5 | 1.112 | 5.437 | 9.93 | 1.67 | -18.6 |
+| 2 | 5 | 0.957 | 4.499 | 11.23 | 0.20 | -36.6 |
+| 3 | 6 | 1.033 | 4.455 | 10.85 | -0.24 | -18.2 |
+| 4 | 5 | 0.804 | 3.290 | 12.04 | -0.93 | -38.4 |
+| 5 | 5 | 0.968 | 4.605 | 11.16 | 1.01 | -28.7 |
+| 6 | 5 | 1.037 | 5.209 | 10.44 | -0.87 | -17.7 |
+| 7 | 4 | 0.863 | 3.625 | 12.53 | 0.78 | -29.8 |
+| 8 | 6 | 1.011 | 4.631 | 10.68 | -0.56 | -20.5 |
+| 9 | 5 | 0.947 | 4.234 | 11.41 | -0.26 | -27.2 |
+| 10 | 5 | 0.924 | 4.101 | 11.53 | 0.22 | -30.7 |
 
-q_4_mismatch is met on the schematic: every sample lies inside 3.2 to 4.8, from 3.282 (sample 4) to 4.591 (sample 1). `python -m gurnard_sizer.samples` on run 7's spec folder (bench ac, figure q_q4, 10 samples) gives a mean of 4.029 and a sigma of 0.375 (9.3 %); run 6 spread from 2.60 to 6.08. The margin is thin at sample 4, 2.6 % over 3.2. Under mismatch the AP flatness leaves ±1 dB in six samples and HP at fo/10 rises above -30 dB in five; their rows hold the corners only, and section 6.1 names the cause.
+q_4_mismatch is missed on the schematic: samples 1 and 6 read 5.437 and 5.209, over 4.8. `python -m gurnard_sizer.samples` on run 8's spec folder (bench ac, figure q_q4, 10 samples) gives a mean of 4.409 and a sigma of 0.649 (14.7 %), where run 7 read 4.029 and 9.3 %. Section 6.1 shows that most of the change is the draw, not the damper.
 
 ### 5.4 Tuning range and Q over the codes
 
@@ -316,35 +381,35 @@ benches/tune.sp trims once, then reads fo and Q from the BP response at fo codes
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 0.489 | 0.498 | 0.488 | 0.490 | 0.506 |
-| 2 | 0.974 | 0.994 | 0.973 | 0.979 | 1.008 |
-| 5 | 2.442 | 2.491 | 2.433 | 2.462 | 2.517 |
-| 10 | 4.916 | 5.004 | 4.891 | 4.976 | 5.045 |
-| 15 | 7.481 | 7.588 | 7.439 | 7.604 | 7.639 |
-| 20 | 10.02 | 10.12 | 9.96 | 10.21 | 10.18 |
-| 21 | 10.53 | 10.62 | 10.46 | 10.73 | 10.69 |
+| 1 | 0.495 | 0.489 | 0.495 | 0.497 | 0.497 |
+| 2 | 0.989 | 0.978 | 0.986 | 0.995 | 0.990 |
+| 5 | 2.484 | 2.458 | 2.473 | 2.511 | 2.479 |
+| 10 | 5.018 | 4.958 | 4.989 | 5.095 | 4.986 |
+| 15 | 7.845 | 7.724 | 7.796 | 8.009 | 7.750 |
+| 20 | 10.55 | 10.36 | 10.48 | 10.80 | 10.38 |
+| 21 | 11.10 | 10.88 | 11.02 | 11.37 | 10.91 |
 
 Q at each code and corner is given in the following table.
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 1.020 | 1.020 | 1.060 | 0.994 | 1.058 |
-| 2 | 0.999 | 0.999 | 1.036 | 0.975 | 1.033 |
-| 5 | 0.973 | 0.974 | 1.003 | 0.955 | 0.998 |
-| 10 | 0.958 | 0.957 | 0.980 | 0.945 | 0.976 |
-| 15 | 0.945 | 0.941 | 0.961 | 0.934 | 0.958 |
-| 20 | 0.942 | 0.936 | 0.953 | 0.934 | 0.950 |
-| 21 | 0.942 | 0.935 | 0.952 | 0.935 | 0.948 |
+| 1 | 1.020 | 1.023 | 1.060 | 0.992 | 1.062 |
+| 2 | 0.997 | 1.001 | 1.035 | 0.972 | 1.036 |
+| 5 | 0.969 | 0.973 | 0.999 | 0.949 | 0.999 |
+| 10 | 0.950 | 0.951 | 0.973 | 0.935 | 0.971 |
+| 15 | 0.940 | 0.943 | 0.958 | 0.931 | 0.957 |
+| 20 | 0.935 | 0.934 | 0.949 | 0.931 | 0.946 |
+| 21 | 0.934 | 0.933 | 0.947 | 0.931 | 0.944 |
 
 The figures that the rows read are given in the following table.
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| fo at code 1, MHz | at most 1.0 | 0.489 | 0.498 | 0.488 | 0.490 | 0.506 |
-| fo at code 21, MHz | at least 10.0 | 10.53 | 10.62 | 10.46 | 10.73 | 10.69 |
-| largest \|Q - 1\| over the codes, % | at most 15 | 5.8 | 6.5 | 6.0 | 6.6 | 5.8 |
+| fo at code 1, MHz | at most 1.0 | 0.495 | 0.489 | 0.495 | 0.497 | 0.497 |
+| fo at code 21, MHz | at least 10.0 | 11.10 | 10.88 | 11.02 | 11.37 | 10.91 |
+| largest \|Q - 1\| over the codes, % | at most 15 | 6.6 | 6.7 | 6.0 | 6.9 | 6.2 |
 
-fo_low, fo_high and q_tune are met at every corner. fo at code 21 has the least margin at fast_hot_high, 4.6 %. Q now falls as the code rises at every corner, where in run 6 it rose: the long IS/2 sinks and the longer pb mirror of section 4.10 remove most of the gain cell's weak-inversion error at the low codes (section 4.5).
+fo_low, fo_high and q_tune are met at every corner. At tt, at the same trim code as run 7, fo reads 1.2 % higher at code 1, 2.1 % at code 10 and 5.4 % at code 21. The damper changes the response near the upper edge of the BP band, as section 6.3 shows for the Q = 0.5 code; the split of this shift by cause was not run. fo at code 21 has its least margin at slow_hot, 8.8 %.
 
 ### 5.5 Supply current
 
@@ -352,12 +417,12 @@ benches/supply.sp trims once, then reads the VDD current in an op at fo code 20 
 
 | Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 0.5 | 0.644 | 0.829 | 0.722 | 0.554 | 0.832 |
-| 1 | 0.701 | 0.908 | 0.784 | 0.601 | 0.911 |
-| 2 | 0.594 | 0.763 | 0.670 | 0.513 | 0.766 |
-| 4 | 0.552 | 0.707 | 0.624 | 0.479 | 0.709 |
+| 0.5 | 0.652 | 0.819 | 0.731 | 0.560 | 0.822 |
+| 1 | 0.716 | 0.903 | 0.801 | 0.613 | 0.907 |
+| 2 | 0.609 | 0.763 | 0.686 | 0.525 | 0.767 |
+| 4 | 0.567 | 0.708 | 0.641 | 0.491 | 0.712 |
 
-The Q = 1 code draws the most at every corner, as the map of section 3.2 intends. idd_10mhz is met at every corner, at most 0.911 mA at fast_hot_low_rcmax against 1 mA. Run 6 read 0.650 to 0.962 mA: the lower trim codes of this release (section 5.1) scale every pin current down, while the cascoded sink diodes and the ap_factor add about 1 uA. The hot corners with wcs passives read 1.30 times tt, where the model gives 1.30 (doc/design.md, section 5.2). The deck then runs the settle .tran at fo code 20 and the Q = 4 code, and P settles at every corner (section 5.11).
+The Q = 1 code draws the most at every corner, as the map of section 3.2 intends. idd_10mhz is met at every corner, at most 0.907 mA at fast_hot_low_rcmax against 1 mA. The damper's two legs draw 2·IB1 at this code, 16 uA at tt; the lower trim code at the hot corners takes about as much away, so run 7's 0.601 to 0.911 mA barely moves. The deck then runs the settle .tran at fo code 20 and the Q = 4 code, and P settles at every corner (section 5.11).
 
 ### 5.6 Dynamic range
 
@@ -365,14 +430,14 @@ benches/thd.sp trims once, then drives P with a sine at 625 kHz (fo/8) at the 5 
 
 | figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| IB1, uA | 3.88 | 5.27 | 4.13 | 3.19 | 5.27 |
-| THD at 0.45 / 0.65 / 0.90 of 2·IB1, % | 0.38 / 0.73 / 1.48 | 0.42 / 0.79 / 1.59 | 0.42 / 0.76 / 1.47 | 0.39 / 0.76 / 1.55 | 0.45 / 0.81 / 1.55 |
-| input peak at 1 % THD, uA | 5.82 | 7.64 | 6.13 | 4.71 | 7.62 |
-| LP rms at 1 % THD, uA | 4.17 | 5.46 | 4.36 | 3.38 | 5.41 |
-| LP noise, 1 kHz to 10 MHz, nA rms | 32.1 | 36.6 | 34.0 | 28.5 | 37.3 |
-| dynamic range, dB (limit at least 40, stretch 50) | 42.3 | 43.5 | 42.1 | 41.5 | 43.2 |
+| IB1, uA | 3.88 | 5.11 | 4.13 | 3.19 | 5.11 |
+| THD at 0.45 / 0.65 / 0.90 of 2·IB1, % | 0.44 / 0.82 / 1.64 | 0.51 / 0.93 / 1.86 | 0.47 / 0.84 / 1.62 | 0.45 / 0.86 / 1.74 | 0.52 / 0.93 / 1.78 |
+| input peak at 1 % THD, uA | 5.54 | 6.88 | 5.85 | 4.46 | 6.90 |
+| LP rms at 1 % THD, uA | 3.96 | 4.92 | 4.15 | 3.20 | 4.90 |
+| LP noise, 1 kHz to 10 MHz, nA rms | 31.4 | 34.9 | 33.5 | 28.2 | 35.5 |
+| dynamic range, dB (limit at least 40, stretch 50) | 42.0 | 43.0 | 41.9 | 41.1 | 42.8 |
 
-dr_lp is met at every corner, with the least margin at slow_cold_rcmin, 1.5 dB; slow_hot, the least in run 6 (41.1 dB), now reads 43.5 dB. The LP noise fell by 15 % at tt and slow_hot against run 6 (37.8 and 42.9 nA), through the longer bias devices of ccccta_loop (section 5.8). The LP output at 1 % THD fell by 16 % at tt (4.94 uA in run 6): the 1 % point moved down to 0.75 of 2·IB1 (0.84 in run 6), and IB1 itself is 7 % lower at trim code 5. The stretch of 50 dB is missed everywhere (section 6.4).
+dr_lp is met at every corner, with the least margin at slow_cold_rcmin, 1.1 dB. Against run 7 the dynamic range fell by 0.2 dB to 0.5 dB: the THD at 0.90 of 2·IB1 rose from 1.48 % to 1.64 % at tt, and the LP output at 1 % THD fell by 5 %, while the LP noise fell by 2 %. The damper's capacitors load P and m2 at 625 kHz by little; the rise was not studied further. The stretch of 50 dB is missed everywhere (section 6.5).
 
 ### 5.7 Swing
 
@@ -380,18 +445,18 @@ The swing bench (benches/biquad_swing.sp) drives P at fo/8 at fo codes 1 and 21 
 
 | figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| input peak at 1 % THD at code 1, uA | 0.648 | 0.872 | 0.745 | 0.511 | 0.919 |
-| input peak at 1 % THD at code 21, uA | 10.57 | 12.92 | 10.76 | 8.65 | 12.86 |
-| highest VCE at code 1, V | 1.165 | 1.093 | 1.090 | 1.194 | 1.083 |
-| highest VCE at code 21, V | 1.233 | 1.164 | 1.165 | 1.258 | 1.153 |
+| input peak at 1 % THD at code 1, uA | 0.605 | 0.756 | 0.697 | 0.473 | 0.798 |
+| input peak at 1 % THD at code 21, uA | 9.02 | 10.53 | 9.30 | 7.33 | 10.57 |
+| highest VCE at code 1, V | 1.162 | 1.087 | 1.087 | 1.191 | 1.078 |
+| highest VCE at code 21, V | 1.227 | 1.155 | 1.159 | 1.253 | 1.145 |
 
-vce_max is met at every corner, with 0.24 V to spare at slow_cold_rcmin.
+vce_max is met at every corner, with 0.25 V to spare at slow_cold_rcmin. The damper's diodes run at a VCE of one VBE, about 0.7 V.
 
 ### 5.8 Noise
 
-benches/noise.sp runs .noise of the LP output at the 5 MHz and Q = 1 codes, and benches/noise.py ranks the devices by their integrated contribution from 1 kHz to 2·fo. No row reads it, so `signoff run` does not run it. The figures below are from `make sim BLOCK=biquad BENCH=noise CORNER=tt,slow_hot` on three netlists: the previous release's (commit 50802d4), this release's as built, and an interim one with the gain cell's pb mirror at 4 um by 4 um fingers. The runs on the two netlists of this release were made without the option rshunt=1e12 of run 7. The integrated LP noise and the five largest contributors, as shares of the output noise power, are given in the following table.
+benches/noise.sp runs .noise of the LP output at the 5 MHz and Q = 1 codes, and benches/noise.py ranks the devices by their integrated contribution from 1 kHz to 2·fo. No row reads it, so `signoff run` does not run it. The figures below are from `make sim BLOCK=biquad BENCH=noise CORNER=tt,slow_hot` on three netlists: the previous release's (commit 50802d4), run 7's core, before the damper, and an interim one of run 7's with the gain cell's pb mirror at 4 um by 4 um fingers. The runs on the last two were made without the option rshunt=1e12. They were not run again on the core with the damper; there the thd bench's integral of the LP noise reads 31.4 nA at tt and 34.9 nA at slow_hot in run 8, against 32.1 nA and 36.6 nA in run 7 (section 5.6), so the damper's diodes add no visible noise. The integrated LP noise and the five largest contributors, as shares of the output noise power, are given in the following table.
 
-| figure | previous, tt | previous, slow_hot | built, tt | built, slow_hot | pb 4 um by 4 um, tt |
+| figure | previous, tt | previous, slow_hot | run 7's core, tt | run 7's core, slow_hot | pb 4 um by 4 um, tt |
 |---|---|---|---|---|---|
 | LP noise, 1 kHz to 10 MHz, nA rms | 37.8 | 42.9 | 32.1 | 36.6 | 42.6 |
 | XRUNIT (stand-in's PTAT resistor) | 8.6 % | | 15.0 % | 14.9 % | 51.9 % |
@@ -418,23 +483,27 @@ On the previous sizes Q rose steadily over every code from 0.886 at code 1 to 1.
 
 ### 5.10 Bode plots
 
-The two plots below are drawn by `make plots` (python -m gurnard_sizer.plots) from the raw files that benches/ac.sp writes in the run `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax SAMPLES=0` that `make plots` makes, at commit 02d8508; each names its run and commit in its footnote. They are from the previous sizes (k1 = 3, Q set through IB1 and IB3, one fixed snubber) and were not drawn again on the sizes of this release, so they do not match the tables of sections 5.1 and 5.2. They show the magnitude and phase of LP, BP, BR, HP and AP, in A per A of input, at the 5 MHz fo code after the trim search, from 100 kHz to 100 MHz at 50 points a decade. The dashed line marks 5 MHz.
+The plots below are drawn by `make plots` (python -m gurnard_sizer.plots) from the raw files that benches/ac.sp writes, at each Q code of the 5 MHz code after the trim search, from 250 kHz to 300 MHz at 100 points a decade. Each names its run and commit in its footnote, and shows the magnitude and phase of LP, BP, BR, HP and AP in A per A of input; the dashed line marks 5 MHz.
 
-The first plot overlays the four Q codes at tt.
+The first plot overlays the four Q codes at tt on the core of run 7, before the damper. It was drawn from `signoff sim signoff/biquad.toml ac --corner tt --schematic --samples 0` in a checkout of that core's commit with this release's ac bench, hf_peak script and plot range, which its footnote gives as commit 96ef6bb with changes.
+
+![Five responses at tt, each Q code, before the damper](biquad-bode-q-before.svg)
+
+On that core BR, HP and AP peak far above their pass band at every Q code, most at the Q = 0.5 code, near 27 MHz; the same sim read hf_peak at 19.6 dB at tt, and at the Q = 0.5 code the BP band's fo and Q at 27.2 MHz and 5.89, the peak in place of the band.
+
+The second plot overlays the four Q codes at tt on the core as built, from the run `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax SAMPLES=0` that `make plots` makes.
 
 ![Five responses at tt, each Q code](biquad-bode-q.svg)
 
-On those sizes the pass-band gains fall as Q rises, as the gain K = IS1/(4·IB1) gives (model datasheet, section 3.3): LP at fo/10 is 1.94, 1.03, 0.53 and 0.31 at the Q = 0.5, 1, 2 and 4 codes. The BR notch falls on the 4.79 MHz point of the sweep at every code, 19 dB to 21 dB deep there; the sweep's steps of 4.7 % do not resolve its depth. HP has a floor below fo, 0.12 of the input at 100 kHz at the Q = 1 code, about the difference of the BR and LP pass-band gains, and a null near 1.5 MHz where that floor cancels the s² term. At the Q = 0.5 code BR and AP peak at 83 MHz, 8 dB and 10 dB above their pass band, and HP there reaches +15 dB; the cause is not studied.
-
-The second plot overlays the five corners at the Q = 1 code.
+The third overlays the five corners at the Q = 1 code, from the same run.
 
 ![Five responses at the Q = 1 code, each corner](biquad-bode-corners.svg)
 
-On those sizes fo from the BP -3 dB points of these sweeps is 4.808 MHz to 5.080 MHz, and Q 0.980 to 1.052, within 0.002 of that release's ac figures. The AP phase crosses -180 degrees at 4.61 MHz to 4.84 MHz.
+With the damper the peak above 4·fo is 1.5 dB to 2.2 dB at the Q = 0.5 code and under 1.3 dB at the other codes (section 5.14). At the Q = 0.5 code every output still stands up to 1.5 times above the ideal biquad's response between 8 and 15 MHz, under 4·fo, which moves that code's BP band (section 6.3).
 
 ### 5.11 Settling after the pulse
 
-Every biquad bench but noise.sp sources benches/biquad_settle.ctl last. At each of the bench's code pairs it runs a .tran from the operating point with a 10 nA, 1 ns pulse into P at 10 ns, and reads two figures of V(P): the peak-to-peak swing over the last quarter of the record, which shows a ring whatever value it ends at, and the shift from start to end, which shows a latch to another level. In ac, tune, supply, thd and swing either above 1 mV voids the run. The settle bench, benches/settle.sp, prints both for its own rows, settle_p and settle_shift, each at most 1 mV, and the swing at each pair. The code pairs and records of each bench are given in the following table.
+Every biquad bench but noise.sp and caps.sp sources benches/biquad_settle.ctl last. At each of the bench's code pairs it runs a .tran from the operating point with a 10 nA, 1 ns pulse into P at 10 ns, and reads two figures of V(P): the peak-to-peak swing over the last quarter of the record, which shows a ring whatever value it ends at, and the shift from start to end, which shows a latch to another level. In ac, tune, supply, thd and swing either above 1 mV voids the run. The settle bench, benches/settle.sp, prints both for its own rows, settle_p and settle_shift, each at most 1 mV, and the swing at each pair. The code pairs and records of each bench are given in the following table.
 
 | bench | fo codes | Q codes | record |
 |---|---|---|---|
@@ -445,50 +514,48 @@ Every biquad bench but noise.sp sources benches/biquad_settle.ctl last. At each 
 | swing | 1 and 21 | 1 | 400 ns |
 | settle | 1, 11 and 21 | 0.5, 1 and 4 (codes 0, 1 and 3) | 600 ns |
 
-The worst swing over each bench's pairs in run 7, in V, is given in the following table.
+The worst swing over each bench's pairs in run 8, in V, is given in the following table.
 
 | bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| ac | 1.6e-6 | 2.5e-7 | 1.4e-5 | 2.7e-4 | 2.7e-7 |
-| tune | 1.0e-5 | 6.4e-6 | 1.4e-5 | 2.7e-5 | 4.3e-6 |
-| supply | 1.6e-7 | 1.3e-7 | 2.1e-7 | 1.9e-7 | 1.3e-7 |
-| thd | 1.3e-8 | 1.3e-8 | 1.6e-8 | 1.5e-8 | 1.5e-8 |
-| swing | 1.0e-5 | 6.4e-6 | 1.4e-5 | 2.7e-5 | 4.3e-6 |
-| settle (row settle_p) | 2.9e-5 | 2.3e-5 | 3.3e-5 | 3.0e-4 | 2.7e-5 |
+| ac | 2.5e-7 | 2.0e-7 | 2.7e-7 | 3.0e-7 | 2.3e-7 |
+| tune | 5.6e-7 | 5.0e-7 | 6.1e-7 | 7.0e-7 | 4.7e-7 |
+| supply | 1.8e-7 | 1.9e-7 | 2.3e-7 | 2.3e-7 | 1.6e-7 |
+| thd | 1.4e-8 | 1.2e-8 | 1.8e-8 | 1.6e-8 | 1.4e-8 |
+| swing | 5.6e-7 | 5.0e-7 | 6.1e-7 | 7.0e-7 | 4.7e-7 |
+| settle (row settle_p) | 1.0e-6 | 1.0e-6 | 1.2e-6 | 1.3e-6 | 9.0e-7 |
 
 The worst shift over each bench's pairs, in V, is given in the following table.
 
 | bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| ac | 9.8e-8 | 4.8e-8 | 4.0e-6 | 1.4e-4 | 7.0e-8 |
-| tune and swing | 4.0e-6 | 2.5e-6 | 5.3e-6 | 7.2e-6 | 1.9e-7 |
-| supply | 6.0e-8 | 5.1e-8 | 7.7e-8 | 7.2e-8 | 3.5e-8 |
-| thd | 7.0e-9 | 5.6e-9 | 5.9e-9 | 7.0e-9 | 4.4e-9 |
-| settle (row settle_shift) | 2.5e-7 | 1.3e-6 | 5.4e-6 | 1.5e-4 | 1.2e-5 |
+| ac | 2.8e-8 | 4.6e-9 | 1.7e-8 | 3.2e-8 | 2.7e-8 |
+| tune and swing | 3.3e-7 | 3.5e-7 | 3.7e-7 | 4.0e-7 | 2.9e-7 |
+| supply | 6.5e-8 | 7.0e-8 | 8.7e-8 | 7.9e-8 | 6.0e-8 |
+| thd | 1.2e-9 | 1.9e-9 | 4.0e-10 | 5.9e-9 | 8.4e-10 |
+| settle (row settle_shift) | 1.3e-6 | 1.2e-6 | 1.5e-6 | 1.6e-6 | 1.1e-6 |
 
-P settles in every bench at every corner, and settle_p and settle_shift are met at every corner. The largest figure, 0.30 mV, is at slow_cold_rcmin, 30 % of the limit; run 6 read 1.8e-5 V at most. The offset bench's settle check, at fo code 10 and the Q = 1 code, passed at each of its 30 samples.
+P settles in every bench at every corner, and settle_p and settle_shift are met at every corner. The largest figure, 1.6 uV, is 0.16 % of the limit; run 7 read 0.30 mV at slow_cold_rcmin. The offset bench's settle check, at fo code 10 and the Q = 1 code, passed at each of its 30 samples.
 
-The settle bench's swing at each pair in run 7, in V, is given in the following table.
+The settle bench's swing at each pair in run 8, in V, is given in the following table.
 
 | fo code, Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1, 0 | 2.9e-5 | 2.3e-5 | 3.3e-5 | 8.6e-5 | 2.7e-5 |
-| 1, 1 | 4.3e-6 | 2.2e-6 | 7.3e-6 | 1.6e-5 | 9.9e-7 |
-| 1, 3 | 3.0e-6 | 1.5e-6 | 5.2e-6 | 1.1e-5 | 6.1e-7 |
-| 11, 0 | 1.4e-7 | 3.5e-9 | 2.2e-6 | 3.0e-4 | 2.9e-10 |
-| 11, 1 | 1.3e-9 | 9.6e-10 | 1.7e-9 | 1.2e-9 | 7.8e-10 |
-| 11, 3 | 1.7e-7 | 1.6e-7 | 2.0e-7 | 2.1e-7 | 1.6e-7 |
-| 21, 0 | 1.1e-10 | 2.8e-11 | 4.3e-9 | 1.0e-4 | 2.1e-11 |
-| 21, 1 | 4.7e-11 | 5.3e-11 | 9.9e-12 | 1.1e-10 | 6.1e-11 |
-| 21, 3 | 5.6e-8 | 4.9e-8 | 7.0e-8 | 7.6e-8 | 4.7e-8 |
+| 1, 0 | 1.0e-6 | 1.0e-6 | 1.2e-6 | 1.3e-6 | 9.0e-7 |
+| 1, 1 | 4.9e-7 | 4.8e-7 | 5.5e-7 | 5.9e-7 | 4.4e-7 |
+| 1, 3 | 2.6e-7 | 2.4e-7 | 2.9e-7 | 3.2e-7 | 2.3e-7 |
+| 11, 0 | 1.2e-9 | 1.0e-9 | 1.3e-9 | 1.3e-9 | 1.2e-9 |
+| 11, 1 | 7.6e-10 | 3.6e-10 | 6.8e-10 | 4.1e-10 | 5.9e-10 |
+| 11, 3 | 1.9e-7 | 1.7e-7 | 2.3e-7 | 2.4e-7 | 1.7e-7 |
+| 21, 0 | 7.9e-11 | 1.2e-10 | 1.5e-11 | 1.7e-11 | 9.3e-11 |
+| 21, 1 | 4.7e-12 | 1.2e-10 | 6.9e-12 | 4.0e-11 | 2.2e-11 |
+| 21, 3 | 6.7e-8 | 6.0e-8 | 8.5e-8 | 9.5e-8 | 5.5e-8 |
 
-Two kinds of pair lead. At fo code 1 the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at the Q = 0.5 code, so 450 ns after the pulse it has not yet died away; it rose about fivefold against run 6 at every corner. At slow_cold_rcmin the Q = 0.5 code at fo codes 11 and 21 reads 0.30 mV and 0.10 mV: the loop through P, least damped at the Q = 0.5 code, rings on the switched branch there (section 4.2), and the switched branch was not changed in this release. The damping of every Q code is the next issue's.
+At fo code 1 the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at the Q = 0.5 code, so 450 ns after the pulse it has not yet died away; it fell 30 to 70 times against run 7. The Q = 0.5 code at fo codes 11 and 21, which rang at slow_cold_rcmin in run 7 (0.30 mV and 0.10 mV), reads 1.3 nV and 17 pV.
 
 ### 5.12 Settle grid
 
-benches/settle_grid.sp is benches/settle.sp over every fo code 1 to 21 and Q code 0 to 3, 84 pairs at each corner, with the same 600 ns record and the swing over its last quarter. No row reads it, so `signoff run` leaves it out. `make settle-grid` runs it at the five corners through `make sim`, into a build folder of its own (biquad.sim.settle_grid), then prints the swing of every pair, the worst pair at each corner and the pairs above 1 uV through python -m gurnard_sizer.settle_grid. The tables below are from one `make settle-grid` on the sizes of run 6, which took 28 minutes of wall time on 8 cores beside other runs. The grid was not run again on the sizes of this release; the short list of settle.sp at run 7 is in section 5.11, and it shows the Q = 0.5 code on the switched branch ringing at slow_cold_rcmin, which the grid of run 6 did not.
-
-A first run of the grid lost its tt run after 82 of the 84 pairs: the kernel ended ngspice for want of memory, as the run held every record, 5 GB by then. benches/biquad_settle.ctl now drops each pair's record once its figures are read, and the run above is whole.
+benches/settle_grid.sp is benches/settle.sp over every fo code 1 to 21 and Q code 0 to 3, 84 pairs at each corner, with the same 600 ns record and the swing over its last quarter. No row reads it, so `signoff run` leaves it out. `make settle-grid` runs it at the five corners through `make sim`, into a build folder of its own (biquad.sim.settle_grid), then prints the swing of every pair, the worst pair at each corner and the pairs above 1 uV through python -m gurnard_sizer.settle_grid. The tables below are from one `make settle-grid JOBS=3` on the sizes of run 8, generated by that command and copied here; it took 38 minutes of wall time with three jobs, beside run 8 and other runs on 8 cores. benches/biquad_settle.ctl drops each pair's record once its figures are read: a grid that held every record reached 5 GB, and the kernel ended it.
 
 The swing of V(P) at each pair, in V, is given in the following four tables, one for each Q code.
 
@@ -496,174 +563,230 @@ At the Q = 0.5 code (Q code 0):
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 5.5e-6 | 2.0e-6 | 1.6e-5 | 1.8e-5 | 1.3e-6 |
-| 2 | 3.4e-7 | 3.2e-7 | 1.9e-6 | 2.9e-6 | 3.4e-7 |
-| 3 | 2.3e-7 | 2.2e-7 | 3.4e-7 | 6.1e-7 | 2.1e-7 |
-| 4 | 1.1e-7 | 9.4e-8 | 1.4e-7 | 2.0e-7 | 8.8e-8 |
-| 5 | 4.4e-8 | 3.5e-8 | 4.1e-8 | 6.9e-8 | 3.2e-8 |
-| 6 | 1.7e-8 | 1.2e-8 | 1.6e-8 | 2.2e-8 | 1.1e-8 |
-| 7 | 6.8e-9 | 3.7e-9 | 5.9e-9 | 7.6e-9 | 3.1e-9 |
-| 8 | 2.4e-9 | 8.3e-10 | 1.5e-9 | 3.1e-9 | 8.9e-10 |
-| 9 | 9.8e-10 | 2.4e-10 | 6.4e-10 | 9.9e-10 | 2.7e-10 |
-| 10 | 2.0e-10 | 1.7e-10 | 4.1e-10 | 1.8e-10 | 2.3e-11 |
-| 11 | 1.5e-10 | 2.3e-11 | 2.3e-10 | 5.4e-11 | 1.8e-10 |
-| 12 | 3.2e-11 | 9.5e-12 | 2.4e-11 | 4.1e-11 | 9.8e-12 |
-| 13 | 1.4e-11 | 1.2e-11 | 2.5e-12 | 2.0e-11 | 1.5e-11 |
-| 14 | 7.9e-11 | 1.0e-11 | 5.0e-12 | 1.1e-11 | 1.7e-11 |
-| 15 | 1.3e-11 | 7.1e-12 | 2.9e-11 | 1.7e-11 | 1.1e-11 |
-| 16 | 1.3e-11 | 5.9e-11 | 1.5e-12 | 1.4e-11 | 1.5e-11 |
-| 17 | 1.5e-11 | 7.1e-12 | 1.9e-12 | 1.2e-11 | 8.0e-12 |
-| 18 | 1.7e-11 | 1.3e-11 | 1.4e-12 | 1.9e-11 | 1.2e-10 |
-| 19 | 8.4e-12 | 6.2e-12 | 1.3e-12 | 1.3e-11 | 8.6e-12 |
-| 20 | 1.2e-11 | 7.5e-12 | 6.5e-11 | 1.3e-10 | 8.7e-12 |
-| 21 | 1.6e-11 | 9.6e-11 | 3.1e-12 | 1.4e-11 | 1.1e-11 |
+| 1 | 1.03e-06 | 1.02e-06 | 1.19e-06 | 1.32e-06 | 9e-07 |
+| 2 | 6.42e-07 | 6.26e-07 | 7.5e-07 | 8.02e-07 | 5.8e-07 |
+| 3 | 1.59e-07 | 1.61e-07 | 1.81e-07 | 1.38e-07 | 1.74e-07 |
+| 4 | 1.04e-07 | 9.8e-08 | 1.12e-07 | 1.24e-07 | 9.1e-08 |
+| 5 | 5.39e-08 | 5.36e-08 | 5.7e-08 | 5.98e-08 | 4.87e-08 |
+| 6 | 2.65e-08 | 2.62e-08 | 2.69e-08 | 3.03e-08 | 2.31e-08 |
+| 7 | 1.32e-08 | 1.35e-08 | 1.36e-08 | 1.56e-08 | 1.1e-08 |
+| 8 | 6.79e-09 | 6.39e-09 | 6.24e-09 | 7.7e-09 | 5.89e-09 |
+| 9 | 3.33e-09 | 3.22e-09 | 3.6e-09 | 4.01e-09 | 2.82e-09 |
+| 10 | 1.27e-09 | 1.44e-09 | 2.05e-09 | 2.2e-09 | 1.1e-09 |
+| 11 | 1.19e-09 | 1.04e-09 | 1.28e-09 | 1.26e-09 | 1.15e-09 |
+| 12 | 7.38e-10 | 8.48e-10 | 6.82e-10 | 1.02e-09 | 5.5e-10 |
+| 13 | 1.96e-10 | 4.45e-10 | 4.92e-10 | 3.1e-10 | 2.27e-10 |
+| 14 | 4.61e-10 | 2.1e-10 | 1.64e-10 | 2.74e-10 | 7.07e-11 |
+| 15 | 7.96e-11 | 8.63e-11 | 1.35e-10 | 1.8e-10 | 1.32e-10 |
+| 16 | 1.7e-10 | 1.08e-10 | 3.89e-11 | 3.94e-11 | 1.03e-10 |
+| 17 | 3.47e-11 | 4.13e-11 | 1.86e-11 | 1.08e-10 | 3.58e-11 |
+| 18 | 1.69e-11 | 2.33e-11 | 5.38e-11 | 1.61e-10 | 2.3e-11 |
+| 19 | 3.06e-11 | 3.78e-11 | 9.39e-11 | 2.12e-10 | 4.81e-11 |
+| 20 | 6.51e-11 | 1.33e-11 | 2.34e-11 | 3.53e-11 | 9.84e-12 |
+| 21 | 7.86e-11 | 1.21e-10 | 1.48e-11 | 1.71e-11 | 9.26e-11 |
 
 At the Q = 1 code (Q code 1):
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 3.6e-7 | 3.1e-7 | 6.6e-7 | 7.0e-7 | 2.9e-7 |
-| 2 | 2.5e-7 | 2.4e-7 | 2.9e-7 | 2.9e-7 | 2.6e-7 |
-| 3 | 2.6e-7 | 2.5e-7 | 2.8e-7 | 2.8e-7 | 2.3e-7 |
-| 4 | 4.8e-8 | 5.2e-8 | 6.4e-8 | 6.0e-8 | 5.9e-8 |
-| 5 | 9.1e-8 | 9.3e-8 | 1.0e-7 | 9.8e-8 | 8.5e-8 |
-| 6 | 2.6e-8 | 2.6e-8 | 2.5e-8 | 2.5e-8 | 1.9e-8 |
-| 7 | 2.0e-8 | 2.2e-8 | 2.4e-8 | 2.3e-8 | 2.2e-8 |
-| 8 | 1.2e-8 | 1.3e-8 | 1.3e-8 | 1.2e-8 | 1.1e-8 |
-| 9 | 3.5e-9 | 4.4e-9 | 4.6e-9 | 3.8e-9 | 4.3e-9 |
-| 10 | 3.7e-9 | 4.3e-9 | 4.4e-9 | 3.6e-9 | 3.8e-9 |
-| 11 | 1.3e-9 | 1.6e-9 | 1.3e-9 | 1.2e-9 | 1.1e-9 |
-| 12 | 5.6e-10 | 9.3e-10 | 8.3e-10 | 6.7e-10 | 8.0e-10 |
-| 13 | 6.6e-10 | 7.5e-10 | 3.9e-10 | 5.9e-10 | 6.1e-10 |
-| 14 | 9.9e-11 | 2.8e-10 | 2.8e-10 | 8.6e-11 | 2.4e-10 |
-| 15 | 1.9e-10 | 1.2e-10 | 2.6e-10 | 2.1e-10 | 1.6e-10 |
-| 16 | 8.1e-11 | 2.2e-10 | 1.8e-11 | 4.2e-11 | 1.1e-10 |
-| 17 | 2.0e-11 | 2.0e-11 | 3.1e-11 | 2.5e-11 | 4.2e-11 |
-| 18 | 2.4e-11 | 6.5e-11 | 9.1e-12 | 1.0e-10 | 2.2e-11 |
-| 19 | 1.3e-11 | 2.2e-11 | 4.2e-11 | 3.0e-11 | 2.6e-11 |
-| 20 | 1.3e-11 | 1.9e-11 | 3.8e-12 | 1.3e-11 | 2.8e-11 |
-| 21 | 1.1e-11 | 1.4e-11 | 3.4e-12 | 8.9e-12 | 1.8e-11 |
+| 1 | 4.92e-07 | 4.76e-07 | 5.45e-07 | 5.94e-07 | 4.42e-07 |
+| 2 | 2.54e-07 | 2.26e-07 | 2.77e-07 | 3.07e-07 | 2.3e-07 |
+| 3 | 3.13e-07 | 3.09e-07 | 3.62e-07 | 3.47e-07 | 2.98e-07 |
+| 4 | 4.35e-08 | 3.72e-08 | 5.24e-08 | 5.11e-08 | 4.43e-08 |
+| 5 | 9.64e-08 | 9.35e-08 | 1.18e-07 | 1.05e-07 | 9.56e-08 |
+| 6 | 3.03e-08 | 3.23e-08 | 3.73e-08 | 3.07e-08 | 2.94e-08 |
+| 7 | 1.67e-08 | 1.56e-08 | 2.12e-08 | 1.76e-08 | 1.75e-08 |
+| 8 | 1.09e-08 | 1.11e-08 | 1.4e-08 | 1.07e-08 | 1.1e-08 |
+| 9 | 2.32e-09 | 2.46e-09 | 3.08e-09 | 2.52e-09 | 2.53e-09 |
+| 10 | 2.47e-09 | 2.12e-09 | 3.3e-09 | 2.58e-09 | 2.65e-09 |
+| 11 | 7.59e-10 | 3.62e-10 | 6.85e-10 | 4.09e-10 | 5.92e-10 |
+| 12 | 4.21e-10 | 1.81e-10 | 4.71e-10 | 1.72e-10 | 2.91e-10 |
+| 13 | 8.12e-11 | 1.88e-10 | 1.45e-10 | 1.99e-10 | 5.67e-11 |
+| 14 | 2.57e-10 | 9.69e-11 | 9.52e-11 | 7.89e-11 | 9.83e-11 |
+| 15 | 5.04e-11 | 2.11e-10 | 8.43e-11 | 6.12e-11 | 5.43e-11 |
+| 16 | 2.54e-11 | 1.84e-11 | 4.39e-11 | 4.28e-11 | 8.3e-11 |
+| 17 | 2.76e-11 | 1.7e-11 | 1.91e-11 | 6.88e-11 | 2.93e-11 |
+| 18 | 8.21e-12 | 8.17e-11 | 4.25e-11 | 2.29e-11 | 2.54e-11 |
+| 19 | 4.75e-12 | 2.39e-11 | 2.05e-11 | 5.52e-12 | 9.03e-12 |
+| 20 | 4.88e-12 | 4.94e-11 | 2.78e-11 | 6.3e-12 | 5.8e-11 |
+| 21 | 4.69e-12 | 1.19e-10 | 6.93e-12 | 4.04e-11 | 2.18e-11 |
 
 At the Q = 2 code (Q code 2):
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 3.2e-7 | 2.8e-7 | 6.1e-7 | 6.6e-7 | 2.7e-7 |
-| 2 | 1.6e-7 | 1.5e-7 | 2.0e-7 | 1.9e-7 | 1.8e-7 |
-| 3 | 4.0e-7 | 3.8e-7 | 4.4e-7 | 4.5e-7 | 3.6e-7 |
-| 4 | 1.3e-7 | 1.3e-7 | 1.7e-7 | 1.7e-7 | 1.5e-7 |
-| 5 | 3.0e-7 | 2.9e-7 | 3.3e-7 | 3.4e-7 | 2.6e-7 |
-| 6 | 9.3e-8 | 9.2e-8 | 1.2e-7 | 1.2e-7 | 1.1e-7 |
-| 7 | 1.7e-7 | 1.7e-7 | 1.9e-7 | 2.0e-7 | 1.5e-7 |
-| 8 | 8.8e-8 | 8.4e-8 | 8.7e-8 | 8.9e-8 | 6.5e-8 |
-| 9 | 8.5e-8 | 8.3e-8 | 9.8e-8 | 1.0e-7 | 8.0e-8 |
-| 10 | 6.7e-8 | 6.6e-8 | 7.0e-8 | 7.1e-8 | 5.3e-8 |
-| 11 | 4.2e-8 | 4.2e-8 | 4.9e-8 | 5.1e-8 | 4.0e-8 |
-| 12 | 4.2e-8 | 4.2e-8 | 4.6e-8 | 4.7e-8 | 3.6e-8 |
-| 13 | 2.2e-8 | 2.1e-8 | 2.5e-8 | 2.6e-8 | 2.0e-8 |
-| 14 | 2.2e-8 | 2.2e-8 | 2.6e-8 | 2.7e-8 | 2.0e-8 |
-| 15 | 1.5e-8 | 1.6e-8 | 1.6e-8 | 1.5e-8 | 1.1e-8 |
-| 16 | 1.1e-8 | 1.2e-8 | 1.3e-8 | 1.4e-8 | 1.0e-8 |
-| 17 | 1.1e-8 | 1.1e-8 | 1.2e-8 | 1.1e-8 | 8.5e-9 |
-| 18 | 5.6e-9 | 5.9e-9 | 6.8e-9 | 7.5e-9 | 5.2e-9 |
-| 19 | 6.1e-9 | 6.0e-9 | 6.9e-9 | 7.4e-9 | 5.3e-9 |
-| 20 | 3.8e-9 | 4.8e-9 | 4.0e-9 | 4.2e-9 | 2.8e-9 |
-| 21 | 3.2e-9 | 3.1e-9 | 3.6e-9 | 4.2e-9 | 2.8e-9 |
+| 1 | 3.73e-07 | 3.5e-07 | 4.1e-07 | 4.55e-07 | 3.32e-07 |
+| 2 | 8.04e-08 | 6.41e-08 | 8.35e-08 | 9.32e-08 | 7.56e-08 |
+| 3 | 4.8e-07 | 4.56e-07 | 5.39e-07 | 5.59e-07 | 4.43e-07 |
+| 4 | 1.23e-07 | 1.35e-07 | 1.48e-07 | 1.42e-07 | 1.11e-07 |
+| 5 | 3.55e-07 | 3.3e-07 | 4.07e-07 | 4.12e-07 | 3.3e-07 |
+| 6 | 1.62e-07 | 1.71e-07 | 1.96e-07 | 1.84e-07 | 1.48e-07 |
+| 7 | 1.93e-07 | 1.76e-07 | 2.26e-07 | 2.26e-07 | 1.8e-07 |
+| 8 | 1.38e-07 | 1.41e-07 | 1.7e-07 | 1.58e-07 | 1.28e-07 |
+| 9 | 9.69e-08 | 8.91e-08 | 1.17e-07 | 1.15e-07 | 9.03e-08 |
+| 10 | 9.15e-08 | 8.87e-08 | 1.13e-07 | 1.07e-07 | 8.49e-08 |
+| 11 | 5.15e-08 | 4.77e-08 | 6.4e-08 | 6.25e-08 | 4.77e-08 |
+| 12 | 5.26e-08 | 4.85e-08 | 6.54e-08 | 6.39e-08 | 4.84e-08 |
+| 13 | 2.98e-08 | 3.42e-08 | 4.09e-08 | 3.29e-08 | 2.84e-08 |
+| 14 | 2.67e-08 | 2.45e-08 | 3.38e-08 | 3.36e-08 | 2.44e-08 |
+| 15 | 2.2e-08 | 2.31e-08 | 2.98e-08 | 2.55e-08 | 2.08e-08 |
+| 16 | 1.39e-08 | 1.24e-08 | 1.78e-08 | 1.78e-08 | 1.24e-08 |
+| 17 | 1.38e-08 | 1.26e-08 | 1.78e-08 | 1.69e-08 | 1.23e-08 |
+| 18 | 7.3e-09 | 8.37e-09 | 9.65e-09 | 9.69e-09 | 6.26e-09 |
+| 19 | 7.44e-09 | 6.44e-09 | 9.76e-09 | 9.84e-09 | 6.54e-09 |
+| 20 | 4.99e-09 | 5.94e-09 | 7.77e-09 | 5.64e-09 | 4.91e-09 |
+| 21 | 4.04e-09 | 3.11e-09 | 5.13e-09 | 5.31e-09 | 3.29e-09 |
 
 At the Q = 4 code (Q code 3):
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 2.4e-7 | 2.1e-7 | 5.1e-7 | 6.2e-7 | 2.1e-7 |
-| 2 | 8.3e-8 | 8.0e-8 | 1.1e-7 | 1.0e-7 | 1.0e-7 |
-| 3 | 4.0e-7 | 3.8e-7 | 4.5e-7 | 4.6e-7 | 3.7e-7 |
-| 4 | 1.3e-7 | 1.2e-7 | 1.7e-7 | 1.6e-7 | 1.6e-7 |
-| 5 | 4.0e-7 | 3.7e-7 | 4.4e-7 | 4.5e-7 | 3.5e-7 |
-| 6 | 1.4e-7 | 1.4e-7 | 1.9e-7 | 1.8e-7 | 1.7e-7 |
-| 7 | 3.0e-7 | 2.9e-7 | 3.4e-7 | 3.5e-7 | 2.8e-7 |
-| 8 | 1.8e-7 | 1.7e-7 | 1.8e-7 | 1.9e-7 | 1.5e-7 |
-| 9 | 2.1e-7 | 2.0e-7 | 2.4e-7 | 2.5e-7 | 1.9e-7 |
-| 10 | 1.8e-7 | 1.7e-7 | 1.9e-7 | 1.9e-7 | 1.4e-7 |
-| 11 | 1.5e-7 | 1.4e-7 | 1.7e-7 | 1.8e-7 | 1.3e-7 |
-| 12 | 1.5e-7 | 1.4e-7 | 1.6e-7 | 1.7e-7 | 1.2e-7 |
-| 13 | 1.0e-7 | 9.9e-8 | 1.2e-7 | 1.3e-7 | 9.2e-8 |
-| 14 | 1.1e-7 | 1.0e-7 | 1.2e-7 | 1.3e-7 | 9.4e-8 |
-| 15 | 8.0e-8 | 8.1e-8 | 8.6e-8 | 9.6e-8 | 6.5e-8 |
-| 16 | 7.6e-8 | 7.2e-8 | 8.8e-8 | 9.8e-8 | 6.6e-8 |
-| 17 | 7.4e-8 | 7.1e-8 | 8.0e-8 | 8.4e-8 | 5.7e-8 |
-| 18 | 5.5e-8 | 5.1e-8 | 6.4e-8 | 7.3e-8 | 4.7e-8 |
-| 19 | 5.7e-8 | 5.3e-8 | 6.5e-8 | 7.3e-8 | 4.7e-8 |
-| 20 | 4.0e-8 | 4.3e-8 | 4.6e-8 | 5.5e-8 | 3.3e-8 |
-| 21 | 4.1e-8 | 3.8e-8 | 4.8e-8 | 5.7e-8 | 3.4e-8 |
+| 1 | 2.62e-07 | 2.43e-07 | 2.86e-07 | 3.2e-07 | 2.32e-07 |
+| 2 | 6.82e-08 | 7.36e-08 | 7.81e-08 | 8.54e-08 | 5.8e-08 |
+| 3 | 4.26e-07 | 3.95e-07 | 4.69e-07 | 4.97e-07 | 3.92e-07 |
+| 4 | 1.95e-07 | 2.04e-07 | 2.27e-07 | 2.35e-07 | 1.71e-07 |
+| 5 | 4.17e-07 | 3.74e-07 | 4.62e-07 | 4.89e-07 | 3.85e-07 |
+| 6 | 2.85e-07 | 2.91e-07 | 3.37e-07 | 3.4e-07 | 2.53e-07 |
+| 7 | 3.24e-07 | 2.88e-07 | 3.67e-07 | 3.87e-07 | 2.98e-07 |
+| 8 | 3.01e-07 | 2.98e-07 | 3.59e-07 | 3.6e-07 | 2.7e-07 |
+| 9 | 2.46e-07 | 2.18e-07 | 2.85e-07 | 2.98e-07 | 2.23e-07 |
+| 10 | 2.55e-07 | 2.37e-07 | 3.02e-07 | 3.09e-07 | 2.3e-07 |
+| 11 | 1.92e-07 | 1.73e-07 | 2.3e-07 | 2.39e-07 | 1.72e-07 |
+| 12 | 1.97e-07 | 1.81e-07 | 2.37e-07 | 2.46e-07 | 1.76e-07 |
+| 13 | 1.62e-07 | 1.69e-07 | 2.09e-07 | 2.01e-07 | 1.47e-07 |
+| 14 | 1.47e-07 | 1.33e-07 | 1.79e-07 | 1.88e-07 | 1.29e-07 |
+| 15 | 1.47e-07 | 1.37e-07 | 1.83e-07 | 1.88e-07 | 1.29e-07 |
+| 16 | 1.1e-07 | 9.9e-08 | 1.37e-07 | 1.46e-07 | 9.48e-08 |
+| 17 | 1.14e-07 | 1.02e-07 | 1.41e-07 | 1.51e-07 | 9.72e-08 |
+| 18 | 8.88e-08 | 9.78e-08 | 1.24e-07 | 1.14e-07 | 8.03e-08 |
+| 19 | 8.7e-08 | 7.65e-08 | 1.09e-07 | 1.19e-07 | 7.25e-08 |
+| 20 | 8.6e-08 | 7.87e-08 | 1.12e-07 | 1.14e-07 | 7.33e-08 |
+| 21 | 6.72e-08 | 6.02e-08 | 8.53e-08 | 9.53e-08 | 5.46e-08 |
 
 The worst pair at each corner is given in the following table.
 
 | corner | fo code | Q code | swing, V |
 |---|---|---|---|
-| tt | 1 | 0 | 5.5e-6 |
-| slow_hot | 1 | 0 | 2.0e-6 |
-| fast_hot_high | 1 | 0 | 1.6e-5 |
-| slow_cold_rcmin | 1 | 0 | 1.8e-5 |
-| fast_hot_low_rcmax | 1 | 0 | 1.3e-6 |
+| tt | 1 | 0 | 1.03e-06 |
+| slow_hot | 1 | 0 | 1.02e-06 |
+| fast_hot_high | 1 | 0 | 1.19e-06 |
+| slow_cold_rcmin | 1 | 0 | 1.32e-06 |
+| fast_hot_low_rcmax | 1 | 0 | 9e-07 |
 
-Two pairs read above 1 uV at any corner, as the following table gives; none comes near the 1 mV of row settle_p.
+One pair reads above 1 uV at any corner, as the following table gives; none comes near the 1 mV of row settle_p.
 
 | fo code | Q code | largest swing, V | at |
 |---|---|---|---|
-| 1 | 0 | 1.8e-5 | slow_cold_rcmin |
-| 2 | 0 | 2.9e-6 | slow_cold_rcmin |
+| 1 | 0 | 1.32e-06 | slow_cold_rcmin |
 
-The swing falls, broadly, as the fo code rises: the low codes are slowest, since the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at fo code 1 and the Q = 0.5 code. No pair rings: from fo code 11 up, on the switched snubber branch, where the loop through P is fastest, the largest swing is 1.8e-7 V, at the Q = 4 code. CI's short list in benches/settle.sp holds fo codes 1, 11 and 21 at the Q = 0.5, 1 and 4 codes: the grid's worst pair at every corner, the code where DAMP closes the second branch, and the fastest loop.
+The swing falls, broadly, as the fo code rises: the low codes are slowest, since the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at fo code 1 and the Q = 0.5 code. No pair rings: the largest swing from fo code 11 up, where DAMP biases the damper's second snubber and the loop through P is fastest, is 2.5e-7 V, at the Q = 4 code. Run 6's grid, on the snubber of the release before, read at most 1.8e-5 V, at the same pair. CI's short list in benches/settle.sp holds fo codes 1, 11 and 21 at the Q = 0.5, 1 and 4 codes: the grid's worst pair at every corner, the code where DAMP switches, and the fastest loop.
 
 ### 5.13 LP output offset
 
-benches/offset.sp trims once, then reads the DC current out of ILP in an op with no input, at the 5 MHz and Q = 1 codes, and runs the settle .tran at the same codes. Signoff runs it at the 30 seeded mismatch samples at tt of the stretch row offset_3sigma. The figures below are from run 7, read by `python -m gurnard_sizer.samples` on run 7's spec folder (bench offset, figure lp_offset_a, 30 samples), which gives the same two 3-sigma bounds as signoff's table to five digits. The spread is given in the following table, in uA.
+benches/offset.sp trims once, then reads the DC current out of ILP in an op with no input, at the 5 MHz and Q = 1 codes, and runs the settle .tran at the same codes. Signoff runs it at the 30 seeded mismatch samples at tt of the stretch row offset_3sigma. The figures below are from run 8, read by `python -m gurnard_sizer.samples` on run 8's spec folder (bench offset, figure lp_offset_a, 30 samples), which gives the same two 3-sigma bounds as signoff's table to four digits. The spread is given in the following table, in uA.
 
 | figure | value |
 |---|---|
-| least sample | -2.189 |
-| greatest sample | 4.330 |
-| mean | 0.670 |
-| sigma (n - 1) | 1.513 |
-| mean - 3 sigma | -3.869 |
-| mean + 3 sigma | 5.210 |
-| 3-sigma reading | 5.210 |
+| least sample | -1.123 |
+| greatest sample | 3.224 |
+| mean | 0.794 |
+| sigma (n - 1) | 1.166 |
+| mean - 3 sigma | -2.703 |
+| mean + 3 sigma | 4.292 |
+| 3-sigma reading | 4.292 |
 
-offset_3sigma is missed: 5.21 uA against 0.5 uA, more than ten times (section 6.6). The trim kept code 5 at 17 samples, 6 at 12 and 7 at one. An op of the nominal core at tt and trim code 7, with no mismatch (a study run), read 0.74 uA out of ILP, against 0.52 uA on run 6's sizes.
+offset_3sigma is missed: 4.29 uA against 0.5 uA (section 6.7); run 7 read 5.21 uA on another draw of the samples (section 6.1). The damper adds no DC path to P.
+
+### 5.14 Out-of-band peak, fo and Q at every Q code
+
+benches/ac.sp sweeps each Q code of the 5 MHz code from 250 kHz to 300 MHz at 100 points a decade, and reads from each sweep the BP band's fo and Q (benches/biquad_fo_q.ctl) and the out-of-band peak through benches/biquad_hf_peak.ctl: the highest of |HP|, |BR| and |AP| from 4·fo to 300 MHz over |BR| at fo/10, in dB, fo the code's nominal. An ideal biquad reads +0.5 dB at the Q = 4 code, HP at 4·fo, and under 0 dB at the others. benches/tune.sp reads the same peak at fo codes 1, 11 and 21 at the Q = 0.5 and Q = 1 codes, each from fo/20 to 300 MHz. The figures are given in the following table.
+
+| figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|---|
+| peak at the Q = 0.5 code, dB | | 1.77 | 1.66 | 1.91 | 2.19 | 1.48 |
+| peak at the Q = 1 code, dB | | 1.05 | 0.96 | 1.11 | 1.24 | 0.89 |
+| peak at the Q = 2 code, dB | | -0.23 | -0.35 | -0.29 | -0.27 | -0.29 |
+| peak at the Q = 4 code, dB | | -1.15 | -1.28 | -1.30 | -1.37 | -1.11 |
+| hf_peak, the highest, dB | at most 3 | 1.77 | 1.66 | 1.91 | 2.19 | 1.48 |
+| fo code 1, Q = 0.5 / Q = 1, dB | | 0.40 / 0.44 | 0.28 / 0.30 | 0.54 / 0.46 | 0.73 / 0.56 | 0.19 / 0.27 |
+| fo code 11, Q = 0.5 / Q = 1, dB | | 0.09 / 0.34 | -0.14 / 0.11 | 0.18 / 0.40 | 0.23 / 0.44 | -0.08 / 0.17 |
+| fo code 21, Q = 0.5 / Q = 1, dB | | 0.64 / 0.58 | 0.37 / 0.30 | 0.72 / 0.61 | 0.77 / 0.66 | 0.48 / 0.40 |
+| hf_peak_codes, the highest, dB | at most 3 | 0.64 | 0.37 | 0.72 | 0.77 | 0.48 |
+| fo at the Q = 0.5 code, MHz | | 6.025 | 5.935 | 6.005 | 6.489 | 5.758 |
+| fo at the Q = 2 code, MHz | | 4.754 | 4.689 | 4.727 | 4.780 | 4.751 |
+| fo at the Q = 4 code, MHz | | 4.658 | 4.590 | 4.631 | 4.670 | 4.663 |
+| largest \|fo/5 MHz - 1\|, % | at most 15 | 20.5 | 18.7 | 20.1 | 29.8 | 15.2 |
+| Q at the Q = 0.5 code | 0.4 to 0.6 | 0.501 | 0.514 | 0.511 | 0.530 | 0.506 |
+| Q at the Q = 2 code | 1.6 to 2.4 | 2.191 | 2.181 | 2.271 | 2.207 | 2.209 |
+
+hf_peak, hf_peak_codes, q_05 and q_2 are met at every corner. fo_q_codes is missed at every corner, at the Q = 0.5 code alone (section 6.3). The peaks read by the study runs of section 4.11 are higher than these, up to 2.7 dB at the 5 MHz code: those runs hold the trim code of run 6 at each corner, two to three codes above the trim that run 8 kept, and the peak rises with the current. On run 7's core at tt the same ac bench read hf_peak at 19.6 dB (section 5.10).
+
+### 5.15 Capacitors
+
+benches/caps.sp holds the subcircuit capacitors alone, drives C1 and then C2 with 1 V at 1 MHz from VSS, and reads each capacitance from the admittance, Im(I)/(2π·f). Signoff runs it at tt only, at cap_typ, since the cap corners move C1 and C2 together by design. Run 8 read 9.9954 pF for each, 0.046 % under 10 pF against the row's 2 %. By hand, 20 units of 18.2 um square at 1.5 fF/um2 and 40 aF/um of perimeter give 20 × (496.86 fF + 2.91 fF) = 9.9954 pF. The fault c2_24_units, which draws C2 as 24 units, read 11.99 pF, 19.9 % over, and failed the row (section 6.6).
 
 ## 6 Misses and their causes
 
 ### 6.1 Q under mismatch
 
-q_4_mismatch is met on the schematic in run 7, 3.28 to 4.59 over the ten samples (section 5.3), where run 6 spread from 2.60 to 6.08. Section 4.10 gives the groups of devices that set the spread and the steps that brought it in. The margin is thin: sample 4 reads 3.28, 2.6 % over the bound, and the sigma of 9.3 % over the ten samples is above the 6.7 % that the design budgets (doc/design.md, section 4.1). The ccccta_loop mirrors (4.6 % alone) and the npn13G2 devices (5.1 % alone) are the largest parts left. The bias cell's share (doc/design.md, section 4.2) adds to it once the cell joins the top.
+q_4_mismatch is missed on the schematic in run 8: 3.29 to 5.44 over the ten samples, two over 4.8 (section 5.3). Run 7 met it, 3.28 to 4.59. The damper's devices draw mismatch values of their own, and signoff draws each device's values in netlist order, so every device after the damper in ccccta_in, and every device of ccccta_loop and ccccta_bp, drew other values in run 8 than in run 7. Study runs of benches/ac.sp's Q = 4 sweep with the trim fixed at code 7, seeds 1 to 10 at tt and the option rshunt=1e12, separate the draw from the damper. Their spread of Q at the Q = 4 code is given in the following table.
 
-The same samples move the AP flatness from -2.15 dB to +1.70 dB and HP at fo/10 from -38.7 dB to -26.0 dB, since the all-pass condition and the match of the BR and LP paths hold through the same ratios. Rows ap_flat and hp_stop hold the corners only, and no row reads them under mismatch.
+| netlist | least | greatest | mean | sigma |
+|---|---|---|---|---|
+| run 7's core | 3.30 | 4.61 | 4.05 | 9.2 % |
+| run 7's core with the damper's devices beside it, unconnected to Y and DAMP | 3.21 | 5.20 | 4.24 | 14.0 % |
+| the core as built | 3.32 | 5.46 | 4.43 | 14.0 % |
+
+The unconnected devices change only the draw, and they widen the spread as much as the damper does; the damper itself lifts Q at the Q = 4 code by about 5 % at every sample. Run 7's pass was therefore a property of its draw: on the same sizes another draw spreads over 14 %, where ten samples inside 3.2 to 4.8 need about 6.7 % (doc/design.md, section 4.1), and no choice of the Q = 4 factor fits a spread from 3.3 to 5.5 into the window. Section 4.10 gives the groups of devices that set the spread; the ccccta_in na and nb mirrors, the ccccta_loop mirrors and the npn13G2 devices are the largest. The row stays listed with its figure. The bias cell's share (doc/design.md, section 4.2) adds to it once the cell joins the top.
+
+The same samples move the AP flatness from -0.93 dB to +1.67 dB and HP at fo/10 from -38.4 dB to -17.7 dB, since the all-pass condition and the match of the BR and LP paths hold through the same ratios. Rows ap_flat and hp_stop hold the corners only, and no row reads them under mismatch.
 
 ### 6.2 AP crossing and BR notch
 
-fo_ap_bp and br_notch are missed at every corner: the AP crossing lies 8.78 % to 10.51 % under fo, against 5 %, and BR at fo is 11.2 dB to 13.0 dB under its pass band, against 30 dB (sections 5.1 and 5.2). Both are the same excess phase. A lag in the input path leaves the BR notch at the true pole frequency but lifts the fo that the BP band reads, so BR at that fo sits on the notch's flank, and the AP phase crosses -180 degrees at the true pole frequency too (section 4.1). On run 6's netlist a study run at tt put BR's deepest point at 4.72 MHz and the AP crossing at 4.76 MHz, against a BP fo of 4.96 MHz; run 7 does not read BR's deepest point.
+fo_ap_bp and br_notch are missed at every corner: the AP crossing lies 10.35 % to 12.53 % under fo, against 5 %, and BR at fo is 9.7 dB to 11.6 dB under its pass band, against 30 dB (sections 5.1 and 5.2). Both are the same excess phase. A lag in the input path leaves the BR notch at the true pole frequency but lifts the fo that the BP band reads, so BR at that fo sits on the notch's flank, and the AP phase crosses -180 degrees at the true pole frequency too (section 4.1). On run 6's netlist a study run at tt put BR's deepest point at 4.72 MHz and the AP crossing at 4.76 MHz, against a BP fo of 4.96 MHz; run 8 does not read BR's deepest point.
 
-Three attempts are recorded in section 4, each a study run at tt, fast_hot_high and slow_cold_rcmin. The 16 instances with the 0.21 pF snubber gave an AP crossing of 6.15 % to 7.29 % and BR at fo of -14.8 dB to -17.2 dB, but P rang (section 4.2). The DC references grown and the signal mirrors kept small, with 0.4 pF, gave 6.93 % to 8.17 %, with q_4_mismatch missed (step 1 of section 4.10). The built core gives 8.78 % to 10.51 % in run 7. Each 0.1 pF on the snubber moves the crossing by about 0.5 % of fo, and each growth step of the signal mirrors by 1 % to 3 %. Analysis: with the loop through P ringing at 40 to 90 MHz on the 16 instances, any snubber that settles it loads P at 5 MHz, and q_4_mismatch needs mirrors whose poles sit near 200 MHz. Holding 5 % needs the input path's lag cut to under half, which on this topology means more current in the X loop of ccccta_in, beyond the supply budget, or a faster gain cell. Both rows stay listed in signoff/pending with their figures.
+Three attempts of the previous release are recorded in section 4, each a study run at tt, fast_hot_high and slow_cold_rcmin. The 16 instances with the 0.21 pF snubber gave an AP crossing of 6.15 % to 7.29 % and BR at fo of -14.8 dB to -17.2 dB, but P rang (section 4.12). The DC references grown and the signal mirrors kept small, with 0.4 pF, gave 6.93 % to 8.17 %, with q_4_mismatch missed (step 1 of section 4.10). Run 7's core gave 8.78 % to 10.51 %. The damper of this release adds 1.6 % to 2.0 % of fo at the five corners; section 4.11 gives its trade, about 1.1 % of fo for each dB taken off hf_peak. Analysis: q_4_mismatch needs mirrors whose poles sit near 200 MHz and 16 instances at each gain-cell position, whose bases and collectors load the X loop; a damper that holds hf_peak then loads P at 5 MHz. A study run of the core with 4 instances at each gain-cell position and the pa, na and nb mirrors 0.5 um long, every other size as built, read the AP crossing at 6.33 % at tt, but that core peaks 8.9 dB at the Q = 0.5 code with the built damper and gives up Q under mismatch (section 6.3). Holding 5 % needs the input path's lag cut to under half, which on this topology means more current in the X loop of ccccta_in, beyond the supply budget, or a faster gain cell. Both rows stay listed in signoff/pending with their figures.
 
-### 6.3 Gain-cell linearity
+### 6.3 fo at the Q = 0.5 code
+
+fo_q_codes is missed at every corner: fo read from the BP band at the Q = 0.5 code is 5.76 MHz to 6.49 MHz, 15.2 % to 29.8 % over 5 MHz, against 15 % (section 5.14). The same band reads Q within 6 % of 0.5, and fo at the Q = 2 and Q = 4 codes within 8.2 % under 5 MHz. At the Q = 0.5 code the BP band reaches from 2.07 MHz to 12.07 MHz, to 2.4·fo, and the response must hold the ideal biquad's shape to that point for its -3 dB points to stand. On the core as built every output stands above the ideal response from about 1.5·fo up, up to 1.5 times at 10 MHz and 1.17 times for BP (a study run at tt against the model of the code, section 5.10), and lifts the band's upper edge.
+
+Three attempts are recorded, each a study run of section 4.11 at tt and slow_cold_rcmin, with the trim fixed as there.
+
+- The damper's sizes. Over every pair of feed-forward and snubber capacitors of section 4.11, from 0.5 pF to 2 pF and from 0.38 pF to 1 pF, fo at the Q = 0.5 code read 6.46 MHz to 6.63 MHz at tt and 7.06 MHz to 7.25 MHz at slow_cold_rcmin; the damper moves it by under 3 %.
+- A buffer follower on m2 at 4·IB (netlist), in place of the feed-forward capacitor: 7.19 MHz at tt and 8.54 MHz at slow_cold_rcmin.
+- A faster core: 4 instances at each gain-cell position, with the pa, na and nb mirrors 0.5 um long, every other size as built. fo at the Q = 0.5 code read 5.59 MHz at tt, inside the row, and the AP crossing 6.33 %, but the built damper then left a peak of 8.9 dB at the Q = 0.5 code, and Q under mismatch, already missed on the 16 instances (section 6.1), would spread further, with 5 % sigma a position in place of 2.5 %.
+
+Analysis: the lift is the excess phase of the gain cell and the X loop, which the growth of section 4.10 added for Q under mismatch. At the Q = 0.5 code at tt on the core as built, BR lags Ix1 by 8.1° at 5 MHz: f lags m2 by 2.4° and g by 3.2°, and the pa node a further 4.3° through the 16 XQO collectors and the grown pa mirror (a study run). The third attempt shows that taking that lag out brings fo at the Q = 0.5 code inside the row; it costs Q under mismatch, and the damper must then be sized again for the faster loop. The row stays listed with its figure.
+
+### 6.4 Gain-cell linearity
 
 tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-A limit 2·IB at the 5 MHz and Q = 1 codes. On the cell as built the bench's first operating point fails (section 4.4), so the linearity case and the six other cases that read the bench are expected failures, listed as tests:gain_cell_operating_point. On a copy with each gain-cell position merged into one four-emitter device and every MOS size as built, the output leaves its tangent at Ix = 0 by 0.60 % at -90 %, 0.50 % at -80 % and -0.42 % at +90 %, against 1 %; the small-signal gain is 0.971 against IS/(4·IB) = 1.001. On run 6's sizes it left it by 1.37 %. These figures are from a run of the test's bench on the merged copy (tests/test_gain_cell.py::test_merged_copy_linearity).
 
-### 6.4 Dynamic range (stretch)
+### 6.5 Dynamic range (stretch)
 
 The stretch row dr_lp_stretch is missed at every corner: 41.5 dB at slow_cold_rcmin to 43.5 dB at slow_hot against 50 dB (section 5.6). A class-A core at 10 pF is bounded near C·VT/q, and the stretch needs class-AB X stages and output copies (doc/design.md, section 5.4).
 
-### 6.5 Fault C1 halved
+### 6.6 Faults
 
-The fault c1_halved (C1 drawn with 10 of its 20 units) is not caught in run 7. Under it, Q at the Q = 1 code reads 0.595 at tt, past its row, but P rings at the Q = 0.5 code, 44 mV peak to peak at the end of the ac bench's record, and the bench voids the run before any row judges it, at all five corners. The settle guard stays: a run with a ringing P must not pass. The fault is listed as biquad:faults:c1_halved in signoff/pending. The same fault was caught on run 6's sizes, where the loop through P was damped further from its edge.
+Run 8 caught each of the four planted faults of signoff/biquad.toml, each at every corner of its row. They are listed in the following table.
 
-### 6.6 LP output offset (stretch)
+| fault | change | row | figure under the fault |
+|---|---|---|---|
+| c1_halved | C1 drawn with 10 of its 20 units | q_1 | 0.655 to 0.676 |
+| ib3_raised | IB3 raised 1.5 times in the bench stand-in | ap_flat | -2.28 dB to -2.64 dB |
+| c2_24_units | C2 drawn with 24 units, the array filled | caps | 19.9 % (tt) |
+| feedforward_small | the damper's feed-forward capacitor drawn as 5 um square, about 0.04 pF | hf_peak | 3.62 dB to 6.03 dB |
 
-The stretch row offset_3sigma is missed: 5.21 uA against 0.5 uA over the 30 samples (section 5.13). LP carries every DC imbalance that meets at B, and the largest are the standing IS/2 currents of the gain cell (8 uA at this code), whose +O and -O copies cancel only through two mirrors each; the sigma of 1.5 uA is 19 % of one IS/2. No part of this release was sized for the offset.
+c1_halved was not caught in run 7: P rang at the Q = 0.5 code under it, 44 mV peak to peak, and the ac bench voided its runs before q_1 was judged. With the damper P settles under it, the run stands and q_1 fails. Under feedforward_small P settles too, so the ac run stands and hf_peak fails on its figure.
 
-### 6.7 Rows met in this release
+### 6.7 LP output offset (stretch)
 
-Three rows that run 6 missed or that are new are met in run 7: q_4_mismatch (section 6.1), hp_stop and ap_flat (sections 4.8, 4.9 and 5.2). dr_lp holds with 1.5 dB to spare at its least corner, slow_cold_rcmin, where run 6 had 1.1 dB at slow_hot. Every row that run 6 met is met again but fo_ap_bp (section 6.2).
+The stretch row offset_3sigma is missed: 4.29 uA against 0.5 uA over the 30 samples (section 5.13). LP carries every DC imbalance that meets at B, and the largest are the standing IS/2 currents of the gain cell (8 uA at this code), whose +O and -O copies cancel only through two mirrors each; the sigma of 1.17 uA is 15 % of one IS/2. No part of the core was sized for the offset.
+
+### 6.8 Rows met in this release
+
+Four new rows are met in run 8: hf_peak, hf_peak_codes, q_05 and q_2 (section 5.14), and caps (section 5.15); the fault c1_halved is caught again (section 6.6). settle_p and settle_shift hold with their largest figure at 1.6 uV, where run 7 read 0.30 mV. Every row that run 7 met is met again but q_4_mismatch, whose pass belonged to run 7's draw (section 6.1); dr_lp holds with 1.1 dB to spare at slow_cold_rcmin, 0.4 dB less than in run 7. fo_ap_bp and br_notch stay missed, each about 2 % of fo or 1.5 dB further off (section 6.2), and the new row fo_q_codes is missed (section 6.3).
 
 ## 7 Bench bias stand-in
 
@@ -684,6 +807,10 @@ tests/test_ac_bench.py runs the ac bench's measurement on the model's controlled
 
 The same file holds the three figures of this release on the stand-in. With the +O1 copies (BR, HP and AP) at 1.25 and at 0.8 of the -O1 copy into B, BR above and below LP, hp_stop_db reads the model's HP within 0.1 dB and 20·log10 of the relative HP floor within 0.5 dB; a mismatch that puts the model 0.3 dB past and 0.3 dB inside -30 dB fails and passes the row. A loss at B fills the BR notch to x/(x + gm1·Rx1) of its pass band by hand, x the loss times Rx2: br_notch_db reads that within 0.1 dB, 0.3 dB past and inside -30 dB. With IB3 off the all-pass condition by 15 % each way, ap_flat_db reads the model's AP within 0.1 dB, and 0.3 dB past and inside each of ±1 dB. A stand-in without loss reads hp_stop_db at -40 dB, the ideal HP at fo/10, and a notch deeper than -60 dB.
 
+The same file holds the figures of section 5.14 on the stand-in, whose optional parameters add a second-order resonance of set height and frequency to BR, HP or AP alone, and a factor on fo or Q at one Q code alone. A resonance at 100 MHz in BR reads within 0.2 dB of its hand value (its height times the ideal biquad's gain there, over BR at fo/10); heights that put the reading 0.3 dB past and inside 3 dB fail and pass hf_peak; a resonance in HP alone and one in AP alone are each found, and the highest of two outputs or two Q codes is the one kept, in both orders; a sweep that stops short of 300 MHz fails the run. fo off at the Q = 0.5, 2 or 4 code alone, 1 % past and inside 15 %, fails and passes fo_q_codes, and Q off at the Q = 0.5 or 2 code alone does the same for q_05 and q_2. tests/test_tune_bench.py reads the peak at fo codes 1, 11 and 21, finds a resonance placed at one code only, and holds hf_peak_codes 0.3 dB past and inside 3 dB.
+
+tests/test_caps_bench.py runs benches/caps.sp on the subcircuit capacitors of netlist/biquad.spice at tt: each capacitance within 0.5 % of the hand value, 9.995 pF for 20 units of 18.2 um square at 1.5 fF/um2 and 40 aF/um; a netlist without the subcircuit fails; C1 off and C2 off each give the larger deviation, in both orders; and readings 1 % past and inside 2 % fail and pass row caps.
+
 tests/test_samples.py holds the samples reader of section 5.13 and the offset bench. Five known offsets give their mean, sample sigma and 3-sigma bounds exactly; the reading is the bound of larger magnitude, for a positive and a negative mean; the least and greatest at the two ends, in both orders, give the same figures. A missing sample, a sample without the figure, a garbled value, a logged error and a single sample each fail with one line. offset.sp on the stand-in reads a known LP offset out of and into the core within 1 %.
 
 tests/test_biquad_hand.py holds fo_untrimmed_hz at tt to its hand value within 20 %. ac.sp reads that figure at the middle trim code 6, a factor of 0.991, where the law of section 3.2 gives 4.957 MHz by hand. The bench gave 5.105 MHz at tt in run 7, 3.0 % high (4.789 MHz in run 6). The same test shows that a factor of 2 in C falls outside the window.
@@ -703,6 +830,6 @@ The other benches are held to the same stand-in (tests/cases/standin/biquad.spic
 
 The tune, supply, thd and noise test files also run their bench once on netlist/biquad.spice at tt.
 
-tests/test_code_map.py holds the stand-in to the model's code map. Its pin currents equal model.code_currents within 1e-5 at fo codes 1, 10 and 21 and each Q code, and give the code's Q and the all-pass condition by the model's ideal law at the 5 MHz code. The budget load reads 140 uA at res_typ and 27 C at every code, and the model's pin currents at fo code 20 and the Q = 1 code, with the budget, sum to their hand value, 238.6 uA. DAMP is low at fo codes 1 and 10 and high at 11, 15 and 21; in an op of netlist/biquad.spice at tt the switch XMSW is off at fo code 10 (gate under 0.3 V, conductance under 1 nS) and on at code 11.
+tests/test_code_map.py holds the stand-in to the model's code map. Its pin currents equal model.code_currents within 1e-5 at fo codes 1, 10 and 21 and each Q code, and give the code's Q and the all-pass condition by the model's ideal law at the 5 MHz code. The budget load reads 140 uA at res_typ and 27 C at every code, and the model's pin currents at fo code 20 and the Q = 1 code, with the budget, sum to their hand value, 238.6 uA. DAMP is low at fo codes 1 and 10 and high at 11, 15 and 21; in an op of netlist/biquad.spice at tt the damper's inverted DAMP is over 3.0 V at fo code 10 and under 0.3 V at code 11, the second snubber's diode sits under 0.3 V at code 10 and at one VBE, 0.5 V to 0.9 V, at code 11, and the first snubber's diode at one VBE at both.
 
 tests/test_netlist.py holds the current cuts: the sink diodes of ccccta_in and ccccta_bp at half their copies' width and the same length, the PMOS IB diode at its copy's width, the reference cell's diodes equal to their copies, and the refusals of a sizes file with a sink ratio of 3 or 2.0, an unknown ratio, or fingers that cannot take the ratio.

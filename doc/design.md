@@ -114,26 +114,26 @@ C1 and C2 are 10 pF each, 20 cap_cmim units each of 18.2 um square, 0.4998 pF a 
 
 AGND is about 1.1 V, from a flipped voltage follower in the bias cell. X1 and X2 return their signal currents into it, so its impedance adds to Rx1 and Rx2. It must stay under 40 ohm up to 20 MHz, 2.5 % of Rx2 at the 10 MHz code with r2 = 4. Its level is held between about 1.05 and 1.15 V by the headroom of section 5.1. The buffer is part of the bias cell and is not built yet; the stand-in holds AGND with an ideal 1.1 V source.
 
-### 4.5 P snubber
+### 4.5 P damper
 
-The loop through P (the Y1 follower, the X loop and follower, the X mirror diode and the inverted Z1 copy back into P) crosses over near 1/(2π·Rx1·CP), which rises with IB1 faster than the mirror poles. A snubber from P to VSS, rppd in series with cap_cmim, damps it. The map of section 3.2 holds IB1 at its Q = 1 value above Q = 1, so the snubber serves the fo codes at the Q = 1 code's current.
+The loop through P (the Y1 follower, the X loop and follower, the X mirror diode and the inverted Z1 copy back into P) crosses over near 1/(2π·Rx1·CP), which rises with IB1 as the loop's own poles do. Two causes left it underdamped on the 16 instances of each gain-cell position: the loop diodes, about 3·VT/IB1 in series, charge the 32 follower bases on m2 through a pole near 26 MHz at the Q = 0.5 code, and a fixed rppd snubber damps one code and leaves the others, above all the Q = 0.5 code, where Rx1 doubles (doc/biquad.md, section 4.2). BR, HP and AP then peaked up to 34 dB above their pass band.
 
-No one branch both settles fo codes 1 to 21 and keeps the AP crossing at the 5 MHz code within 5 %: the high codes need more capacitance, the 5 MHz code less (doc/biquad.md, section 4.2). As built, the snubber has two branches from P to VSS (sizes/biquad.toml, section [snubber]), given in the following table.
+A damper in ccccta_in takes out each cause (sizes/ccccta_in.toml, section [damper]). Its parts are given in the following table.
 
-| branch | resistor | in series | capacitor |
-|---|---|---|---|
-| fixed | rppd 2 um by 30 um, about 3.9 kohm | | cap_cmim 18.3 um square, 0.5 pF |
-| switched | rppd 2 um by 21.6 um | sg13_hv_nmos XMSW, 10 um by 0.45 um in 2 fingers, gate DAMP; with its resistor 3.04 kohm at tt (source at 1.1 V) and 3.12 kohm at 85 C | cap_cmim 7.5 um square, 0.086 pF |
+| part | devices | size |
+|---|---|---|
+| feed-forward capacitor, Y to m2 | XCFF, cap_cmim | 21.6 um square, 0.70 pF |
+| first snubber, Y into a diode at IB | XCDA, cap_cmim; XQDA, npn13G2 diode; XMPDA, PMOS leg from pbias | 23 um square, 0.80 pF |
+| second snubber, biased from fo code 11 | XCDB, XQDB, XMPDB, and the PMOS switch XMSDB in the leg | 18.2 um square, 0.50 pF |
+| DAMP inverter | XMIDP, XMIDN | 1 um by 0.45 um |
 
-The new top pin DAMP closes the switch at fo codes 11 and up. A CMOS inverter (XMINP and XMINN, 1 um by 0.45 um) drives a keeper, XMKP, which holds the switched capacitor's plate pss at VSS while the switch is open. With pss floating, the operating point at tt, trim code 8, fo code 10 and the Q = 1 code failed both gmin and source stepping; without the second branch, and with the keeper, it converged.
+The snubbers' resistance is the diode's VT/IB, twice Rx1 at every fo and Q code, so one capacitor damps every code as the loop's poles scale. The highest currents, at fo codes 11 and up, need more capacitance; the top pin DAMP, which the bias cell decodes from the fo code, switches on the second snubber's leg there. Its switch sits in the DC leg, out of the signal path. The threshold stays fo code 11: with the previous snubber's switch at code 16, code 15 rang at fast_hot_low_rcmax (doc/biquad.md, section 4.12), and code 10, the 5 MHz code where the AP crossing is read, keeps the second snubber off.
 
-The threshold is fo code 11. Finding S2 first put the switch at code 16. There, code 15 rang at fast_hot_low_rcmax (0.085 V and 0.090 V peak to peak at Q codes 1 and 3) and at slow_hot (2.5 mV), both at trim code 14, where IB1 at code 15 is 1.53 times its tt value (the trim's 1.279 times 358/300 K). The fixed branch alone held code 15 at tt and code 10 at every corner. Code 10 is the highest code that the fixed branch held at every corner, so the switch closes from the next code up and leaves the 5 MHz code, where the AP crossing is read, on the fixed branch alone.
-
-The switched branch adds capacitor, not only conductance. Finding S2 gave a resistor alone, about 3 kohm up to code 15 and 1.5 kohm from code 16, with 0.2 to 0.22 pF; with a resistor-only second branch, code 21 rang at slow_cold_rcmin (doc/biquad.md, section 4.2). Until the bias cell decodes DAMP from the fo code, the stand-in drives it (section 6.3).
+The damper's capacitors cost 1.6 % to 2.0 % of fo on the AP crossing at the 5 MHz code (doc/biquad.md, section 4.11). Until the bias cell decodes DAMP from the fo code, the stand-in drives it (section 6.3).
 
 ### 4.6 Top cell
 
-The top cell holds the bias cell, the three variants and the capacitor array. Its ports in the design are listed in the following table. The top as built has no bias cell yet, so it carries the bias pins and the snubber's DAMP pin in place of the code inputs (doc/biquad.md, section 2).
+The top cell holds the bias cell, the three variants and the capacitor array. Its ports in the design are listed in the following table. The top as built has no bias cell yet, so it carries the bias pins and the damper's DAMP pin in place of the code inputs (doc/biquad.md, section 2).
 
 | port | kind |
 |---|---|
@@ -188,7 +188,7 @@ Excess phase in the integrators raises Q to about Q/(1 - Q·φ), where φ is the
 
 The settle check judges whether P has settled after a 10 nA, 1 ns pulse into IIN. It reads the peak-to-peak swing of V(P) over the end of the record, not its end point alone (finding S7), at every fo code and Q code at the five corners outside CI, and at a fixed short list of the fastest and slowest codes in CI (finding S2). As built, every biquad bench sources one script, benches/biquad_settle.ctl, which runs a record at each of the bench's code pairs, 400 ns unless the deck sets settle_stop, and reads two figures of V(P): the peak-to-peak swing over the last quarter of the record (p_settle_v), which shows a ring whatever value it ends at, and the shift from start to end (p_shift_v), which shows a latch to another level. In a bench that a row reads for other figures, either above 1 mV voids the run.
 
-The settle bench, benches/settle.sp, runs 600 ns records at its short list, fo codes 1, 11 and 21 at the Q = 0.5, 1 and 4 codes, and prints both figures for its own rows settle_p and settle_shift, each at most 1 mV. benches/settle_grid.sp is the same deck over every fo code 1 to 21 and Q code 0 to 3; it runs outside CI through `make settle-grid` (doc/biquad.md, sections 5.11 and 5.12). The grid put the worst pair at fo code 1 and the Q = 0.5 code at every corner, at most 1.8e-5 V, so the short list holds that pair, code 11, where DAMP closes the second snubber branch, and code 21, the fastest loop through P. The tests are tests/test_ac_bench.py::test_settle_ring*, tests/test_settle.py and tests/test_settle_grid.py.
+The settle bench, benches/settle.sp, runs 600 ns records at its short list, fo codes 1, 11 and 21 at the Q = 0.5, 1 and 4 codes, and prints both figures for its own rows settle_p and settle_shift, each at most 1 mV. benches/settle_grid.sp is the same deck over every fo code 1 to 21 and Q code 0 to 3; it runs outside CI through `make settle-grid` (doc/biquad.md, sections 5.11 and 5.12). The grid put the worst pair at fo code 1 and the Q = 0.5 code at every corner, at most 1.8e-5 V on run 6's sizes and 1.3e-6 V on run 8's, so the short list holds that pair, code 11, where DAMP switches on the damper's second snubber, and code 21, the fastest loop through P. The tests are tests/test_ac_bench.py::test_settle_ring*, tests/test_settle.py and tests/test_settle_grid.py.
 
 Finding S7 also asked for a simulator option that lets each first operating point converge without gmin stepping, with the op time taken before and after. The study of doc/biquad.md, section 4.7 found none: noopiter, the one option that saved time, failed an operating point of the tune bench that converges without it. No option is set, and the op time stays as it was.
 
@@ -256,7 +256,9 @@ Each fault is a patch applied to a copy, whose first lines say that it is a deli
 
 | fault | expected catch | state |
 |---|---|---|
-| C1 halved in sizes | q_1 | built, tests/faults/c1_halved.patch; not caught in run 7: P rings at the Q = 0.5 code, which voids the ac run before q_1 is judged (doc/biquad.md, section 6.5) |
+| C1 halved in sizes | q_1 | built, tests/faults/c1_halved.patch; caught in run 8 (doc/biquad.md, section 6.6) |
+| C2 drawn as 24 units in sizes | caps | built, tests/faults/c2_24_units.patch; caught in run 8 |
+| the damper's feed-forward capacitor drawn at 5 um | hf_peak | built, tests/faults/feedforward_small.patch; caught in run 8 |
 | IS2 mirror ratio doubled in sizes | q_1 | not built yet |
 | noise-over-amplitude sign flipped in the objective | dr_lp | not built yet (optimiser) |
 | an output net shorted in the layout | lvs | not built yet (layout) |
@@ -303,13 +305,16 @@ The findings of the review of the core on the schematic are listed in the follow
 | no. | finding | fix in the design | state in the project |
 |---|---|---|---|
 | S1 | Q = 4 through a fourfold IB1 and IB3 draws 1.33 mA at tt at fo code 20; k1 = 3 leaves nothing for the bias cell | map of section 3.2 above Q = 1, k1 = 2, three cuts, stand-in draws 140 uA | built, with one cut of three (sink diodes at 1:2, section 5.2); idd_10mhz met, 0.650 to 0.962 mA |
-| S2 | P oscillates at fo code 20 and the Q = 4 code, and no fixed snubber both settles and holds the AP crossing | IB1 held at its Q = 1 value; snubber switched with the fo code; settle bench at every code | built: two-branch snubber switched by DAMP from fo code 11 (section 4.5), benches/settle.sp with rows settle_p and settle_shift, the grid by `make settle-grid` (section 5.3); P settles in every bench at every corner |
-| S3 | Q at the Q = 4 code spreads from 2.67 to 6.53 over ten samples | 16 independent instances a gain-cell position, larger damping-path MOS, a simulator option against the NaN | built; q_4_mismatch met on the schematic (run 7); no option needed for the biquad benches |
+| S2 | P oscillates at fo code 20 and the Q = 4 code, and no fixed snubber both settles and holds the AP crossing | IB1 held at its Q = 1 value; snubber switched with the fo code; settle bench at every code | built: the damper of section 4.5, its second snubber switched by DAMP from fo code 11, in place of the two-branch snubber; benches/settle.sp with rows settle_p and settle_shift, the grid by `make settle-grid` (section 5.3); P settles in every bench at every corner (run 8) |
+| S3 | Q at the Q = 4 code spreads from 2.67 to 6.53 over ten samples | 16 independent instances a gain-cell position, larger damping-path MOS, a simulator option against the NaN | built; q_4_mismatch met in run 7 and missed in run 8, on another draw of the same spread, about 14 % (doc/biquad.md, section 6.1); rshunt=1e12 set for another cause (doc/biquad.md, section 4.7) |
 | S4 | The trim tops at 1.24, and fo at code 21 reads 9.82 MHz at slow_hot | 0.775 + 0.036·code over codes 0 to 15 | built (section 3.3); fo_high met, 10.20 MHz at slow_hot |
 | S5 | Dynamic range 39.6 dB at slow_hot, noise 2.3 times the estimate | larger bias devices and a filtered bias, about +1.8 dB | larger bias devices built; the filtered bias waits for the bias cell; dr_lp in run 7 (doc/biquad.md, section 5.6) |
 | S6 | BR and LP path gains differ by 10 %, so HP keeps a low-pass floor and no row reads it | rows for HP at fo/10 and BR at fo, 30 dB under their pass bands | built: cascoded sink diodes, rows hp_stop (met) and br_notch (missed, doc/biquad.md, section 6.2) |
-| S7 | The settle check reads only the end point of the record; every first op needs gmin stepping | peak-to-peak of P over the end of the record; a simulator option, timed | built: the settle part in benches/biquad_settle.ctl; for the option part no option was found, since noopiter, the only one that saved time, failed a tune op that converges without it (doc/biquad.md, section 4.7) |
-| S8 | No row holds the all-pass condition, and the crossing barely moves when it is broken | row ap_flat and a fault IB3 × 1.5 | built: row ap_flat met, fault ib3_raised caught (run 7) |
+| S7 | The settle check reads only the end point of the record; every first op needs gmin stepping | peak-to-peak of P over the end of the record; a simulator option, timed | built: the settle part in benches/biquad_settle.ctl; for the option part no option was found that saves time, since noopiter, the only one, failed a tune op that converges without it (doc/biquad.md, section 4.7) |
+| S8 | No row holds the all-pass condition, and the crossing barely moves when it is broken | row ap_flat and a fault IB3 × 1.5 | built: row ap_flat met, fault ib3_raised caught (runs 7 and 8) |
+| S9 | BR, HP and AP peak 10 to 18 dB above their pass band between 70 and 180 MHz at every Q code; the loop through P settles but is underdamped | rows hf_peak and hf_peak_codes, at most 3 dB from 4·fo to 300 MHz; the loop damped at every code | built: the damper of section 4.5; both rows met in run 8, fault feedforward_small caught (doc/biquad.md, sections 5.14 and 6.6) |
+| S12 | C2 drawn as 24 units passes every row of the ac bench at tt | row caps, C1 and C2 within 2 % of 10 pF at tt; a fault with C2 of 24 units | built: benches/caps.sp, row caps met in run 8, fault c2_24_units caught (doc/biquad.md, section 5.15) |
+| S13 | fo and Q at the Q = 0.5 and Q = 2 codes are held by no row, and the BP band at the Q = 0.5 code reads fo 16 to 23 % high | rows fo_q_codes (15 %), q_05 and q_2 (20 %) | built: q_05 and q_2 met in run 8, fo_q_codes missed, 15.2 to 29.8 % (doc/biquad.md, section 6.3) |
 
 ## 8 Build against design
 
