@@ -27,11 +27,12 @@ BAND      = (1e3, 10e6)         # Hz, the benches' integral, 1 kHz to 2*fo
 NOISE_REL = 0.10                # hand value against .noise
 
 
-# Element values of the stand-in; Rx1 moves no figure that the model
-# gives here, with CP left out
+# Element values of tests/cases/standin/biquad.spice
 C_STANDIN   = 10e-12            # C1 and C2
-RX1_STANDIN = 3.09e3
+CP_STANDIN  = 0.001e-12
 RX3_STANDIN = 1e3
+# Rx1 after the trim search, VT/(2*IB1); it moves only CP's pole here
+RX1_STANDIN = 3.09e3
 
 # Stand-in resonances on BR, HP and AP, and the window of hf_peak
 PEAK_HZ    = 100e6              # Hz, each resonance's default frequency
@@ -87,17 +88,17 @@ def run_post_arguments(name, arguments, environment=None):
 
 
 # ============================================================================
-# Out-of-band peak by hand
+# Model biquad and out-of-band peak by hand
 # ============================================================================
 
-def biquad(fo, q):
+def biquad(fo=5e6, q=1.0, ap_detune=0.0):
     """The model biquad of the stand-in at fo and Q: C1 = C2 = 10 pF,
-    gm2 = 1/Rx2 and gm1*Rx1 = 1/Q, CP left out."""
+    gm2 = 1/Rx2, gm1*Rx1 = 1/Q and Rx3 off the AP condition by ap_detune."""
     rx2 = 1 / (2 * math.pi * fo * C_STANDIN)
-    gain = 1 / q
-    return model.Biquad(rx1=RX1_STANDIN, rx2=rx2, rx3=RX3_STANDIN,
+    gain = 1 / q                # gm1*Rx1
+    return model.Biquad(rx1=RX1_STANDIN, rx2=rx2, rx3=RX3_STANDIN * (1 + ap_detune),
                         gm1=gain / RX1_STANDIN, gm2=1 / rx2, gm3=2 * gain / RX3_STANDIN,
-                        c1=C_STANDIN, c2=C_STANDIN)
+                        c1=C_STANDIN, c2=C_STANDIN, cp=CP_STANDIN)
 
 
 def resonance(frequency, height_db, peak_hz=PEAK_HZ, peak_q=PEAK_Q):

@@ -28,13 +28,7 @@ PAST     = 0.01                 # step past a limit, relative
 # Stand-in
 # ============================================================================
 
-# Element values of tests/cases/standin/biquad.spice
-C_STANDIN   = 10e-12            # C1 and C2
-CP_STANDIN  = 0.001e-12
-RX3_STANDIN = 1e3
-# Rx1 after the trim search, VT/(2*IB1); it moves only CP's pole here
-RX1_STANDIN = 3.09e3
-
+C_STANDIN = stand_in.C_STANDIN
 
 def run(tmp_path, name="standin", **values):
     """Figures of ac.sp in tmp_path/run on the stand-in with its parameters set."""
@@ -43,11 +37,7 @@ def run(tmp_path, name="standin", **values):
 
 def known(fo=5e6, q=1.0, ap_detune=0.0):
     """The model biquad of the stand-in at one Q code."""
-    rx2 = 1 / (2 * math.pi * fo * C_STANDIN)
-    gain = 1 / q                # gm1*Rx1
-    return model.Biquad(rx1=RX1_STANDIN, rx2=rx2, rx3=RX3_STANDIN * (1 + ap_detune),
-                        gm1=gain / RX1_STANDIN, gm2=1 / rx2, gm3=2 * gain / RX3_STANDIN,
-                        c1=C_STANDIN, c2=C_STANDIN, cp=CP_STANDIN)
+    return stand_in.biquad(fo, q, ap_detune)
 
 
 def ap_leak(crossing):

@@ -106,7 +106,7 @@ Two causes set the peak, and the damper takes out each.
 - The follower bases. XQ3 and XQF, 32 single-emitter instances on m2 (section 4.4), are charged through the loop diodes, whose resistance is about 3·VT/IB1 in series (the Y follower's and the two diodes'). At the Q = 0.5 code IB1 is 2 uA, and m2 followed Y with a pole near 26 MHz; V(m2)/V(P) was 0.60 at 33 MHz at tt (study run). The feed-forward capacitor bypasses the diodes at high frequency: with 1 pF alone the peak at the Q = 0.5 code fell from 19.2 dB to 4.9 dB at tt.
 - A snubber resistor that does not follow Rx1. The loop's own poles scale with IB1, as Rx1 = VT/(2·IB1) does, but the rppd snubber's resistor is fixed: it damped one code and left the others, above all the Q = 0.5 code, where Rx1 doubles. The snubbers' resistance is the diode's VT/IB, twice Rx1 at every fo and Q code, so one capacitor damps every code.
 
-The second snubber is biased from fo code 11, when DAMP goes high. Its switch sits in the DC leg, out of the signal path; with the leg off the diode holds db near VSS and the branch loads P with little more than the diode's junction capacitance. At fo code 21 the first snubber alone left a peak of 2.8 dB to 3.8 dB at the Q = 0.5 code over the five corners (study runs, section 4.11); with the second it is 1.1 dB to 1.6 dB.
+The second snubber is biased from fo code 11, when DAMP goes high. Its switch sits in the DC leg, out of the signal path; with the leg off the branch loads P with little more than the diode's junction capacitance. With the leg off no current sets db, and the operating point then rests on the simulator option rshunt (section 4.7). At fo code 21 the first snubber alone left a peak of 2.8 dB to 3.8 dB at the Q = 0.5 code over the five corners (study runs, section 4.11); with the second it is 1.1 dB to 1.6 dB.
 
 Each snubber capacitor costs excess phase at the 5 MHz code: the larger the capacitors, the lower the peak and the further the AP crossing from fo (section 4.11). The built sizes keep the peak at the Q = 0.5 code 0.3 dB inside its row at slow_cold_rcmin, the corner that peaks most, in the study runs of section 4.11, whose trim codes sit above run 8's; run 8 reads 2.2 dB there (section 5.14). The rppd snubber of the previous release and its variants are recorded in section 4.12.
 
@@ -184,7 +184,7 @@ The other options tried at tt gave nothing or worse:
 
 The runs point to the cause. The kit's MOS model (PSP103, compiled Verilog-A) has no step limiting, so on the first Newton step the nodes seen only by off devices go to 1e6 to 1e10 V, where a lone sg13_hv device returns NaN. With self-heating off on every npn13G2 the direct op still ended in NaN, so the NaN notice of the npn13G2 thermal limiter is a symptom. A copy with XQ3 as four Nx = 1 instances converged by gmin stepping at every corner in the op deck, but benches/gain_cell.sp on ccccta_in alone with XQ3 as four instances still failed its first .dc point, with and without noopiter (section 4.4). A .nodeset of 80 cell nodes, from a converged op at fo code 10, was tried at one failing op and did not help; it is left for later.
 
-The option rshunt=1e12, 1 Tohm from every node to ground, was adopted in this release. In run 2 of this release's interim runs, the fault ib3_raised (IB3 raised 1.5 times) failed one trim trial's operating point at fast_hot_high ("Transient op failed, timestep too small" after gmin and source stepping), so its ac run gave no value there and signoff could not count the fault as caught. Copies of that run's deck were run with one option each: noopiter and rshunt=1e12 converged and read ap_flat_db of -2.570 dB and -2.569 dB; srcsteps=50 and itl1=500 failed as before; gminsteps=50 failed at more points. noopiter stays out, since it failed a tune op at fo code 1 (above). rshunt=1e12 draws at most 3.6 pA from a node, under 1e-4 of the smallest bias current of the core (IB3 at fo code 1 and the Q = 0.5 code, about 57 nA), and its noise power lies some ten orders of magnitude under the core's. Runs 7 and 8 carry it at every bench and fault. With the damper, the project's own runs through gurnard_sizer.spice, which the tests use, failed the first op of benches/tune.sp at fo codes 1 and 2 at tt without it (gmin and source stepping, trouble at XQ4), and converged with it; the runner now writes the same option into the .spiceinit beside each deck (src/gurnard_sizer/spice.py, OPTIONS), and a test holds it equal to the [spice] options of signoff/biquad.toml.
+The option rshunt=1e12, 1 Tohm from every node to ground, was adopted in this release. In run 2 of this release's interim runs, the fault ib3_raised (IB3 raised 1.5 times) failed one trim trial's operating point at fast_hot_high ("Transient op failed, timestep too small" after gmin and source stepping), so its ac run gave no value there and signoff could not count the fault as caught. Copies of that run's deck were run with one option each: noopiter and rshunt=1e12 converged and read ap_flat_db of -2.570 dB and -2.569 dB; srcsteps=50 and itl1=500 failed as before; gminsteps=50 failed at more points. noopiter stays out, since it failed a tune op at fo code 1 (above). rshunt=1e12 draws at most 3.6 pA from a node, under 1e-4 of the smallest bias current of the core (IB3 at fo code 1 and the Q = 0.5 code, about 57 nA), and its noise power lies some ten orders of magnitude under the core's. Runs 7 and 8 carry it at every bench and fault. With the damper, the project's own runs through gurnard_sizer.spice, which the tests use, failed the first op of benches/tune.sp at fo codes 1 and 2 at tt without it (gmin and source stepping, trouble at XQ4), and converged with it. The node at fault is db, the second snubber's diode node, which no current sets while DAMP is low: with the second snubber taken out of a copy of the netlist, the same two ops converged without the option (a hand run of tune.sp at fo codes 1 and 2). A keeper or a trickle current on db would remove the need and was not built, since each loads P at the codes below 11. The runner now writes the same option into the .spiceinit beside each deck (src/gurnard_sizer/spice.py, OPTIONS), and a test holds it equal to the [spice] options of signoff/biquad.toml.
 
 ### 4.8 BR and LP path gains: cascoded sink diodes
 

@@ -116,7 +116,7 @@ AGND is about 1.1 V, from a flipped voltage follower in the bias cell. X1 and X2
 
 ### 4.5 P damper
 
-The loop through P (the Y1 follower, the X loop and follower, the X mirror diode and the inverted Z1 copy back into P) crosses over near 1/(2π·Rx1·CP), which rises with IB1 as the loop's own poles do. Two causes left it underdamped on the 16 instances of each gain-cell position: the loop diodes, about 3·VT/IB1 in series, charge the 32 follower bases on m2 through a pole near 26 MHz at the Q = 0.5 code, and a fixed rppd snubber damps one code and leaves the others, above all the Q = 0.5 code, where Rx1 doubles (doc/biquad.md, section 4.2). BR, HP and AP then peaked up to 34 dB above their pass band.
+The loop through P (the Y1 follower, the X loop and follower, the X mirror diode and the inverted Z1 copy back into P) crosses over near 1/(2π·Rx1·CP), which rises with IB1 as the loop's own poles do. Two causes left it underdamped on the 16 instances of each gain-cell position: the loop diodes, about 3·VT/IB1 in series, charge the 32 follower bases on m2 through a pole near 26 MHz at the Q = 0.5 code, and a fixed rppd snubber damps one code and leaves the others, above all the Q = 0.5 code, where Rx1 doubles (doc/biquad.md, section 4.2). BR, HP and AP then peaked up to 34 dB above their pass band (study runs of run 7's core, doc/biquad.md, section 4.11).
 
 A damper in ccccta_in takes out each cause (sizes/ccccta_in.toml, section [damper]). Its parts are given in the following table.
 
@@ -129,7 +129,7 @@ A damper in ccccta_in takes out each cause (sizes/ccccta_in.toml, section [dampe
 
 The snubbers' resistance is the diode's VT/IB, twice Rx1 at every fo and Q code, so one capacitor damps every code as the loop's poles scale. The highest currents, at fo codes 11 and up, need more capacitance; the top pin DAMP, which the bias cell decodes from the fo code, switches on the second snubber's leg there. Its switch sits in the DC leg, out of the signal path. The threshold stays fo code 11: with the previous snubber's switch at code 16, code 15 rang at fast_hot_low_rcmax (doc/biquad.md, section 4.12), and code 10, the 5 MHz code where the AP crossing is read, keeps the second snubber off.
 
-The damper's capacitors cost 1.6 % to 2.0 % of fo on the AP crossing at the 5 MHz code (doc/biquad.md, section 4.11). Until the bias cell decodes DAMP from the fo code, the stand-in drives it (section 6.3).
+The damper's capacitors cost 1.6 % to 2.0 % of fo on the AP crossing at the 5 MHz code, run 8 against run 7 (doc/biquad.md, sections 4.11 and 6.2). Until the bias cell decodes DAMP from the fo code, the stand-in drives it (section 6.3).
 
 ### 4.6 Top cell
 
