@@ -22,11 +22,12 @@ the test or run that covers it. Where that test does not exist yet, the
 row names the part of the project that will build it, and signoff/pending
 keeps that part open.
 
-Case C1 was simulated here (section 3). Cases C2 and C3 concern parts that
-are not built yet; they were worked by hand from the scaling laws of
-doc/design.md (sections 4.2 and 5.4), and their rules stand in the pending
-rows of those parts. Findings S1 to S13 rest on the runs of the core named
-in each row, mostly those of doc/biquad.md.
+Case C1 was simulated here (section 3). Case C2 was worked by hand from
+the scaling laws of doc/design.md (section 5.4) and is built in the
+optimiser (its section 9). Case C3 concerns the bias cell, which is not
+built yet; its rule stands in the pending row of that part. Findings S1
+to S13 rest on the runs of the core named in each row, mostly those of
+doc/biquad.md.
 
 2 Findings
 ==========
@@ -129,8 +130,12 @@ the cases of the second review and the findings of the core review.
        operating point between sets at 10 and 4 uA on the ccccta, in both
        orders), test_bad_set_first_or_last, test_kit_nokit_fails,
        test_missing_lib_section_fails_before_running and
-       test_missing_lib_section_fails_in_ngspice_too. Not built: the
-       optimiser's count of infeasible candidates (pending optimiser:*).
+       test_missing_lib_section_fails_in_ngspice_too. The optimiser
+       counts a candidate whose run fails as infeasible and goes on:
+       tests/test_backends.py: test_failed_candidate_between_good_ones
+       (each backend, the failing candidate first, between and last) and
+       tests/test_optimise.py:
+       test_a_failed_candidate_is_infinite_and_the_others_keep_theirs.
    * - 8
      - The planted sizing faults hide at tt behind the trim, and the noise
        fault hides behind a dynamic-range constraint.
@@ -138,8 +143,13 @@ the cases of the second review and the findings of the core review.
      - Catches expected at q_1 and at fo_5mhz at the bcs corners.
      - The fault "C1 halved" (tests/faults/c1_halved.patch, ten of C1's
        units moved to the dummy ring) must fail q_1 in
-       ``signoff run signoff/biquad.toml``; it did. Not built: the other
-       faults (listed in signoff/pending).
+       ``signoff run signoff/biquad.toml``; it did. The fault noise_sign
+       (tests/faults/noise_sign.patch) re-sizes the core with the sign of
+       the objective's noise term flipped and must fail dr_lp; the
+       optimiser holds no range constraint (doc/design.md, section 9.1).
+       It did in run 9: dr_lp read 38.41 to 39.31 dB at the five corners
+       (doc/biquad.md, section 6.6). Not built: the fault "IS2 doubled" (listed in
+       signoff/pending).
    * - 9
      - Q excess phase was doubled, and a 1 GHz mirror pole is out of reach.
      - minor
@@ -186,8 +196,12 @@ the cases of the second review and the findings of the core review.
      - Rule for the optimiser: minimise LP noise over the LP amplitude at
        1 % THD (from IS2 and the class-A limit, confirmed by the thd bench
        for the last candidates); the fault flips the sign of that ratio.
-     - Not built: the optimiser (pending optimiser:biquad_noise carries
-       the rule).
+     - Built: src/gurnard_sizer/optimise.py minimises that ratio
+       (doc/design.md, section 9). tests/test_optimise.py:
+       test_the_lower_ratio_wins_in_both_orders, and the supply
+       constraint just inside and just past 0.70 mA. The fault noise_sign
+       flips the ratio's sign and must fail dr_lp; in run 9 it read 38.41
+       to 39.31 dB (doc/biquad.md, section 6.6).
    * - C3
      - The startup row ramps VDD in 10 us only. A kick capacitor of 1 pF
        gives 0.33 uA there but 3.3 nA on a 1 ms ramp, which leakage can

@@ -440,7 +440,7 @@ def test_top_length_with_each_suffix_renders(tmp_path, suffix, scale):
 # The kit draws each instance's area with 10 % sigma whatever its Nx, so only
 # independent instances average it down (review finding S3)
 GAIN_CELL_POSITIONS = ("XQ3", "XQF", "XQD", "XQO")
-LEAST_INSTANCES     = 16
+LEAST_INSTANCES     = 8         # the least that sizes/search.toml offers
 
 
 @pytest.mark.parametrize("position", GAIN_CELL_POSITIONS)
@@ -452,6 +452,9 @@ def test_gain_cell_instances_in_the_committed_netlist(position):
     lines = [line.split() for line in block[0].splitlines()
              if re.match(rf"{position}(_\d+)?\s", line)]
     assert len(lines) >= LEAST_INSTANCES, position
+    sizes = tomllib.loads((ROOT / "sizes" / f"{INPUT}.toml").read_text())
+    role = "follower" if position in ("XQ3", "XQF") else "gain"
+    assert len(lines) == sizes["npn"]["instances"][role], position
     # repeated instances on the same nodes, never one with m=
     assert len({tuple(words[1:5]) for words in lines}) == 1, position
     assert all(words[5] == "npn13G2" for words in lines), position

@@ -142,16 +142,16 @@ def test_stand_in_pins_give_the_code_q_and_allpass(stand_in, q_code):
 
 
 def test_supply_currents_hand_value_at_code_20_q_1():
-    # Iu 0.8126 uA, N 20, k1 2, r2 4, k3 1, trim 0.991: IS1 32.21 uA,
-    # IB1 8.052 uA, IS2 32.21 uA, IB2 8.052 uA, IS3 16.10 uA, IB3 2.013 uA
-    # times ap_factor 1.13, 2.275 uA; their sum with the 140 uA budget is
-    # 238.9 uA from VDD
-    assert CODES["ap_factor"] == 1.13
+    # Iu 0.8126 uA, N 20, k1 1.81, r2 4.05, k3 0.89, trim 0.991: IS1
+    # 29.15 uA, IB1 7.243 uA, IS2 32.41 uA, IB2 8.003 uA, IS3 14.33 uA,
+    # IB3 1.781 uA times ap_factor 1.13, 2.012 uA; their sum with the
+    # 140 uA budget is 233.2 uA from VDD
+    assert (CODES["ap_factor"], CODES["r2"], CODES["k1"], CODES["k3"]) == (1.13, 4.05, 1.81, 0.89)
     currents = model.code_currents(20, 1, CODES["r2"], CODES["k1"], CODES["k3"],
                                    trim=model.trim_factor(TRIM), q_factor=CODES["q_factors"][1],
                                    ap_factor=CODES["ap_factor"])
     total = sum(getattr(currents, pin) for pin in PINS) + TOP["stand_in"]["bias_budget"]
-    assert total == pytest.approx(238.9e-6, rel=1e-3)
+    assert total == pytest.approx(233.2e-6, rel=1e-3)
 
 
 # ============================================================================

@@ -40,6 +40,12 @@ def small_bench():
                         parameters=("r",), measure="op\nlet vn = v(n)", figures=("vn",))
 
 
+def trapped_small_bench():
+    bench = small_bench()
+    return driver.Bench(title="divider with trap", circuit=bench.circuit + TRAP,
+                        parameters=("r", "trap"), measure=bench.measure, figures=bench.figures)
+
+
 # ============================================================================
 # Corners from the limits file
 # ============================================================================
@@ -170,12 +176,8 @@ def test_bad_set_between_good_sets(tmp_path, first, last):
 
 @pytest.mark.parametrize("traps", [(0, 1), (1, 0), (1, 1)])
 def test_bad_set_first_or_last(tmp_path, traps):
-    bench = small_bench()
-    trapped = driver.Bench(title="divider with trap", circuit=bench.circuit + TRAP,
-                           parameters=("r", "trap"), measure=bench.measure,
-                           figures=bench.figures)
     sets = [{"r": 1e3 * (index + 2), "trap": trap} for index, trap in enumerate(traps)]
-    batch = driver.run(trapped, sets, TT, tmp_path, workers=1)["tt"]
+    batch = driver.run(trapped_small_bench(), sets, TT, tmp_path, workers=1)["tt"]
     for index, trap in enumerate(traps):
         if trap:
             with pytest.raises(driver.SetError, match=f"corner tt, set {index}:"):
@@ -364,3 +366,31 @@ def test_workers_flag_runs_one_part_a_worker(tmp_path):
     for batch in batches.values():
         assert [batch[index]["vn"] for index in range(5)] == pytest.approx(
             [1.0, 2.0, 3.0, 4.0, 5.0], rel=1e-6)
+
+
+# ============================================================================
+# Executor: a Dask cluster runs the parts
+# ============================================================================
+
+def test_dask_executor_gives_the_figures_of_the_default_run(tmp_path):
+    from distributed import Client, LocalCluster
+
+    # set 1 fails: its part is still parsed, the others keep their figures
+    sets = [{"r": 1e3 * (index + 1), "trap": int(index == 1)} for index in range(4)]
+    local = driver.run(trapped_small_bench(), sets, TT, tmp_path / "local", workers=2)["tt"]
+    cluster = LocalCluster(n_workers=2, threads_per_worker=1, processes=True,
+                           host="127.0.0.1", dashboard_address=None)
+    try:
+        with Client(cluster) as client:
+            # pure=False: run_part writes files, so Dask must not reuse a result
+            batch = driver.run(trapped_small_bench(), sets, TT, tmp_path / "dask", workers=2,
+                               executor=client.get_executor(pure=False))["tt"]
+    finally:
+        cluster.close()
+    assert len(list((tmp_path / "dask").glob("tt/part_*/run.log"))) == 2
+    for index in (0, 2, 3):
+        assert batch[index] == local[index]
+        assert batch[index]["vn"] == pytest.approx(index + 1, rel=1e-6)
+    assert batch.failures[1] == local.failures[1]
+    with pytest.raises(driver.SetError, match="corner tt, set 1:"):
+        batch[1]

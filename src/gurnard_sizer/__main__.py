@@ -6,13 +6,14 @@
 """gurnard-sizer commands.
 
     python -m gurnard_sizer model      the model at the published points
+    python -m gurnard_sizer optimise   the biquad core sized by a backend
 """
 
 import argparse
 import math
 import sys
 
-from gurnard_sizer import model
+from gurnard_sizer import model, optimise
 
 # ============================================================================
 # Tables
@@ -86,9 +87,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gurnard_sizer")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("model", help="the model at the reference paper's published points")
+    optimiser = commands.add_parser("optimise", help="size the biquad core for least LP noise "
+                                    "over amplitude; writes sizes/ and doc/optimisation.md")
+    optimise.add_arguments(optimiser)
     arguments = parser.parse_args(argv)
     if arguments.command == "model":
         print("\n".join([published_point(), q_sweep(), fo_sweep()]), end="")
+    elif arguments.command == "optimise":
+        return optimise.main(arguments)
     return 0
 
 

@@ -457,10 +457,22 @@ def run_part(deck_text, folder, kit, progress=None, part=None):
     return text, code
 
 
-def run(bench, sets, corners_, folder, workers=None, kit=KIT):
+def run(bench, sets, corners_, folder, workers=None, kit=KIT, executor=None):
     """Run every set at every corner; {corner name: Batch}.
 
     sets is a list of {parameter: value}; a set's index is its place in it.
+    Each corner's sets are split into parts, workers parts in all (the
+    cores of this process by default), and each part runs as one deck.
+
+    With executor None the parts run on a pool of workers threads, which
+    drive the progress bar. With a concurrent.futures.Executor given, such
+    as a Dask client's get_executor(), each part is submitted to it as a
+    run_part call without the progress bar, which a process or a Dask
+    worker cannot share; the workers must see the same folder. Make a Dask
+    executor with pure=False: run_part writes files, and Dask would hand
+    back the stored result of a call with the same arguments instead of
+    running it again. Either way every part's log is parsed before any
+    figure is returned.
     """
     if isinstance(corners_, Corner):
         corners_ = [corners_]
@@ -485,14 +497,20 @@ def run(bench, sets, corners_, folder, workers=None, kit=KIT):
         for number_, chunk in enumerate(split(indexed, per_corner)):
             tasks.append((corner, chunk, folder / corner.name / f"part_{number_}"))
 
-    progress = Progress(len(sets) * len(corners_))
-    try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = [pool.submit(run_part, deck(bench, corner, chunk), path, kit, progress, path)
-                       for corner, chunk, path in tasks]
-            outputs = [future.result() for future in futures]
-    finally:
-        progress.close()
+    if executor is None:
+        progress = Progress(len(sets) * len(corners_))
+        try:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+                futures = [pool.submit(run_part, deck(bench, corner, chunk), path, kit,
+                                       progress, path)
+                           for corner, chunk, path in tasks]
+                outputs = [future.result() for future in futures]
+        finally:
+            progress.close()
+    else:
+        futures = [executor.submit(run_part, deck(bench, corner, chunk), path, kit, None, path)
+                   for corner, chunk, path in tasks]
+        outputs = [future.result() for future in futures]
 
     # read every part before any figure is returned
     results = {corner.name: ({}, {}, {}) for corner in corners_}

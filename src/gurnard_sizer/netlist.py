@@ -213,12 +213,28 @@ def load_sizes(path):
     return sizes
 
 
-def damper(sizes):
-    """Sizes of the optional P damper, as rendered lengths; None without one."""
+def damper(sizes, symbols=None):
+    """Sizes of the optional P damper, as rendered lengths; None without one.
+
+    symbols maps a key, as "damper.feedforward_width", to a parameter
+    name, rendered {name} in its place (gurnard_sizer.optimise).
+    """
     table = sizes.get("damper")
     if table is None:
         return None
-    return {key: micron(length(table[key], f"[damper] {key}")) for key in DAMPER}
+    symbols = symbols or {}
+    return {key: ("{" + symbols[f"damper.{key}"] + "}" if f"damper.{key}" in symbols
+                  else micron(length(table[key], f"[damper] {key}")))
+            for key in DAMPER}
+
+
+def has_size(sizes, key):
+    """True for a key of render's symbols that names a size of these sizes."""
+    parts = key.split(".")
+    if parts[0] == "damper":
+        return len(parts) == 2 and "damper" in sizes and parts[1] in DAMPER
+    return (len(parts) == 3 and parts[0] in ("nmos", "pmos") and parts[1] in sizes[parts[0]]
+            and parts[2] in ("width", "length"))
 
 
 def ports(cell, damped=False):
@@ -261,9 +277,19 @@ def align(text):
     return "\n".join(lines) + "\n"
 
 
-def render(sizes_path, template_name=None):
-    """Netlist text of the cell that a sizes file describes."""
+def render(sizes_path, template_name=None, symbols=None):
+    """Netlist text of the cell that a sizes file describes.
+
+    symbols maps a size, as "pmos.x.width" or "damper.capacitor_width", to
+    a parameter name: the netlist then gives that size as an expression of
+    the parameter, in metres, which alterparam can change
+    (gurnard_sizer.optimise). Its value in the sizes is still checked.
+    """
     sizes = load_sizes(sizes_path)
+    symbols = symbols or {}
+    unknown = [key for key in symbols if not has_size(sizes, key)]
+    if unknown:
+        raise SizesError(f"{sizes_path}: no size {unknown[0]} to give as a parameter")
     cell = sizes["cell"]
     template_name = template_name or "ccccta.spice.j2"
 
@@ -278,7 +304,12 @@ def render(sizes_path, template_name=None):
                 raise SizesError(f"{sizes_path}: [{kind}.{role}] {table.get('fingers', 1)} "
                                  f"fingers cannot take a ratio of {ratio:g}")
             width = length(table["width"], role) * count
-            return f"w={micron(width)} l={micron(length(table['length'], role))} ng={count}"
+            drawn = length(table["length"], role)
+            width_name = symbols.get(f"{kind}.{role}.width")
+            length_name = symbols.get(f"{kind}.{role}.length")
+            width_text = f"{{{width_name}*{count}}}" if width_name else micron(width)
+            length_text = f"{{{length_name}}}" if length_name else micron(drawn)
+            return f"w={width_text} l={length_text} ng={count}"
         return unit
 
     environment = jinja2.Environment(
@@ -303,7 +334,7 @@ def render(sizes_path, template_name=None):
         pmos=mos("pmos"),
         transconductor=cell["transconductor"],
         sink_cascode=cell["sink_cascode"],
-        damper=damper(sizes),
+        damper=damper(sizes, symbols),
         **{key: cell[key] for key in COUNTS},
         **ports(cell, damped="damper" in sizes),
     )
@@ -382,15 +413,19 @@ def render_capacitors(capacitor):
         unit_pf=f"{unit * 1e12:.3f}", ground="VSS")
 
 
-def render_top(sizes_path):
-    """Netlist text of the biquad: each cell, the capacitors and the top."""
+def render_top(sizes_path, symbols=None):
+    """Netlist text of the biquad: each cell, the capacitors and the top.
+
+    symbols maps a cell name to the symbols of render for that cell.
+    """
+    symbols = symbols or {}
     sizes = load_top(sizes_path)
     cell = sizes["cell"]
     folder = pathlib.Path(sizes_path).resolve().parent
     cells = []
     input_damped = "damper" in load_sizes(folder / f"{cell['input']}.toml")
     for key in TOP_CELLS:
-        text = render(folder / f"{cell[key]}.toml")
+        text = render(folder / f"{cell[key]}.toml", symbols=symbols.get(cell[key]))
         header = re.search(rf"(?m)^\.subckt (\S+)", text)
         if not header or header[1] != cell[key]:
             raise SizesError(f"{folder / cell[key]}.toml: names cell "

@@ -4,7 +4,7 @@
 
 gurnard-sizer sizes bipolar translinear analog blocks on the IHP SG13G2 kit. It models a block from its design equations, sizes it by batch ngspice runs, draws it with klayout.db and the kit's SG13_dev PCells, and signs it off after extraction. A block counts as done only when it meets its specification over corners and mismatch, is clean in DRC and LVS, and still works after extraction.
 
-The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md), the MO-CCCCTA reference cell (doc/ccccta.md), the batch ngspice driver and the cell's characterisation against bias (doc/characterisation-0.1.md). Release 0.2 is under way: the biquad core stands on the schematic, with its three CCCCTA variants, the damper of its input cell, its capacitors, a bench bias stand-in and the ac, tune, supply, thd, noise, swing, settle, offset and caps benches (doc/biquad.md). Its bias cell and layout are not built yet.
+The first block is the current-mode universal biquad of three MO-CCCCTAs and two grounded 10 pF capacitors. A translinear VGA ahead of it follows. Release 0.1 holds the design-equation model of the biquad (doc/model.md), the MO-CCCCTA reference cell (doc/ccccta.md), the batch ngspice driver and the cell's characterisation against bias (doc/characterisation-0.1.md). Release 0.2 is under way: the biquad core stands on the schematic, with its three CCCCTA variants, the damper of its input cell, its capacitors, a bench bias stand-in and the ac, tune, supply, thd, noise, swing, settle, offset and caps benches (doc/biquad.md), and the optimiser that sized it, with SciPy, Optuna and pymoo as its backends (doc/optimisation.md). Its bias cell and layout are not built yet.
 
 ## 2 Set-up on a fresh machine
 
@@ -32,7 +32,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## 4 Packages
 
-The Python packages come from PyPI: Jinja2 renders the netlists, NumPy finds the model's poles, klayout draws the layouts, psutil is imported by the kit's PCell library, spicelib reads the driver's raw files, Matplotlib draws the characterisation plot and the Bode plots, and pytest runs the tests. All seven are served there, so none is replaced. SciPy, Optuna and pymoo are not installed yet, because no part that imports them is built yet; whether PyPI serves them is settled when that part is built.
+The Python packages come from PyPI: Jinja2 renders the netlists, NumPy finds the model's poles, klayout draws the layouts, psutil is imported by the kit's PCell library and names the optimiser's processes, spicelib reads the driver's raw files, Matplotlib draws the plots, SciPy, Optuna and pymoo are the optimiser's three backends, Dask and its distributed scheduler carry the driver's batches past one machine, and pytest runs the tests. All twelve are served there, so none is replaced.
 
 ## 5 Layout of the repository
 
@@ -40,11 +40,11 @@ The repository is laid out by concern, and every block has files of the same nam
 
 | path | contents |
 |---|---|
-| sizes/ | sized parameters of each cell |
+| sizes/ | sized parameters of each cell, and the optimiser's search space (sizes/search.toml) |
 | templates/ | Jinja2 netlist templates |
 | netlist/ | generated netlists, committed; `make update-netlists` renews them |
 | benches/ | ngspice decks that `signoff` runs |
-| src/gurnard_sizer/ | design-equation model, netlist rendering, bench runs, batch driver, characterisation, layout generator |
+| src/gurnard_sizer/ | design-equation model, netlist rendering, bench runs, batch driver, optimiser and its backends, characterisation, layout generator |
 | benchmarks/ | timing scripts, run by hand |
 | signoff/ | configurations, copies of the locked limits, the open items |
 | tests/ | pytest, with tests/cases/ (own inputs) and tests/faults/ (planted faults) |
@@ -98,3 +98,20 @@ The batch driver (src/gurnard_sizer/driver.py) runs many parameter sets of one b
 | `make benchmark` | times a 100-set batch through the driver against one ngspice process a set |
 | `.venv/bin/python benchmarks/full_forms.py` | runs the full forms of the biquad's tune and THD benches once at tt, beside their short forms |
 | `.venv/bin/python -m gurnard_sizer.samples FOLDER BENCH FIGURE --samples N` | one figure at each mismatch sample of a run's spec folder, with its mean, sigma and 3-sigma bounds, as markdown |
+
+### 6.5 Optimiser
+
+`python -m gurnard_sizer optimise --backend NAME --evaluations N --seed S` sizes the biquad core for the least LP output noise over the LP amplitude at 1 % THD, at a supply current of at most 0.70 mA (doc/design.md, section 9). NAME is scipy (differential evolution), optuna (TPE, through ask and tell) or pymoo (a genetic algorithm). The search space and its constraints are sizes/search.toml. Candidates run in batches through the batch driver at tt, one ngspice thread a run, and each run prints one progress line a batch. The best candidates are confirmed by benches/thd.sp. The command writes the best one into sizes/*.toml, and nothing else of the design; then `make update-netlists` renders the netlists. It also writes its history to doc/optimisation/NAME.csv and the generated record doc/optimisation.md. The options are given in the following table.
+
+| option | default | meaning |
+|---|---|---|
+| --backend | scipy | scipy, optuna or pymoo |
+| --evaluations | 48 | candidates in all, exactly |
+| --seed | 1 | seed of the backend |
+| --confirm | 3 | best feasible candidates run through benches/thd.sp; 0 takes the best estimate |
+| --workers | cores of the host | ngspice processes at a time |
+| --storage | sqlite:///build/optimise/optuna.db | Optuna study; the same URL lets several processes or machines share one study, and a stopped run resumes |
+| --throughput K | 0 | only times K candidates through the driver against one ngspice process a candidate |
+| --record-only | | only writes doc/optimisation.md again from the histories |
+
+The driver takes any concurrent.futures executor. A Dask distributed client's `get_executor(pure=False)` carries the batches to the machines of a Dask cluster; tests/test_driver.py runs a batch on a local cluster of two workers.

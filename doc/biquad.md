@@ -12,15 +12,15 @@ The three cells are rendered from one template, templates/ccccta.spice.j2, with 
 | XLOOP | ccccta_loop | B | AGND | Z at A (sensed); Z copies at P and N3; +O to HP; -O to B and LP | integrator loop |
 | XBP | ccccta_bp | AGND | N3 | Z at N3 (sensed); +O to AP; -O to BP | band-pass and all-pass |
 
-ccccta_in has no transconductor pair. In its place a translinear gain cell reads the X1 junction, so O1 = IS1/(4·IB1)·Ix1, linear up to the class-A limit of the X stage (doc/design_review.rst, finding 2). Each of its four npn13G2 positions, the X follower XQ3 with XQF, XQD and XQO, is 16 independent single-emitter instances (section 4.4), and its sink diodes sit under cascodes, so that the BR and LP path gains match (section 4.8). Its Z copy is inverted, so P sees +Rx1 and the loop through P stays stable (doc/design_review.rst, finding 1).
+ccccta_in has no transconductor pair. In its place a translinear gain cell reads the X1 junction, so O1 = IS1/(4·IB1)·Ix1, linear up to the class-A limit of the X stage (doc/design_review.rst, finding 2). Each of its four npn13G2 positions, the X follower XQ3 with XQF, XQD and XQO, is 12 independent single-emitter instances (sections 4.4 and 4.13), and its sink diodes sit under cascodes, so that the BR and LP path gains match (section 4.8). Its Z copy is inverted, so P sees +Rx1 and the loop through P stays stable (doc/design_review.rst, finding 1).
 
 C1 (node B) and C2 (node A) are 20 cap_cmim units each, 18.2 um square and 0.4998 pF a unit at cap_typ, in the subcircuit capacitors. The 30 dummy units of the 7 by 10 array have both plates on VSS, as the layout will tie them (doc/design.md, section 4.3).
 
-A damper in ccccta_in damps the loop through P at every fo and Q code (section 4.2). A feed-forward capacitor, cap_cmim of 21.6 um square (0.70 pF), runs from Y to m2, the node of the follower bases. Two snubbers run from Y, each cap_cmim into an npn13G2 diode fed from the cell's IB mirror, so their resistance VT/IB follows Rx1 over the codes: the first, 23 um square (0.80 pF), at every code; the second, 18.2 um square (0.50 pF), whose diode's PMOS leg the top pin DAMP switches on at fo codes 11 and up. The damper replaces the two-branch rppd snubber of the previous release (section 4.12).
+A damper in ccccta_in damps the loop through P at every fo and Q code (section 4.2). A feed-forward capacitor, cap_cmim of 21.2 um square (0.68 pF), runs from Y to m2, the node of the follower bases. Two snubbers run from Y, each cap_cmim into an npn13G2 diode fed from the cell's IB mirror, so their resistance VT/IB follows Rx1 over the codes: the first, 21.9 um square (0.72 pF), at every code; the second, 18.2 um square (0.50 pF), whose diode's PMOS leg the top pin DAMP switches on at fo codes 11 and up. The damper replaces the two-branch rppd snubber of the previous release (section 4.12).
 
-The codes run k1 = 2, and above Q = 1 they lower IS1 and IS3 in place of raising IB1 and IB3 (section 3.2). Of the three current cuts of doc/design.md (section 5.2), one is built: the na and nb sink diodes of ccccta_in and ccccta_bp carry half the current of their copies. The gain cell's follower XQF and the PMOS IB diodes keep their full current (section 4.3). The gain cell's pb mirror in ccccta_in is 2 um long, and the damping path's DC references and signal mirrors are grown for Q under mismatch (sections 4.5 and 4.10). IB3 runs at 1.13 times the all-pass condition (section 4.9).
+The codes run r2 = 4.05, k1 = 1.81 and k3 = 0.89, and above Q = 1 they lower IS1 and IS3 in place of raising IB1 and IB3 (section 3.2). Of the three current cuts of doc/design.md (section 5.2), one is built: the na and nb sink diodes of ccccta_in and ccccta_bp carry half the current of their copies. The gain cell's follower XQF and the PMOS IB diodes keep their full current (section 4.3). The gain cell's pb mirror in ccccta_in is 2 um long, and the damping path's DC references and signal mirrors are grown for Q under mismatch (sections 4.5 and 4.10). IB3 runs at 1.13 times the all-pass condition (section 4.9).
 
-The sizes are in sizes/biquad.toml and in sizes/ccccta_in.toml, ccccta_loop.toml and ccccta_bp.toml. `make update-netlists` renders netlist/biquad.spice from them, and benches/biquad_bias.inc from the codes. No project cell carries m=.
+The sizes are in sizes/biquad.toml and in sizes/ccccta_in.toml, ccccta_loop.toml and ccccta_bp.toml. The optimiser wrote them from run 8's hand sizes, for the least LP noise over amplitude at 0.70 mA (section 4.13, doc/optimisation.md). `make update-netlists` renders netlist/biquad.spice from them, and benches/biquad_bias.inc from the codes. No project cell carries m=.
 
 ## 2 Ports
 
@@ -60,22 +60,22 @@ The rows are measured at the five corners of the specification, given in the fol
 
 ### 3.2 Code currents
 
-The codes follow doc/design.md (section 3) and the model datasheet (section 4), with r2 = 4, k1 = 2 and k3 = 1. Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values. The Q = 4 code runs at 0.822 of its Q, 3.288 in the law (section 4.3). The currents at the 5 MHz code (N = 10), 27 C and trim code 6 (factor 0.991, the nearest to 1) are given in the following table, in uA.
+The codes follow doc/design.md (section 3) and the model datasheet (section 4), with r2 = 4.05, k1 = 1.81 and k3 = 0.89. Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values. The Q = 2 code runs at 0.942 of its Q, 1.884 in the law, and the Q = 4 code at 0.800, 3.200 (sections 4.3 and 4.13). The currents at the 5 MHz code (N = 10), 27 C and trim code 6 (factor 0.991, the nearest to 1) are given in the following table, in uA.
 
 | current | Q = 0.5 | Q = 1 | Q = 2 | Q = 4 |
 |---|---|---|---|---|
-| IB2 | 4.026 | 4.026 | 4.026 | 4.026 |
-| IS2 | 16.11 | 16.11 | 16.11 | 16.11 |
-| IS1 | 16.11 | 16.11 | 8.053 | 4.898 |
-| IB1 | 2.013 | 4.026 | 4.026 | 4.026 |
-| IS3 | 8.053 | 8.053 | 4.026 | 2.449 |
-| IB3 | 0.503 | 1.007 | 1.007 | 1.007 |
+| IB2 | 4.002 | 4.002 | 4.002 | 4.002 |
+| IS2 | 16.21 | 16.21 | 16.21 | 16.21 |
+| IS1 | 14.58 | 14.58 | 7.737 | 4.555 |
+| IB1 | 1.811 | 3.621 | 3.621 | 3.621 |
+| IS3 | 7.167 | 7.167 | 3.804 | 2.240 |
+| IB3 | 0.503 | 1.006 | 1.006 | 1.006 |
 
 By hand, fo = sqrt(IS2·IB2)/(2π·VT·C) = 8.053 uA/(2π × 25.865 mV × 9.996 pF) = 4.957 MHz at this point, 0.9 % under 5 MHz by the trim factor.
 
 ## 4 Design choices
 
-The studies below name their runs. Runs 1 to 4 are `signoff run signoff/biquad.toml` on successive interim sizes of the previous release (the core within 1 mA). Runs 5 and 6 are on its final sizes; run 6 differs from run 5 only in the settle bench's short list and the trim code of the untrimmed fo. Run 7 is `signoff run signoff/biquad.toml` on the core before its damper, with 16 instances at each gain-cell position; sections 4.3 to 4.10 were run on that core. Run 8 is the same command on the sizes of this release, with the damper, the run of section 5. Hand runs are copies of benches/ac.sp or benches/settle.sp on variant sizes at one corner, one thread a run, with the deck's .lib lines set to the corner and the trim code fixed to the corner's search result (settle) or searched (ac).
+The studies below name their runs. Runs 1 to 4 are `signoff run signoff/biquad.toml` on successive interim sizes of the previous release (the core within 1 mA). Runs 5 and 6 are on its final sizes; run 6 differs from run 5 only in the settle bench's short list and the trim code of the untrimmed fo. Run 7 is `signoff run signoff/biquad.toml` on the core before its damper, with 16 instances at each gain-cell position; sections 4.3 to 4.10 were run on that core. Run 8 is the same command on the hand sizes of the damper's release. Run 9 is the same command on the optimiser's sizes of this release (section 4.13), the run of section 5. Hand runs are copies of benches/ac.sp or benches/settle.sp on variant sizes at one corner, one thread a run, with the deck's .lib lines set to the corner and the trim code fixed to the corner's search result (settle) or searched (ac).
 
 Study runs, in sections 4.2 and 4.8 to 4.10, are shorter hand runs of this release on variant netlists rendered from copies of the sizes: the Q = 1 sweep of benches/ac.sp at 200 points a decade with its readings of fo, Q, the gains, the AP crossing and, by single-frequency .ac points, ap_flat_db, hp_stop_db and br_notch_db; the Q = 4 sweep; and, where a column names it, benches/biquad_settle.ctl at fo code 10 and the Q = 1, 4 and 0.5 codes. The trim code is fixed to run 6's search result at each corner (7, 14, 2, 2 and 14 in the order of section 3.1), one thread a run. Mismatch samples are seeds 1 to 10 with the kit's mismatch sections at tt, as signoff draws them; only the trim differs, which signoff searches again at each sample.
 
@@ -309,9 +309,32 @@ Each 0.1 pF on the fixed branch moves the AP crossing by about 0.5 % of fo, and 
 
 The switch closed from fo code 11, not 16. Run 2 had it at code 16, and code 15 rang at fast_hot_low_rcmax (0.085 V and 0.090 V peak to peak at Q codes 1 and 3) and at slow_hot (2.5 mV), both at trim code 14. There IB1 at code 15 is 1.53 times its tt value: the trim's 1.279 times 358/300 K. The fixed branch alone held code 15 at tt and code 10 at every corner. Switching from code 11 leaves the 5 MHz code, code 10, on the fixed branch alone, where the AP crossing is read.
 
+### 4.13 Sizes from the optimiser
+
+The sizes of this release are the optimiser's (doc/design.md, section 9): `python -m gurnard_sizer optimise --backend scipy --evaluations 64 --seed 1`, from run 8's sizes as its starting point. Its record, doc/optimisation.md, gives the three backends compared on the same 64 evaluations, the best candidates and their confirmation by the thd bench. The optuna and pymoo runs were the same command with --backend optuna and pymoo, each with --sizes on its own copy of run 8's sizes, so that the three started from one point; scipy's was then run again on sizes/ and wrote them. At tt the starting point drew 0.716 mA at fo code 20 and the Q = 1 code, over the optimiser's 0.70 mA, so it was not feasible. The values that moved are given in the following table, with the optimiser's figures at tt.
+
+| variable | run 8 | run 9 |
+|---|---|---|
+| r2, k1, k3 | 4.0, 2.0, 1.0 | 4.05, 1.81, 0.89 |
+| Q = 2 and Q = 4 codes' factors | 1.0, 0.822 | 0.942, 0.800 |
+| feed-forward and first snubber capacitor sides | 21.6 um (0.70 pF), 23 um (0.80 pF) | 21.2 um (0.68 pF), 21.9 um (0.72 pF) |
+| instances at each gain-cell position | 16 | 12 |
+| ccccta_loop bias NMOS finger, W by L | 5 um by 8 um | 3.1 um by 11.3 um |
+| ccccta_loop bias PMOS, W by L | 5 um by 4 um | 4.65 um by 3.9 um |
+| signal mirror lengths: loop X, loop mirror, input X, inverted Z | 0.5, 0.5, 0.5, 1 um | 0.55, 0.45, 0.55, 0.9 um |
+| ccccta_in bias NMOS and PMOS lengths, IS diode and sinks | 2, 1, 8 um | 1.55, 1.2, 6.9 um |
+| ccccta_bp bias NMOS and PMOS lengths | 2, 1 um | 2.8, 0.8 um |
+| NMOS output cascode finger width | 2 um | 2.1 um |
+| VDD current, fo code 20, Q = 1 code, tt | 0.716 mA | 0.686 mA |
+| AP crossing against fo, tt | 11.16 % | 10.68 % |
+| Q at the Q = 2 and Q = 4 codes, tt | 2.19, 4.25 | 2.05, 4.11 |
+| dynamic range, estimated / thd bench, tt | 42.07 dB / 42.0 dB (run 8) | 42.02 dB / 41.94 dB |
+
+The optimiser cut 30 uA at tt, mostly in ccccta_in and ccccta_bp through k1 and k3, and held the dynamic range within 0.1 dB. It took 12 instances at each gain-cell position in place of 16: the fewer instances carry less excess phase, which brought the AP crossing 0.5 % nearer fo, but each position's area now spreads with 2.9 % sigma in place of 2.5 % (section 4.4), and the optimiser does not see mismatch. Sections 4.1 to 4.12 give the design choices behind the starting point, with their runs on run 8's or earlier sizes.
+
 ## 5 Results on the schematic
 
-The figures below are from run 8, `signoff run signoff/biquad.toml` on the sizes of this release, on netlist/biquad.spice with the bench bias stand-in and the simulator option rshunt=1e12 (section 4.7), unless a section names another run. Run 8 ended in SIGNOFF FAIL only because signoff/pending still listed the fault c1_halved, which run 8 caught (section 6.6); with that row removed every failed item is on the list. Every row that it measured stays open, because there is no layout yet and the stand-in holds the bias pins, and each is listed in signoff/pending with its figure. Every run of every bench converged, at the five corners and at each mismatch sample. The columns of every table run tt, slow_hot, fast_hot_high, slow_cold_rcmin and fast_hot_low_rcmax.
+The figures below are from run 9, `signoff run signoff/biquad.toml` on the optimiser's sizes of this release (section 4.13), on netlist/biquad.spice with the bench bias stand-in and the simulator option rshunt=1e12 (section 4.7), unless a section names another run. Run 9 ended in SIGNOFF FAIL only because the patch of the fault feedforward_small no longer applied to the optimiser's sizes; written again, it was caught (section 6.6). Every failed item of spec is on the list. Every row that it measured stays open, because there is no layout yet and the stand-in holds the bias pins, and each is listed in signoff/pending with its figure. Every run of every bench converged, at the five corners and at each mismatch sample. The columns of every table run tt, slow_hot, fast_hot_high, slow_cold_rcmin and fast_hot_low_rcmax.
 
 ### 5.1 fo, Q and the AP crossing at each corner
 
@@ -320,18 +343,18 @@ The ac bench's figures at each corner are given in the following table.
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
 | trim code | | 5 | 11 | 0 | 0 | 11 |
-| fo, MHz | 4.25 to 5.75 | 5.018 | 4.958 | 4.989 | 5.094 | 4.986 |
-| Q at the Q = 1 code | 0.8 to 1.2 | 0.950 | 0.951 | 0.973 | 0.935 | 0.971 |
-| Q at the Q = 4 code | 3.2 to 4.8 | 4.250 | 4.191 | 4.485 | 4.388 | 4.236 |
-| fo at the Q = 4 code, MHz | | 4.658 | 4.590 | 4.631 | 4.670 | 4.663 |
-| AP crossing against BP peak, % | at most 5 | 11.16 | 11.38 | 11.31 | 12.53 | 10.35 |
-| AP at fo over AP at fo/10, dB | -1 to 1 | 0.09 | 0.39 | 0.44 | 0.34 | 0.32 |
-| untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 5.211 | 4.187 | 6.409 | 6.560 | 4.213 |
-| Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 0.967 | 1.024 | 0.964 | 0.979 | 1.000 |
-| largest V(P) shift after the pulse, V | under 1e-3 | 2.8e-8 | 4.6e-9 | 1.7e-8 | 3.2e-8 | 2.7e-8 |
-| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 2.5e-7 | 2.0e-7 | 2.7e-7 | 3.0e-7 | 2.3e-7 |
+| fo, MHz | 4.25 to 5.75 | 4.992 | 4.931 | 4.966 | 5.062 | 4.970 |
+| Q at the Q = 1 code | 0.8 to 1.2 | 0.959 | 0.961 | 0.984 | 0.943 | 0.984 |
+| Q at the Q = 4 code | 3.2 to 4.8 | 4.112 | 4.061 | 4.349 | 4.214 | 4.130 |
+| fo at the Q = 4 code, MHz | | 4.652 | 4.583 | 4.630 | 4.659 | 4.663 |
+| AP crossing against BP peak, % | at most 5 | 10.68 | 10.92 | 10.82 | 11.99 | 9.98 |
+| AP at fo over AP at fo/10, dB | -1 to 1 | 0.35 | 0.55 | 0.71 | 0.52 | 0.54 |
+| untrimmed fo, MHz (stretch) | 4.25 to 5.75 | 5.185 | 4.164 | 6.380 | 6.519 | 4.200 |
+| Re V(P)/I(IIN) over Rx1 | 0.8 to 1.25 | 0.931 | 0.998 | 0.925 | 0.948 | 0.971 |
+| largest V(P) shift after the pulse, V | under 1e-3 | 2.6e-8 | 7.7e-9 | 1.7e-8 | 2.8e-8 | 2.8e-8 |
+| largest V(P) peak to peak over the last quarter, V | under 1e-3 | 2.6e-7 | 2.1e-7 | 2.8e-7 | 3.1e-7 | 2.4e-7 |
 
-fo_5mhz, q_1, q_4, ap_flat and zin_rx1 are met on the schematic at every corner. fo_ap_bp is missed at every corner, 10.35 % to 12.53 % against 5 % (section 6.2); run 7 read 8.78 % to 10.51 % before the damper. The trim kept code 11 in place of 12 at the two hot corners with wcs passives, and code 0 still at the two bcs corners. The largest swing of P in the ac bench is 0.30 uV, where run 7 read 0.27 mV at slow_cold_rcmin.
+fo_5mhz, q_1, q_4, ap_flat and zin_rx1 are met on the schematic at every corner. fo_ap_bp is missed at every corner, 9.98 % to 11.99 % against 5 % (section 6.2); run 8 read 10.35 % to 12.53 % on the hand sizes, and run 7 8.78 % to 10.51 % before the damper. The trim kept the codes of run 8 at every corner. The optimiser's figures at tt (doc/optimisation.md) match these to the digits shown: fo 4.992 MHz, Q 0.959 and 4.112, the AP crossing 10.68 %. The largest swing of P in the ac bench is 0.31 uV, where run 7 read 0.27 mV at slow_cold_rcmin.
 
 ### 5.2 Pass-band gains, HP stop band and BR notch
 
@@ -339,11 +362,11 @@ The real part of each output at its pass band, Q = 1 code, is given in the follo
 
 | output | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| LP | 1.003 | 1.001 | 0.995 | 1.005 | 0.995 |
-| BP | 0.876 | 0.912 | 0.898 | 0.886 | 0.908 |
-| BR | 0.989 | 0.987 | 0.981 | 0.991 | 0.981 |
-| HP | 0.322 | 0.303 | 0.298 | 0.218 | 0.382 |
-| AP | 0.977 | 0.974 | 0.969 | 0.977 | 0.969 |
+| LP | 1.002 | 1.001 | 0.994 | 1.005 | 0.993 |
+| BP | 0.910 | 0.936 | 0.934 | 0.916 | 0.936 |
+| BR | 0.989 | 0.988 | 0.980 | 0.992 | 0.980 |
+| HP | 0.377 | 0.362 | 0.352 | 0.290 | 0.420 |
+| AP | 0.976 | 0.974 | 0.968 | 0.978 | 0.967 |
 
 BR reads within 1.4 % of LP at every corner (section 4.8), and BP sits under the others by the ap_factor of 1.13 (section 4.9). The real part of HP at 10·fo, 50 MHz, is no pass-band gain: its phase there has turned by the excess phase of the damped loop through P. Its magnitude, which row hp_stop reads, is no longer lifted by a ring (1.28 to 3.00 of the input in run 7).
 
@@ -351,10 +374,10 @@ The stop band of HP and the notch of BR are given in the following table, in dB.
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| HP at fo/10 over HP at 10·fo | at most -30 | -34.1 | -33.7 | -34.3 | -33.4 | -34.1 |
-| BR at fo over BR at fo/10 | at most -30 | -10.9 | -10.7 | -10.5 | -9.7 | -11.6 |
+| HP at fo/10 over HP at 10·fo | at most -30 | -34.5 | -34.0 | -34.9 | -33.7 | -34.5 |
+| BR at fo over BR at fo/10 | at most -30 | -11.1 | -11.0 | -10.8 | -10.0 | -11.8 |
 
-hp_stop is met at every corner, with 3.4 dB to spare at slow_cold_rcmin; run 7's -39.6 dB to -46.6 dB were deepened by the ring that lifted HP at 10·fo. br_notch is missed at every corner, 1 dB to 1.5 dB shallower than in run 7 (section 6.2).
+hp_stop is met at every corner, with 3.7 dB to spare at slow_cold_rcmin; run 7's -39.6 dB to -46.6 dB were deepened by the ring that lifted HP at 10·fo. br_notch is missed at every corner, 0.2 dB to 0.3 dB deeper than in run 8 (section 6.2).
 
 ### 5.3 Mismatch
 
@@ -362,18 +385,18 @@ The ten seeded mismatch samples at tt are given in the following table. No row r
 
 | sample | trim code | Q at Q = 1 | Q at Q = 4 | AP crossing, % | AP at fo over fo/10, dB | HP at fo/10 over 10·fo, dB |
 |---|---|---|---|---|---|---|
-| 1 | 5 | 1.112 | 5.437 | 9.93 | 1.67 | -18.6 |
-| 2 | 5 | 0.957 | 4.499 | 11.23 | 0.20 | -36.6 |
-| 3 | 6 | 1.033 | 4.455 | 10.85 | -0.24 | -18.2 |
-| 4 | 5 | 0.804 | 3.290 | 12.04 | -0.93 | -38.4 |
-| 5 | 5 | 0.968 | 4.605 | 11.16 | 1.01 | -28.7 |
-| 6 | 5 | 1.037 | 5.209 | 10.44 | -0.87 | -17.7 |
-| 7 | 4 | 0.863 | 3.625 | 12.53 | 0.78 | -29.8 |
-| 8 | 6 | 1.011 | 4.631 | 10.68 | -0.56 | -20.5 |
-| 9 | 5 | 0.947 | 4.234 | 11.41 | -0.26 | -27.2 |
-| 10 | 5 | 0.924 | 4.101 | 11.53 | 0.22 | -30.7 |
+| 1 | 5 | 0.955 | 4.228 | 10.60 | -0.30 | -29.2 |
+| 2 | 4 | 1.151 | 5.702 | 9.52 | 0.51 | -10.8 |
+| 3 | 4 | 1.169 | 5.379 | 9.07 | 1.67 | -12.7 |
+| 4 | 5 | 0.863 | 3.501 | 12.05 | -0.54 | -15.9 |
+| 5 | 5 | 0.948 | 3.965 | 11.25 | -1.19 | -23.2 |
+| 6 | 7 | 1.011 | 4.471 | 9.96 | 0.63 | -39.6 |
+| 7 | 5 | 1.207 | 5.497 | 8.68 | 2.57 | -26.2 |
+| 8 | 6 | 1.112 | 4.926 | 9.30 | 2.36 | -20.9 |
+| 9 | 5 | 1.024 | 4.347 | 10.34 | 1.82 | -24.8 |
+| 10 | 7 | 1.027 | 4.477 | 9.77 | -0.39 | -26.0 |
 
-q_4_mismatch is missed on the schematic: samples 1 and 6 read 5.437 and 5.209, over 4.8. `python -m gurnard_sizer.samples` on run 8's spec folder (bench ac, figure q_q4, 10 samples) gives a mean of 4.409 and a sigma of 0.649 (14.7 %), where run 7 read 4.029 and 9.3 %. Section 6.1 shows that most of the change is the draw, not the damper.
+q_4_mismatch is missed on the schematic: samples 2, 3, 7 and 8 read 5.702, 5.379, 5.497 and 4.926, over 4.8. `python -m gurnard_sizer.samples` on run 9's spec folder (bench ac, figure q_q4, 10 samples) gives a mean of 4.649 and a sigma of 0.711 (15.3 %), where run 8 read 4.409 and 14.7 % and run 7 4.029 and 9.3 %. Sample 7 also reads Q = 1.207 at the Q = 1 code, which row q_1 holds at the corners only. Section 6.1 gives the causes.
 
 ### 5.4 Tuning range and Q over the codes
 
@@ -381,35 +404,35 @@ benches/tune.sp trims once, then reads fo and Q from the BP response at fo codes
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 0.495 | 0.489 | 0.495 | 0.497 | 0.497 |
-| 2 | 0.989 | 0.978 | 0.986 | 0.995 | 0.990 |
-| 5 | 2.484 | 2.458 | 2.473 | 2.511 | 2.479 |
-| 10 | 5.018 | 4.958 | 4.989 | 5.095 | 4.986 |
-| 15 | 7.845 | 7.724 | 7.796 | 8.009 | 7.750 |
-| 20 | 10.55 | 10.36 | 10.48 | 10.80 | 10.38 |
-| 21 | 11.10 | 10.88 | 11.02 | 11.37 | 10.91 |
+| 1 | 0.493 | 0.487 | 0.493 | 0.494 | 0.496 |
+| 2 | 0.984 | 0.973 | 0.982 | 0.989 | 0.988 |
+| 5 | 2.471 | 2.445 | 2.462 | 2.494 | 2.472 |
+| 10 | 4.992 | 4.931 | 4.966 | 5.062 | 4.971 |
+| 15 | 7.811 | 7.687 | 7.764 | 7.962 | 7.733 |
+| 20 | 10.52 | 10.30 | 10.44 | 10.75 | 10.36 |
+| 21 | 11.06 | 10.82 | 10.98 | 11.31 | 10.89 |
 
 Q at each code and corner is given in the following table.
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1 | 1.020 | 1.023 | 1.060 | 0.992 | 1.062 |
-| 2 | 0.997 | 1.001 | 1.035 | 0.972 | 1.036 |
-| 5 | 0.969 | 0.973 | 0.999 | 0.949 | 0.999 |
-| 10 | 0.950 | 0.951 | 0.973 | 0.935 | 0.971 |
-| 15 | 0.940 | 0.943 | 0.958 | 0.931 | 0.957 |
-| 20 | 0.935 | 0.934 | 0.949 | 0.931 | 0.946 |
-| 21 | 0.934 | 0.933 | 0.947 | 0.931 | 0.944 |
+| 1 | 1.024 | 1.027 | 1.067 | 0.993 | 1.070 |
+| 2 | 1.002 | 1.006 | 1.043 | 0.975 | 1.045 |
+| 5 | 0.977 | 0.980 | 1.009 | 0.954 | 1.009 |
+| 10 | 0.959 | 0.961 | 0.984 | 0.943 | 0.983 |
+| 15 | 0.955 | 0.961 | 0.974 | 0.946 | 0.975 |
+| 20 | 0.955 | 0.962 | 0.970 | 0.951 | 0.970 |
+| 21 | 0.955 | 0.963 | 0.969 | 0.953 | 0.970 |
 
 The figures that the rows read are given in the following table.
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| fo at code 1, MHz | at most 1.0 | 0.495 | 0.489 | 0.495 | 0.497 | 0.497 |
-| fo at code 21, MHz | at least 10.0 | 11.10 | 10.88 | 11.02 | 11.37 | 10.91 |
-| largest \|Q - 1\| over the codes, % | at most 15 | 6.6 | 6.7 | 6.0 | 6.9 | 6.2 |
+| fo at code 1, MHz | at most 1.0 | 0.493 | 0.487 | 0.493 | 0.494 | 0.496 |
+| fo at code 21, MHz | at least 10.0 | 11.06 | 10.82 | 10.98 | 11.31 | 10.89 |
+| largest \|Q - 1\| over the codes, % | at most 15 | 4.5 | 3.9 | 6.7 | 5.7 | 7.0 |
 
-fo_low, fo_high and q_tune are met at every corner. At tt, at the same trim code as run 7, fo reads 1.2 % higher at code 1, 2.1 % at code 10 and 5.4 % at code 21. The damper changes the response near the upper edge of the BP band, as section 6.3 shows for the Q = 0.5 code; the split of this shift by cause was not run. fo at code 21 has its least margin at slow_hot, 8.8 %.
+fo_low, fo_high and q_tune are met at every corner. At tt, at the same trim code as run 8, fo reads 0.4 % to 0.5 % lower than run 8 at every code, and Q at the codes above 10 about 2 % higher. fo at code 21 has its least margin at slow_hot, 8.2 %.
 
 ### 5.5 Supply current
 
@@ -417,12 +440,12 @@ benches/supply.sp trims once, then reads the VDD current in an op at fo code 20 
 
 | Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 0.5 | 0.652 | 0.819 | 0.731 | 0.560 | 0.822 |
-| 1 | 0.716 | 0.903 | 0.801 | 0.613 | 0.907 |
-| 2 | 0.609 | 0.763 | 0.686 | 0.525 | 0.767 |
-| 4 | 0.567 | 0.708 | 0.641 | 0.491 | 0.712 |
+| 0.5 | 0.628 | 0.786 | 0.706 | 0.540 | 0.789 |
+| 1 | 0.686 | 0.862 | 0.769 | 0.588 | 0.866 |
+| 2 | 0.595 | 0.743 | 0.671 | 0.513 | 0.747 |
+| 4 | 0.552 | 0.687 | 0.625 | 0.478 | 0.691 |
 
-The Q = 1 code draws the most at every corner, as the map of section 3.2 intends. idd_10mhz is met at every corner, at most 0.907 mA at fast_hot_low_rcmax against 1 mA. The damper's two legs draw 2·IB1 at this code, 16 uA at tt; the lower trim code at the hot corners takes about as much away, so run 7's 0.601 to 0.911 mA barely moves. The deck then runs the settle .tran at fo code 20 and the Q = 4 code, and P settles at every corner (section 5.11).
+The Q = 1 code draws the most at every corner, as the map of section 3.2 intends. idd_10mhz is met at every corner, at most 0.866 mA at fast_hot_low_rcmax against 1 mA; run 8 read 0.907 mA there. At tt the Q = 1 code draws 0.686 mA, the optimiser's own figure (doc/optimisation.md), under its 0.70 mA. The damper's two legs draw 2·IB1 at this code, 14.5 uA at tt. The deck then runs the settle .tran at fo code 20 and the Q = 4 code, and P settles at every corner (section 5.11).
 
 ### 5.6 Dynamic range
 
@@ -430,14 +453,14 @@ benches/thd.sp trims once, then drives P with a sine at 625 kHz (fo/8) at the 5 
 
 | figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| IB1, uA | 3.88 | 5.11 | 4.13 | 3.19 | 5.11 |
-| THD at 0.45 / 0.65 / 0.90 of 2·IB1, % | 0.44 / 0.82 / 1.64 | 0.51 / 0.93 / 1.86 | 0.47 / 0.84 / 1.62 | 0.45 / 0.86 / 1.74 | 0.52 / 0.93 / 1.78 |
-| input peak at 1 % THD, uA | 5.54 | 6.88 | 5.85 | 4.46 | 6.90 |
-| LP rms at 1 % THD, uA | 3.96 | 4.92 | 4.15 | 3.20 | 4.90 |
-| LP noise, 1 kHz to 10 MHz, nA rms | 31.4 | 34.9 | 33.5 | 28.2 | 35.5 |
-| dynamic range, dB (limit at least 40, stretch 50) | 42.0 | 43.0 | 41.9 | 41.1 | 42.8 |
+| IB1, uA | 3.49 | 4.60 | 3.71 | 2.87 | 4.60 |
+| THD at 0.45 / 0.65 / 0.90 of 2·IB1, % | 0.36 / 0.67 / 1.32 | 0.44 / 0.80 / 1.55 | 0.39 / 0.70 / 1.31 | 0.38 / 0.72 / 1.42 | 0.46 / 0.79 / 1.49 |
+| input peak at 1 % THD, uA | 5.50 | 6.68 | 5.81 | 4.37 | 6.74 |
+| LP rms at 1 % THD, uA | 3.93 | 4.77 | 4.12 | 3.14 | 4.77 |
+| LP noise, 1 kHz to 10 MHz, nA rms | 31.4 | 34.5 | 33.5 | 28.1 | 35.3 |
+| dynamic range, dB (limit at least 40, stretch 50) | 41.9 | 42.8 | 41.8 | 41.0 | 42.6 |
 
-dr_lp is met at every corner, with the least margin at slow_cold_rcmin, 1.1 dB. Against run 7 the dynamic range fell by 0.2 dB to 0.5 dB: the THD at 0.90 of 2·IB1 rose from 1.48 % to 1.64 % at tt, and the LP output at 1 % THD fell by 5 %, while the LP noise fell by 2 %. The damper's capacitors load P and m2 at 625 kHz by little; the rise was not studied further. The stretch of 50 dB is missed everywhere (section 6.5).
+dr_lp is met at every corner, with the least margin at slow_cold_rcmin, 0.96 dB; run 8 read 41.1 dB to 43.0 dB. With k1 at 1.81 IB1 is 10 % lower than in run 8, and the THD at each share of 2·IB1 fell with it, so the input peak at 1 % THD and the LP rms barely moved (5.50 uA and 3.93 uA at tt, against 5.54 uA and 3.96 uA). The optimiser's estimate at tt, 3.965 uA from one record at 0.65 of 2·IB1, lies 0.9 % over this bench's 3.93 uA (doc/optimisation.md, section 4). The stretch of 50 dB is missed everywhere (section 6.5).
 
 ### 5.7 Swing
 
@@ -445,12 +468,12 @@ The swing bench (benches/biquad_swing.sp) drives P at fo/8 at fo codes 1 and 21 
 
 | figure | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| input peak at 1 % THD at code 1, uA | 0.605 | 0.756 | 0.697 | 0.473 | 0.798 |
-| input peak at 1 % THD at code 21, uA | 9.02 | 10.53 | 9.30 | 7.33 | 10.57 |
-| highest VCE at code 1, V | 1.162 | 1.087 | 1.087 | 1.191 | 1.078 |
-| highest VCE at code 21, V | 1.227 | 1.155 | 1.159 | 1.253 | 1.145 |
+| input peak at 1 % THD at code 1, uA | 0.630 | 0.770 | 0.712 | 0.488 | 0.832 |
+| input peak at 1 % THD at code 21, uA | 8.83 | 10.06 | 9.20 | 7.04 | 10.22 |
+| highest VCE at code 1, V | 1.158 | 1.081 | 1.085 | 1.188 | 1.073 |
+| highest VCE at code 21, V | 1.225 | 1.152 | 1.156 | 1.250 | 1.141 |
 
-vce_max is met at every corner, with 0.25 V to spare at slow_cold_rcmin. The damper's diodes run at a VCE of one VBE, about 0.7 V.
+vce_max is met at every corner, with 0.25 V to spare at slow_cold_rcmin. The optimiser's op at fo code 21 read 1.195 V at tt, 30 mV under this bench's swing. The damper's diodes run at a VCE of one VBE, about 0.7 V.
 
 ### 5.8 Noise
 
@@ -514,42 +537,42 @@ Every biquad bench but noise.sp and caps.sp sources benches/biquad_settle.ctl la
 | swing | 1 and 21 | 1 | 400 ns |
 | settle | 1, 11 and 21 | 0.5, 1 and 4 (codes 0, 1 and 3) | 600 ns |
 
-The worst swing over each bench's pairs in run 8, in V, is given in the following table.
+The worst swing over each bench's pairs in run 9, in V, is given in the following table.
 
 | bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| ac | 2.5e-7 | 2.0e-7 | 2.7e-7 | 3.0e-7 | 2.3e-7 |
-| tune | 5.6e-7 | 5.0e-7 | 6.1e-7 | 7.0e-7 | 4.7e-7 |
-| supply | 1.8e-7 | 1.9e-7 | 2.3e-7 | 2.3e-7 | 1.6e-7 |
-| thd | 1.4e-8 | 1.2e-8 | 1.8e-8 | 1.6e-8 | 1.4e-8 |
-| swing | 5.6e-7 | 5.0e-7 | 6.1e-7 | 7.0e-7 | 4.7e-7 |
-| settle (row settle_p) | 1.0e-6 | 1.0e-6 | 1.2e-6 | 1.3e-6 | 9.0e-7 |
+| ac | 2.6e-7 | 2.1e-7 | 2.8e-7 | 3.1e-7 | 2.4e-7 |
+| tune | 5.5e-7 | 5.0e-7 | 6.0e-7 | 6.8e-7 | 4.7e-7 |
+| supply | 1.9e-7 | 2.2e-7 | 2.5e-7 | 2.4e-7 | 1.8e-7 |
+| thd | 1.5e-8 | 1.4e-8 | 2.0e-8 | 1.7e-8 | 1.6e-8 |
+| swing | 5.5e-7 | 5.0e-7 | 6.0e-7 | 6.8e-7 | 4.7e-7 |
+| settle (row settle_p) | 9.9e-7 | 9.9e-7 | 1.1e-6 | 1.2e-6 | 8.9e-7 |
 
 The worst shift over each bench's pairs, in V, is given in the following table.
 
 | bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| ac | 2.8e-8 | 4.6e-9 | 1.7e-8 | 3.2e-8 | 2.7e-8 |
-| tune and swing | 3.3e-7 | 3.5e-7 | 3.7e-7 | 4.0e-7 | 2.9e-7 |
-| supply | 6.5e-8 | 7.0e-8 | 8.7e-8 | 7.9e-8 | 6.0e-8 |
-| thd | 1.2e-9 | 1.9e-9 | 4.0e-10 | 5.9e-9 | 8.4e-10 |
-| settle (row settle_shift) | 1.3e-6 | 1.2e-6 | 1.5e-6 | 1.6e-6 | 1.1e-6 |
+| ac | 2.6e-8 | 7.7e-9 | 1.7e-8 | 2.8e-8 | 2.8e-8 |
+| tune and swing | 3.3e-7 | 3.6e-7 | 3.7e-7 | 4.0e-7 | 2.9e-7 |
+| supply | 6.8e-8 | 7.5e-8 | 9.0e-8 | 8.4e-8 | 6.4e-8 |
+| thd | 1.4e-9 | 2.3e-9 | 8.7e-10 | 5.2e-9 | 8.5e-10 |
+| settle (row settle_shift) | 1.3e-6 | 1.2e-6 | 1.5e-6 | 1.6e-6 | 1.2e-6 |
 
 P settles in every bench at every corner, and settle_p and settle_shift are met at every corner. The largest figure, 1.6 uV, is 0.16 % of the limit; run 7 read 0.30 mV at slow_cold_rcmin. The offset bench's settle check, at fo code 10 and the Q = 1 code, passed at each of its 30 samples.
 
-The settle bench's swing at each pair in run 8, in V, is given in the following table.
+The settle bench's swing at each pair in run 9, in V, is given in the following table.
 
 | fo code, Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1, 0 | 1.0e-6 | 1.0e-6 | 1.2e-6 | 1.3e-6 | 9.0e-7 |
-| 1, 1 | 4.9e-7 | 4.8e-7 | 5.5e-7 | 5.9e-7 | 4.4e-7 |
-| 1, 3 | 2.6e-7 | 2.4e-7 | 2.9e-7 | 3.2e-7 | 2.3e-7 |
-| 11, 0 | 1.2e-9 | 1.0e-9 | 1.3e-9 | 1.3e-9 | 1.2e-9 |
-| 11, 1 | 7.6e-10 | 3.6e-10 | 6.8e-10 | 4.1e-10 | 5.9e-10 |
-| 11, 3 | 1.9e-7 | 1.7e-7 | 2.3e-7 | 2.4e-7 | 1.7e-7 |
-| 21, 0 | 7.9e-11 | 1.2e-10 | 1.5e-11 | 1.7e-11 | 9.3e-11 |
-| 21, 1 | 4.7e-12 | 1.2e-10 | 6.9e-12 | 4.0e-11 | 2.2e-11 |
-| 21, 3 | 6.7e-8 | 6.0e-8 | 8.5e-8 | 9.5e-8 | 5.5e-8 |
+| 1, 0 | 9.9e-7 | 9.9e-7 | 1.1e-6 | 1.2e-6 | 8.9e-7 |
+| 1, 1 | 5.0e-7 | 4.9e-7 | 5.5e-7 | 6.0e-7 | 4.6e-7 |
+| 1, 3 | 2.7e-7 | 2.5e-7 | 2.9e-7 | 3.3e-7 | 2.4e-7 |
+| 11, 0 | 1.4e-9 | 1.6e-9 | 1.1e-9 | 1.7e-9 | 1.2e-9 |
+| 11, 1 | 5.5e-10 | 5.8e-10 | 8.3e-10 | 5.3e-10 | 5.6e-10 |
+| 11, 3 | 2.0e-7 | 1.8e-7 | 2.4e-7 | 2.4e-7 | 1.8e-7 |
+| 21, 0 | 1.2e-11 | 2.5e-11 | 7.9e-11 | 1.2e-10 | 1.3e-10 |
+| 21, 1 | 4.4e-11 | 1.2e-11 | 5.4e-12 | 5.6e-11 | 1.1e-11 |
+| 21, 3 | 7.1e-8 | 7.1e-8 | 8.9e-8 | 1.0e-7 | 6.0e-8 |
 
 At fo code 1 the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at the Q = 0.5 code, so 450 ns after the pulse it has not yet died away; it fell 30 to 70 times against run 7. The Q = 0.5 code at fo codes 11 and 21, which rang at slow_cold_rcmin in run 7 (0.30 mV and 0.10 mV), reads 1.3 nV and 17 pV.
 
@@ -683,19 +706,19 @@ The swing falls, broadly, as the fo code rises: the low codes are slowest, since
 
 ### 5.13 LP output offset
 
-benches/offset.sp trims once, then reads the DC current out of ILP in an op with no input, at the 5 MHz and Q = 1 codes, and runs the settle .tran at the same codes. Signoff runs it at the 30 seeded mismatch samples at tt of the stretch row offset_3sigma. The figures below are from run 8, read by `python -m gurnard_sizer.samples` on run 8's spec folder (bench offset, figure lp_offset_a, 30 samples), which gives the same two 3-sigma bounds as signoff's table to four digits. The spread is given in the following table, in uA.
+benches/offset.sp trims once, then reads the DC current out of ILP in an op with no input, at the 5 MHz and Q = 1 codes, and runs the settle .tran at the same codes. Signoff runs it at the 30 seeded mismatch samples at tt of the stretch row offset_3sigma. The figures below are from run 9, read by `python -m gurnard_sizer.samples` on run 9's spec folder (bench offset, figure lp_offset_a, 30 samples), which gives the same two 3-sigma bounds as signoff's table to four digits. The spread is given in the following table, in uA.
 
 | figure | value |
 |---|---|
-| least sample | -1.123 |
-| greatest sample | 3.224 |
-| mean | 0.794 |
-| sigma (n - 1) | 1.166 |
-| mean - 3 sigma | -2.703 |
-| mean + 3 sigma | 4.292 |
-| 3-sigma reading | 4.292 |
+| least sample | -1.885 |
+| greatest sample | 3.291 |
+| mean | 0.748 |
+| sigma (n - 1) | 1.226 |
+| mean - 3 sigma | -2.929 |
+| mean + 3 sigma | 4.426 |
+| 3-sigma reading | 4.426 |
 
-offset_3sigma is missed: 4.29 uA against 0.5 uA (section 6.7); run 7 read 5.21 uA on another draw of the samples (section 6.1). The damper adds no DC path to P.
+offset_3sigma is missed: 4.43 uA against 0.5 uA (section 6.7); run 8 read 4.29 uA, and run 7 5.21 uA on another draw of the samples (section 6.1). The damper adds no DC path to P.
 
 ### 5.14 Out-of-band peak, fo and Q at every Q code
 
@@ -703,33 +726,33 @@ benches/ac.sp sweeps each Q code of the 5 MHz code from 250 kHz to 300 MHz at 10
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| peak at the Q = 0.5 code, dB | | 1.77 | 1.66 | 1.91 | 2.19 | 1.48 |
-| peak at the Q = 1 code, dB | | 1.05 | 0.96 | 1.11 | 1.24 | 0.89 |
-| peak at the Q = 2 code, dB | | -0.23 | -0.35 | -0.29 | -0.27 | -0.29 |
-| peak at the Q = 4 code, dB | | -1.15 | -1.28 | -1.30 | -1.37 | -1.11 |
-| hf_peak, the highest, dB | at most 3 | 1.77 | 1.66 | 1.91 | 2.19 | 1.48 |
-| fo code 1, Q = 0.5 / Q = 1, dB | | 0.40 / 0.44 | 0.28 / 0.30 | 0.54 / 0.46 | 0.73 / 0.56 | 0.19 / 0.27 |
-| fo code 11, Q = 0.5 / Q = 1, dB | | 0.09 / 0.34 | -0.14 / 0.11 | 0.18 / 0.40 | 0.23 / 0.44 | -0.08 / 0.17 |
-| fo code 21, Q = 0.5 / Q = 1, dB | | 0.64 / 0.58 | 0.37 / 0.30 | 0.72 / 0.61 | 0.77 / 0.66 | 0.48 / 0.40 |
-| hf_peak_codes, the highest, dB | at most 3 | 0.64 | 0.37 | 0.72 | 0.77 | 0.48 |
-| fo at the Q = 0.5 code, MHz | | 6.025 | 5.935 | 6.005 | 6.489 | 5.758 |
-| fo at the Q = 2 code, MHz | | 4.754 | 4.689 | 4.727 | 4.780 | 4.751 |
-| fo at the Q = 4 code, MHz | | 4.658 | 4.590 | 4.631 | 4.670 | 4.663 |
-| largest \|fo/5 MHz - 1\|, % | at most 15 | 20.5 | 18.7 | 20.1 | 29.8 | 15.2 |
-| Q at the Q = 0.5 code | 0.4 to 0.6 | 0.501 | 0.514 | 0.511 | 0.530 | 0.506 |
-| Q at the Q = 2 code | 1.6 to 2.4 | 2.191 | 2.181 | 2.271 | 2.207 | 2.209 |
+| peak at the Q = 0.5 code, dB | | 1.87 | 1.75 | 2.02 | 2.34 | 1.64 |
+| peak at the Q = 1 code, dB | | 1.05 | 0.93 | 1.11 | 1.22 | 0.87 |
+| peak at the Q = 2 code, dB | | -0.12 | -0.25 | -0.14 | -0.12 | -0.21 |
+| peak at the Q = 4 code, dB | | -1.03 | -1.17 | -1.18 | -1.22 | -1.05 |
+| hf_peak, the highest, dB | at most 3 | 1.87 | 1.75 | 2.02 | 2.34 | 1.64 |
+| fo code 1, Q = 0.5 / Q = 1, dB | | 0.50 / 0.43 | 0.34 / 0.28 | 0.65 / 0.46 | 0.86 / 0.54 | 0.25 / 0.27 |
+| fo code 11, Q = 0.5 / Q = 1, dB | | 0.18 / 0.28 | -0.06 / 0.02 | 0.29 / 0.35 | 0.40 / 0.36 | -0.07 / 0.09 |
+| fo code 21, Q = 0.5 / Q = 1, dB | | 0.77 / 0.49 | 0.51 / 0.21 | 0.84 / 0.52 | 0.99 / 0.56 | 0.50 / 0.30 |
+| hf_peak_codes, the highest, dB | at most 3 | 0.77 | 0.51 | 0.84 | 0.99 | 0.50 |
+| fo at the Q = 0.5 code, MHz | | 6.003 | 5.902 | 5.986 | 6.445 | 5.747 |
+| fo at the Q = 2 code, MHz | | 4.756 | 4.689 | 4.732 | 4.778 | 4.759 |
+| fo at the Q = 4 code, MHz | | 4.652 | 4.583 | 4.630 | 4.659 | 4.663 |
+| largest \|fo/5 MHz - 1\|, % | at most 15 | 20.1 | 18.0 | 19.7 | 28.9 | 14.9 |
+| Q at the Q = 0.5 code | 0.4 to 0.6 | 0.489 | 0.503 | 0.500 | 0.509 | 0.501 |
+| Q at the Q = 2 code | 1.6 to 2.4 | 2.051 | 2.042 | 2.126 | 2.053 | 2.079 |
 
-hf_peak, hf_peak_codes, q_05 and q_2 are met at every corner. fo_q_codes is missed at every corner, at the Q = 0.5 code alone (section 6.3). The peaks read by the study runs of section 4.11 are higher than these, up to 2.7 dB at the 5 MHz code: those runs hold the trim code of run 6 at each corner, two to three codes above the trim that run 8 kept, and the peak rises with the current. On run 7's core at tt the same ac bench read hf_peak at 19.6 dB (section 5.10).
+hf_peak, hf_peak_codes, q_05 and q_2 are met at every corner; the Q = 2 code's factor of 0.942 brought Q there from 2.18 to 2.27 in run 8 to 2.04 to 2.13. fo_q_codes is missed at four corners, at the Q = 0.5 code alone, and met at fast_hot_low_rcmax with 14.9 % (section 6.3). The peaks read by the study runs of section 4.11 are higher than these, up to 2.7 dB at the 5 MHz code: those runs hold the trim code of run 6 at each corner, two to three codes above the trim that runs 8 and 9 kept, and the peak rises with the current. On run 7's core at tt the same ac bench read hf_peak at 19.6 dB (section 5.10).
 
 ### 5.15 Capacitors
 
-benches/caps.sp holds the subcircuit capacitors alone, drives C1 and then C2 with 1 V at 1 MHz from VSS, and reads each capacitance from the admittance, Im(I)/(2π·f). Signoff runs it at tt only, at cap_typ, since the cap corners move C1 and C2 together by design. Run 8 read 9.9954 pF for each, 0.046 % under 10 pF against the row's 2 %. By hand, 20 units of 18.2 um square at 1.5 fF/um2 and 40 aF/um of perimeter give 20 × (496.86 fF + 2.91 fF) = 9.9954 pF. The fault c2_24_units, which draws C2 as 24 units, read 11.99 pF, 19.9 % over, and failed the row (section 6.6).
+benches/caps.sp holds the subcircuit capacitors alone, drives C1 and then C2 with 1 V at 1 MHz from VSS, and reads each capacitance from the admittance, Im(I)/(2π·f). Signoff runs it at tt only, at cap_typ, since the cap corners move C1 and C2 together by design. Run 9 read 9.9954 pF for each, 0.046 % under 10 pF against the row's 2 %, as run 8 did. By hand, 20 units of 18.2 um square at 1.5 fF/um2 and 40 aF/um of perimeter give 20 × (496.86 fF + 2.91 fF) = 9.9954 pF. The fault c2_24_units, which draws C2 as 24 units, read 11.99 pF, 19.9 % over, and failed the row (section 6.6).
 
 ## 6 Misses and their causes
 
 ### 6.1 Q under mismatch
 
-q_4_mismatch is missed on the schematic in run 8: 3.29 to 5.44 over the ten samples, two over 4.8 (section 5.3). Run 7 met it, 3.28 to 4.59. The damper's devices draw mismatch values of their own, and signoff draws each device's values in netlist order, so every device after the damper in ccccta_in, and every device of ccccta_loop and ccccta_bp, drew other values in run 8 than in run 7. Study runs of benches/ac.sp's Q = 4 sweep with the trim fixed at code 7, seeds 1 to 10 at tt and the option rshunt=1e12, separate the draw from the damper. Their spread of Q at the Q = 4 code is given in the following table.
+q_4_mismatch is missed on the schematic in run 9: 3.50 to 5.70 over the ten samples, four over 4.8, with 15.3 % sigma (section 5.3). Run 8 read 3.29 to 5.44 with 14.7 %, and run 7 met it, 3.28 to 4.59. The optimiser of run 9 took 12 instances at each gain-cell position in place of 16 (section 4.13), which widens each position's spread from 2.5 % to 2.9 % sigma; it holds Q at tt only and sees no mismatch. The rest of this section is the study of run 8's miss. The damper's devices draw mismatch values of their own, and signoff draws each device's values in netlist order, so every device after the damper in ccccta_in, and every device of ccccta_loop and ccccta_bp, drew other values in run 8 than in run 7. Study runs of benches/ac.sp's Q = 4 sweep with the trim fixed at code 7, seeds 1 to 10 at tt and the option rshunt=1e12, separate the draw from the damper. Their spread of Q at the Q = 4 code is given in the following table.
 
 | netlist | least | greatest | mean | sigma |
 |---|---|---|---|---|
@@ -743,13 +766,13 @@ The same samples move the AP flatness from -0.93 dB to +1.67 dB and HP at fo/10 
 
 ### 6.2 AP crossing and BR notch
 
-fo_ap_bp and br_notch are missed at every corner: the AP crossing lies 10.35 % to 12.53 % under fo, against 5 %, and BR at fo is 9.7 dB to 11.6 dB under its pass band, against 30 dB (sections 5.1 and 5.2). Both are the same excess phase. A lag in the input path leaves the BR notch at the true pole frequency but lifts the fo that the BP band reads, so BR at that fo sits on the notch's flank, and the AP phase crosses -180 degrees at the true pole frequency too (section 4.1). On run 6's netlist a study run at tt put BR's deepest point at 4.72 MHz and the AP crossing at 4.76 MHz, against a BP fo of 4.96 MHz; run 8 does not read BR's deepest point.
+fo_ap_bp and br_notch are missed at every corner: the AP crossing lies 9.98 % to 11.99 % under fo, against 5 %, and BR at fo is 10.0 dB to 11.8 dB under its pass band, against 30 dB (sections 5.1 and 5.2). Run 8 read 10.35 % to 12.53 % and 9.7 dB to 11.6 dB; the optimiser held the AP crossing at tt under the starting point's (doc/design.md, section 9.1). Both are the same excess phase. A lag in the input path leaves the BR notch at the true pole frequency but lifts the fo that the BP band reads, so BR at that fo sits on the notch's flank, and the AP phase crosses -180 degrees at the true pole frequency too (section 4.1). On run 6's netlist a study run at tt put BR's deepest point at 4.72 MHz and the AP crossing at 4.76 MHz, against a BP fo of 4.96 MHz; run 8 does not read BR's deepest point.
 
 Three attempts of the previous release are recorded in section 4, each a study run at tt, fast_hot_high and slow_cold_rcmin. The 16 instances with the 0.21 pF snubber gave an AP crossing of 6.15 % to 7.29 % and BR at fo of -14.8 dB to -17.2 dB, but P rang (section 4.12). The DC references grown and the signal mirrors kept small, with 0.4 pF, gave 6.93 % to 8.17 %, with q_4_mismatch missed (step 1 of section 4.10). Run 7's core gave 8.78 % to 10.51 %. The damper of this release adds 1.6 % to 2.0 % of fo at the five corners; section 4.11 gives its trade, about 1.1 % of fo for each dB taken off hf_peak. Analysis: q_4_mismatch needs mirrors whose poles sit near 200 MHz and 16 instances at each gain-cell position, whose bases and collectors load the X loop; a damper that holds hf_peak then loads P at 5 MHz. A study run of the core with 4 instances at each gain-cell position and the pa, na and nb mirrors 0.5 um long, every other size as built, read the AP crossing at 6.33 % at tt, but that core peaks 8.9 dB at the Q = 0.5 code with the built damper and gives up Q under mismatch (section 6.3). Holding 5 % needs the input path's lag cut to under half, which on this topology means more current in the X loop of ccccta_in, beyond the supply budget, or a faster gain cell. Both rows stay listed in signoff/pending with their figures.
 
 ### 6.3 fo at the Q = 0.5 code
 
-fo_q_codes is missed at every corner: fo read from the BP band at the Q = 0.5 code is 5.76 MHz to 6.49 MHz, 15.2 % to 29.8 % over 5 MHz, against 15 % (section 5.14). The same band reads Q within 6 % of 0.5, and fo at the Q = 2 and Q = 4 codes within 8.2 % under 5 MHz. At the Q = 0.5 code the BP band reaches from 2.07 MHz to 12.07 MHz, to 2.4·fo, and the response must hold the ideal biquad's shape to that point for its -3 dB points to stand. On the core as built every output stands above the ideal response from about 1.5·fo up, up to 1.5 times at 10 MHz and 1.17 times for BP (a study run at tt against the model of the code, section 5.10), and lifts the band's upper edge.
+fo_q_codes is missed at four corners: fo read from the BP band at the Q = 0.5 code is 5.75 MHz to 6.45 MHz, 14.9 % to 28.9 % over 5 MHz, against 15 %, and only fast_hot_low_rcmax meets it (section 5.14); run 8 read 15.2 % to 29.8 %. The analysis below was run on run 8's sizes. The same band reads Q within 6 % of 0.5, and fo at the Q = 2 and Q = 4 codes within 8.2 % under 5 MHz. At the Q = 0.5 code the BP band reaches from 2.07 MHz to 12.07 MHz, to 2.4·fo, and the response must hold the ideal biquad's shape to that point for its -3 dB points to stand. On the core as built every output stands above the ideal response from about 1.5·fo up, up to 1.5 times at 10 MHz and 1.17 times for BP (a study run at tt against the model of the code, section 5.10), and lifts the band's upper edge.
 
 Three attempts are recorded, each a study run of section 4.11 at tt and slow_cold_rcmin, with the trim fixed as there.
 
@@ -765,28 +788,29 @@ tests/test_gain_cell.py sweeps Ix of ccccta_in from -90 % to +90 % of its class-
 
 ### 6.5 Dynamic range (stretch)
 
-The stretch row dr_lp_stretch is missed at every corner: 41.5 dB at slow_cold_rcmin to 43.5 dB at slow_hot against 50 dB (section 5.6). A class-A core at 10 pF is bounded near C·VT/q, and the stretch needs class-AB X stages and output copies (doc/design.md, section 5.4).
+The stretch row dr_lp_stretch is missed at every corner: 41.0 dB at slow_cold_rcmin to 42.8 dB at slow_hot against 50 dB (section 5.6). The optimiser's best candidates at 0.70 mA spread by under 0.4 dB at tt (doc/optimisation.md, section 3), so the sizes of this core do not move it. A class-A core at 10 pF is bounded near C·VT/q, and the stretch needs class-AB X stages and output copies (doc/design.md, section 5.4).
 
 ### 6.6 Faults
 
-Run 8 caught each of the four planted faults of signoff/biquad.toml, each at every corner of its row. They are listed in the following table.
+Run 9 caught four of the five planted faults of signoff/biquad.toml, each at every corner of its row. The fifth, feedforward_small, did not apply: its patch named the feed-forward capacitor at run 8's 21.6 um. Written again for the optimiser's sizes, it was caught in `signoff run --only faults` of a copy of signoff/biquad.toml that held it alone. They are listed in the following table.
 
 | fault | change | row | figure under the fault |
 |---|---|---|---|
-| c1_halved | C1 drawn with 10 of its 20 units | q_1 | 0.655 to 0.676 |
-| ib3_raised | IB3 raised 1.5 times in the bench stand-in | ap_flat | -2.28 dB to -2.64 dB |
+| c1_halved | C1 drawn with 10 of its 20 units | q_1 | 0.655 to 0.681 |
+| ib3_raised | IB3 raised 1.5 times in the bench stand-in | ap_flat | -2.08 dB to -2.45 dB |
 | c2_24_units | C2 drawn with 24 units, the array filled | caps | 19.9 % (tt) |
-| feedforward_small | the damper's feed-forward capacitor drawn as 5 um square, about 0.04 pF | hf_peak | 3.62 dB to 6.03 dB |
+| feedforward_small | the damper's feed-forward capacitor drawn as 5 um square, about 0.04 pF | hf_peak | 3.38 dB to 5.59 dB |
+| noise_sign | the sign of the noise term of the optimiser's objective flipped, the core sized again with 8 evaluations from seed 1 | dr_lp | 38.41 dB to 39.31 dB |
 
-c1_halved was not caught in run 7: P rang at the Q = 0.5 code under it, 44 mV peak to peak, and the ac bench voided its runs before q_1 was judged. With the damper P settles under it, the run stands and q_1 fails. Under feedforward_small P settles too, so the ac run stands and hf_peak fails on its figure.
+c1_halved was not caught in run 7: P rang at the Q = 0.5 code under it, 44 mV peak to peak, and the ac bench voided its runs before q_1 was judged. With the damper P settles under it, the run stands and q_1 fails. Under feedforward_small P settles too, so the ac run stands and hf_peak fails on its figure. Under noise_sign the optimiser's first batch, the starting point and seven candidates of a Latin hypercube from seed 1, held one feasible candidate with 44.6 nA of LP noise, against 31.4 nA, from small ccccta_loop bias devices; the flipped objective ranked it first, and the sizes it wrote lost 2.6 dB to 3.6 dB of dynamic range (38.95, 39.31, 38.91, 38.41 and 39.01 dB in the order of section 3.1). The optimiser's estimate for that candidate at tt, 38.90 dB, lies 0.05 dB from the thd bench's.
 
 ### 6.7 LP output offset (stretch)
 
-The stretch row offset_3sigma is missed: 4.29 uA against 0.5 uA over the 30 samples (section 5.13). LP carries every DC imbalance that meets at B, and the largest are the standing IS/2 currents of the gain cell (8 uA at this code), whose +O and -O copies cancel only through two mirrors each; the sigma of 1.17 uA is 15 % of one IS/2. No part of the core was sized for the offset.
+The stretch row offset_3sigma is missed: 4.43 uA against 0.5 uA over the 30 samples (section 5.13). LP carries every DC imbalance that meets at B, and the largest are the standing IS/2 currents of the gain cell (8 uA at this code), whose +O and -O copies cancel only through two mirrors each; the sigma of 1.23 uA is 15 % of one IS/2. No part of the core was sized for the offset.
 
 ### 6.8 Rows met in this release
 
-Four new rows are met in run 8: hf_peak, hf_peak_codes, q_05 and q_2 (section 5.14), and caps (section 5.15); the fault c1_halved is caught again (section 6.6). settle_p and settle_shift hold with their largest figure at 1.6 uV, where run 7 read 0.30 mV. Every row that run 7 met is met again but q_4_mismatch, whose pass belonged to run 7's draw (section 6.1); dr_lp holds with 1.1 dB to spare at slow_cold_rcmin, 0.4 dB less than in run 7. fo_ap_bp and br_notch stay missed, each about 2 % of fo or 1.5 dB further off (section 6.2), and the new row fo_q_codes is missed (section 6.3).
+Run 9, on the optimiser's sizes, meets every row that run 8 met, and the supply falls by 4 % at every corner (section 5.5). The AP crossing and the BR notch come 0.4 % and 0.3 dB nearer their limits without meeting them (section 6.2). dr_lp holds with 0.96 dB to spare at slow_cold_rcmin, 0.14 dB less than in run 8, and q_4_mismatch is missed further, 3.50 to 5.70 (section 6.1). fo_q_codes is met at one corner of five (section 6.3). The fault noise_sign is new and caught (section 6.6).
 
 ## 7 Bench bias stand-in
 

@@ -260,7 +260,7 @@ Each fault is a patch applied to a copy, whose first lines say that it is a deli
 | C2 drawn as 24 units in sizes | caps | built, tests/faults/c2_24_units.patch; caught in run 8 |
 | the damper's feed-forward capacitor drawn at 5 um | hf_peak | built, tests/faults/feedforward_small.patch; caught in run 8 |
 | IS2 mirror ratio doubled in sizes | q_1 | not built yet |
-| noise-over-amplitude sign flipped in the objective | dr_lp | not built yet (optimiser) |
+| noise-over-amplitude sign flipped in the objective | dr_lp | built, tests/faults/noise_sign.patch; its build re-sizes the core with 8 evaluations (section 9.5); caught in run 9, dr_lp 38.41 to 39.31 dB (doc/biquad.md, section 6.6) |
 | an output net shorted in the layout | lvs | not built yet (layout) |
 | a cut spacing in the layout | drc | not built yet (layout) |
 | PMOS cascode on the X follower (ccccta) | vce_x_follower | built, tests/faults/pmos_follower_cascode.patch, caught |
@@ -282,8 +282,8 @@ The findings of the first review are listed in the following table.
 | 4 | After the trim the supply grows by 1.30 at the hot corners and passes 1 mA | 0.72 mA target at tt; Q set through IB1 and IB3 | replaced above Q = 1 by the map of S1; idd_10mhz met, 0.650 to 0.962 mA |
 | 5 | The X branch saturates the follower at slow_cold_rcmin, and an uncascoded follower reaches 1.6 V VCE | AGND at 1.1 V, ground-referred cascode on the X follower | built; vce_max and vce_x_follower met |
 | 6 | CI needs 200 core-minutes against 120 | 60 core-minutes, short-form benches | built in part; step times printed |
-| 7 | A failed analysis leaves the previous plot current, a silent pass | destroy all, markers, sets tagged and raised by name | built in the driver; the optimiser's count not built yet |
-| 8 | The sizing faults hide at tt behind the trim | catches at q_1 and at fo_5mhz at bcs corners | C1 halved built and caught; the others not built yet |
+| 7 | A failed analysis leaves the previous plot current, a silent pass | destroy all, markers, sets tagged and raised by name | built in the driver; the optimiser counts a failed candidate as infeasible and goes on (section 9.1) |
+| 8 | The sizing faults hide at tt behind the trim, and the noise fault behind a range constraint | catches at q_1 and at fo_5mhz at bcs corners; no range constraint in the optimiser | C1 halved and noise_sign built and caught; IS2 doubled not built yet |
 | 9 | Excess phase was doubled, and a 1 GHz mirror pole is out of reach | Q/(1 - Q·φ), mirror poles above 250 MHz | row q_4 met on the schematic; .pz of ccccta_loop not built yet |
 | 10 | A 7 by 7 array holds 25 units where 40 are needed | 5 by 8 core in a 7 by 10 array | netlist built; layout not built yet |
 | 11 | The range row divided input amplitude by output noise | LP output amplitude over LP output noise | built; dr_lp 41.1 to 42.6 dB |
@@ -295,7 +295,7 @@ The cases of the second review are listed in the following table.
 | no. | case | fix in the design | state in the project |
 |---|---|---|---|
 | C1 | A PMOS cascode on the X follower has its source pinned by the mirror diode, so the collector follows VDD | sg13_hv_nmos cascode, gate on VCASC | built; row vce_x_follower and fault pmos_follower_cascode |
-| C2 | Least absolute noise drives r2 down and the range with it, and hides the noise-sign fault | objective of LP noise over LP amplitude at 1 % THD | not built yet (optimiser) |
+| C2 | Least absolute noise drives r2 down and the range with it, and hides the noise-sign fault | objective of LP noise over LP amplitude at 1 % THD | built (section 9.1); fault noise_sign caught |
 | C3 | A kick capacitor starts the core on a 10 us ramp but not on a 1 ms ramp | start-up held on 1 us, 10 us and 1 ms ramps from discharge | not built yet (bias cell) |
 
 ### 7.3 Core review
@@ -325,3 +325,61 @@ The places where this release's build differs from the design are listed in the 
 | current cuts | sink diodes 1:4, XQF at a quarter, PMOS IB diodes 1:4 | sink diodes 1:2; XQF and the PMOS IB diodes at full current | 5.2 |
 | DAMP | decoded from the fo code in the bias cell | top pin, driven by the bench stand-in | 4.5 |
 | bias cell and AGND | transistor cell | bench stand-in, ideal AGND source | 6.3 |
+
+## 9 Optimiser
+
+### 9.1 Objective and constraints
+
+The optimiser (src/gurnard_sizer/optimise.py) sizes the biquad core for the least LP output noise over the LP output amplitude at 1 % THD. The noise is integrated from 1 kHz to 2·fo, and both are read at the 5 MHz and Q = 1 codes at tt. The ratio is the inverse of the dynamic range of row dr_lp, so dynamic range is not a constraint: a constraint on it would hide the noise-sign fault (review finding 8 and case C2). Each candidate must draw at most 0.70 mA from VDD at fo code 20 and the Q = 1 code at tt, after the trim and with the bench stand-in's 140 uA budget for the bias cell (section 5.2). The other constraints are held at tt as well, and they are given in the following table (sizes/search.toml).
+
+| constraint | figure | bounds | reason |
+|---|---|---|---|
+| fo_5mhz | fo from the BP band, Q = 1 code | 4.75 to 5.25 MHz | the computed trim's step is 3.6 % |
+| q_05, q_1, q_4 | Q from the BP band at each code | 10 % about 0.5, 1 and 4 | half the rows' 20 %, for the corners and mismatch |
+| q_2 | Q at the Q = 2 code | 1.7 to 2.3 | 15 %: no row holds it under mismatch |
+| fo_ap_bp | AP -180 degree crossing against fo | at most 11.5 % | the starting point's 11.2 %; the row's 5 % is missed (doc/biquad.md, section 6.2) |
+| hf_peak | out-of-band peak at the Q = 0.5 code | at most 3 dB | row hf_peak |
+| vce_max | highest npn13G2 VCE, op at fo code 21 | at most 1.4 V | the swing adds about 30 mV to the op |
+| settle_p, settle_shift | swing and shift of P after a pulse, fo codes 1, 11 and 21 at the Q = 0.5 code | at most 0.1 mV | a tenth of the rows' 1 mV |
+
+A candidate that meets every constraint scores its objective, about 8e-3. One that misses any scores 1 plus the sum of its misses, each relative to its bound, so every feasible candidate ranks above every infeasible one. A candidate whose run fails scores infinity: the backend counts it as failed and the search goes on (review finding 7).
+
+### 9.2 Figures of a candidate
+
+Each candidate is one set of the batch driver (src/gurnard_sizer/driver.py). The optimiser's deck holds the biquad netlist with every width, length and damper side of a variable given as a parameter, in metres, and the bench stand-in, whose code ratios (r2, k1, k3 and each Q code's factor) are its own parameters. alterparam and reset then apply a candidate, and the models are parsed once a deck. The gain cell's instance count changes the netlist, so the candidates of a batch are grouped by it, each group with its own netlist.
+
+benches/biquad_optimise.ctl measures a set. The trim is computed rather than searched: fo is read at trim code 7, and the code whose factor brings it to 5 MHz is taken, since fo goes linearly with the trim factor (section 3.3). Then the ac sweeps at the four Q codes give fo, Q, the AP crossing and the out-of-band peak; .noise gives the LP noise; two operating points give the highest VCE and the supply current; three pulses give the settling; and one LP record gives the amplitude.
+
+The LP amplitude at 1 % THD is estimated from one LP record at fo/8 with an input peak of 0.65 of the class-A limit 2·IB1: 4 periods of lead-in and 4 periods of 256 points. THD goes about as the square of the input peak near 1 % (0.82 % to 1.64 % from 0.65 to 0.90 of 2·IB1 at tt in run 8, a power of 2.1), so the 1 % point lies at the record's peak times (1 %/THD)^(1/2), and the LP rms scales with it. The estimate is held at the class-A limit, past which the input stage clips. The three best feasible candidates are then run through benches/thd.sp (its own trim search, three records and benches/thd.py) and ranked by the same objective; an estimate more than 25 % from the bench fails the run.
+
+### 9.3 Backends
+
+The three backends minimise the same score over the same search space, each with a fixed seed and exactly a fixed count of evaluations, in batches of 8 candidates (src/gurnard_sizer/backends.py). The starting point, the sizes before the search, is the first candidate of each. They are given in the following table.
+
+| backend | method | batches |
+|---|---|---|
+| scipy | differential evolution, a population of 8 from the starting point and a Latin hypercube, integer and choice variables held to their grid | a generation a batch |
+| optuna | TPE sampler through ask and tell | 8 trials asked, run, told |
+| pymoo | genetic algorithm, a population of 8 from the same starting set, duplicates removed | a generation a batch |
+
+The Optuna study lives in an SQLite file, build/optimise/optuna.db by default, so a stopped run resumes from its stored trials, and several processes or machines that name one database URL share one study. The driver takes any concurrent.futures executor, so a Dask distributed client carries the batches to other machines.
+
+### 9.4 Search space
+
+The search space (sizes/search.toml) has 26 variables. They are given in the following table by group.
+
+| group | variables | bounds |
+|---|---|---|
+| code ratios | r2, k1, k3, the Q = 2 and Q = 4 codes' factors | r2 2.5 to 6, k1 1.6 to 2.4, k3 0.8 to 1.2, factors 0.85 to 1 and 0.78 to 0.86 |
+| P damper | sides of the feed-forward capacitor and of the two snubber capacitors | 18 to 25, 19 to 27 and 15 to 21 um |
+| gain cell | independent instances at each position | 8, 12 or 16 |
+| ccccta_loop | bias NMOS and PMOS widths and lengths; lengths of the X, pair and mirror classes | 3 to 8 um wide, 2 to 12 um long; 0.45 to 0.8 um |
+| ccccta_in | bias NMOS and PMOS lengths, pb mirror length, IS diode and IS/2 sinks' common length, X and inverted-Z lengths | 0.5 to 12 um by class |
+| ccccta_bp | bias NMOS and PMOS lengths | 1 to 6 and 0.5 to 3 um |
+| cascodes | NMOS output cascode width of the three cells, PMOS output cascode width of ccccta_in and ccccta_bp | 1 to 3 and 0.6 to 2 um |
+
+The record of the last runs, doc/optimisation.md, is generated by the optimiser: it gives the commands, the three backends compared on the same count, the best candidates, the starting point beside the result, the confirmation by the thd bench and the throughput of the driver.
+
+### 9.5 Fault
+
+The fault noise_sign (tests/faults/noise_sign.patch) flips the sign of the noise term of the objective. Its build re-sizes the core with the committed run's backend and seed and a fixed count of 8 evaluations, one batch: the committed sizes and seven candidates of the seed's Latin hypercube. It writes the candidate that the flipped objective ranks first, without the thd bench, and renders the netlists again; row dr_lp must then fail (signoff/biquad.toml). Dynamic range is no constraint, so nothing in the search holds the fault back (review finding 8).
