@@ -514,7 +514,7 @@ The first plot overlays the four Q codes at tt on the core of run 7, before the 
 
 On that core BR, HP and AP peak far above their pass band at every Q code, most at the Q = 0.5 code, near 27 MHz; the same sim read hf_peak at 19.6 dB at tt, and at the Q = 0.5 code the BP band's fo and Q at 27.2 MHz and 5.89, the peak in place of the band.
 
-The second plot overlays the four Q codes at tt on the core as built, from the run `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax SAMPLES=0` that `make plots` makes.
+The second plot overlays the four Q codes at tt on the core as built, the optimiser's sizes of run 9, from the run `make sim BLOCK=biquad BENCH=ac CORNER=tt,slow_hot,fast_hot_high,slow_cold_rcmin,fast_hot_low_rcmax SAMPLES=0` that `make plots` makes, at commit 56826eb.
 
 ![Five responses at tt, each Q code](biquad-bode-q.svg)
 
@@ -522,7 +522,7 @@ The third overlays the five corners at the Q = 1 code, from the same run.
 
 ![Five responses at the Q = 1 code, each corner](biquad-bode-corners.svg)
 
-With the damper the peak above 4·fo is 1.5 dB to 2.2 dB at the Q = 0.5 code and under 1.3 dB at the other codes (section 5.14). At the Q = 0.5 code every output still stands up to 1.5 times above the ideal biquad's response between 8 and 15 MHz, under 4·fo, which moves that code's BP band (section 6.3).
+With the damper the peak above 4·fo is 1.6 dB to 2.3 dB at the Q = 0.5 code and under 1.3 dB at the other codes (section 5.14). At the Q = 0.5 code every output still stands up to 1.5 times above the ideal biquad's response between 8 and 15 MHz, under 4·fo, which moves that code's BP band (section 6.3).
 
 ### 5.11 Settling after the pulse
 
