@@ -4,11 +4,11 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 * Biquad responses, fo, Q, AP crossing, input and settling
 * ============================================================================
 *
-* The trim is searched first at 27 C and 3.3 V at the 5 MHz and Q = 1
-* codes by benches/biquad_trim.inc, which the biquad benches share: a
-* successive approximation over trim codes 0 to 15 keeps the code whose
-* fo lies closest to 5 MHz (doc/design.md, section 6.2). The run then
-* returns to the corner's temperature and supply.
+* The trim is set first at 27 C and 3.3 V at the 5 MHz and Q = 1 codes by
+* benches/biquad_trim.inc, which the biquad benches share: fo at trim
+* codes 4 and 12 gives the line that puts one of codes 0 to 15 nearest
+* 5 MHz (doc/design.md, section 6.2). The run then returns to the
+* corner's temperature and supply.
 *
 * fo and Q come from the BP response through benches/biquad_fo_q.ctl: its
 * peak, the two -3 dB points f1 and f2 around it, fo = sqrt(f1*f2) and
@@ -88,7 +88,7 @@ VHP     ihp     agnd    0
 VAP     iap     agnd    0
 XDUT    iin ilp ibp ibr ihp iap damp ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
 
-* trim search at 27 C and 3.3 V, then back to the corner
+* trim at 27 C and 3.3 V, then back to the corner
 .include biquad_trim.inc
 
 * ============================================================================

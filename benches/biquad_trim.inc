@@ -1,6 +1,6 @@
 * ============================================================================
 * biquad_trim.inc
-* Shared trim search of the biquad benches
+* Shared trim of the biquad benches
 * ============================================================================
 *
 * Production trim of doc/design.md section 6.2, for every biquad bench. The
@@ -10,11 +10,10 @@
 *
 * 1. Read the corner's temperature and supply from a first op: signoff
 *    gives the temperature only as a .temp line.
-* 2. At 27 C and 3.3 V, the 5 MHz and Q = 1 codes, search trim codes 0 to
-*    15 in four steps of successive approximation; keep the code whose fo,
-*    from the BP -3 dB points (benches/biquad_fo_q.ctl), lies closest to
-*    5 MHz. The four steps try codes 1 to 15; a fifth tries code 0 only
-*    when code 1 is already above 5 MHz.
+* 2. At 27 C and 3.3 V, the 5 MHz and Q = 1 codes, read fo from the BP
+*    -3 dB points (benches/biquad_fo_q.ctl) at trim codes 4 and 12, and
+*    keep the code, 0 to 15, that the line through them puts nearest
+*    5 MHz.
 * 3. Return to the corner's temperature and supply at that trim code.
 *
 * Control variables left for the deck: tcv and vcv (corner temperature in
@@ -45,37 +44,33 @@ option temp = 27
 alterparam vdd = 3.3
 alterparam fo_code = 10
 alterparam q_code = 1
-set code = 0
-set best_code = 0
-set best_err = 1e99
-foreach bit 8 4 2 1
-  let trial = $code + $bit
-  set trial = "$&trial"
-  alterparam trim_code = $trial
-  reset
-  ac dec 50 1meg 25meg
-  source $ROOT/benches/biquad_fo_q.ctl
-  let err = abs(fo - 5e6)
-  if err < $best_err
-    set best_err = "$&err"
-    set best_code = $trial
-  end
-  if fo <= 5e6
-    set code = $trial
-  end
+* fo at trim codes 4 and 12: fo goes linearly with the trim factor, and
+* the factor with the code, so the line through the two gives the code
+* nearest 5 MHz (doc/design.md, section 6.2)
+alterparam trim_code = 4
+reset
+ac dec 50 1meg 25meg
+source $ROOT/benches/biquad_fo_q.ctl
+set trim_fo_low = "$&fo"
+alterparam trim_code = 12
+reset
+ac dec 50 1meg 25meg
+source $ROOT/benches/biquad_fo_q.ctl
+set trim_fo_high = "$&fo"
+let trim_slope = ($trim_fo_high - $trim_fo_low) / 8
+* keep the middle code where fo does not rise with the code: the trim
+* cannot act, and the deck's own rows judge that fo
+let trim_best = 7
+if trim_slope > 0
+  let trim_best = floor(4 + (5e6 - $trim_fo_low) / trim_slope + 0.5)
 end
-* code 0: every step read fo above 5 MHz
-if $code = 0
-  alterparam trim_code = 0
-  reset
-  ac dec 50 1meg 25meg
-  source $ROOT/benches/biquad_fo_q.ctl
-  let err = abs(fo - 5e6)
-  if err < $best_err
-    set best_err = "$&err"
-    set best_code = 0
-  end
+if trim_best < 0
+  let trim_best = 0
 end
+if trim_best > 15
+  let trim_best = 15
+end
+set best_code = "$&trim_best"
 echo "trim_code = $best_code"
 
 * ----------------------------------------------------------------------------

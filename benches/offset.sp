@@ -50,7 +50,7 @@ VHP     ihp     agnd    0
 VAP     iap     agnd    0
 XDUT    iin ilp ibp ibr ihp iap damp ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vcasc vdd 0 biquad
 
-* trim search at 27 C and 3.3 V, then back to the corner
+* trim at 27 C and 3.3 V, then back to the corner
 .include biquad_trim.inc
 
 * ============================================================================

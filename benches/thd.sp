@@ -71,7 +71,7 @@ XDUT    iin ilp ibp ibr ihp iap damp ib1 is1 ib2 is2 ib3 is3 agnd vcasn vcasp vc
 * LP current as a voltage for .noise, 1 V per A
 HLP     nlp     0       VLP     1
 
-* trim search at 27 C and 3.3 V, then back to the corner
+* trim at 27 C and 3.3 V, then back to the corner
 .include biquad_trim.inc
 
 * ============================================================================

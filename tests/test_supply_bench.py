@@ -23,8 +23,8 @@ FO_CODE  = 20                   # 10 MHz
 Q_CODES  = (0, 1, 2, 3)
 IDD_MAX  = limits.limit("biquad", "idd_10mhz")[1]   # A, highest over the Q codes
 PAST     = 0.01                 # step past a limit, relative
-# fo of the stand-in holds at 5 MHz, so the trim search keeps its first trial
-TRIM     = 8
+# fo of the stand-in holds at 5 MHz, so the trim keeps its middle code
+TRIM     = 7
 
 # ============================================================================
 # Stand-in: VDD current known per Q code

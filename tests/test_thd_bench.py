@@ -251,7 +251,7 @@ def test_no_folder_fails(tmp_path, monkeypatch):
 
 # Stand-in: LP = x + lp_square*x^2 after the filter, and the noise of
 # 1 kohm copied into LP
-LP_SQUARE = 2857.0              # 1/A: 1 % THD at an LP peak of 7.0 uA
+LP_SQUARE = 3077.0              # 1/A: 1 % THD at an LP peak of 6.5 uA
 
 
 def run_with_post(folder, netlists=None):

@@ -776,8 +776,8 @@ def write_record(path, space, histories):
         confirmed_rows = read_rows(histories / f"{backend}-confirmed.csv")
         if confirmed_rows:
             lines += ["## 4 Confirmation by the thd bench", "",
-                      "The best candidates were run through benches/thd.sp at tt (its trim "
-                      "search, three records and benches/thd.py). The estimate and the bench "
+                      "The best candidates were run through benches/thd.sp at tt (its trim, "
+                      "three records and benches/thd.py). The estimate and the bench "
                       "are given in the following table, best first by the bench.", ""]
             rows = [[*[row[name] for name in names[:3]], short(row["estimate_lp_rms_a"]),
                      short(row["bench_lp_rms_a"]), short(row["estimate_dr_db"]),

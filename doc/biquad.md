@@ -823,7 +823,7 @@ benches/biquad_bias.inc stands for the bias cell in the benches only (doc/design
 
 Every row measured with the stand-in stays in signoff/pending until the bias cell replaces it.
 
-Every biquad bench first searches the trim at 27 C and 3.3 V at the 5 MHz and Q = 1 codes, through the shared benches/biquad_trim.inc. Four steps of successive approximation over codes 1 to 15, and a fifth step that tries code 0 only when every step read fo above 5 MHz, keep the code whose fo lies closest to 5 MHz. The bench then returns to the corner's temperature and supply for every figure. Every bench that a row reads (ac, tune, supply, thd, swing and settle) also runs a .tran from an operating point after a 10 nA, 1 ns pulse into P at its own code pairs (section 5.11). In ac, tune, supply, thd and swing, P moving by more than 1 mV voids the run; the settle bench prints its figures for its own rows. noise.sp, which no row reads, has no such check: its contributors are only valid at a code where ac.sp shows P settled, as at the 5 MHz and Q = 1 codes that it runs.
+Every biquad bench first trims at 27 C and 3.3 V at the 5 MHz and Q = 1 codes, through the shared benches/biquad_trim.inc. fo read at trim codes 4 and 12 gives a line, since fo goes linearly with the trim factor, and the code of 0 to 15 that it puts nearest 5 MHz is kept; where fo does not rise with the code the middle code 7 is kept, and the deck's rows judge that fo. Runs 1 to 9 searched the trim instead, in four steps of successive approximation over codes 1 to 15 and a fifth at code 0; the line takes two sweeps in place of four or five. The bench then returns to the corner's temperature and supply for every figure. Every bench that a row reads (ac, tune, supply, thd, swing and settle) also runs a .tran from an operating point after a 10 nA, 1 ns pulse into P at its own code pairs (section 5.11). In ac, tune, supply, thd and swing, P moving by more than 1 mV voids the run; the settle bench prints its figures for its own rows. noise.sp, which no row reads, has no such check: its contributors are only valid at a code where ac.sp shows P settled, as at the 5 MHz and Q = 1 codes that it runs.
 
 ## 8 Checks of the benches
 

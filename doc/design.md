@@ -214,7 +214,7 @@ CI must end in 60 minutes on a 2-core machine. The budget is therefore 120 core-
 | signoff biquad: five faults | 15 |
 | total | 60 |
 
-The benches run short forms in CI, as built. The thd bench measures three fixed amplitudes and interpolates the 1 % point, the tune bench runs codes 1, 2, 5, 10, 15, 20 and 21, and the trim search takes four steps. The full forms run outside CI, and their figures are compared with the short forms once a release (doc/biquad.md, section 5.9, by benchmarks/full_forms.py). The settle bench runs its short list of ten code pairs in CI and the full grid of 84 pairs outside it (section 5.3). With the host at a load of 10 to 15 on 8 cores, one run of benches/settle.sp on the netlist at tt took 153 s, and the grid at tt alone 1115 s.
+The benches run short forms in CI, as built. The thd bench measures three fixed amplitudes and interpolates the 1 % point, the tune bench runs codes 1, 2, 5, 10, 15, 20 and 21, and the trim takes two sweeps. The full forms run outside CI, and their figures are compared with the short forms once a release (doc/biquad.md, section 5.9, by benchmarks/full_forms.py). The settle bench runs its short list of ten code pairs in CI and the full grid of 84 pairs outside it (section 5.3). With the host at a load of 10 to 15 on 8 cores, one run of benches/settle.sp on the netlist at tt took 153 s, and the grid at tt alone 1115 s.
 
 .ci/run prints the time of every step. On two cores the sign-off of the reference cell took 134 s and the whole of .ci/run 163 s (doc/ccccta.md, section 4). The report of a step that passes its share by half is not built yet.
 
@@ -242,7 +242,7 @@ The thd bench drives fo/8 with 16 whole periods in the record. The fo of the AP 
 
 ### 6.2 Production trim in the benches
 
-Each biquad bench first sets 27 C and 3.3 V, searches the trim for the fo closest to 5 MHz at the 5 MHz and Q = 1 codes, and then returns to the corner's temperature and supply. This stands for the trim done once on each die, and every row is measured with it. signoff gives the corner temperature only as a .temp line, so the deck reads it from a B-source of temper in a first op and restores it with `option temp`. This search is built, shared by every biquad bench in benches/biquad_trim.inc.
+Each biquad bench first sets 27 C and 3.3 V, trims for the fo nearest 5 MHz at the 5 MHz and Q = 1 codes, and then returns to the corner's temperature and supply. This stands for the trim done once on each die, and every row is measured with it. fo goes linearly with the trim factor, and the factor with the code, so fo read at codes 4 and 12 gives the code nearest 5 MHz by a line, in two sweeps where a successive-approximation search took four or five (the first lever of section 5.5). signoff gives the corner temperature only as a .temp line, so the deck reads it from a B-source of temper in a first op and restores it with `option temp`. The trim is built, shared by every biquad bench in benches/biquad_trim.inc.
 
 ### 6.3 Bench bias stand-in
 

@@ -64,7 +64,7 @@ The five best feasible candidates of the scipy run, and its first candidate, the
 
 ## 4 Confirmation by the thd bench
 
-The best candidates were run through benches/thd.sp at tt (its trim search, three records and benches/thd.py). The estimate and the bench are given in the following table, best first by the bench.
+The best candidates were run through benches/thd.sp at tt (its trim, three records and benches/thd.py). The estimate and the bench are given in the following table, best first by the bench.
 
 | r2 | k1 | k3 | LP rms est., A | LP rms bench, A | DR est., dB | DR bench, dB |
 |---|---|---|---|---|---|---|
