@@ -23,7 +23,8 @@ ac bench: biquad core, five responses, fo, Q and the AP crossing
 * code the out-of-band peak through benches/biquad_hf_peak.ctl.
 *
 * Figures:
-*   trim_code        trim code that the search kept
+*   trim_code        trim code that the trim kept
+*   trim_margin_codes  codes from it to the nearer end of 0 to 15
 *   fo_hz, q_q1      fo and Q at the Q = 1 code
 *   q_q4, fo_q4_hz   Q and fo at the Q = 4 code
 *   fo_q05_hz        fo at the Q = 0.5 code, from its Bode sweep

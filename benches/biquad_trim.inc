@@ -16,6 +16,10 @@
 *    5 MHz.
 * 3. Return to the corner's temperature and supply at that trim code.
 *
+* Figures: trim_code, the code kept, and trim_margin_codes, the codes
+* between it and the nearer end of the range 0 to 15. The core has no Q
+* trim yet, so the margin is the fo trim's alone.
+*
 * Control variables left for the deck: tcv and vcv (corner temperature in
 * C and supply in V) and best_code (trim code kept). The deck must reset
 * before its next analysis.
@@ -72,6 +76,12 @@ if trim_best > 15
 end
 set best_code = "$&trim_best"
 echo "trim_code = $best_code"
+* codes to spare: the nearer of code 0 and code 15
+let trim_margin = trim_best
+if 15 - trim_best < trim_margin
+  let trim_margin = 15 - trim_best
+end
+echo "trim_margin_codes = $&trim_margin"
 
 * ----------------------------------------------------------------------------
 * Back to the corner, trimmed

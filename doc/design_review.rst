@@ -26,7 +26,7 @@ Case C1 was simulated here (section 3). Case C2 was worked by hand from
 the scaling laws of doc/design.md (section 5.4) and is built in the
 optimiser (its section 9). Case C3 concerns the bias cell, which is not
 built yet; its rule stands in the pending row of that part. Findings S1
-to S13 rest on the runs of the core named in each row, mostly those of
+to S14 rest on the runs of the core named in each row, mostly those of
 doc/biquad.md.
 
 2 Findings
@@ -469,6 +469,13 @@ the cases of the second review and the findings of the core review.
        other codes held at 5 MHz) and test_q_at_one_code_near_its_limit
        (Q off at the Q = 0.5 or 2 code alone, 1 % past and inside each
        bound).
+   * - S14
+     - q_tune read the Q = 1 code alone: at fo code 21 Q reached 1.98
+       times 0.5 and 1.27 times 4.
+     - major
+     - Row q_tune_codes; split below Q = 1; second factors from fo
+       code 11.
+     - tests/test_tune_bench.py::test_q_codes*; run 10: 8.4 to 11.6 %.
 
 3 Case C1 in simulation
 =======================

@@ -9,7 +9,7 @@ import shutil
 
 import pytest
 
-from gurnard_sizer import model, spice
+from gurnard_sizer import model, netlist, spice
 
 import limits
 import stand_in
@@ -192,8 +192,11 @@ def test_settle_fails_on_the_one_ring_past_its_limit(tmp_path, case):
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["past", "inside"])
 def test_settle_shift_near_its_limit(tmp_path, nominal, side):
-    # Rx1 doubles at the Q = 0.5 code, where the largest shift of P falls
-    worst_rx1 = 2 * nominal["rx1_ohm"]
+    # Rx1 rises as 1/IB1 at the Q = 0.5 code, where the largest shift of P
+    # falls; the stand-in's IB1 pin follows the code map of the sizes
+    codes = netlist.load_top(spice.ROOT / "sizes/biquad.toml")["codes"]
+    ib1 = [model.sized_code_currents(codes, 10, q_code).ib1 for q_code in (1, 0)]
+    worst_rx1 = nominal["rx1_ohm"] * ib1[0] / ib1[1]
     step = SETTLE * (1 + side * 0.02) / worst_rx1
     if side > 0:
         with pytest.raises(spice.BenchError, match="p_shifted"):
@@ -201,9 +204,9 @@ def test_settle_shift_near_its_limit(tmp_path, nominal, side):
     else:
         found = run(tmp_path, p_step=step)
         assert found["p_shift_v"] == pytest.approx(SETTLE * 0.98, rel=0.01)
-        # a step settles to its new level: the last quarter moves by a
-        # few per cent of the bound (14 uV here), far from a ring
-        assert found["p_settle_v"] < 0.05 * SETTLE
+        # a step settles to its new level: the last quarter moves by
+        # several per cent of the bound (74 uV here), far from a ring
+        assert found["p_settle_v"] < 0.1 * SETTLE
 
 
 # ============================================================================

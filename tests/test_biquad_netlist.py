@@ -397,9 +397,16 @@ def top_copy(tmp_path, change=None):
     (in_table("capacitor", "rows", None),                          r"\[capacitor\] rows is missing"),
     (in_table("codes", "k3", None),                                r"\[codes\] k3 is missing"),
     (without_table("stand_in"),                                    r"no \[stand_in\] table"),
+    (in_table("codes", "ib1_exponent", "ib1_exponent = 0"),       r"\[codes\] ib1_exponent must lie above 0 and at most 1"),
+    (in_table("codes", "ib3_exponent", "ib3_exponent = 1.2"),     r"\[codes\] ib3_exponent must lie above 0 and at most 1"),
+    (in_table("codes", "ib1_exponent", 'ib1_exponent = "0.35"'),  r"\[codes\] ib1_exponent must lie above 0 and at most 1"),
+    (in_table("codes", "q_factors_high", None),                    r"\[codes\] q_factors_high is missing"),
+    (in_table("codes", "q_factors_high", "q_factors_high = [1.0, 1.0, 0.9]"),
+                                                                   r"\[codes\] q_factors_high must hold four numbers"),
 ], ids=["unitless_capacitor", "number_stand_in", "cell_key", "capacitor_colums",
         "old_snubber_table", "codes_key", "stand_in_ohms", "top_table", "no_loop",
-        "no_rows", "no_k3", "no_stand_in"])
+        "no_rows", "no_k3", "no_stand_in", "exponent_zero", "exponent_above_1",
+        "exponent_text", "no_high_factors", "three_high_factors"])
 def test_top_keys_and_units_refused(tmp_path, capsys, change, message):
     path = top_copy(tmp_path, change)
     assert path.read_text() != SIZES.read_text()

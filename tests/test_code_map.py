@@ -113,30 +113,29 @@ def stand_in(tmp_path_factory):
 # Pin currents against the model
 # ============================================================================
 
-@pytest.mark.parametrize("fo_code", (1, 10, 21))
+@pytest.mark.parametrize("fo_code", (1, 10, 11, 21))
 @pytest.mark.parametrize("q_code", Q_CODES)
 def test_stand_in_pins_follow_the_model(stand_in, fo_code, q_code):
     # the stand-in's Iu is i(VUNIT): its rppd at res_typ, 27 C
     unit = stand_in[f"unit_f{fo_code}_q{q_code}"]
     assert unit == pytest.approx(CODES["unit_current"], rel=2e-3)
-    currents = model.code_currents(fo_code, q_code, CODES["r2"], CODES["k1"], CODES["k3"],
-                                   trim=model.trim_factor(TRIM),
-                                   q_factor=CODES["q_factors"][q_code],
-                                   ap_factor=CODES["ap_factor"])
+    currents = model.sized_code_currents(CODES, fo_code, q_code, trim=model.trim_factor(TRIM))
     scale = unit / CODES["unit_current"]
     for pin in PINS:
         assert stand_in[f"{pin}_f{fo_code}_q{q_code}"] == pytest.approx(
             getattr(currents, pin) * scale, rel=1e-5), pin
 
 
+@pytest.mark.parametrize("fo_code", (10, 11))
 @pytest.mark.parametrize("q_code", Q_CODES)
-def test_stand_in_pins_give_the_code_q_and_allpass(stand_in, q_code):
-    # Q of the pin currents by the model's ideal law, and the AP condition
-    found = {pin: stand_in[f"{pin}_f10_q{q_code}"] for pin in PINS}
+def test_stand_in_pins_give_the_code_q_and_allpass(stand_in, fo_code, q_code):
+    # Q of the pin currents by the model's ideal law, and the AP condition,
+    # each side of DAMP_FO_CODE, with the factor of that side
+    found = {pin: stand_in[f"{pin}_f{fo_code}_q{q_code}"] for pin in PINS}
     currents = model.Currents(**found)
     b = model.Biquad.from_currents(currents, 10e-12, 10e-12)
-    assert model.quality(b) == pytest.approx(
-        model.Q_CODES[q_code] * CODES["q_factors"][q_code], rel=1e-3)
+    factors = CODES["q_factors_high"] if fo_code >= model.DAMP_FO_CODE else CODES["q_factors"]
+    assert model.quality(b) == pytest.approx(model.Q_CODES[q_code] * factors[q_code], rel=1e-3)
     # IB3 at ap_factor times the condition's value: gm3*Rx3 falls by it
     assert model.allpass_error(b) == pytest.approx(1 / CODES["ap_factor"] - 1, abs=1e-5)
 
@@ -147,9 +146,7 @@ def test_supply_currents_hand_value_at_code_20_q_1():
     # IB3 1.781 uA times ap_factor 1.13, 2.012 uA; their sum with the
     # 140 uA budget is 233.2 uA from VDD
     assert (CODES["ap_factor"], CODES["r2"], CODES["k1"], CODES["k3"]) == (1.13, 4.05, 1.81, 0.89)
-    currents = model.code_currents(20, 1, CODES["r2"], CODES["k1"], CODES["k3"],
-                                   trim=model.trim_factor(TRIM), q_factor=CODES["q_factors"][1],
-                                   ap_factor=CODES["ap_factor"])
+    currents = model.sized_code_currents(CODES, 20, 1, trim=model.trim_factor(TRIM))
     total = sum(getattr(currents, pin) for pin in PINS) + TOP["stand_in"]["bias_budget"]
     assert total == pytest.approx(233.2e-6, rel=1e-3)
 

@@ -266,6 +266,74 @@ def test_q_map_lowers_currents_away_from_q_1():
         assert currents.is1 <= one.is1 and currents.ib1 <= one.ib1
 
 
+@pytest.mark.parametrize("fo_code", [1, 10, 21])
+@pytest.mark.parametrize("q_code", [0, 1, 2, 3])
+def test_exponents_keep_q_and_allpass(q_code, fo_code):
+    currents = model.code_currents(fo_code, q_code, r2=4, k1=2, k3=1, q_factor=1.087,
+                                   ib1_exponent=0.35, ib3_exponent=0.6)
+    b = model.Biquad.from_currents(currents, 10e-12, 10e-12)
+    assert model.quality(b) == pytest.approx(1.087 * model.Q_CODES[q_code], rel=1e-3)
+    assert model.allpass_error(b) == pytest.approx(0.0, abs=1e-12)
+    assert model.fo(b) == pytest.approx(fo_code * 0.5e6, rel=2e-4)
+
+
+def test_exponents_share_the_q_below_1_by_hand():
+    # Q = 0.5 code at fo code 20, Iu = 0.8126 uA, k1 = 2, k3 = 1, r2 = 4:
+    # IB1 = 0.5^0.35*8.126 uA = 6.375 uA, IS1 = 32.50 uA/0.5^0.65 = 51.00 uA,
+    # IS3 = 16.25 uA/0.5^0.4 = 21.44 uA, IB3 = 0.5^0.6*2.032 uA = 1.340 uA
+    found = model.code_currents(20, 0, r2=4, k1=2, k3=1, ib1_exponent=0.35, ib3_exponent=0.6)
+    assert found.ib1 == pytest.approx(6.375e-6, rel=1e-3)
+    assert found.is1 == pytest.approx(51.00e-6, rel=1e-3)
+    assert found.is3 == pytest.approx(21.44e-6, rel=1e-3)
+    assert found.ib3 == pytest.approx(1.340e-6, rel=1e-3)
+    # exponents of 1 give the map that lowers IB1 and IB3 alone
+    plain = model.code_currents(20, 0, r2=4, k1=2, k3=1)
+    assert plain == model.code_currents(20, 0, r2=4, k1=2, k3=1, ib1_exponent=1, ib3_exponent=1)
+    # above Q = 1 the exponents change nothing
+    assert model.code_currents(20, 3, r2=4, k1=2, k3=1) == model.code_currents(
+        20, 3, r2=4, k1=2, k3=1, ib1_exponent=0.35, ib3_exponent=0.6)
+
+
+@pytest.mark.parametrize("name", ["ib1_exponent", "ib3_exponent"])
+@pytest.mark.parametrize("value", [0, -0.2, 1.01, "half", None])
+def test_exponent_refused_outside_its_range(name, value):
+    with pytest.raises(model.ModelError):
+        model.code_currents(10, 0, r2=4, k1=2, k3=1, **{name: value})
+
+
+# factor lists of unequal values, so that each pick is seen
+LOW  = [1.1, 1.0, 0.9, 0.8]
+HIGH = [0.95, 1.05, 0.85, 0.7]
+
+
+@pytest.mark.parametrize("fo_code, expected", [(1, LOW), (10, LOW), (11, HIGH), (21, HIGH)])
+def test_code_q_factor_switches_at_the_damp_code(fo_code, expected):
+    assert model.DAMP_FO_CODE == 11
+    for q_code in range(4):
+        assert model.code_q_factor(LOW, HIGH, fo_code, q_code) == expected[q_code]
+    # the lists in the other order: the segment, not the size, picks
+    for q_code in range(4):
+        assert model.code_q_factor(HIGH, LOW, fo_code, q_code) == (HIGH if expected is LOW else LOW)[q_code]
+
+
+@pytest.mark.parametrize("fo_code, q_code", [(0, 1), (32, 1), (10, 4), (10, -1), (10.0, 1)])
+def test_code_q_factor_refuses_a_bad_code(fo_code, q_code):
+    with pytest.raises(model.ModelError):
+        model.code_q_factor(LOW, HIGH, fo_code, q_code)
+
+
+def test_sized_code_currents_follow_the_codes_table():
+    codes = {"r2": 4, "k1": 2, "k3": 1, "ap_factor": 1.13, "q_factors": LOW, "q_factors_high": HIGH,
+             "ib1_exponent": 0.35, "ib3_exponent": 0.6}
+    for fo_code, factors in ((10, LOW), (11, HIGH)):
+        assert model.sized_code_currents(codes, fo_code, 0, trim=0.991) == model.code_currents(
+            fo_code, 0, 4, 2, 1, trim=0.991, q_factor=factors[0], ap_factor=1.13,
+            ib1_exponent=0.35, ib3_exponent=0.6)
+    with pytest.raises(KeyError):
+        model.sized_code_currents({key: value for key, value in codes.items() if key != "q_factors_high"},
+                                  11, 0)
+
+
 def test_code_currents_hand_values_at_code_20():
     # Iu = 0.8126 uA; N = 20, k1 = 2, r2 = 4: IS1 = 32.50 uA, IB1 = 8.126 uA,
     # IS2 = 32.50 uA, IB2 = 8.126 uA, IS3 = 16.25 uA, IB3 = 2.032 uA at Q = 1;

@@ -5,6 +5,7 @@
 
 import math
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -267,7 +268,7 @@ def test_candidate_renders_its_sizes_into_its_own_folder(space, tmp_path):
     folder = optimise.render_candidate(space, values, tmp_path)
     text = (folder / "netlist" / "biquad.spice").read_text()
     assert text.count("XQO") < (ROOT / "netlist" / "biquad.spice").read_text().count("XQO")
-    assert ".param r2           = 3.5" in (folder / "benches" / "biquad_bias.inc").read_text()
+    assert re.search(r"(?m)^\.param r2 += 3\.5$", (folder / "benches" / "biquad_bias.inc").read_text())
     assert (SIZES / "biquad.toml").read_text() == (ROOT / "sizes" / "biquad.toml").read_text()
     shutil.rmtree(folder)
 

@@ -92,7 +92,7 @@ def test_script_reads_the_last_quarter():
 # One fo and Q measure, sourced where fo is read
 # ============================================================================
 
-@pytest.mark.parametrize("deck, count", [("ac.sp", 4), ("tune.sp", 1), ("biquad_trim.inc", 2)])
+@pytest.mark.parametrize("deck, count", [("ac.sp", 4), ("tune.sp", 3), ("biquad_trim.inc", 2)])
 def test_fo_q_measure_is_sourced(deck, count):
     text = (BENCHES / deck).read_text()
     assert text.count(FO_Q) == count

@@ -110,10 +110,10 @@ def test_no_samples_runs_one_sample(project):
     assert "results in build/signoff/biquad.sim.ac/spec" in first[0]
     runs = sorted(path.name for path in (project / "build/signoff/biquad.sim.ac/spec/ac").iterdir())
     assert runs == ["tt"]
-    # at tt on the schematic the ac rows meet but fo_ap_bp, br_notch and
-    # fo_q_codes (doc/biquad.md, sections 5.1, 5.2, 6.2 and 6.3), and every
-    # run gives its values
-    assert first[-1] == "make sim: missed: row fo_ap_bp, br_notch, fo_q_codes; every run gave its values"
+    # at tt on the schematic the ac rows meet but fo_ap_bp and br_notch
+    # (doc/biquad.md, sections 5.1, 5.2 and 6.2), and every run gives its
+    # values
+    assert first[-1] == "make sim: missed: row fo_ap_bp, br_notch; every run gave its values"
 
 
 # ============================================================================

@@ -41,10 +41,7 @@ IB2_FO = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],
 
 def bias_currents(q_code, trim_code=TRIM):
     """Pin currents of benches/biquad_bias.inc at fo code 20, trimmed, 27 C."""
-    currents = model.code_currents(FO_CODE, q_code, CODES["r2"], CODES["k1"], CODES["k3"],
-                                   trim=model.trim_factor(trim_code),
-                                   q_factor=CODES["q_factors"][q_code],
-                                   ap_factor=CODES["ap_factor"])
+    currents = model.sized_code_currents(CODES, FO_CODE, q_code, trim=model.trim_factor(trim_code))
     return (currents.ib1, currents.is1, currents.ib2, currents.is2, currents.ib3, currents.is3)
 
 
@@ -57,7 +54,8 @@ def known(q_code, idd_ib1=0.0, idd_is1=0.0, trim_code=TRIM):
 
 
 def load_for(idd):
-    """idd_ib1 that puts the VDD current at the Q = 1 code, the highest, at idd."""
+    """idd_ib1 that puts the VDD current at the Q = 1 code at idd; near 1 mA
+    the load makes that code, the one of the largest IB1, the highest."""
     return (idd - known(1)) / bias_currents(1)[0]
 
 
@@ -89,10 +87,12 @@ def test_idd_at_each_q_code(nominal, q_code):
 # Highest over the Q codes, first and last in the sweep
 # ============================================================================
 
+# With no load the Q = 0.5 code draws the most, as the core does: below
+# Q = 1 the map raises IS1 and IS3 (doc/design.md, section 3.2)
 LOADS = {
     #                   idd_ib1  idd_is1  highest Q code
-    "highest_first":   (-5.0,    0.0,     0),
-    "design_map":      (0.0,     0.0,     1),
+    "highest_first":   (0.0,     0.0,     0),
+    "highest_second":  (20.0,    0.0,     1),
     "highest_last":    (0.0,     -3.0,    3),
 }
 

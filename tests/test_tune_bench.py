@@ -24,6 +24,7 @@ FO_STEP     = model.FO_CODE_STEP_HZ     # Hz, fo per fo code
 FO_LOW_MAX  = limits.limit("biquad", "fo_low")[1]      # Hz, fo at code 1
 FO_HIGH_MIN = limits.limit("biquad", "fo_high")[0]     # Hz, fo at code 21
 Q_DEV_MAX   = limits.limit("biquad", "q_tune")[1]      # %, largest |Q/1 - 1|
+Q_CODES_MAX = limits.limit("biquad", "q_tune_codes")[1]  # %, largest |Q/Qcode - 1|
 PAST        = 0.01                      # step past a limit, relative
 
 # ============================================================================
@@ -40,10 +41,18 @@ IB2_FO = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],
 BELOW = (1, 2, 5)
 ABOVE = (15, 20, 21)
 
+# Q codes of q_tune_codes, by figure name, and the fo codes it reads
+Q_CODES       = {"q05": 0.5, "q2": 2.0, "q4": 4.0}
+Q_CODES_TUNE  = (1, 11, 21)
+# stand-in parameter and Q code of each name, for the factor at one Q code
+Q_CODE_NUMBER = {"q05": 0, "q2": 2, "q4": 3}
+
 
 def standin(folder, **values):
-    """A netlist folder holding the stand-in, fo following IB2, parameters set."""
-    return stand_in.netlist_folder(folder, **{"ib2_fo": IB2_FO, **values})
+    """A netlist folder holding the stand-in, fo following IB2, each Q code
+    at its own Q, parameters set."""
+    return stand_in.netlist_folder(folder, **{"ib2_fo": IB2_FO, "q05": 0.5, "q2": 2.0,
+                                              **values})
 
 
 def run(tmp_path, name="standin", **values):
@@ -51,13 +60,14 @@ def run(tmp_path, name="standin", **values):
     return spice.run("tune.sp", tmp_path / "run", netlists=standin(tmp_path / name, **values))
 
 
-def known(code, fo_below=1.0, fo_above=1.0, q_below=1.0, q_above=1.0):
-    """fo and Q of the stand-in at one fo code."""
+def known(code, fo_below=1.0, fo_above=1.0, q_below=1.0, q_above=1.0, q=1.0):
+    """fo and Q of the stand-in at one fo code, q its Q there without the
+    multipliers."""
     if code in BELOW:
-        return code * FO_STEP * fo_below, q_below
+        return code * FO_STEP * fo_below, q * q_below
     if code in ABOVE:
-        return code * FO_STEP * fo_above, q_above
-    return code * FO_STEP, 1.0
+        return code * FO_STEP * fo_above, q * q_above
+    return code * FO_STEP, q
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +92,18 @@ def test_trim_search_returns_each_end(tmp_path, trim_code):
     found = run(tmp_path, ib2_fo=ib2_fo)
     assert found["trim_code"] == trim_code
     assert found["fo_n10_hz"] == pytest.approx(5e6, rel=0.01)
+
+
+@pytest.mark.parametrize("trim_code, margin", [(0, 0), (1, 1), (14, 1), (15, 0)])
+def test_trim_margin_from_each_end(tmp_path, trim_code, margin):
+    # the least of the codes to spare below and above: codes 1 and 14
+    # leave the row's one code, codes 0 and 15 none
+    ib2_fo = model.code_currents(10, 1, CODES["r2"], CODES["k1"], CODES["k3"],
+                                 trim=model.trim_factor(trim_code)).ib2
+    found = run(tmp_path, ib2_fo=ib2_fo)
+    assert found["trim_code"] == trim_code
+    assert found["trim_margin_codes"] == margin
+    assert limits.meets("biquad", "trim_margin", found["trim_margin_codes"]) == (margin >= 1)
 
 
 @pytest.mark.parametrize("code", FO_CODES)
@@ -116,6 +138,93 @@ def test_worst_q_over_codes(tmp_path, case):
         assert found[f"q_n{code}"] == pytest.approx(
             known(code, q_below=q_below, q_above=q_above)[1], rel=0.01)
     assert found["q_dev_pct"] == pytest.approx(worst, abs=0.1)
+
+
+# ============================================================================
+# Q at the Q = 0.5, 2 and 4 codes over fo codes 1, 11 and 21
+# ============================================================================
+
+def q_codes_known(q_below=1.0, q_above=1.0, factors=None):
+    """Q of the stand-in at each Q code name and fo code, and the largest
+    |Q/Qcode - 1| in %; factors maps a name to its factor at one Q code."""
+    factors = factors or {}
+    values = {(name, code): known(code, q_below=q_below, q_above=q_above,
+                                  q=value * factors.get(name, 1.0))[1]
+              for name, value in Q_CODES.items() for code in Q_CODES_TUNE}
+    worst = max(100 * abs(q / Q_CODES[name] - 1) for (name, code), q in values.items())
+    return values, worst
+
+
+def assert_q_codes(found, values, worst):
+    for (name, code), q in values.items():
+        assert found[f"q_n{code}_{name}"] == pytest.approx(q, rel=0.01), (name, code)
+        assert found[f"fo_n{code}_{name}_hz"] == pytest.approx(known(code)[0], rel=0.01)
+    assert found["q_dev_codes_pct"] == pytest.approx(worst, abs=0.1)
+
+
+def test_q_codes_nominal(nominal):
+    values, worst = q_codes_known()
+    assert worst == 0
+    assert_q_codes(nominal, values, worst)
+    assert nominal["q_dev_codes_pct"] < 1.0
+
+
+# worst over the fo codes, code 1 then code 21, in both orders; the Q = 1
+# code carries the same multipliers but is q_tune's, not this row's
+Q_CODES_FO = {
+    #                  q_below  q_above  worst %
+    "worst_first":    (0.88,    1.06,    12.0),
+    "worst_last":     (0.95,    1.09,    9.0),
+}
+
+
+@pytest.mark.parametrize("case", Q_CODES_FO)
+def test_q_codes_worst_over_fo_codes(tmp_path, case):
+    q_below, q_above, worst = Q_CODES_FO[case]
+    values, hand = q_codes_known(q_below, q_above)
+    assert hand == pytest.approx(worst)
+    assert_q_codes(run(tmp_path, q_below=q_below, q_above=q_above), values, hand)
+
+
+# worst over the Q codes, in both orders of the deck, which reads the
+# Q = 2 and 4 codes first and the Q = 0.5 code last; q05 and q4 carry
+# their own parameters, the factor sits on the Q = 2 code
+Q_CODES_Q = {
+    #                    q05    q4     Q = 2 factor  worst %
+    "q05_worst":        (0.56,  4.2,   1.0,          12.0),
+    "q4_worst":         (0.53,  4.48,  1.0,          12.0),
+    "q2_worst":         (0.52,  4.2,   0.89,         11.0),
+}
+
+
+@pytest.mark.parametrize("case", Q_CODES_Q)
+def test_q_codes_worst_over_q_codes(tmp_path, case):
+    q05, q4, factor, worst = Q_CODES_Q[case]
+    factors = {"q05": q05 / 0.5, "q4": q4 / 4.0, "q2": factor}
+    values, hand = q_codes_known(factors=factors)
+    assert hand == pytest.approx(worst)
+    found = run(tmp_path, q05=q05, q4=q4, factor_code=Q_CODE_NUMBER["q2"], q_factor=factor)
+    assert_q_codes(found, values, hand)
+
+
+# a step past 15 % at the Q = 4 code, high, and inside it at the Q = 0.5
+# code, low; then the reverse
+Q_CODES_LIMIT = {
+    #                      q05                                q4
+    "q4_past":            (0.5,                              4.0 * (1 + Q_CODES_MAX * (1 + PAST) / 100)),
+    "q05_past":           (0.5 * (1 - Q_CODES_MAX * (1 + PAST) / 100), 4.0),
+    "q4_inside":          (0.5,                              4.0 * (1 - Q_CODES_MAX * (1 - PAST) / 100)),
+    "q05_inside":         (0.5 * (1 + Q_CODES_MAX * (1 - PAST) / 100), 4.0),
+}
+
+
+@pytest.mark.parametrize("case", Q_CODES_LIMIT)
+def test_q_codes_near_the_limit(tmp_path, case):
+    q05, q4 = Q_CODES_LIMIT[case]
+    values, hand = q_codes_known(factors={"q05": q05 / 0.5, "q4": q4 / 4.0})
+    found = run(tmp_path, q05=q05, q4=q4)
+    assert_q_codes(found, values, hand)
+    assert limits.meets("biquad", "q_tune_codes", found["q_dev_codes_pct"]) == case.endswith("inside")
 
 
 # ============================================================================
@@ -165,6 +274,14 @@ def test_code_without_its_peak_fails(tmp_path):
         run(tmp_path, ib2_fo=0)
 
 
+def test_q4_code_without_its_peak_fails(tmp_path):
+    # fo at the Q = 4 code alone 6 times its code's: at fo code 1 the BP
+    # band of Q = 4 lies about 3 MHz, and its sweep, 0.1 to 2.5 MHz, holds
+    # no upper -3 dB point
+    with pytest.raises(spice.BenchError, match="f_high"):
+        run(tmp_path, factor_code=Q_CODE_NUMBER["q4"], fo_factor=6.0)
+
+
 # ============================================================================
 # Real netlist at tt, once for the module
 # ============================================================================
@@ -198,21 +315,22 @@ OWN_ROWS     = ROOT / "signoff/biquad.toml"
 HF_PEAK      = limits.limit("biquad", "hf_peak_codes", OWN_ROWS)[1]    # dB, largest
 HF_TOLERANCE = 0.2              # dB, reading against the hand value
 HF_CODES     = (1, 11, 21)
-HF_Q_NAMES   = ("q05", "q1")    # Q = 0.5 and Q = 1 codes; the stand-in gives q1 at both
+HF_Q_NAMES   = {"q05": 0.5, "q1": 1.0}  # Q = 0.5 and Q = 1 codes, and their Q
 DB_STEP      = 0.3              # dB past or inside the limit
 # HP resonance at 6*fo of code 1: inside code 1's window from 2 MHz, under
 # code 11's from 22 MHz
 HP_PEAK_HZ   = 3e6
 
 
-def hf_hand(code, peaks=None):
-    """hf_peak at one fo code by hand, dB; fo the code's nominal."""
-    fo, q = known(code)
+def hf_hand(code, name, peaks=None):
+    """hf_peak at one fo code and Q code by hand, dB; fo the code's nominal."""
+    fo, q = known(code, q=HF_Q_NAMES[name])
     return stand_in.hf_peak_db(stand_in.biquad(fo, q), fo, peaks)
 
 
 def own_gain_db(code, output, frequency):
-    """The ideal output's |gain| at frequency over |BR| at fo/10, dB."""
+    """The ideal output's |gain| at frequency over |BR| at fo/10, dB, at the
+    Q = 1 code, which reads HP at 6*fo higher than the Q = 0.5 code."""
     fo, q = known(code)
     biquad = stand_in.biquad(fo, q)
     return 20 * math.log10(abs(model.transfer(biquad, output, frequency)
@@ -221,8 +339,8 @@ def own_gain_db(code, output, frequency):
 
 def assert_hf_readings(found, peaks=None):
     for code in HF_CODES:
-        hand = hf_hand(code, peaks)
         for name in HF_Q_NAMES:
+            hand = hf_hand(code, name, peaks)
             assert found[f"hf_peak_n{code}_{name}_db"] == pytest.approx(hand, abs=HF_TOLERANCE), (code, name)
     figures = [found[f"hf_peak_n{code}_{name}_db"] for code in HF_CODES for name in HF_Q_NAMES]
     assert found["hf_peak_db"] == max(figures)

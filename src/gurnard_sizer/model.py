@@ -42,6 +42,7 @@ TRIM_LOW         = 0.775            # trim code 0
 TRIM_STEP        = 0.036            # per trim code, codes 0 to 15
 TRIM_CODES       = range(16)
 TRIM_MIDDLE      = 6                # factor 0.991, the nearest to 1
+DAMP_FO_CODE     = 11               # DAMP high, and the second Q factors, from here
 
 # Kit passives over the corners (IHP SG13G2 notes for gurnard-sizer, section 1)
 RPPD_OHM_SQ      = {"bcs": 234.0, "typ": 260.0, "wcs": 286.0}
@@ -509,24 +510,56 @@ def q_value(q_code):
     return Q_CODES[whole("Q code", q_code, range(len(Q_CODES)))]
 
 
+def exponent(name, value):
+    """A share of a Q below 1, above 0 and at most 1."""
+    value = positive(name, value)
+    if value > 1:
+        raise ModelError(f"{name} must be at most 1, got {value}")
+    return value
+
+
 def code_currents(fo_code, q_code, r2, k1, k3, temp_c=ROOM_CELSIUS, trim=1.0, q_factor=1.0,
-                  ap_factor=1.0):
+                  ap_factor=1.0, ib1_exponent=1.0, ib3_exponent=1.0):
     """Bias currents of one fo code and Q code, the AP condition kept.
 
-    Below Q = 1 the code lowers IB1 and IB3; above it, IS1 and IS3, with IB1
-    and IB3 held at their Q = 1 values. The code runs at q_factor times its Q,
-    and IB3 at ap_factor times the value of the AP condition.
+    The code runs at qs, q_factor times its Q. Above Q = 1 the code lowers
+    IS1 and IS3, with IB1 and IB3 held at their Q = 1 values. Below Q = 1 it
+    scales IB1 by qs**ib1_exponent and IS1 by qs**(ib1_exponent - 1), and
+    IS3 by qs**(ib3_exponent - 1), so that IB3 goes as qs**ib3_exponent;
+    exponents of 1 lower IB1 and IB3 alone. IB3 runs at ap_factor times the
+    value of the AP condition.
     """
     n = whole("fo code", fo_code, FO_CODES)
     q = q_value(q_code) * positive("Q factor", q_factor)
     r2, k1, k3 = positive("r2", r2), positive("k1", k1), positive("k3", k3)
+    share1 = exponent("IB1 exponent", ib1_exponent)
+    share3 = exponent("IB3 exponent", ib3_exponent)
     iu = unit_current(temp_c, trim)
-    is1 = k1 * n * iu / max(q, 1.0)
-    ib1 = min(q, 1.0) * k1 * n * iu / (2 * math.sqrt(r2))
-    is3 = k3 * n * iu / max(q, 1.0)
+    above, below = max(q, 1.0), min(q, 1.0)
+    is1 = k1 * n * iu / above / below ** (1 - share1)
+    ib1 = below ** share1 * k1 * n * iu / (2 * math.sqrt(r2))
+    is3 = k3 * n * iu / above / below ** (1 - share3)
     return Currents(ib1=ib1, is1=is1,
                     ib2=n * iu / math.sqrt(r2), is2=n * iu * math.sqrt(r2),
                     ib3=positive("AP factor", ap_factor) * is3 * ib1 / (2 * is1), is3=is3)
+
+
+def code_q_factor(q_factors, q_factors_high, fo_code, q_code):
+    """The Q code's factor at one fo code: q_factors below DAMP_FO_CODE,
+    q_factors_high from it on, where DAMP is high."""
+    n = whole("fo code", fo_code, FO_CODES)
+    whole("Q code", q_code, range(len(Q_CODES)))
+    return (q_factors_high if n >= DAMP_FO_CODE else q_factors)[q_code]
+
+
+def sized_code_currents(codes, fo_code, q_code, temp_c=ROOM_CELSIUS, trim=1.0):
+    """code_currents with the [codes] table of a top cell's sizes: r2, k1,
+    k3, the Q factor of the fo code's segment, ap_factor and the exponents."""
+    return code_currents(fo_code, q_code, codes["r2"], codes["k1"], codes["k3"], temp_c, trim,
+                         q_factor=code_q_factor(codes["q_factors"], codes["q_factors_high"],
+                                                fo_code, q_code),
+                         ap_factor=codes["ap_factor"], ib1_exponent=codes["ib1_exponent"],
+                         ib3_exponent=codes["ib3_exponent"])
 
 
 def code_biquad(fo_code, q_code, r2, k1, k3, c=10e-12, temp_c=ROOM_CELSIUS, trim=1.0,

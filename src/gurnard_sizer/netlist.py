@@ -352,12 +352,13 @@ CMIM_F_UM2 = 1.5e-15            # cap_cmim area capacitance at cap_typ
 CMIM_F_UM  = 40e-18             # and its perimeter capacitance
 CAPACITOR  = ("width", "length", "c1_units", "c2_units", "dummies", "rows", "columns")
 CODES      = ("unit_current", "r2", "k1", "k3", "ap_factor", "trim_low", "trim_step")
-CODE_LISTS = ("q_values", "q_factors")
+EXPONENTS  = ("ib1_exponent", "ib3_exponent")   # share of a Q below 1, above 0 and at most 1
+CODE_LISTS = ("q_values", "q_factors", "q_factors_high")
 STAND_IN   = ("resistor_width", "resistor_length", "resistor_ohm", "bias_budget")
 TOP_KEYS   = Table({
     "cell":      Table(values(*TOP_CELLS), values("name", "kit")),
     "capacitor": Table(values(*CAPACITOR)),
-    "codes":     Table(values(*CODES, *CODE_LISTS)),
+    "codes":     Table(values(*CODES, *EXPONENTS, *CODE_LISTS)),
     "stand_in":  Table(values(*STAND_IN)),
 })
 
@@ -389,6 +390,9 @@ def load_top(path):
     for key in CODES:
         if not number(codes[key]):
             raise SizesError(f"{path}: [codes] {key} must be a number above zero")
+    for key in EXPONENTS:
+        if not number(codes[key]) or codes[key] > 1:
+            raise SizesError(f"{path}: [codes] {key} must lie above 0 and at most 1")
     for key in CODE_LISTS:
         found = codes[key]
         if not isinstance(found, list) or len(found) != 4 or not all(map(number, found)):

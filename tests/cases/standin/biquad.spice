@@ -9,11 +9,12 @@
 * benches/ac.sp can be held to known answers. Voltages are taken from AGND.
 *
 * fo is set by the parameters alone and does not follow the trim or the
-* bias currents: the trim search of ac.sp then keeps its first trial, code
-* 8, and fo_hz, fo_q4_hz and fo_untrimmed_hz all read fo.
+* bias currents: the trim of ac.sp then reads the same fo at trim codes 4
+* and 12 and keeps the middle code 7, and fo_hz, fo_q4_hz and
+* fo_untrimmed_hz all read fo.
 *
 * For benches/tune.sp, a nonzero ib2_fo makes fo follow the IB2 pin: fo
-* times IB2/ib2_fo. The trim search then trims that ratio to near 1 at
+* times IB2/ib2_fo. The trim then takes that ratio to near 1 at
 * the 5 MHz code, and fo follows the fo code. Where IB2/ib2_fo is below
 * 0.75 (fo codes 1 to 7 after the trim), fo is multiplied by fo_below and
 * Q by q_below; above 1.25 (codes 13 and up), by fo_above and q_above.
@@ -34,8 +35,10 @@
 * Rx1 follows the IB1 pin, VT/(2*IB1), so that zin_rx1_ratio reads +1; Z1 is
 * the inverted copy of the design. gm1*Rx1 is 1/Q of the Q code that the
 * pins carry: 2*IB1/IS1*sqrt(IS2/IB2) is 1 at the Q = 1 code and 4 at the
-* Q = 4 code of benches/biquad_bias.inc; above 2.8 the stand-in takes q4,
-* below it q1. Every O copy of CCCCTA1 is gm1*Rx1*Ix1 = gm1*V(P).
+* Q = 4 code of benches/biquad_bias.inc. The stand-in takes q4 above 2.4,
+* q2 from 1.4 to 2.4, q1 from 0.7 to 1.4 and q05 below 0.7: the bounds lie
+* between the codes' Q times their factors, at either fo code segment of
+* sizes/biquad.toml. Every O copy of CCCCTA1 is gm1*Rx1*Ix1 = gm1*V(P).
 *
 * For the out-of-band peak of ac.sp and tune.sp (hf_peak), BR, HP and AP
 * each carry a resonance of their own, a factor on that output's current:
@@ -49,11 +52,11 @@
 *
 * For fo_q_codes, q_05 and q_2 of ac.sp, fo_factor and q_factor multiply
 * fo and Q at the Q code factor_code alone, against the deck's own
-* parameter q_code. Below 2.8 the stand-in takes q1 at every Q code, so
-* at the Q = 0.5 and Q = 2 codes Q reads q1*q_factor.
+* parameter q_code. q05 and q2 default to q1, so at the Q = 0.5 and Q = 2
+* codes Q reads q1*q_factor unless they are set.
 *
 * Known answers, ideal ratios, gm2 = 1/Rx2 and Rx2 = 1/(2*pi*fo*sqrt(C1*C2)):
-*   fo, Q     fo, and Q = sqrt(C1/C2)/(gm1*Rx1): q1 or q4
+*   fo, Q     fo, and Q = sqrt(C1/C2)/(gm1*Rx1): q05, q1, q2 or q4
 *   gains     pass-band gains gm1*Rx1 = sqrt(C1/C2)/Q of LP, HP, BR
 *             and AP, and (1 + ap_detune) times it of BP
 *   AP -180   fo*sqrt(1 + ap_leak/(2 + ap_detune)); ap_detune alone
@@ -67,6 +70,7 @@
 *
 * Parameters:
 *   fo, q1, q4   fo, Q at the Q = 1 code, Q at the Q = 4 code
+*   q05, q2      Q at the Q = 0.5 and Q = 2 codes; q1 by default
 *   c1, c2, cp   C1, C2 and the capacitance on P
 *   rx3          Rx3 at the all-pass condition
 *   ap_detune    relative error of the AP condition IS3*IB1 = 2*IS1*IB3
@@ -115,6 +119,8 @@
 .param fo        = 5e6
 .param q1        = 1.0
 .param q4        = 4.0
+.param q05       = {q1}
+.param q2        = {q1}
 .param c1        = 10p
 .param c2        = 10p
 .param cp        = 0.001p
@@ -173,8 +179,9 @@ VIB3    IB3     VSS     0
 VIS3    IS3     VSS     0
 
 * gm1*Rx1 = sqrt(C1/C2)/Q as a voltage; compare the code's Q squared,
-* since a pin current may still be zero in the first iterations
-BGAIN   gain    0       v = {sqrt(c1 / c2) / q_at_code} / v(qscale) / (4 * i(VIB1) * i(VIB1) * i(VIS2) > 7.84 * i(VIS1) * i(VIS1) * i(VIB2) ? {q4} : {q1})
+* 4*IB1^2*IS2/(IS1^2*IB2), against 2.4, 1.4 and 0.7 squared, since a pin
+* current may still be zero in the first iterations
+BGAIN   gain    0       v = {sqrt(c1 / c2) / q_at_code} / v(qscale) / (4 * i(VIB1) * i(VIB1) * i(VIS2) > 5.76 * i(VIS1) * i(VIS1) * i(VIB2) ? {q4} : 4 * i(VIB1) * i(VIB1) * i(VIS2) > 1.96 * i(VIS1) * i(VIS1) * i(VIB2) ? {q2} : 4 * i(VIB1) * i(VIB1) * i(VIS2) > 0.49 * i(VIS1) * i(VIS1) * i(VIB2) ? {q1} : {q05})
 
 * ============================================================================
 * Tune and supply options
@@ -201,7 +208,7 @@ CP      IIN     AGND    {cp}
 BPSTEP  AGND    IIN     i = time > 10n ? {p_step} : 0
 * Ring on P: 1 S to the ring voltage from 10 ns in .tran, against an Rx1
 * of kohms, so V(P) follows it to 0.1 %; off in op and .ac
-BPRING  IIN     AGND    i = time > 10n ? {ring_on} * (v(IIN, AGND) - (4 * i(VIB1) * i(VIB1) * i(VIS2) > 7.84 * i(VIS1) * i(VIS1) * i(VIB2) ? {p_ring_q4 * ring_q4_here / 2} : {p_ring * ring_here / 2}) * sin(6.283185307179586e8 * (time - 10n))) : 0
+BPRING  IIN     AGND    i = time > 10n ? {ring_on} * (v(IIN, AGND) - (4 * i(VIB1) * i(VIB1) * i(VIS2) > 5.76 * i(VIS1) * i(VIS1) * i(VIB2) ? {p_ring_q4 * ring_q4_here / 2} : {p_ring * ring_here / 2}) * sin(6.283185307179586e8 * (time - 10n))) : 0
 
 * ============================================================================
 * CCCCTA1: Y at P, X at AGND, inverted Z at P

@@ -18,7 +18,7 @@ C1 (node B) and C2 (node A) are 20 cap_cmim units each, 18.2 um square and 0.499
 
 A damper in ccccta_in damps the loop through P at every fo and Q code (section 4.2). A feed-forward capacitor, cap_cmim of 21.2 um square (0.68 pF), runs from Y to m2, the node of the follower bases. Two snubbers run from Y, each cap_cmim into an npn13G2 diode fed from the cell's IB mirror, so their resistance VT/IB follows Rx1 over the codes: the first, 21.9 um square (0.72 pF), at every code; the second, 18.2 um square (0.50 pF), whose diode's PMOS leg the top pin DAMP switches on at fo codes 11 and up. The damper replaces the two-branch rppd snubber of the previous release (section 4.12).
 
-The codes run r2 = 4.05, k1 = 1.81 and k3 = 0.89, and above Q = 1 they lower IS1 and IS3 in place of raising IB1 and IB3 (section 3.2). Of the three current cuts of doc/design.md (section 5.2), one is built: the na and nb sink diodes of ccccta_in and ccccta_bp carry half the current of their copies. The gain cell's follower XQF and the PMOS IB diodes keep their full current (section 4.3). The gain cell's pb mirror in ccccta_in is 2 um long, and the damping path's DC references and signal mirrors are grown for Q under mismatch (sections 4.5 and 4.10). IB3 runs at 1.13 times the all-pass condition (section 4.9).
+The codes run r2 = 4.05, k1 = 1.81 and k3 = 0.89. Above Q = 1 they lower IS1 and IS3 in place of raising IB1 and IB3; below Q = 1 they lower IB1 and IB3 as the code's Q to the power 0.35 and raise IS1 and IS3 by the rest; and each Q code has a second factor from fo code 11, where DAMP is high (section 3.2). Of the three current cuts of doc/design.md (section 5.2), one is built: the na and nb sink diodes of ccccta_in and ccccta_bp carry half the current of their copies. The gain cell's follower XQF and the PMOS IB diodes keep their full current (section 4.3). The gain cell's pb mirror in ccccta_in is 2 um long, and the damping path's DC references and signal mirrors are grown for Q under mismatch (sections 4.5 and 4.10). IB3 runs at 1.13 times the all-pass condition (section 4.9).
 
 The sizes are in sizes/biquad.toml and in sizes/ccccta_in.toml, ccccta_loop.toml and ccccta_bp.toml. The optimiser wrote them from run 8's hand sizes, for the least LP noise over amplitude at 0.70 mA (section 4.13, doc/optimisation.md). `make update-netlists` renders netlist/biquad.spice from them, and benches/biquad_bias.inc from the codes. No project cell carries m=.
 
@@ -60,16 +60,25 @@ The rows are measured at the five corners of the specification, given in the fol
 
 ### 3.2 Code currents
 
-The codes follow doc/design.md (section 3) and the model datasheet (section 4), with r2 = 4.05, k1 = 1.81 and k3 = 0.89. Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values. The Q = 2 code runs at 0.942 of its Q, 1.884 in the law, and the Q = 4 code at 0.800, 3.200 (sections 4.3 and 4.13). The currents at the 5 MHz code (N = 10), 27 C and trim code 6 (factor 0.991, the nearest to 1) are given in the following table, in uA.
+The codes follow doc/design.md (section 3) and the model datasheet (section 4), with r2 = 4.05, k1 = 1.81 and k3 = 0.89. Each Q code runs at qs, its Q times a factor. Above Q = 1 the code lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values. Below Q = 1 it lowers IB1 and IB3 as qs^0.35 and raises IS1 and IS3 as qs^-0.65, so that Rx1 stays near its Q = 1 value. The factors are given in the following table (q_factors and q_factors_high in sizes/biquad.toml).
+
+| Q code | factor at fo codes 1 to 10 | qs | factor from fo code 11 | qs |
+|---|---|---|---|---|
+| 0.5 | 1.087 | 0.544 | 0.973 | 0.487 |
+| 1 | 1 | 1 | 1 | 1 |
+| 2 | 0.942 | 1.884 | 0.885 | 1.770 |
+| 4 | 0.800 | 3.200 | 0.710 | 2.840 |
+
+The currents at the 5 MHz code (N = 10), 27 C and trim code 6 (factor 0.991, the nearest to 1) are given in the following table, in uA, from model.sized_code_currents, which tests/test_code_map.py holds to the stand-in's pin currents.
 
 | current | Q = 0.5 | Q = 1 | Q = 2 | Q = 4 |
 |---|---|---|---|---|
 | IB2 | 4.002 | 4.002 | 4.002 | 4.002 |
 | IS2 | 16.21 | 16.21 | 16.21 | 16.21 |
-| IS1 | 14.58 | 14.58 | 7.737 | 4.555 |
-| IB1 | 1.811 | 3.621 | 3.621 | 3.621 |
-| IS3 | 7.167 | 7.167 | 3.804 | 2.240 |
-| IB3 | 0.503 | 1.006 | 1.006 | 1.006 |
+| IS1 | 21.66 | 14.58 | 7.737 | 4.555 |
+| IB1 | 2.925 | 3.621 | 3.621 | 3.621 |
+| IS3 | 10.65 | 7.167 | 3.804 | 2.240 |
+| IB3 | 0.813 | 1.006 | 1.006 | 1.006 |
 
 By hand, fo = sqrt(IS2·IB2)/(2π·VT·C) = 8.053 uA/(2π × 25.865 mV × 9.996 pF) = 4.957 MHz at this point, 0.9 % under 5 MHz by the trim factor.
 
@@ -332,9 +341,18 @@ The sizes of this release are the optimiser's (doc/design.md, section 9): `pytho
 
 The optimiser cut 30 uA at tt, mostly in ccccta_in and ccccta_bp through k1 and k3, and held the dynamic range within 0.1 dB. It took 12 instances at each gain-cell position in place of 16: the fewer instances carry less excess phase, which brought the AP crossing 0.5 % nearer fo, but each position's area now spreads with 2.9 % sigma in place of 2.5 % (section 4.4), and the optimiser does not see mismatch. Sections 4.1 to 4.12 give the design choices behind the starting point, with their runs on run 8's or earlier sizes.
 
+### 4.14 Q over the fo codes
+
+Row q_tune_codes holds Q within 15 % at fo codes 1, 11 and 21 at the Q = 0.5, 2 and 4 codes, where row q_tune holds the Q = 1 code alone. Two parts of the code map hold it (doc/design.md, section 3.2).
+
+- A second set of Q factors from fo code 11, where DAMP is high. Excess phase lifts Q more at the upper fo codes, since the MOS mirror poles rise about as the square root of their current while fo rises with it, and the damper's second snubber adds its lag from code 11. The set at fo codes 1 to 10 keeps the factors fitted at the 5 MHz code, where rows q_4, q_2 and q_05 read Q; the set from fo code 11 centres Q over codes 11 to 21 at the five corners.
+- Below Q = 1, IB1 and IB3 fall as qs^0.35 and IS1 and IS3 rise by the rest, in place of IB1 and IB3 falling alone. At the Q = 0.5 code Rx1 then runs at 1.24 to 1.29 times its Q = 1 value in place of twice it, and every capacitance on P lags the input path by that much less. The BP band of the Q = 0.5 code reaches 2.4·fo, so the lag of the snubbers there had lifted its Q and fo with the fo code.
+
+The split costs supply at the Q = 0.5 code, which draws the most at fo code 20, up to 0.983 mA at fast_hot_low_rcmax against the 1 mA row (section 5.5), and it raises the out-of-band peak at the Q = 0.5 code, up to 2.79 dB at fo code 21 at slow_cold_rcmin against 3 dB (section 5.14). The exponent leaves little room either way: a smaller one draws more at the Q = 0.5 code, and a larger one lifts Q there at the top fo codes. Section 5.4 gives Q at each of these codes.
+
 ## 5 Results on the schematic
 
-The figures below are from run 9, `signoff run signoff/biquad.toml` on the optimiser's sizes of this release (section 4.13), on netlist/biquad.spice with the bench bias stand-in and the simulator option rshunt=1e12 (section 4.7), unless a section names another run. Run 9 ended in SIGNOFF FAIL only because the patch of the fault feedforward_small no longer applied to the optimiser's sizes; written again, it was caught (section 6.6). Every failed item of spec is on the list. Every row that it measured stays open, because there is no layout yet and the stand-in holds the bias pins, and each is listed in signoff/pending with its figure. Every run of every bench converged, at the five corners and at each mismatch sample. The columns of every table run tt, slow_hot, fast_hot_high, slow_cold_rcmin and fast_hot_low_rcmax.
+The figures below are from run 10, `signoff run signoff/biquad.toml` on the optimiser's sizes of this release (section 4.13) with the code map of section 3.2, on netlist/biquad.spice with the bench bias stand-in and the simulator option rshunt=1e12 (section 4.7), unless a section names another run. Run 10 differs from run 9 in the code map alone: below Q = 1 and from fo code 11 (section 4.14). The Q = 1 code and the 5 MHz codes of the Q = 2 and Q = 4 codes carry the same currents, and their figures read as in run 9. Every failed item of spec is on the list. Every row that it measured stays open, because there is no layout yet and the stand-in holds the bias pins, and each is listed in signoff/pending with its figure. Every run of every bench converged, at the five corners and at each mismatch sample. The columns of every table run tt, slow_hot, fast_hot_high, slow_cold_rcmin and fast_hot_low_rcmax.
 
 ### 5.1 fo, Q and the AP crossing at each corner
 
@@ -343,6 +361,7 @@ The ac bench's figures at each corner are given in the following table.
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
 | trim code | | 5 | 11 | 0 | 0 | 11 |
+| codes from the kept trim code to the nearer end of 0 to 15 | at least 1 | 5 | 4 | 0 | 0 | 4 |
 | fo, MHz | 4.25 to 5.75 | 4.992 | 4.931 | 4.966 | 5.062 | 4.970 |
 | Q at the Q = 1 code | 0.8 to 1.2 | 0.959 | 0.961 | 0.984 | 0.943 | 0.984 |
 | Q at the Q = 4 code | 3.2 to 4.8 | 4.112 | 4.061 | 4.349 | 4.214 | 4.130 |
@@ -354,7 +373,7 @@ The ac bench's figures at each corner are given in the following table.
 | largest V(P) shift after the pulse, V | under 1e-3 | 2.6e-8 | 7.7e-9 | 1.7e-8 | 2.8e-8 | 2.8e-8 |
 | largest V(P) peak to peak over the last quarter, V | under 1e-3 | 2.6e-7 | 2.1e-7 | 2.8e-7 | 3.1e-7 | 2.4e-7 |
 
-fo_5mhz, q_1, q_4, ap_flat and zin_rx1 are met on the schematic at every corner. fo_ap_bp is missed at every corner, 9.98 % to 11.99 % against 5 % (section 6.2); run 8 read 10.35 % to 12.53 % on the hand sizes, and run 7 8.78 % to 10.51 % before the damper. The trim kept the codes of run 8 at every corner. The optimiser's figures at tt (doc/optimisation.md) match these to the digits shown: fo 4.992 MHz, Q 0.959 and 4.112, the AP crossing 10.68 %. The largest swing of P in the ac bench is 0.31 uV, where run 7 read 0.27 mV at slow_cold_rcmin.
+fo_5mhz, q_1, q_4, ap_flat and zin_rx1 are met on the schematic at every corner. trim_margin is missed at fast_hot_high and slow_cold_rcmin, where the trim keeps code 0, the low end of its law (doc/design.md, section 3.3); the core has no Q trim yet, so the figure is the fo trim's alone. fo_ap_bp is missed at every corner, 9.98 % to 11.99 % against 5 % (section 6.2); run 8 read 10.35 % to 12.53 % on the hand sizes, and run 7 8.78 % to 10.51 % before the damper. The trim kept the codes of runs 8 and 9 at every corner. The optimiser's figures at tt (doc/optimisation.md) match these to the digits shown: fo 4.992 MHz, Q 0.959 and 4.112, the AP crossing 10.68 %. The largest swing of P in the ac bench is 0.31 uV, where run 7 read 0.27 mV at slow_cold_rcmin.
 
 ### 5.2 Pass-band gains, HP stop band and BR notch
 
@@ -400,7 +419,7 @@ q_4_mismatch is missed on the schematic: samples 2, 3, 7 and 8 read 5.702, 5.379
 
 ### 5.4 Tuning range and Q over the codes
 
-benches/tune.sp trims once, then reads fo and Q from the BP response at fo codes 1, 2, 5, 10, 15, 20 and 21 at the Q = 1 code. fo at each code and corner is given in the following table, in MHz.
+benches/tune.sp trims once, then reads fo and Q from the BP response at fo codes 1, 2, 5, 10, 15, 20 and 21 at the Q = 1 code, and at fo codes 1, 11 and 21 at the Q = 0.5, 2 and 4 codes. The Q = 2 and Q = 4 codes sweep from a fifth to five times the code's fo at 400 points a decade; the Q = 0.5 code's fo and Q come from its hf_peak sweep, fo/20 to 300 MHz at 100 points a decade (section 5.14). fo at each code and corner is given in the following table, in MHz.
 
 | fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
@@ -431,8 +450,37 @@ The figures that the rows read are given in the following table.
 | fo at code 1, MHz | at most 1.0 | 0.493 | 0.487 | 0.493 | 0.494 | 0.496 |
 | fo at code 21, MHz | at least 10.0 | 11.06 | 10.82 | 10.98 | 11.31 | 10.89 |
 | largest \|Q - 1\| over the codes, % | at most 15 | 4.5 | 3.9 | 6.7 | 5.7 | 7.0 |
+| largest \|Q/Qcode - 1\| at the Q = 0.5, 2 and 4 codes, fo codes 1, 11 and 21, % | at most 15 | 10.2 | 10.8 | 8.4 | 11.6 | 10.2 |
 
-fo_low, fo_high and q_tune are met at every corner. At tt, at the same trim code as run 8, fo reads 0.4 % to 0.5 % lower than run 8 at every code, and Q at the codes above 10 about 2 % higher. fo at code 21 has its least margin at slow_hot, 8.2 %.
+fo_low, fo_high, q_tune and q_tune_codes are met at every corner. fo at code 21 has its least margin at slow_hot, 8.2 %. The Q figures and the Q = 1 code's fo read as in run 9, whose currents at those codes are the same.
+
+Q at the Q = 0.5, 2 and 4 codes is given in the following table. The Q = 0.5 code is the furthest from its code's Q, 11.6 % over it at fo code 21 at slow_cold_rcmin; the Q = 4 code reads 10.8 % under 4 at fo code 11 at slow_hot.
+
+| Q code, fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 0.5, 1 | 0.518 | 0.528 | 0.537 | 0.497 | 0.551 |
+| 0.5, 11 | 0.467 | 0.485 | 0.474 | 0.486 | 0.478 |
+| 0.5, 21 | 0.503 | 0.533 | 0.512 | 0.558 | 0.498 |
+| 2, 1 | 2.088 | 2.079 | 2.168 | 2.042 | 2.144 |
+| 2, 11 | 1.930 | 1.927 | 1.997 | 1.934 | 1.958 |
+| 2, 21 | 1.998 | 1.995 | 2.047 | 2.035 | 1.996 |
+| 4, 1 | 3.879 | 3.841 | 4.035 | 3.850 | 3.918 |
+| 4, 11 | 3.593 | 3.568 | 3.782 | 3.680 | 3.616 |
+| 4, 21 | 3.946 | 3.918 | 4.104 | 4.155 | 3.876 |
+
+fo read from the same BP bands is given in the following table, in MHz. At the Q = 0.5 code it stands 4 % to 39 % above the code's nominal fo, 0.5, 5.5 and 10.5 MHz: the band reaches 2.4·fo, where excess phase lifts the response (section 6.3). No row reads fo at these codes but fo_q_codes at the 5 MHz code.
+
+| Q code, fo code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
+|---|---|---|---|---|---|
+| 0.5, 1 | 0.530 | 0.522 | 0.529 | 0.542 | 0.526 |
+| 0.5, 11 | 6.563 | 6.460 | 6.565 | 6.919 | 6.378 |
+| 0.5, 21 | 13.43 | 13.21 | 13.46 | 14.57 | 12.83 |
+| 2, 1 | 0.478 | 0.472 | 0.479 | 0.476 | 0.483 |
+| 2, 11 | 5.341 | 5.264 | 5.310 | 5.376 | 5.336 |
+| 2, 21 | 10.25 | 10.00 | 10.15 | 10.36 | 10.15 |
+| 4, 1 | 0.472 | 0.465 | 0.473 | 0.469 | 0.478 |
+| 4, 11 | 5.187 | 5.108 | 5.159 | 5.202 | 5.193 |
+| 4, 21 | 9.884 | 9.629 | 9.793 | 9.949 | 9.809 |
 
 ### 5.5 Supply current
 
@@ -440,12 +488,12 @@ benches/supply.sp trims once, then reads the VDD current in an op at fo code 20 
 
 | Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 0.5 | 0.628 | 0.786 | 0.706 | 0.540 | 0.789 |
+| 0.5 | 0.777 | 0.979 | 0.866 | 0.662 | 0.983 |
 | 1 | 0.686 | 0.862 | 0.769 | 0.588 | 0.866 |
-| 2 | 0.595 | 0.743 | 0.671 | 0.513 | 0.747 |
-| 4 | 0.552 | 0.687 | 0.625 | 0.478 | 0.691 |
+| 2 | 0.601 | 0.752 | 0.678 | 0.519 | 0.756 |
+| 4 | 0.560 | 0.697 | 0.633 | 0.484 | 0.701 |
 
-The Q = 1 code draws the most at every corner, as the map of section 3.2 intends. idd_10mhz is met at every corner, at most 0.866 mA at fast_hot_low_rcmax against 1 mA; run 8 read 0.907 mA there. At tt the Q = 1 code draws 0.686 mA, the optimiser's own figure (doc/optimisation.md), under its 0.70 mA. The damper's two legs draw 2·IB1 at this code, 14.5 uA at tt. The deck then runs the settle .tran at fo code 20 and the Q = 4 code, and P settles at every corner (section 5.11).
+The Q = 0.5 code draws the most at every corner, since below Q = 1 the map raises IS1 and IS3 (section 4.14). idd_10mhz is met at every corner, at most 0.983 mA at fast_hot_low_rcmax against 1 mA, 1.7 % under it. At tt the Q = 0.5 code draws 0.149 mA more than with IB1 and IB3 lowered alone (0.628 mA in run 9). By hand, the branch counts of doc/design.md (section 5.2), 12·IB1 + 5.5·IS1 in ccccta_in and 8·IB3 + 4·IS3 in ccccta_bp, give 0.153 mA on the model's pin currents at trim code 5: IB1 up 1.93 uA, IS1 16.78 uA, IB3 0.54 uA and IS3 8.25 uA. The Q = 2 and Q = 4 codes draw 6 to 10 uA more than in run 9, from their second factors at fo code 20. At tt the Q = 1 code draws 0.686 mA, the optimiser's own figure (doc/optimisation.md), under its 0.70 mA. The damper's two legs draw 2·IB1 at that code, 14.5 uA at tt. The deck then runs the settle .tran at fo code 20 and the Q = 4 code, and P settles at every corner (section 5.11).
 
 ### 5.6 Dynamic range
 
@@ -537,16 +585,16 @@ Every biquad bench but noise.sp and caps.sp sources benches/biquad_settle.ctl la
 | swing | 1 and 21 | 1 | 400 ns |
 | settle | 1, 11 and 21 | 0.5, 1 and 4 (codes 0, 1 and 3) | 600 ns |
 
-The worst swing over each bench's pairs in run 9, in V, is given in the following table.
+The worst swing over each bench's pairs in run 10, in V, is given in the following table.
 
 | bench | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
 | ac | 2.6e-7 | 2.1e-7 | 2.8e-7 | 3.1e-7 | 2.4e-7 |
 | tune | 5.5e-7 | 5.0e-7 | 6.0e-7 | 6.8e-7 | 4.7e-7 |
-| supply | 1.9e-7 | 2.2e-7 | 2.5e-7 | 2.4e-7 | 1.8e-7 |
+| supply | 1.4e-7 | 1.6e-7 | 1.8e-7 | 1.7e-7 | 1.3e-7 |
 | thd | 1.5e-8 | 1.4e-8 | 2.0e-8 | 1.7e-8 | 1.6e-8 |
 | swing | 5.5e-7 | 5.0e-7 | 6.0e-7 | 6.8e-7 | 4.7e-7 |
-| settle (row settle_p) | 9.9e-7 | 9.9e-7 | 1.1e-6 | 1.2e-6 | 8.9e-7 |
+| settle (row settle_p) | 5.0e-7 | 5.2e-7 | 5.6e-7 | 6.0e-7 | 4.7e-7 |
 
 The worst shift over each bench's pairs, in V, is given in the following table.
 
@@ -554,27 +602,27 @@ The worst shift over each bench's pairs, in V, is given in the following table.
 |---|---|---|---|---|---|
 | ac | 2.6e-8 | 7.7e-9 | 1.7e-8 | 2.8e-8 | 2.8e-8 |
 | tune and swing | 3.3e-7 | 3.6e-7 | 3.7e-7 | 4.0e-7 | 2.9e-7 |
-| supply | 6.8e-8 | 7.5e-8 | 9.0e-8 | 8.4e-8 | 6.4e-8 |
+| supply | 4.4e-8 | 5.3e-8 | 6.0e-8 | 5.2e-8 | 4.3e-8 |
 | thd | 1.4e-9 | 2.3e-9 | 8.7e-10 | 5.2e-9 | 8.5e-10 |
-| settle (row settle_shift) | 1.3e-6 | 1.2e-6 | 1.5e-6 | 1.6e-6 | 1.2e-6 |
+| settle (row settle_shift) | 8.1e-7 | 7.5e-7 | 8.9e-7 | 9.8e-7 | 7.3e-7 |
 
-P settles in every bench at every corner, and settle_p and settle_shift are met at every corner. The largest figure, 1.6 uV, is 0.16 % of the limit; run 7 read 0.30 mV at slow_cold_rcmin. The offset bench's settle check, at fo code 10 and the Q = 1 code, passed at each of its 30 samples.
+P settles in every bench at every corner, and settle_p and settle_shift are met at every corner. The largest figure, 0.98 uV, is 0.1 % of the limit; run 7 read 0.30 mV at slow_cold_rcmin. The offset bench's settle check, at fo code 10 and the Q = 1 code, passed at each of its 30 samples.
 
-The settle bench's swing at each pair in run 9, in V, is given in the following table.
+The settle bench's swing at each pair in run 10, in V, is given in the following table.
 
 | fo code, Q code | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|
-| 1, 0 | 9.9e-7 | 9.9e-7 | 1.1e-6 | 1.2e-6 | 8.9e-7 |
+| 1, 0 | 4.9e-7 | 5.2e-7 | 5.6e-7 | 5.8e-7 | 4.7e-7 |
 | 1, 1 | 5.0e-7 | 4.9e-7 | 5.5e-7 | 6.0e-7 | 4.6e-7 |
 | 1, 3 | 2.7e-7 | 2.5e-7 | 2.9e-7 | 3.3e-7 | 2.4e-7 |
-| 11, 0 | 1.4e-9 | 1.6e-9 | 1.1e-9 | 1.7e-9 | 1.2e-9 |
+| 11, 0 | 9.0e-10 | 8.5e-10 | 1.1e-9 | 1.2e-9 | 8.4e-10 |
 | 11, 1 | 5.5e-10 | 5.8e-10 | 8.3e-10 | 5.3e-10 | 5.6e-10 |
-| 11, 3 | 2.0e-7 | 1.8e-7 | 2.4e-7 | 2.4e-7 | 1.8e-7 |
-| 21, 0 | 1.2e-11 | 2.5e-11 | 7.9e-11 | 1.2e-10 | 1.3e-10 |
+| 11, 3 | 1.5e-7 | 1.4e-7 | 1.9e-7 | 1.9e-7 | 1.4e-7 |
+| 21, 0 | 6.0e-11 | 1.0e-10 | 3.1e-11 | 1.2e-11 | 1.3e-11 |
 | 21, 1 | 4.4e-11 | 1.2e-11 | 5.4e-12 | 5.6e-11 | 1.1e-11 |
-| 21, 3 | 7.1e-8 | 7.1e-8 | 8.9e-8 | 1.0e-7 | 6.0e-8 |
+| 21, 3 | 4.2e-8 | 4.0e-8 | 5.3e-8 | 5.9e-8 | 3.6e-8 |
 
-At fo code 1 the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at the Q = 0.5 code, so 450 ns after the pulse it has not yet died away; it fell 30 to 70 times against run 7. The Q = 0.5 code at fo codes 11 and 21, which rang at slow_cold_rcmin in run 7 (0.30 mV and 0.10 mV), reads 1.3 nV and 17 pV.
+At fo code 1 the filter's own response to the pulse decays with a time constant of 2·Q/ω0, about 0.3 us at the Q = 0.5 code, so 450 ns after the pulse it has not yet died away. The Q = 0.5 code at fo codes 11 and 21, which rang at slow_cold_rcmin in run 7 (0.30 mV and 0.10 mV), reads 1.2 nV and 12 pV there.
 
 ### 5.12 Settle grid
 
@@ -726,23 +774,23 @@ benches/ac.sp sweeps each Q code of the 5 MHz code from 250 kHz to 300 MHz at 10
 
 | figure | limit | tt | slow_hot | fast_hot_high | slow_cold_rcmin | fast_hot_low_rcmax |
 |---|---|---|---|---|---|---|
-| peak at the Q = 0.5 code, dB | | 1.87 | 1.75 | 2.02 | 2.34 | 1.64 |
+| peak at the Q = 0.5 code, dB | | 2.23 | 2.13 | 2.37 | 2.61 | 1.95 |
 | peak at the Q = 1 code, dB | | 1.05 | 0.93 | 1.11 | 1.22 | 0.87 |
 | peak at the Q = 2 code, dB | | -0.12 | -0.25 | -0.14 | -0.12 | -0.21 |
 | peak at the Q = 4 code, dB | | -1.03 | -1.17 | -1.18 | -1.22 | -1.05 |
-| hf_peak, the highest, dB | at most 3 | 1.87 | 1.75 | 2.02 | 2.34 | 1.64 |
-| fo code 1, Q = 0.5 / Q = 1, dB | | 0.50 / 0.43 | 0.34 / 0.28 | 0.65 / 0.46 | 0.86 / 0.54 | 0.25 / 0.27 |
-| fo code 11, Q = 0.5 / Q = 1, dB | | 0.18 / 0.28 | -0.06 / 0.02 | 0.29 / 0.35 | 0.40 / 0.36 | -0.07 / 0.09 |
-| fo code 21, Q = 0.5 / Q = 1, dB | | 0.77 / 0.49 | 0.51 / 0.21 | 0.84 / 0.52 | 0.99 / 0.56 | 0.50 / 0.30 |
-| hf_peak_codes, the highest, dB | at most 3 | 0.77 | 0.51 | 0.84 | 0.99 | 0.50 |
-| fo at the Q = 0.5 code, MHz | | 6.003 | 5.902 | 5.986 | 6.445 | 5.747 |
+| hf_peak, the highest, dB | at most 3 | 2.23 | 2.13 | 2.37 | 2.61 | 1.95 |
+| fo code 1, Q = 0.5 / Q = 1, dB | | 0.96 / 0.43 | 0.81 / 0.28 | 1.07 / 0.46 | 1.22 / 0.54 | 0.74 / 0.27 |
+| fo code 11, Q = 0.5 / Q = 1, dB | | 1.78 / 0.28 | 1.47 / 0.02 | 1.92 / 0.35 | 2.06 / 0.36 | 1.45 / 0.09 |
+| fo code 21, Q = 0.5 / Q = 1, dB | | 2.51 / 0.49 | 2.15 / 0.21 | 2.63 / 0.52 | 2.79 / 0.56 | 2.16 / 0.30 |
+| hf_peak_codes, the highest, dB | at most 3 | 2.51 | 2.15 | 2.63 | 2.79 | 2.16 |
+| fo at the Q = 0.5 code, MHz | | 5.578 | 5.505 | 5.560 | 5.802 | 5.454 |
 | fo at the Q = 2 code, MHz | | 4.756 | 4.689 | 4.732 | 4.778 | 4.759 |
 | fo at the Q = 4 code, MHz | | 4.652 | 4.583 | 4.630 | 4.659 | 4.663 |
-| largest \|fo/5 MHz - 1\|, % | at most 15 | 20.1 | 18.0 | 19.7 | 28.9 | 14.9 |
-| Q at the Q = 0.5 code | 0.4 to 0.6 | 0.489 | 0.503 | 0.500 | 0.509 | 0.501 |
+| largest \|fo/5 MHz - 1\|, % | at most 15 | 11.6 | 10.1 | 11.2 | 16.0 | 9.1 |
+| Q at the Q = 0.5 code | 0.4 to 0.6 | 0.471 | 0.480 | 0.479 | 0.458 | 0.492 |
 | Q at the Q = 2 code | 1.6 to 2.4 | 2.051 | 2.042 | 2.126 | 2.053 | 2.079 |
 
-hf_peak, hf_peak_codes, q_05 and q_2 are met at every corner; the Q = 2 code's factor of 0.942 brought Q there from 2.18 to 2.27 in run 8 to 2.04 to 2.13. fo_q_codes is missed at four corners, at the Q = 0.5 code alone, and met at fast_hot_low_rcmax with 14.9 % (section 6.3). The peaks read by the study runs of section 4.11 are higher than these, up to 2.7 dB at the 5 MHz code: those runs hold the trim code of run 6 at each corner, two to three codes above the trim that runs 8 and 9 kept, and the peak rises with the current. On run 7's core at tt the same ac bench read hf_peak at 19.6 dB (section 5.10).
+hf_peak, hf_peak_codes, q_05 and q_2 are met at every corner. The Q = 0.5 code peaks highest at every corner, 0.3 dB to 1.8 dB higher than in run 9, under the map of section 4.14 that holds IB1 nearer its Q = 1 value and raises IS1; the margin is 0.39 dB at the 5 MHz code and 0.21 dB at fo code 21, both at slow_cold_rcmin. fo_q_codes is met at four corners and missed at slow_cold_rcmin with 16.0 %, all at the Q = 0.5 code (section 6.3); run 9 read 14.9 % to 28.9 %. On run 7's core at tt the same ac bench read hf_peak at 19.6 dB (section 5.10).
 
 ### 5.15 Capacitors
 
@@ -772,7 +820,7 @@ Three attempts of the previous release are recorded in section 4, each a study r
 
 ### 6.3 fo at the Q = 0.5 code
 
-fo_q_codes is missed at four corners: fo read from the BP band at the Q = 0.5 code is 5.75 MHz to 6.45 MHz, 14.9 % to 28.9 % over 5 MHz, against 15 %, and only fast_hot_low_rcmax meets it (section 5.14); run 8 read 15.2 % to 29.8 %. The analysis below was run on run 8's sizes. The same band reads Q within 6 % of 0.5, and fo at the Q = 2 and Q = 4 codes within 8.2 % under 5 MHz. At the Q = 0.5 code the BP band reaches from 2.07 MHz to 12.07 MHz, to 2.4·fo, and the response must hold the ideal biquad's shape to that point for its -3 dB points to stand. On the core as built every output stands above the ideal response from about 1.5·fo up, up to 1.5 times at 10 MHz and 1.17 times for BP (a study run at tt against the model of the code, section 5.10), and lifts the band's upper edge.
+fo_q_codes is missed at slow_cold_rcmin: fo read from the BP band at the Q = 0.5 code is 5.45 MHz to 5.80 MHz, 9.1 % to 16.0 % over 5 MHz, against 15 %, and the other four corners meet it (section 5.14). Run 9 read 14.9 % to 28.9 %, with IB1 and IB3 halved at that code; the map of section 4.14 holds Rx1 nearer its Q = 1 value and brought the band's upper edge down. The analysis below was run on run 8's sizes, under the map that halved IB1. The same band reads Q within 6 % of 0.5, and fo at the Q = 2 and Q = 4 codes within 8.2 % under 5 MHz. At the Q = 0.5 code the BP band reaches from 2.07 MHz to 12.07 MHz, to 2.4·fo, and the response must hold the ideal biquad's shape to that point for its -3 dB points to stand. On the core as built every output stands above the ideal response from about 1.5·fo up, up to 1.5 times at 10 MHz and 1.17 times for BP (a study run at tt against the model of the code, section 5.10), and lifts the band's upper edge.
 
 Three attempts are recorded, each a study run of section 4.11 at tt and slow_cold_rcmin, with the trim fixed as there.
 
@@ -810,7 +858,7 @@ The stretch row offset_3sigma is missed: 4.43 uA against 0.5 uA over the 30 samp
 
 ### 6.8 Rows met in this release
 
-Run 9, on the optimiser's sizes, meets every row that run 8 met, and the supply falls by 4 % at every corner (section 5.5). The AP crossing and the BR notch come 0.4 % and 0.3 dB nearer their limits without meeting them (section 6.2). dr_lp holds with 0.96 dB to spare at slow_cold_rcmin, 0.14 dB less than in run 8, and q_4_mismatch is missed further, 3.50 to 5.70 (section 6.1). fo_q_codes is met at one corner of five (section 6.3). The fault noise_sign is new and caught (section 6.6).
+Run 10 meets every row that run 9 met, and the new row q_tune_codes, 8.4 % to 11.6 % against 15 % (section 5.4). fo_q_codes is met at four corners of five, where run 9 met it at one (section 6.3). The margins of three rows narrowed under the map of section 4.14: idd_10mhz to 1.7 % at fast_hot_low_rcmax, where the Q = 0.5 code now draws the most (section 5.5), and hf_peak and hf_peak_codes to 0.39 dB and 0.21 dB at slow_cold_rcmin (section 5.14). The new row trim_margin is missed at fast_hot_high and slow_cold_rcmin, where the fo trim keeps code 0, the low end of its law (section 5.1). dr_lp holds with 0.96 dB to spare at slow_cold_rcmin, and q_4_mismatch is missed, 3.50 to 5.70 (section 6.1), as in run 9. Run 9, on the optimiser's sizes, met every row that run 8 met, with 4 % less supply at every corner.
 
 ## 7 Bench bias stand-in
 
@@ -843,7 +891,7 @@ The other benches are held to the same stand-in (tests/cases/standin/biquad.spic
 
 | bench | test file | cases |
 |---|---|---|
-| tune | tests/test_tune_bench.py | fo and Q at each code within 1 %; the worst code in both orders; q_dev_pct, fo_low and fo_high just past and just inside their limits; the trim search returning code 0 and code 15 on stand-ins that need each end |
+| tune | tests/test_tune_bench.py | fo and Q at each code within 1 %; the worst code in both orders; q_dev_pct, fo_low and fo_high just past and just inside their limits; the trim returning code 0 and code 15 on stand-ins that need each end, and trim_margin_codes 0 at codes 0 and 15 and 1 at codes 1 and 14; Q at the Q = 0.5, 2 and 4 codes at fo codes 1, 11 and 21 within 1 %, the worst over the fo codes and over the Q codes each in both orders, q_dev_codes_pct 1 % past and inside 15 % at the Q = 4 and the Q = 0.5 codes, and a Q = 4 band outside its sweep failing the run |
 | supply | tests/test_supply_bench.py | each Q code's current against the stand-in's load, the budget load included; the highest in both orders; just past and inside 1 mA |
 | thd | tests/test_thd_bench.py | THD of records of known HD2 and HD3 within 0.1 % absolute; the 1 % point with the amplitudes in both orders; broken periods, a missing file and a garbled line refused; the stand-in's square term against its hand HD2 |
 | noise | tests/test_noise_bench.py | integrated noise of a resistor against 4kT/R over the band within 10 %; the ranking; a missing or garbled input |

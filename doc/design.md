@@ -48,24 +48,35 @@ The Q code (2 bits) selects Q of 0.5, 1, 2 or 4, and every code keeps the all-pa
 
 ### 3.2 Currents of a code
 
-The currents are set by the sizing variables r2 = IS2/IB2, k1 and k3. With C1 = C2, Q = (2·IB1/IS1)·sqrt(r2). Each Q code runs at qs = fQ·Q, its Q times a factor fQ given below. The laws as built are given in the following table, each times the trim factor of section 3.3.
+The currents are set by the sizing variables r2 = IS2/IB2, k1 and k3. With C1 = C2, Q = (2·IB1/IS1)·sqrt(r2). Each Q code runs at qs = fQ·Q, its Q times a factor fQ given below. Below Q = 1 the code shares qs between the X bias and the transconductor bias by two exponents, e1 for the input cell and e3 for the band-pass cell. The laws as built are given in the following table, each times the trim factor of section 3.3.
 
 | current | law as built |
 |---|---|
 | IB2 | N·Iu/sqrt(r2) |
 | IS2 | N·Iu·sqrt(r2) |
-| IS1 | k1·N·Iu/max(qs, 1) |
-| IB1 | min(qs, 1)·k1·N·Iu/(2·sqrt(r2)) |
-| IS3 | k3·N·Iu/max(qs, 1) |
-| IB3 | fAP·IS3·IB1/(2·IS1) |
+| IS1 | k1·N·Iu/(max(qs, 1)·min(qs, 1)^(1 - e1)) |
+| IB1 | min(qs, 1)^e1·k1·N·Iu/(2·sqrt(r2)) |
+| IS3 | k3·N·Iu/(max(qs, 1)·min(qs, 1)^(1 - e3)) |
+| IB3 | fAP·IS3·IB1/(2·IS1), which goes as min(qs, 1)^e3 |
 
-The build runs r2 = 4, k1 = 2 and k3 = 1 (sizes/biquad.toml, section [codes]). Below Q = 1 the code lowers IB1 and IB3; above Q = 1 it lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values, as the core review's finding S1 asks. Each branch lowers current as Q moves away from 1, so the Q = 1 code draws the most. IB3 keeps the all-pass condition at every code, times the factor fAP = 1.13 (ap_factor in sizes/biquad.toml), which takes out the lift of AP at fo that excess phase gives (doc/biquad.md, section 4.9).
+The build runs r2 = 4.05, k1 = 1.81, k3 = 0.89 and e1 = e3 = 0.35 (sizes/biquad.toml, section [codes]). Above Q = 1 the code lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values, as the core review's finding S1 asks. Below Q = 1 it lowers IB1 and IB3 as qs^0.35 and raises IS1 and IS3 as qs^-0.65: at the Q = 0.5 code IB1 and IB3 run at 0.81 of their Q = 1 values and IS1 and IS3 at 1.49 times theirs at fo codes 1 to 10, and 0.78 and 1.60 times from fo code 11, with the factors given below. IB3 keeps the all-pass condition at every code, times the factor fAP = 1.13 (ap_factor in sizes/biquad.toml), which takes out the lift of AP at fo that excess phase gives (doc/biquad.md, section 4.9).
 
-This map replaces the first choice of review finding 4 above Q = 1. That map set Q through IB1 and IB3 at every code, so the Q = 4 code raised them fourfold, and at fo code 20 ccccta_in carried IB1 = 45 uA with k1 = 3. Both maps give the same Q and pass-band gain, since Q goes as IB1/IS1. The map as built gives a slower input path at the high Q codes, because Rx1 = VT/(2·IB1) no longer falls there. k1 = 2 in place of 3 runs ccccta_in at two thirds of the current and leaves the bias cell its share of the supply budget (section 5.2).
+The exponents hold Rx1 = VT/(2·IB1) near its Q = 1 value at the Q = 0.5 code. Every capacitance on P, the damper's snubbers above all, lags the input path by about its product with Rx1, and the BP band of the Q = 0.5 code reaches 2.4·fo. With IB1 and IB3 lowered alone (e1 = e3 = 1), Rx1 doubled at that code, and Q there rose with the fo code to 1.46 to 1.98 times 0.5 at fo code 21, with the damper's second snubber on. The exponents cost supply at the Q = 0.5 code, which now draws the most (section 5.2); the design leaves no further room for them.
 
-The factor fQ is 1 at the Q = 0.5, 1 and 2 codes and 0.822 at the Q = 4 code (q_factors in sizes/biquad.toml). It holds Q = 4 down against the excess phase that lifts it at that code, and is fitted at tt (biquad datasheet, doc/biquad.md, section 4.3).
+This map replaces the first choice of review finding 4 above Q = 1. That map set Q through IB1 and IB3 at every code, so the Q = 4 code raised them fourfold, and at fo code 20 ccccta_in carried IB1 = 45 uA with k1 = 3. Both maps give the same Q and pass-band gain, since Q goes as IB1/IS1. The map as built gives a slower input path at the high Q codes, because Rx1 no longer falls there. k1 near 2 in place of 3 runs ccccta_in at two thirds of the current and leaves the bias cell its share of the supply budget (section 5.2).
 
-The model (model.code_currents) and the bench bias stand-in (templates/biquad_bias.inc.j2) take the same laws. tests/test_code_map.py holds the stand-in's pin currents to the model's within 1e-5 at fo codes 1, 10 and 21 and every Q code.
+The factor fQ holds each code's Q against the excess phase that lifts it. The excess phase grows with the fo code: the MOS mirror poles rise only about as the square root of their current while fo rises with it, and from fo code 11 the damper's second snubber adds its own lag (section 4.5). Each code therefore has two factors, one at fo codes 1 to 10 and one from fo code 11, where DAMP is high (q_factors and q_factors_high in sizes/biquad.toml). They are given in the following table.
+
+| Q code | fQ at fo codes 1 to 10 | fQ from fo code 11 |
+|---|---|---|
+| 0.5 | 1.087 | 0.973 |
+| 1 | 1 | 1 |
+| 2 | 0.942 | 0.885 |
+| 4 | 0.8 | 0.71 |
+
+The factors at fo codes 1 to 10 are fitted at the 5 MHz code at tt (biquad datasheet, doc/biquad.md, sections 4.3 and 4.13), and those from fo code 11 centre Q over fo codes 11 to 21 at the five corners (doc/biquad.md, section 5.4). The bias cell takes the second set from the decode of the fo code that drives DAMP (section 4.2).
+
+The model (model.code_currents, with model.code_q_factor for the factor of an fo code) and the bench bias stand-in (templates/biquad_bias.inc.j2) take the same laws. tests/test_code_map.py holds the stand-in's pin currents to the model's within 1e-5 at fo codes 1, 10, 11 and 21 and every Q code.
 
 ### 3.3 Trim
 
@@ -100,7 +111,7 @@ HP = +O1 + +O2 and BR = +O1 cancel the low-pass part only when the gains of the 
 
 ### 4.2 Bias cell
 
-The bias cell is not built yet. The design holds a ΔVBE/R PTAT core (an npn13G2 pair of ratio 8 with an rppd resistor) and its start-up circuit, the 5-bit fo DAC, the 2-bit Q ratios, the 4-bit trim, the cascode gate biases and the AGND buffer. Its code inputs are CMOS levels at VDD or VSS. The DACs switch mirror legs with sg13_hv devices, and no switch touches the PTAT core's resistor.
+The bias cell is not built yet. The design holds a ΔVBE/R PTAT core (an npn13G2 pair of ratio 8 with an rppd resistor) and its start-up circuit, the 5-bit fo DAC, the 2-bit Q ratios, the 4-bit trim, the cascode gate biases and the AGND buffer. Its code inputs are CMOS levels at VDD or VSS. The DACs switch mirror legs with sg13_hv devices, and no switch touches the PTAT core's resistor. The Q ratios follow section 3.2: below Q = 1 the IB1 and IB3 legs run at qs^0.35 and the IS1 and IS3 legs at qs^-0.65 of their Q = 1 values, and each Q code has a second set of ratios for fo codes 11 and up, switched by the decode that drives DAMP.
 
 Start-up must take the core out of its zero-current state on every VDD ramp, starting fully discharged, and draw nothing once the core runs. A kick capacitor alone gives too little current on a slow ramp, so start-up is held on ramps of 1 us, 10 us and 1 ms at every corner (second review, case C3, section 7.2).
 
@@ -162,7 +173,7 @@ At 3.63 V every npn13G2 VCE is fixed by a ground-referred cascode or a diode con
 
 After the 27 C trim the bias currents go as C·T/R(T). At slow_hot and fast_hot_low_rcmax (cap wcs, 85 C) the model gives 1.30 times the tt value (doc/model.md, section 5), and the core on the schematic reads 0.959 against 0.750 mA at the Q = 1 code, 1.28 times, in `signoff run signoff/biquad.toml` on the sizes of this release (doc/biquad.md, section 5.5). The 1 mA row at every corner and Q code therefore allows about 0.77 mA at tt. The design target is 0.72 mA at tt at the worst Q code, bias cell included.
 
-With the map of finding S1 the worst code is Q = 1. The design budget at fo code 20, Q = 1 and tt, with k1 = 2, r2 = 4 and k3 = 1, is given in the following table. The branch counts are those of the first core's netlist; the targets include three cuts that save about 64 uA: the na and nb sink diodes of ccccta_in and ccccta_bp at 1:4, the gain cell's follower XQF at a quarter of its current and area, and the PMOS bias diodes at 1:4.
+With the map of finding S1 the worst code was Q = 1. The split below Q = 1 of section 3.2 raises IS1 and IS3 at the Q = 0.5 code, which now draws the most: 0.777 mA at tt and 0.983 mA at fast_hot_low_rcmax in run 10 (doc/biquad.md, section 5.5), 1.7 % under the row, against 0.686 and 0.866 mA at the Q = 1 code. The budget below is the Q = 1 code's, as designed. The design budget at fo code 20, Q = 1 and tt, with k1 = 2, r2 = 4 and k3 = 1, is given in the following table. The branch counts are those of the first core's netlist; the targets include three cuts that save about 64 uA: the na and nb sink diodes of ccccta_in and ccccta_bp at 1:4, the gain cell's follower XQF at a quarter of its current and area, and the PMOS bias diodes at 1:4.
 
 | part | branches from VDD | target |
 |---|---|---|
@@ -230,7 +241,7 @@ Every bench is an ngspice deck with a title line and a .control section, and pri
 | gm | ccccta | gm against IS/(2·VT) at the same currents | built, benches/gm.sp |
 | swing | ccccta, biquad | lowest and highest npn13G2 VCE over the swing | built, benches/swing.sp and benches/biquad_swing.sp |
 | ac | biquad | five responses, fo, Q at each Q code, AP crossing, AP flatness, HP stop band, BR notch, input resistance | built, benches/ac.sp |
-| tune | biquad | fo and Q at fo codes 1 to 21 (a short list in CI) | built, benches/tune.sp |
+| tune | biquad | fo and Q at fo codes 1 to 21 at the Q = 1 code, and at fo codes 1, 11 and 21 at the Q = 0.5, 2 and 4 codes (a short list in CI) | built, benches/tune.sp |
 | noise | biquad | LP output noise to 2·fo, contributors | built, benches/noise.sp |
 | thd | biquad | THD, LP amplitude at 1 % THD, dynamic range | built, benches/thd.sp |
 | supply | biquad | VDD current at the 10 MHz code, each Q code | built, benches/supply.sp |
@@ -246,7 +257,7 @@ Each biquad bench first sets 27 C and 3.3 V, trims for the fo nearest 5 MHz at t
 
 ### 6.3 Bench bias stand-in
 
-Until the bias cell is built, benches/biquad_bias.inc stands for it in the benches only. It is rendered from sizes/biquad.toml and templates/biquad_bias.inc.j2. An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, 2619.5 ohm at res_typ and 27 C, so the currents follow the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code laws of section 3.2 and the trim of section 3.3. Diode-connected replicas at 2·IB2 set VCASC, VCASN and VCASP, and an ideal source holds AGND at 1.1 V. The replicas draw from VREP, an ideal source outside the VDD current, since the budget load stands for them: BBUDGET draws the bias cell's budget from VDD, 140 uA at res_typ and 27 C scaled with Iu and sensed by VSBUDGET, so that the supply row reads what the block will draw (section 5.2). VDAMP drives the DAMP pin to VDD at fo codes 11 and up (section 4.5).
+Until the bias cell is built, benches/biquad_bias.inc stands for it in the benches only. It is rendered from sizes/biquad.toml and templates/biquad_bias.inc.j2. An ideal PTAT voltage across a real rppd of 2 um by 20 um gives Iu, 2619.5 ohm at res_typ and 27 C, so the currents follow the corner's temperature and rppd as the bias cell's will. Ideal sources copy Iu to each bias pin with the code laws of section 3.2, each Q code's factor taken from the set of its fo code, and the trim of section 3.3. Diode-connected replicas at 2·IB2 set VCASC, VCASN and VCASP, and an ideal source holds AGND at 1.1 V. The replicas draw from VREP, an ideal source outside the VDD current, since the budget load stands for them: BBUDGET draws the bias cell's budget from VDD, 140 uA at res_typ and 27 C scaled with Iu and sensed by VSBUDGET, so that the supply row reads what the block will draw (section 5.2). VDAMP drives the DAMP pin to VDD at fo codes 11 and up (section 4.5), the same decode that selects the second set of Q factors.
 
 The stand-in leaves the benches when the bias cell joins the top cell. Until then every row measured with it stays in signoff/pending with the figure reached.
 
@@ -314,7 +325,9 @@ The findings of the review of the core on the schematic are listed in the follow
 | S8 | No row holds the all-pass condition, and the crossing barely moves when it is broken | row ap_flat and a fault IB3 × 1.5 | built: row ap_flat met, fault ib3_raised caught (runs 7 and 8) |
 | S9 | BR, HP and AP peak 10 to 18 dB above their pass band between 70 and 180 MHz at every Q code; the loop through P settles but is underdamped | rows hf_peak and hf_peak_codes, at most 3 dB from 4·fo to 300 MHz; the loop damped at every code | built: the damper of section 4.5; both rows met in run 8, fault feedforward_small caught (doc/biquad.md, sections 5.14 and 6.6) |
 | S12 | C2 drawn as 24 units passes every row of the ac bench at tt | row caps, C1 and C2 within 2 % of 10 pF at tt; a fault with C2 of 24 units | built: benches/caps.sp, row caps met in run 8, fault c2_24_units caught (doc/biquad.md, section 5.15) |
-| S13 | fo and Q at the Q = 0.5 and Q = 2 codes are held by no row, and the BP band at the Q = 0.5 code reads fo 16 to 23 % high | rows fo_q_codes (15 %), q_05 and q_2 (20 %) | built: q_05 and q_2 met in run 8, fo_q_codes missed, 15.2 to 29.8 % (doc/biquad.md, section 6.3) |
+| S13 | fo and Q at the Q = 0.5 and Q = 2 codes are held by no row, and the BP band at the Q = 0.5 code reads fo 16 to 23 % high | rows fo_q_codes (15 %), q_05 and q_2 (20 %) | built: q_05 and q_2 met, fo_q_codes missed at slow_cold_rcmin alone, 16.0 %, in run 10 (doc/biquad.md, section 6.3) |
+| S14 | q_tune reads the Q = 1 code alone; at fo code 21 Q reads 1.46 to 1.98 times 0.5 at the Q = 0.5 code and 1.16 to 1.27 times 4 at the Q = 4 code | locked row q_tune_codes; the map below Q = 1 studied | built: tune bench figure q_dev_codes_pct, the split below Q = 1 and the second Q factors of section 3.2; q_tune_codes met in run 10, 8.4 to 11.6 % |
+| S15 | The fo trim keeps code 0, the end of its law, at fast_hot_high and slow_cold_rcmin | a law of about 0.70 to 1.28 with a code to spare at each end; locked row trim_margin | figure trim_margin_codes built in every biquad bench; trim_margin missed in run 10, 0 codes at those two corners; the law is not widened yet |
 
 ## 8 Build against design
 
