@@ -476,6 +476,12 @@ the cases of the second review and the findings of the core review.
      - Row q_tune_codes; split below Q = 1; second factors from fo
        code 11.
      - tests/test_tune_bench.py::test_q_codes*; run 10: 8.4 to 11.6 %.
+   * - D1
+     - No source at IIN was named, 40 ohm of AGND let q_4 reach 5.15,
+       and the trim text was stale.
+     - minor
+     - IIN row: up to 1.4 pF; AGND 20 ohm; trim as built.
+     - Run 10's ac decks rerun with each change.
 
 3 Case C1 in simulation
 =======================

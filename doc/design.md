@@ -82,9 +82,11 @@ The model (model.code_currents, with model.code_q_factor for the factor of an fo
 
 With PTAT currents VT cancels, and fo then follows the product of the bias resistor and the capacitors. rppd spans 234 to 286 ohm/sq and cap_cmim ±10 % over the kit's corners, so an untrimmed fo moves from 0.826 to 1.235 times nominal where both passives move together (model datasheet, doc/model.md, section 5). The 15 % fo row cannot hold over that spread, so the bias cell carries a 4-bit trim of Iu, set once for each die at 27 C and 3.3 V (section 6.2).
 
-The core on the schematic needs more range than the passives alone. In `signoff run signoff/biquad.toml` on the sizes of this release (doc/biquad.md, section 5), its fo at the middle trim code 6 (factor 0.991) spans 3.85 MHz at slow_hot to 5.91 MHz at slow_cold_rcmin (doc/biquad.md, section 6.2), so the trim must reach about 0.84 and 1.29.
+The core on the schematic needs more range than the passives alone. In run 10 (doc/biquad.md, section 5.1) its untrimmed fo at the middle trim code 6 (factor 0.991) spans 4.164 MHz at slow_hot to 6.519 MHz at slow_cold_rcmin, and reads 6.380 MHz at fast_hot_high. Since fo goes with the trim factor, 5 MHz asks for factors of about 1.19 at slow_hot, 0.777 at fast_hot_high and 0.760 at slow_cold_rcmin.
 
-The trim as built multiplies Iu by 0.775 + 0.036·code over codes 0 to 15, 0.775 to 1.315 in steps of 3.6 % (sizes/biquad.toml, trim_low and trim_step), as the core review's finding S4 asks. The model (TRIM_LOW and TRIM_STEP) and the bench bias stand-in take the same law; code 6, 0.991, is the nearest to 1 (TRIM_MIDDLE). The benches' search, benches/biquad_trim.inc, takes four steps of successive approximation over codes 1 to 15, and a fifth that tries code 0 only when every step read fo above 5 MHz. tests/test_tune_bench.py holds a stand-in that needs code 0 and one that needs code 15. In the same run the search keeps codes 2 to 14 over the corners, and fo at code 21 reads 10.20 MHz at slow_hot, where the previous law stopped at its top code and read 9.82 MHz (doc/biquad.md, sections 5.1, 5.4 and 6.5). The untrimmed fo stays a stretch row.
+The trim as built multiplies Iu by 0.775 + 0.036·code over codes 0 to 15, 0.775 to 1.315 in steps of 3.6 % (sizes/biquad.toml, trim_low and trim_step), as the core review's finding S4 asks. The model (TRIM_LOW and TRIM_STEP) and the bench bias stand-in take the same law; code 6, 0.991, is the nearest to 1 (TRIM_MIDDLE). The benches' trim, benches/biquad_trim.inc, reads fo at trim codes 4 and 12 and keeps the code, 0 to 15, that the line through the two puts nearest 5 MHz (section 6.2). tests/test_tune_bench.py holds stand-ins that need code 0 and code 15.
+
+In run 10 the trim keeps codes 5, 11, 0, 0 and 11 at tt, slow_hot, fast_hot_high, slow_cold_rcmin and fast_hot_low_rcmax. At fast_hot_high and slow_cold_rcmin it sits at code 0, the low end of the law, with no code to spare, and slow_cold_rcmin asks for less than the law reaches; row trim_margin fails there (doc/biquad.md, section 5.1). The top of the law keeps four codes to spare at slow_hot, where fo at fo code 21 reads 10.82 MHz (doc/biquad.md, section 5.4). The untrimmed fo stays a stretch row.
 
 ## 4 Cells
 
@@ -123,7 +125,7 @@ C1 and C2 are 10 pF each, 20 cap_cmim units each of 18.2 um square, 0.4998 pF a 
 
 ### 4.4 Analog ground
 
-AGND is about 1.1 V, from a flipped voltage follower in the bias cell. X1 and X2 return their signal currents into it, so its impedance adds to Rx1 and Rx2. It must stay under 40 ohm up to 20 MHz, 2.5 % of Rx2 at the 10 MHz code with r2 = 4. Its level is held between about 1.05 and 1.15 V by the headroom of section 5.1. The buffer is part of the bias cell and is not built yet; the stand-in holds AGND with an ideal 1.1 V source.
+AGND is about 1.1 V, from a flipped voltage follower in the bias cell. X1 and X2 and the gain cell's output devices return their signal currents into it, so its impedance adds to Rx1 and Rx2 and raises Q. It must stay at or under 20 ohm up to 20 MHz. Run 10's ac decks, rerun at the five corners with the stand-in's 1.1 V source behind a series resistor, keep q_1 and q_4 in their rows at 20 ohm, q_4 at most 4.73 at fast_hot_high, and fail q_4 at 25 ohm (4.83 there) and at 40 ohm (4.97 to 5.15 at the five corners). The bias row agnd_z of the specification holds 40 ohm, a ceiling; the bias cell's own configuration must hold 20 ohm. Its level is held between about 1.05 and 1.15 V by the headroom of section 5.1. The buffer is part of the bias cell and is not built yet; the stand-in holds AGND with an ideal 1.1 V source.
 
 ### 4.5 P damper
 
