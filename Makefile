@@ -87,8 +87,26 @@ signoff: build
 # Tests
 # ============================================================================
 
+# Two pytest processes, one a core on a 2-core host: the first takes the
+# five slowest files, which run real benches (about half the time of the
+# suite), the second the rest. Each keeps its output, printed in turn, and
+# a temporary folder outside the project: under the project's root the
+# netlist header names the sizes by another path. Either failing fails the
+# target.
+TEST_FIRST := tests/test_tune_bench.py tests/test_biquad_hand.py tests/test_thd_bench.py \
+              tests/test_gain_cell.py tests/test_noise_bench.py
+TEST_OUT   := build/pytest
+
 test: $(VENV)/done netlists
-	$(PYTHON) -m pytest -q
+	rm -rf $(TEST_OUT) && mkdir -p $(TEST_OUT)
+	temp=$$(mktemp -d); \
+	( $(PYTHON) -m pytest -q --basetemp=$$temp/first $(TEST_FIRST) \
+	      > $(TEST_OUT)/first.txt 2>&1; echo $$? > $(TEST_OUT)/first.status ) & \
+	$(PYTHON) -m pytest -q --basetemp=$$temp/second $(addprefix --ignore=,$(TEST_FIRST)) \
+	    > $(TEST_OUT)/second.txt 2>&1; echo $$? > $(TEST_OUT)/second.status; \
+	wait; rm -rf $$temp; \
+	cat $(TEST_OUT)/first.txt $(TEST_OUT)/second.txt; \
+	test "$$(cat $(TEST_OUT)/first.status)" = 0 && test "$$(cat $(TEST_OUT)/second.status)" = 0
 
 # ============================================================================
 # Design-equation model at the published points

@@ -13,7 +13,7 @@ Two commands are needed, from the project's root.
 | command | what it does |
 |---|---|
 | `make` | builds every netlist and layout and signs off every block |
-| `make test` | runs the tests |
+| `make test` | runs the tests, in two pytest processes at once, one a core on a 2-core host; their outputs follow one another |
 
 Both make a Python environment in .venv on first use and install the package into it with its Python packages. CI runs `.ci/run`, which also installs the Debian packages that it needs where they are missing, runs `make test` and `signoff run` for each block (signoff/ccccta.toml, then signoff/biquad.toml), prints the time of each step, and prints the open items.
 
