@@ -177,7 +177,7 @@ foreach code 1 11 21
       source $ROOT/benches/biquad_fo_q.ctl
       echo "fo_n{$code}_q05_hz = $&fo"
       echo "q_n{$code}_q05 = $&q"
-      let q_dev = 100 * abs(q / 0.5 - 1)
+      let q_dev = 100 * abs(q / $q_codes_values[1] - 1)
       if q_dev > $q_codes_worst
         set q_codes_worst = "$&q_dev"
       end

@@ -120,9 +120,12 @@ def test_range_ends_and_q_deviation(nominal):
 
 
 # ============================================================================
-# Worst Q over the codes, first and last in the sweep
+# Worst Q over the fo codes, first and last in the sweep
 # ============================================================================
 
+# The multipliers act at every Q code, so one run holds q_dev_pct at the
+# Q = 1 code and q_dev_codes_pct at the Q = 0.5, 2 and 4 codes, each with
+# its worst at code 1 (first) or at code 21 (last)
 UNEQUAL = {
     #                  q_below  q_above  worst %
     "worst_first":    (0.88,    1.06,    12.0),
@@ -138,6 +141,9 @@ def test_worst_q_over_codes(tmp_path, case):
         assert found[f"q_n{code}"] == pytest.approx(
             known(code, q_below=q_below, q_above=q_above)[1], rel=0.01)
     assert found["q_dev_pct"] == pytest.approx(worst, abs=0.1)
+    values, hand = q_codes_known(q_below, q_above)
+    assert hand == pytest.approx(worst)
+    assert_q_codes(found, values, hand)
 
 
 # ============================================================================
@@ -167,23 +173,6 @@ def test_q_codes_nominal(nominal):
     assert worst == 0
     assert_q_codes(nominal, values, worst)
     assert nominal["q_dev_codes_pct"] < 1.0
-
-
-# worst over the fo codes, code 1 then code 21, in both orders; the Q = 1
-# code carries the same multipliers but is q_tune's, not this row's
-Q_CODES_FO = {
-    #                  q_below  q_above  worst %
-    "worst_first":    (0.88,    1.06,    12.0),
-    "worst_last":     (0.95,    1.09,    9.0),
-}
-
-
-@pytest.mark.parametrize("case", Q_CODES_FO)
-def test_q_codes_worst_over_fo_codes(tmp_path, case):
-    q_below, q_above, worst = Q_CODES_FO[case]
-    values, hand = q_codes_known(q_below, q_above)
-    assert hand == pytest.approx(worst)
-    assert_q_codes(run(tmp_path, q_below=q_below, q_above=q_above), values, hand)
 
 
 # worst over the Q codes, in both orders of the deck, which reads the

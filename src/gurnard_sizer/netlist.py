@@ -16,6 +16,8 @@ import tomllib
 
 import jinja2
 
+from gurnard_sizer import model
+
 # ============================================================================
 # Constants
 # ============================================================================
@@ -463,7 +465,8 @@ def render_bias(sizes_path):
         generator="python -m gurnard_sizer.netlist --bias", sizes=sizes_name,
         resistor_width=micron(length(stand_in["resistor_width"], "resistor_width")),
         resistor_length=micron(length(stand_in["resistor_length"], "resistor_length")),
-        resistor_ohm=stand_in["resistor_ohm"], bias_budget=stand_in["bias_budget"], **codes)
+        resistor_ohm=stand_in["resistor_ohm"], bias_budget=stand_in["bias_budget"],
+        damp_fo_code=model.DAMP_FO_CODE, **codes)
 
 
 def is_top(sizes_path):
