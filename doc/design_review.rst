@@ -470,17 +470,16 @@ the cases of the second review and the findings of the core review.
        (Q off at the Q = 0.5 or 2 code alone, 1 % past and inside each
        bound).
    * - S14
-     - q_tune read the Q = 1 code alone: at fo code 21 Q reached 1.98
-       times 0.5 and 1.27 times 4.
+     - Run 9's sizes: Q 1.98 times 0.5 and 1.27 times 4 at fo code
+       21.
      - major
-     - Row q_tune_codes; split below Q = 1; second factors from fo
-       code 11.
-     - tests/test_tune_bench.py::test_q_codes*; run 10: 8.4 to 11.6 %.
+     - Row q_tune_codes; Q < 1 split; factors from code 11.
+     - Tune tests test_q_codes*; run 10: 8.4 to 11.6 %.
    * - D1
-     - No source at IIN was named, 40 ohm of AGND let q_4 reach 5.15,
-       and the trim text was stale.
+     - No IIN source named; 40 ohm of AGND let q_4 reach 5.15; trim text
+       stale.
      - minor
-     - IIN row: up to 1.4 pF; AGND 20 ohm; trim as built.
+     - IIN row: 1.4 pF; AGND 20 ohm; trim as built.
      - Run 10's ac decks rerun with each change.
 
 3 Case C1 in simulation

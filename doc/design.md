@@ -61,7 +61,7 @@ The currents are set by the sizing variables r2 = IS2/IB2, k1 and k3. With C1 = 
 
 The build runs r2 = 4.05, k1 = 1.81, k3 = 0.89 and e1 = e3 = 0.35 (sizes/biquad.toml, section [codes]). Above Q = 1 the code lowers IS1 and IS3 and holds IB1 and IB3 at their Q = 1 values, as the core review's finding S1 asks. Below Q = 1 it lowers IB1 and IB3 as qs^0.35 and raises IS1 and IS3 as qs^-0.65: at the Q = 0.5 code IB1 and IB3 run at 0.81 of their Q = 1 values and IS1 and IS3 at 1.49 times theirs at fo codes 1 to 10, and 0.78 and 1.60 times from fo code 11, with the factors given below. IB3 keeps the all-pass condition at every code, times the factor fAP = 1.13 (ap_factor in sizes/biquad.toml), which takes out the lift of AP at fo that excess phase gives (doc/biquad.md, section 4.9).
 
-The exponents hold Rx1 = VT/(2·IB1) near its Q = 1 value at the Q = 0.5 code. Every capacitance on P, the damper's snubbers above all, lags the input path by about its product with Rx1, and the BP band of the Q = 0.5 code reaches 2.4·fo. With IB1 and IB3 lowered alone (e1 = e3 = 1), Rx1 doubled at that code, and Q there rose with the fo code to 1.46 to 1.98 times 0.5 at fo code 21, with the damper's second snubber on. The exponents cost supply at the Q = 0.5 code, which now draws the most (section 5.2); the design leaves no further room for them.
+The exponents hold Rx1 = VT/(2·IB1) near its Q = 1 value at the Q = 0.5 code. Every capacitance on P, the damper's snubbers above all, lags the input path by about its product with Rx1, and the BP band of the Q = 0.5 code reaches 2.4·fo. With IB1 and IB3 lowered alone (e1 = e3 = 1), Rx1 doubled at that code, and Q there rose with the fo code to 1.46 to 1.98 times 0.5 at fo code 21, with the damper's second snubber on (the tune bench at the five corners on run 9's sizes, before this map). The exponents cost supply at the Q = 0.5 code, which now draws the most (section 5.2); the design leaves no further room for them.
 
 This map replaces the first choice of review finding 4 above Q = 1. That map set Q through IB1 and IB3 at every code, so the Q = 4 code raised them fourfold, and at fo code 20 ccccta_in carried IB1 = 45 uA with k1 = 3. Both maps give the same Q and pass-band gain, since Q goes as IB1/IS1. The map as built gives a slower input path at the high Q codes, because Rx1 no longer falls there. k1 near 2 in place of 3 runs ccccta_in at two thirds of the current and leaves the bias cell its share of the supply budget (section 5.2).
 
@@ -328,7 +328,7 @@ The findings of the review of the core on the schematic are listed in the follow
 | S9 | BR, HP and AP peak 10 to 18 dB above their pass band between 70 and 180 MHz at every Q code; the loop through P settles but is underdamped | rows hf_peak and hf_peak_codes, at most 3 dB from 4·fo to 300 MHz; the loop damped at every code | built: the damper of section 4.5; both rows met in run 8, fault feedforward_small caught (doc/biquad.md, sections 5.14 and 6.6) |
 | S12 | C2 drawn as 24 units passes every row of the ac bench at tt | row caps, C1 and C2 within 2 % of 10 pF at tt; a fault with C2 of 24 units | built: benches/caps.sp, row caps met in run 8, fault c2_24_units caught (doc/biquad.md, section 5.15) |
 | S13 | fo and Q at the Q = 0.5 and Q = 2 codes are held by no row, and the BP band at the Q = 0.5 code reads fo 16 to 23 % high | rows fo_q_codes (15 %), q_05 and q_2 (20 %) | built: q_05 and q_2 met, fo_q_codes missed at slow_cold_rcmin alone, 16.0 %, in run 10 (doc/biquad.md, section 6.3) |
-| S14 | q_tune reads the Q = 1 code alone; at fo code 21 Q reads 1.46 to 1.98 times 0.5 at the Q = 0.5 code and 1.16 to 1.27 times 4 at the Q = 4 code | locked row q_tune_codes; the map below Q = 1 studied | built: tune bench figure q_dev_codes_pct, the split below Q = 1 and the second Q factors of section 3.2; q_tune_codes met in run 10, 8.4 to 11.6 % |
+| S14 | q_tune reads the Q = 1 code alone; at fo code 21 Q reads 1.46 to 1.98 times 0.5 at the Q = 0.5 code and 1.16 to 1.27 times 4 at the Q = 4 code (the tune bench on run 9's sizes) | locked row q_tune_codes; the map below Q = 1 studied | built: tune bench figure q_dev_codes_pct, the split below Q = 1 and the second Q factors of section 3.2; q_tune_codes met in run 10, 8.4 to 11.6 % |
 | S15 | The fo trim keeps code 0, the end of its law, at fast_hot_high and slow_cold_rcmin | a law of about 0.70 to 1.28 with a code to spare at each end; locked row trim_margin | figure trim_margin_codes built in every biquad bench; trim_margin missed in run 10, 0 codes at those two corners; the law is not widened yet |
 
 ## 8 Build against design
