@@ -479,7 +479,8 @@ the cases of the second review and the findings of the core review.
      - No IIN source named; 40 ohm of AGND let q_4 reach 5.15; trim text
        stale.
      - minor
-     - IIN row: 1.4 pF; AGND 20 ohm; trim as built.
+     - IIN: 1.4 pF for q_1, q_4, fo_5mhz, ideal for q_tune_codes;
+       AGND 20 ohm; trim as built.
      - Run 10's ac decks rerun with each change.
 
 3 Case C1 in simulation
