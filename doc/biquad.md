@@ -28,7 +28,7 @@ The ports of the top cell are listed in the following table, in subcircuit order
 
 | port | kind | description |
 |---|---|---|
-| IIN | current input | node P, the signal input. The rows hold for an ideal current source. With a capacitance from IIN to VSS (beside 1 Mohm to AGND), q_1, q_4 and fo_5mhz hold up to 1.4 pF at the five corners, q_4 then on its limit at 4.80 at fast_hot_high, and 1.5 pF fails q_4 (4.85 there) and fo_5mhz (5.77 MHz at slow_cold_rcmin). q_tune_codes holds for the ideal source only: 0.2 pF fails it at the Q = 0.5 code at fo code 21 at slow_hot, fast_hot_high and slow_cold_rcmin. The own rows hold less: ap_flat reads 0.90 dB at 0.2 pF and fails at 0.5 pF (1.20 dB at fast_hot_high), and q_05 fails at 1 pF (0.69 at slow_cold_rcmin). Figures from run 10's ac decks rerun with the capacitance added. |
+| IIN | current input | node P, the signal input. The rows hold for an ideal current source. With a capacitance from IIN to VSS (beside 1 Mohm to AGND), q_1, q_4 and fo_5mhz hold up to 1.4 pF at the five corners, q_4 then on its limit at 4.80 at fast_hot_high, and 1.5 pF fails q_4 (4.85 there) and fo_5mhz (5.77 MHz at slow_cold_rcmin). q_tune_codes holds for the ideal source only: 0.2 pF fails it at the Q = 0.5 code at fo code 21 at slow_hot, fast_hot_high and slow_cold_rcmin (an ac sweep of 200 points a decade on run 10's netlist and trim codes, with the band read as the tune bench reads it). The own rows hold less: ap_flat reads 0.90 dB at 0.2 pF and fails at 0.5 pF (1.20 dB at fast_hot_high), and q_05 fails at 1 pF (0.69 at slow_cold_rcmin). Figures from run 10's ac decks rerun with the capacitance added. |
 | ILP | current output | LP = -O2 |
 | IBP | current output | BP = -O3 |
 | IBR | current output | BR = +O1 |
